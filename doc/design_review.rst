@@ -1,0 +1,129 @@
+.. ======================================================================
+.. design_review.rst  Review findings and the runs that cover them
+.. ======================================================================
+
+Design review
+=============
+
+1. Findings
+-----------
+
+The plan was read against the specification before design work started, and
+again in a second pass that worked cases through the register port, the
+replica and the tracking rules. Every finding that holds is listed below with
+its fix and the test or run that covers it. A cover marked pending is listed
+in ``signoff/pending`` until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A two-flop synchroniser with a decision every two logic cycles judges
+       each code on the previous code's detector read. The search then picks
+       the wrong segment at ss, 600 MHz and fails at ff, 400 MHz.
+     - high
+     - One synchroniser flop, the state register as its second stage, and a
+       pipelined scan. The model carries the same latency.
+     - Model rows lock_time and false_lock. The logic-bench cases with the
+       crossing at codes 27 and 224 are pending with the logic bench.
+   * - R2
+     - With the interpolator after the line, a carry from (c, 7) to
+       (c + 1, 0) moves an edge already in flight by seven fine steps.
+     - high
+     - Interpolator ahead of the line, coarse and fine retimed together on
+       the falling edge of linein.
+     - Line carry bench (benches/line_carry.sp) at ss and ff, both
+       directions.
+   * - R3
+     - The entry select changes while rxclk is high, because the logic's
+       output arrives up to 1.1 ns after the falling edge. An entry NAND then
+       glitches on every coarse change.
+     - high
+     - The retime block next to the line, clocked on the falling edge of
+       linein. Bridge delays in the co-simulation come from the kit flop's
+       clock-to-output at each corner.
+     - Line carry bench with changes at the earliest and latest logic output
+       times. Loop bench with the kit clock-to-output at the corner.
+   * - R4
+     - Each dither code is held for 32 CK or longer, so a 32-cycle skew
+       window can sit on one code.
+     - high
+     - Alternation between c and c + 1 on every logic cycle, with c moving
+       only when both votes agree.
+     - Loop bench prints the code sequence and skew_mean_ps (static_skew).
+       Model test of the 16 of 32 cycle split.
+   * - R5
+     - Restore never asserts lock, and its approach can trip loss of lock.
+     - medium
+     - Lock at the first split vote after restore, loss of lock armed only
+       while locked.
+     - Loop bench rows lock_typical and lock_corners. Behavioural closure
+       restores from both sides.
+   * - R6
+     - Plain CMOS stages give about 111 ps p-p of supply jitter at ss.
+     - high
+     - Supply-independent bias, starved interpolator and line stages,
+       bias-referenced receiver tail.
+     - psij bench at ss (supply_jitter). The range bench prints each block's
+       delay at vdd ± 20 mV. Bias start-up bench at every corner.
+   * - R7
+     - The replica receiver drives less load than the forward one and sees a
+       different input waveform, so DQ leaves late.
+     - high
+     - Fan-out tree moved into the line, equal dummy loads on rx', repdrv
+       shaped to CK's swing, common mode and slew.
+     - Range bench prints t_rx − t_rx' and t_dqdrv − t_repdrv at every
+       corner. Row static_skew.
+   * - R8
+     - The transistor loop run is longer than planned and nears the
+       30-minute line.
+     - medium
+     - Enable resets to 1, restore skips the start-up wait, the run starts
+       five steps off lock at k = 0 and stops once lock has been held.
+     - Loop bench prints cycles_simulated and cpu_seconds.
+   * - R9
+     - The line cannot close its range at ss with twice the minimum channel
+       length.
+     - low
+     - Line stages at minimum length.
+     - Range bench rows line_spare_low and line_spare_high.
+   * - S1
+     - A controller that leaves reg_req at 1 before pulsing rst_n has its
+       last write replayed after reset, and a replayed CTRL write with
+       enable = 0 stops the search.
+     - high
+     - At reset release the stored request and reg_ack are loaded from the
+       synchronised reg_req.
+     - Logic-bench case resetting after an odd number of accesses, pending
+       with the logic bench.
+   * - S2
+     - The replica driver runs at a fixed common mode, so with CK at 0.3 V
+       the forward receiver works on its PMOS pair alone and its delay moves
+       by tens of ps against the replica's.
+     - high
+     - repdrv senses CK's common mode from CK_P and CK_N through a high-value
+       averaging pair and centres rx' input on it.
+     - Receiver and driver bench at 0.3, 0.6 and 0.9 V common mode.
+   * - S3
+     - At k = 0 a pair's second vote is decided after the next pair has
+       started with the old c, so each correction is made twice and c cycles
+       without settling.
+     - high
+     - After each move of c, votes are discarded until both new codes have
+       been applied and judged. The model applies the same rule.
+     - Model tests of settling from both sides at k = 0. Loop bench code
+       sequence.
+   * - S4
+     - Static skew is signed off on the schematic interpolator, so an uneven
+       step from fine 7 to the next coarse code after extraction would not be
+       seen.
+     - medium
+     - The loop bench is to run with the interpolator extracted from its
+       generated layout, and fail when that netlist is missing.
+     - Pending until the drawn interpolator exists.

@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+# ======================================================================
+# psij_bench.py  forward-path jitter from supply ripple
+# ======================================================================
+
+import sys
+
+import numpy as np
+
+import characterise as ch
+from measure import MeasureError, crossings, differential_crossings, skew
+
+SETTLE_TIME  = 15e-9
+STEPS_PER_CK = 200
+PROBE_CODES  = [0, 64, 128, 248]
+
+
+def ripple_deck(corner, period, code, ripple_v, ripple_hz, stop):
+    vdd = corner.vdd
+    lines = ch.deck_head(corner, "forward path with supply ripple")
+    lines += [f"vdda vdda 0 sin({vdd:g} {ripple_v:g} {ripple_hz:g} {SETTLE_TIME:g})",
+              f"vdd vdd 0 {vdd:g}", f"vrstb rstb 0 {vdd:g}",
+              f"vckp ckp_src 0 pulse({0.6 - ch.CK_SWING:g} {0.6 + ch.CK_SWING:g} 0 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
+              f"vckn ckn_src 0 pulse({0.6 + ch.CK_SWING:g} {0.6 - ch.CK_SWING:g} 0 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
+              f"rckp ckp_src ckp {ch.CK_SOURCE_OHMS}", f"rckn ckn_src ckn {ch.CK_SOURCE_OHMS}"]
+    lines += ch.code_lines([(0.0, code)], vdd, supply="vdda") + ch.top_instance()
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              f"tran 2p {stop:.6e} 0 {period / STEPS_PER_CK:.4e}",
+              "wrdata psij.txt v(ckp) v(ckn) v(dq)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    corner = ch.corner_from_environment()
+    period = 1e-6 / float(corner.params.get("fck_mhz", 600))
+    ripple_v = float(corner.params.get("ripple_mv", 20)) * 1e-3
+    ripple_hz = float(corner.params.get("ripple_mhz", 10)) * 1e6
+
+    # Code at the one-period point
+    probes = ch.pulse_delays(corner, PROBE_CODES, "probe", width=period / 2)
+    code = int(round(np.interp(period, [delay.loop for delay in probes], PROBE_CODES)))
+    print(f"code = {code}")
+
+    # Ripple run, one whole ripple period after settling
+    stop = SETTLE_TIME + 1.0 / ripple_hz + 2 * period
+    ch.run(ripple_deck(corner, period, code, ripple_v, ripple_hz, stop), corner.folder, "psij", minutes=40)
+    waves = ch.read_probes(corner.folder / "psij.txt", ["ckp", "ckn", "dq"])
+    time = waves["dq"].time
+    ck = differential_crossings(time, waves["ckp"].value, waves["ckn"].value, "rising")
+    dq = crossings(time, waves["dq"].value, corner.vdd / 2, "rising")
+    window = ck[(ck > SETTLE_TIME) & (ck < time[-1] - period)]
+    measured = skew(window, dq, window=period / 2, mode="nearest",
+                    minimum_pairs=int(0.9 / ripple_hz / period))
+    print(f"edges = {measured.differences.size}")
+    print(f"skew_mean_ps = {measured.mean * 1e12:.2f}")
+    print(f"jitter_pp_ps = {np.ptp(measured.differences) * 1e12:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ch.SimulationError, MeasureError, KeyError, ValueError) as error:
+        print(f"psij bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
