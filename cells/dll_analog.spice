@@ -33,10 +33,13 @@ xdiv   rxclk_b rstb clk_logic vdd vss                 div8
 * Replica receiver dummy loads
 * ----------------------------------------------------------------------
 
-* rx' must see what the forward rx drives: the interpolator input and the
-* detector's d pin on out, the divider clock on outb. Gate-only copies of
-* those input devices stand in, with the detector's clock pin already real.
-DUMMY_LOADS
+* rx' must see what the forward rx drives. Gate-only copies of the
+* interpolator's input pair load fbclk beside the detector clock pin, and
+* copies of the divider's first-stage clock gates load fbclk_b.
+xmp_dpi     vdd      fbclk    vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ pi_head pmos
+xmn_dpi     vss      fbclk    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ pi_head nmos
+xmp_ddiv    vdd      fbclk_b  vdd  vdd  sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.2u  ps=3.2u   $ div8 open and precharge pmos
+xmn_ddiv    vss      fbclk_b  vss  vss  sg13_lv_nmos w=1.48u l=0.13u ng=1 ad=0.503p as=0.503p pd=3.64u ps=3.64u  $ div8 foot and clock nmos
 
 * ----------------------------------------------------------------------
 * Top-level wires

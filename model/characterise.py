@@ -3,6 +3,7 @@
 # ======================================================================
 
 import os
+import re
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -19,6 +20,7 @@ CK_SWING = 0.2
 CK_EDGE = 50e-12
 CK_SOURCE_OHMS = 50
 DQ_LOAD = 1e-12
+STEPS_PER_CK = 50
 
 
 class SimulationError(RuntimeError):
@@ -56,8 +58,29 @@ def corner_from_environment():
 # Deck pieces
 # ----------------------------------------------------------------------
 
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+BENCH_KIT_CELLS = ["sg13g2_buf_1", "sg13g2_dfrbpq_1"]
+
+
+def kit_cells(corner):
+    """Kit cells that the benches use and the netlist lacks, as one include file."""
+    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", corner.netlist.read_text()))
+    wanted = [name for name in BENCH_KIT_CELLS if name.lower() not in {item.lower() for item in defined}]
+    library = KIT_CELLS.read_text()
+    found = []
+    for name in wanted:
+        match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends", library)
+        if not match:
+            raise SimulationError(f"{KIT_CELLS}: no cell {name}")
+        found.append(match.group(0))
+    path = corner.folder / "bench_kit_cells.spice"
+    path.write_text("\n".join(found) + "\n")
+    return path
+
+
 def deck_head(corner, title):
-    return [f"* {title}", f".include \"{corner.header}\"", f".include \"{corner.netlist}\"", f".include \"{TOP}\""]
+    return [f"* {title}", f".include \"{corner.header}\"", f".include \"{corner.netlist}\"",
+            f".include \"{kit_cells(corner)}\"", f".include \"{TOP}\""]
 
 
 def pwl(points):
@@ -127,13 +150,14 @@ def run(deck_text, folder, stem, minutes=30):
     deck = folder / f"{stem}.sp"
     log = folder / f"{stem}.log"
     deck.write_text(deck_text)
-    try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck.name}: ngspice ran past {minutes} minutes")
-    log.write_text(done.stdout + done.stderr)
-    bad = [line for line in (done.stdout + done.stderr).splitlines()
+    with open(log, "w") as output:
+        try:
+            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
+                                  stderr=subprocess.STDOUT, timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{deck.name}: ngspice ran past {minutes} minutes")
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
            or "simulation(s) aborted" in line.lower()]
     if done.returncode != 0 or bad:
@@ -142,44 +166,32 @@ def run(deck_text, folder, stem, minutes=30):
 
 
 # ----------------------------------------------------------------------
-# Isolated-pulse delays
+# Line delays on isolated pulses
 # ----------------------------------------------------------------------
 
 # Each code is measured on a lone CK pulse, far enough from the next that
-# every edge has left the line: the one-period ambiguity of a running clock
-# then cannot alias a long delay. The pulse before loads the code into
-# retime on its falling edge, as the running loop does.
+# every edge has left the line, so the one-period ambiguity of a running
+# clock cannot alias a long delay. The pulse before loads the code into
+# retime on its falling edge, as in the running loop. The replica driver
+# is AC-coupled and needs a 50 % clock, so it is measured apart.
 
 @dataclass
-class PathDelays:
+class LineDelays:
     code: int
     t_rx: float
     t_pi_line: float
     t_dqdrv: float
-    t_repdrv: float
-    t_rxr: float
-
-    @property
-    def loop(self):
-        return self.t_pi_line + self.t_repdrv + self.t_rxr
-
-    @property
-    def forward(self):
-        return self.t_rx + self.t_pi_line + self.t_dqdrv
-
-    @property
-    def mismatch(self):
-        return (self.t_rx - self.t_rxr) + (self.t_dqdrv - self.t_repdrv)
 
 
-def pulse_delays(corner, codes, stem, width=0.8333e-9, spacing=10e-9, vdd=None, cm=0.6, tmax=50e-12):
+def pulse_delays(corner, codes, stem, width=0.8333e-9, spacing=10e-9, vdd=None, cm=0.6, tmax=None):
     vdd = corner.vdd if vdd is None else vdd
+    tmax = 2 * width / STEPS_PER_CK if tmax is None else tmax
     first = 2e-9
     starts = [first + index * spacing for index in range(len(codes) + 1)]
     edges = [edge for start in starts for edge in ((start, 1), (start + width, 0))]
     schedule = [(0.0, codes[0])] + [(starts[index] - spacing / 2, code) for index, code in enumerate(codes) if index]
     stop = starts[-1] + spacing
-    lines = deck_head(corner, f"pulse delays {stem}")
+    lines = deck_head(corner, f"line delays {stem}")
     lines += [f"vdda vdda 0 {vdd:g}", f"vdd vdd 0 {vdd:g}", f"vrstb rstb 0 {vdd:g}"]
     lines += ck_lines(edges, cm) + code_lines(schedule, vdd) + top_instance()
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
@@ -200,16 +212,77 @@ def delays_of_pulse(waves, start, spacing, vdd, code):
     half = vdd / 2
     time = waves["ckp"].time
     ck = differential_crossings(time, waves["ckp"].value, waves["ckn"].value, "rising")
-    rep = differential_crossings(time, waves["repp"].value, waves["repn"].value, "rising")
-    rising = {name: crossings(time, waves[name].value, half, "rising") for name in ("rxclk", "dllclk", "dq", "fbclk")}
+    rising = {name: crossings(time, waves[name].value, half, "rising") for name in ("rxclk", "dllclk", "dq")}
     limit = start + spacing * 0.9
     t_ck = _first_after(ck, start - 0.1e-9, limit)
     t_rxclk = _first_after(rising["rxclk"], t_ck, limit)
     t_dllclk = _first_after(rising["dllclk"], t_rxclk, limit)
     t_dq = _first_after(rising["dq"], t_dllclk, limit)
-    t_rep = _first_after(rep, t_dllclk, limit)
-    t_fb = _first_after(rising["fbclk"], t_rep, limit)
-    return PathDelays(code, t_rxclk - t_ck, t_dllclk - t_rxclk, t_dq - t_dllclk, t_rep - t_dllclk, t_fb - t_rep)
+    return LineDelays(code, t_rxclk - t_ck, t_dllclk - t_rxclk, t_dq - t_dllclk)
+
+
+# ----------------------------------------------------------------------
+# Replica delays on a running clock
+# ----------------------------------------------------------------------
+
+REPLICA_SETTLE = 45e-9     # five time constants of the replica coupling
+REPLICA_CYCLES = 6
+
+
+@dataclass
+class ReplicaDelays:
+    t_rx: float
+    t_dqdrv: float
+    t_repdrv: float
+    t_rxr: float
+
+    @property
+    def mismatch(self):
+        return (self.t_rx - self.t_rxr) + (self.t_dqdrv - self.t_repdrv)
+
+
+def _mean_delay(start_edges, stop_edges, period, what):
+    """Mean delay from each start edge to the next stop edge, within one period."""
+    delays = []
+    for edge in start_edges:
+        later = stop_edges[(stop_edges >= edge) & (stop_edges < edge + period)]
+        if later.size == 0:
+            raise MeasureError(f"{what}: no edge within a period of {edge * 1e9:.3f} ns")
+        delays.append(later[0] - edge)
+    if not delays:
+        raise MeasureError(f"{what}: no edges in the window")
+    return float(np.mean(delays))
+
+
+def replica_delays(corner, period, stem, code=0, vdd=None, cm=0.6):
+    vdd = corner.vdd if vdd is None else vdd
+    stop = REPLICA_SETTLE + (REPLICA_CYCLES + 1) * period
+    high = f"{period / 2 - CK_EDGE:.6e}"
+    lines = deck_head(corner, f"replica delays {stem}")
+    lines += [f"vdda vdda 0 {vdd:g}", f"vdd vdd 0 {vdd:g}", f"vrstb rstb 0 {vdd:g}",
+              f"vckp ckp_src 0 pulse({cm - CK_SWING:g} {cm + CK_SWING:g} 0 {CK_EDGE:g} {CK_EDGE:g} {high} {period:.6e})",
+              f"vckn ckn_src 0 pulse({cm + CK_SWING:g} {cm - CK_SWING:g} 0 {CK_EDGE:g} {CK_EDGE:g} {high} {period:.6e})",
+              f"rckp ckp_src ckp {CK_SOURCE_OHMS}", f"rckn ckn_src ckn {CK_SOURCE_OHMS}"]
+    lines += code_lines([(0.0, code)], vdd) + top_instance()
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              f"tran 5p {stop:.4e} 0 {period / STEPS_PER_CK:.3e}", f"wrdata {stem}.txt {' '.join(PROBES)}",
+              ".endc", ".end"]
+    run("\n".join(lines) + "\n", corner.folder, stem)
+    waves = read_probes(corner.folder / f"{stem}.txt", NAMES)
+    time = waves["ckp"].time
+    half = vdd / 2
+    window = (REPLICA_SETTLE, REPLICA_SETTLE + REPLICA_CYCLES * period)
+    ck = differential_crossings(time, waves["ckp"].value, waves["ckn"].value, "rising")
+    rep = differential_crossings(time, waves["repp"].value, waves["repn"].value, "rising")
+    rising = {name: crossings(time, waves[name].value, half, "rising") for name in ("rxclk", "dllclk", "dq", "fbclk")}
+
+    def inside(edges):
+        return edges[(edges >= window[0]) & (edges < window[1])]
+
+    return ReplicaDelays(_mean_delay(inside(ck), rising["rxclk"], period, "rx"),
+                         _mean_delay(inside(rising["dllclk"]), rising["dq"], period, "dqdrv"),
+                         _mean_delay(inside(rising["dllclk"]), rep, period, "repdrv"),
+                         _mean_delay(inside(rep), rising["fbclk"], period, "rx'"))
 
 
 # ----------------------------------------------------------------------
@@ -217,14 +290,19 @@ def delays_of_pulse(waves, start, spacing, vdd, code):
 # ----------------------------------------------------------------------
 
 RANGE_CODES = [0, 8, 16, 128, 129, 130, 131, 132, 133, 134, 135, 136, 240, 248, 255]
+MODEL_CODES = [0, 8, 16, 32, 64, 128, 129, 130, 131, 132, 133, 134, 135, 136, 248]
 
 
 @dataclass
 class LineSummary:
     delays: dict
+    replica: ReplicaDelays
 
     def loop(self, code):
-        return self.delays[code].loop
+        return self.delays[code].t_pi_line + self.replica.t_repdrv + self.replica.t_rxr
+
+    def forward(self, code):
+        return self.replica.t_rx + self.delays[code].t_pi_line + self.replica.t_dqdrv
 
     @property
     def coarse_step(self):
@@ -241,9 +319,10 @@ class LineSummary:
         return (self.loop(255) - period) / self.coarse_step
 
 
-def line_summary(corner, stem="range", **options):
-    found = pulse_delays(corner, RANGE_CODES, stem, **options)
-    return LineSummary({delay.code: delay for delay in found})
+def line_summary(corner, period, codes=RANGE_CODES, stem="line"):
+    found = pulse_delays(corner, codes, stem, width=period / 2)
+    replica = replica_delays(corner, period, f"{stem}_replica")
+    return LineSummary({delay.code: delay for delay in found}, replica)
 
 
 # ----------------------------------------------------------------------
@@ -253,11 +332,10 @@ def line_summary(corner, stem="range", **options):
 def params_from_line(line, period):
     fine = [line.loop(code) - line.loop(128) for code in range(128, 136)]
     step = line.loop(136) - line.loop(128)
-    middle = line.delays[128]
     return Params(period_ps=period * 1e12, d0_ps=line.loop(0) * 1e12,
                   coarse_ps=[line.coarse_step * 1e12] * 32,
                   fine_fraction=[value / step for value in fine],
-                  offset_ps=middle.mismatch * 1e12)
+                  offset_ps=line.replica.mismatch * 1e12)
 
 
 def lock_code_estimate(line, period):

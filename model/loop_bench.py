@@ -17,15 +17,19 @@ COSIM = ch.ROOT / "build" / "cosim" / "dll_ctrl_cosim.so"
 
 CK_PER_LOGIC   = 8
 START_OFFSET   = -5          # fine steps from the lock code
-HELD_CYCLES    = 48          # CK run on after lock rises
+HELD_CYCLES    = 40          # CK run on after lock rises
 WINDOW_CYCLES  = 32          # skew and power window
-MAX_CYCLES     = 720         # CK cycles before the run counts as no lock
+MAX_CYCLES     = 480         # CK cycles before the run counts as no lock
+CHUNK_CYCLES   = 40          # progress report interval
 STEPS_PER_CK   = 50
+LOOP_RELTOL    = 3e-3
 
-# Controller stand-in timing, in logic cycles of 13.3 ns at 600 MHz
-RESET_RELEASE  = 15e-9
-WRITE_OVERRIDE = 40e-9
-WRITE_CTRL     = 95e-9
+# Controller stand-in. The logic takes no request in its first three
+# cycles after reset (a request standing across reset is not replayed),
+# and a request toggles only after the previous one has been acknowledged.
+RESET_RELEASE  = 5e-9
+WRITE_OVERRIDE = 50e-9
+WRITE_CTRL     = 100e-9
 REG_SETUP      = 5e-9
 CTRL_RESTORE_K0 = 0x09       # enable, restore, k = 0
 ADDR_CTRL      = 0
@@ -125,20 +129,41 @@ def loop_deck(corner, period, start_code, tcq, tstop):
         lines += [f"xcodebuf{i} code{i} code{i}_l vddl 0 sg13g2_buf_1", f"cw_code{i} code{i} 0 5f"]
 
     # Run until lock, then on for the held cycles
+    # The run stops at every chunk to print its progress and waveforms, and
+    # at the rise of lock, after which it goes on for the held cycles.
     probes = ["v(ckp)", "v(ckn)", "v(dq)", "v(lock_a)", "v(lol_a)", "v(clk_logic_t)", "i(vdda)"]
     probes += [f"v(code{i})" for i in range(8)]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              "stop when v(lock_a) > 0.6",
-              f"tran 5p {tstop:.6e} 0 {period / STEPS_PER_CK:.4e}",
-              "let t_now = time[length(time)-1]",
-              f"if t_now < {tstop - 1e-9:.6e}",
-              "  delete all",
-              f"  let t_end = t_now + {HELD_CYCLES * period:.6e}",
-              "  stop when time > $&t_end",
-              "  resume",
-              "end",
-              f"wrdata loop.txt {' '.join(probes)}",
-              ".endc", ".end"]
+    chunk = CHUNK_CYCLES * period
+    # Looser reltol for this run alone: against the default it moved DQ
+    # edges by 3 ps in an 8-cycle comparison and cut the CPU time by a third.
+    lines += [f".option reltol={LOOP_RELTOL:g}",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              "let done = 0",
+              "stop when v(lock_a) > 0.6", f"stop when time > {chunk:.6e}",
+              f"tran 5p {tstop:.6e} 0 {period / STEPS_PER_CK:.4e}"]
+    for index in range(2, int(tstop / chunk) + 2):
+        lines += ["if done = 0",
+                  "  let t_now = time[length(time)-1]",
+                  "  let lock_now = v(lock_a)[length(time)-1]",
+                  "  echo progress at $&t_now s, lock $&lock_now",
+                  f"  wrdata loop.txt {' '.join(probes)}",
+                  "  delete all",
+                  "  if lock_now > 0.6",
+                  f"    let t_end = t_now + {HELD_CYCLES * period:.6e}",
+                  "    stop when time > $&t_end",
+                  "    resume",
+                  "    let done = 1",
+                  "  else",
+                  f"    if t_now < {tstop - period:.6e}",
+                  "      stop when v(lock_a) > 0.6",
+                  f"      stop when time > {min(index * chunk, tstop):.6e}",
+                  "      resume",
+                  "    else",
+                  "      let done = 1",
+                  "    end",
+                  "  end",
+                  "end"]
+    lines += [f"wrdata loop.txt {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -214,7 +239,7 @@ def main():
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     # Line and model at this corner
-    line = ch.line_summary(corner, width=period / 2)
+    line = ch.line_summary(corner, period, codes=ch.MODEL_CODES)
     params = ch.params_from_line(line, period)
     lock_code = ch.lock_code_estimate(line, period)
     start_code = lock_code + START_OFFSET

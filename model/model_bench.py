@@ -74,7 +74,7 @@ def measured_params():
     import characterise
     corner = characterise.corner_from_environment()
     period = 1e-6 / SETTLE_MHZ
-    line = characterise.line_summary(corner, width=period / 2)
+    line = characterise.line_summary(corner, period, codes=characterise.MODEL_CODES)
     return characterise.params_from_line(line, period)
 
 

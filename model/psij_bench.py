@@ -37,8 +37,8 @@ def main():
     ripple_hz = float(corner.params.get("ripple_mhz", 10)) * 1e6
 
     # Code at the one-period point
-    probes = ch.pulse_delays(corner, PROBE_CODES, "probe", width=period / 2)
-    code = int(round(np.interp(period, [delay.loop for delay in probes], PROBE_CODES)))
+    line = ch.line_summary(corner, period, codes=PROBE_CODES, stem="probe")
+    code = ch.lock_code_estimate(line, period)
     print(f"code = {code}")
 
     # Ripple run, one whole ripple period after settling
