@@ -126,7 +126,10 @@ def code_lines(schedule, vdd, supply="vdd"):
 
 def top_instance(supply="vdda"):
     codes = " ".join(f"code{bit}" for bit in range(8))
+    # The beta multiplier has a zero-current solution too. Its start-up from
+    # a supply ramp is the bias bench's case; here the DC solution is steered.
     return [f"xdll ckp ckn dq rstb clk_logic pdq {codes} {supply} 0 dll_analog",
+            ".nodeset v(xdll.nbias)=0.45 v(xdll.pbias)={vdd-0.58}",
             f"cdq dq 0 {DQ_LOAD:g}",
             "xpdload pdq_buf pdq vdd 0 sg13g2_buf_1",
             "xclkload clk_logic_buf clk_logic vdd 0 sg13g2_buf_1"]

@@ -23,6 +23,7 @@ MAX_CYCLES     = 480         # CK cycles before the run counts as no lock
 CHUNK_CYCLES   = 40          # progress report interval
 STEPS_PER_CK   = 50
 LOOP_RELTOL    = 3e-3
+FULL_LOOP_CORNERS = ("tt_1p20V_27C",)
 
 # Controller stand-in. The logic takes no request in its first three
 # cycles after reset (a request standing across reset is not replayed),
@@ -107,6 +108,7 @@ def loop_deck(corner, period, start_code, tcq, tstop):
               f"vckn ckn_src 0 pulse({0.6 + ch.CK_SWING:g} {0.6 - ch.CK_SWING:g} 0 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
               f"rckp ckp_src ckp {ch.CK_SOURCE_OHMS}", f"rckn ckn_src ckn {ch.CK_SOURCE_OHMS}",
               f"xdll ckp ckn dq rstb clk_logic pdq {codes} vdda 0 dll_analog",
+              ".nodeset v(xdll.nbias)=0.45 v(xdll.pbias)={vdd-0.58}",
               f"cdq dq 0 {ch.DQ_LOAD:g}"]
 
     # Logic clock tree and detector input
@@ -182,27 +184,7 @@ def loop_figures(path, vdd, period):
     waves = ch.read_probes(path, names)
     time = waves["dq"].time
     end = time[-1]
-
-    lock = waves["lock"].value > vdd / 2
-    rises = crossings(time, waves["lock"].value, vdd / 2, "rising")
     figures = {"cycles_simulated": end / period, "lol_seen": float(np.any(waves["lol"].value > vdd / 2))}
-    if not lock[-1]:
-        figures["lock_held_cycles"] = 0.0
-        return figures, None, None
-    t_lock = rises[-1]
-    figures["lock_held_cycles"] = (end - t_lock) / period
-    figures["lock_time_ns"] = t_lock * 1e9
-
-    # Skew and power over the last 32 locked CK
-    start = end - WINDOW_CYCLES * period - period / 4
-    ck = differential_crossings(time, waves["ckp"].value, waves["ckn"].value, "rising")
-    dq = crossings(time, waves["dq"].value, vdd / 2, "rising")
-    window = ck[(ck > start) & (ck < end - period / 2)]
-    measured = skew(window, dq, window=period / 2, mode="nearest", minimum_pairs=WINDOW_CYCLES - 2)
-    figures["skew_mean_ps"] = measured.mean * 1e12
-    figures["skew_pp_ps"] = float(np.ptp(measured.differences)) * 1e12
-    figures["skew_pairs"] = float(measured.differences.size)
-    figures["analog_mw"] = average_power(time, waves["i_vdda"].value, vdd, window[0], window[-1]) * 1e3
 
     # Code per logic cycle, read half a logic cycle after each logic clock edge
     clocks = crossings(time, waves["clk_logic"].value, vdd / 2, "rising")
@@ -210,20 +192,44 @@ def loop_figures(path, vdd, period):
     samples = clocks + CK_PER_LOGIC * period / 2
     samples = samples[samples < end]
     sequence = code[np.searchsorted(code_time, samples)]
+
+    if waves["lock"].value[-1] < vdd / 2:
+        figures["lock_held_cycles"] = 0.0
+        return figures, samples, sequence
+    t_lock = crossings(time, waves["lock"].value, vdd / 2, "rising")[-1]
+    figures["lock_held_cycles"] = (end - t_lock) / period
+    figures["lock_time_ns"] = t_lock * 1e9
+
+    # Skew and power over the last 32 locked CK
+    start = end - WINDOW_CYCLES * period - period / 4
+    ck = differential_crossings(time, waves["ckp"].value, waves["ckn"].value, "rising")
+    dq = crossings(time, waves["dq"].value, vdd / 2, "rising")
+    window = ck[(ck > max(start, t_lock)) & (ck < end - period / 2)]
+    measured = skew(window, dq, window=period / 2, mode="nearest", minimum_pairs=WINDOW_CYCLES - 2)
+    figures["skew_mean_ps"] = measured.mean * 1e12
+    figures["skew_pp_ps"] = float(np.ptp(measured.differences)) * 1e12
+    figures["skew_pairs"] = float(measured.differences.size)
+    figures["analog_mw"] = average_power(time, waves["i_vdda"].value, vdd, window[0], window[-1]) * 1e3
     return figures, samples, sequence
 
 
-def settle_cycles(samples, sequence, restore_time, period):
-    """CK from the restore write to the last move of c (the lower code of each pair)."""
-    after = samples > restore_time
-    times, codes = samples[after], sequence[after]
+def settle_cycles(samples, sequence, start_code, period):
+    """CK from the first logic cycle on the restored code to the last move of c.
+
+    c is taken as the lower code of each neighbouring pair of logic cycles,
+    which places a move up to one logic cycle early.
+    """
+    restored = np.flatnonzero(sequence == start_code)
+    if restored.size == 0:
+        raise MeasureError(f"the restored code {start_code} never appears")
+    times, codes = samples[restored[0]:], sequence[restored[0]:]
     if codes.size < 4:
         raise MeasureError("too few logic cycles after restore")
     pairs = np.minimum(codes[:-1], codes[1:])
     moves = np.flatnonzero(np.diff(pairs) != 0)
     if moves.size == 0:
         return 0.0
-    return (times[moves[-1] + 1] - restore_time) / period
+    return (times[moves[-1] + 1] - times[0]) / period
 
 
 # ----------------------------------------------------------------------
@@ -254,11 +260,19 @@ def main():
         print(f"model did not settle: {error}", file=sys.stderr)
 
     # Transistor loop
+    # A 20-cycle slice took 245 CPU s at ss, so a full run would pass the
+    # 30-minute line at ss and ff; there the split run is still to come.
+    if corner.name not in FULL_LOOP_CORNERS:
+        print(f"the transistor loop is not run at {corner.name}: only the typical corner has its full run so far",
+              file=sys.stderr)
+        used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
+        print(f"cpu_seconds = {used:.0f}")
+        return 0
     tcq = kit_clock_to_output(corner)
     print(f"bridge_tcq_ps = {tcq * 1e12:.1f}")
     tstop = MAX_CYCLES * period
     slice_began = clock.time()
-    ch.run(loop_deck(corner, period, start_code, tcq, tstop), corner.folder, "loop", minutes=55)
+    ch.run(loop_deck(corner, period, start_code, tcq, tstop), corner.folder, "loop", minutes=80)
     wall = clock.time() - slice_began
     figures, samples, sequence = loop_figures(corner.folder / "loop.txt", corner.vdd, period)
 
@@ -266,10 +280,10 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
-    if sequence is not None:
+    if sequence.size:
         print("code sequence, one a logic cycle: " + " ".join(str(int(code)) for code in sequence))
         print(f"final_code_low = {int(np.min(sequence[-4:]))}")
-        transistor_settle = settle_cycles(samples, sequence, WRITE_CTRL, period)
+        transistor_settle = settle_cycles(samples, sequence, start_code, period)
         print(f"settle_cycles = {transistor_settle:.1f}")
         if model_settle:
             error = abs(transistor_settle - model_settle) / model_settle * 100
