@@ -109,7 +109,9 @@ in ``signoff/pending`` until it exists.
      - high
      - repdrv senses CK's common mode from CK_P and CK_N through a high-value
        averaging pair and centres rx' input on it.
-     - Receiver and driver bench at 0.3, 0.6 and 0.9 V common mode.
+     - Receiver and driver bench (benches/rxdrv.sp) at 0.3, 0.6 and 0.9 V
+       common mode at every corner. The loop's static skew is run at 0.6 V
+       only, and the other levels are pending.
    * - S3
      - At k = 0 a pair's second vote is decided after the next pair has
        started with the old c, so each correction is made twice and c cycles
@@ -127,3 +129,48 @@ in ``signoff/pending`` until it exists.
      - The loop bench is to run with the interpolator extracted from its
        generated layout, and fail when that netlist is missing.
      - Pending until the drawn interpolator exists.
+
+2. Findings from the first transistor runs
+------------------------------------------
+
+The block testbenches and the first transistor loop showed three faults that
+the plan did not. Each stands open with its figure in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The interpolator at fine 0, the line input tree and the entry and
+       output NANDs take 882 ps at ss, against 440 ps in the budget. At
+       600 MHz the low end keeps less than two coarse steps, and the
+       one-period crossing falls in the first scan segment, which the search
+       refuses.
+     - high
+     - None yet. About 0.16 ns must come out of the interpolator ramps or
+       the receiver and replica path.
+     - Range bench row line_spare_low at ss. Model rows at ss.
+   * - T2
+     - At ss, 600 MHz the next rising edge reaches the interpolator 109 ps
+       after linein falls, while retime settles 652 ps after it. A carry
+       then splits one edge between the old fine code and the new entry, up
+       to 190 ps late.
+     - high
+     - None yet. The fine bits need a clock that leads linein by the
+       interpolator delay, and sel keeps linein after the tree delay.
+     - benches/line_code.sp at ss, and a scratch run with the change at
+       648 ps.
+   * - T3
+     - Light starving of the interpolator and line stages gives a supply
+       sensitivity of about −2 at the required stage delay, not ±0.5, so
+       the supply-jitter budget of R6 does not hold.
+     - high
+     - None yet. A regulated stage supply, or a starving current that falls
+       with vdd.
+     - psij bench at ss (supply_jitter). benches/line.sp prints the delay at
+       vdd ± 20 mV.

@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -25,6 +26,15 @@ STEPS_PER_CK = 50
 
 class SimulationError(RuntimeError):
     pass
+
+
+def bench_exit(main, name):
+    """Run a bench's main and exit non-zero, with the cause, when it cannot measure."""
+    try:
+        sys.exit(main())
+    except (SimulationError, MeasureError, KeyError, ValueError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 # ----------------------------------------------------------------------

@@ -295,8 +295,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ch.SimulationError, MeasureError, KeyError, ValueError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    ch.bench_exit(main, "loop")

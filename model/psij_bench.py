@@ -3,12 +3,11 @@
 # psij_bench.py  forward-path jitter from supply ripple
 # ======================================================================
 
-import sys
 
 import numpy as np
 
 import characterise as ch
-from measure import MeasureError, crossings, differential_crossings, skew
+from measure import crossings, differential_crossings, skew
 
 SETTLE_TIME  = 15e-9
 STEPS_PER_CK = 200
@@ -58,8 +57,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ch.SimulationError, MeasureError, KeyError, ValueError) as error:
-        print(f"psij bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    ch.bench_exit(main, "psij")

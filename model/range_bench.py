@@ -3,8 +3,6 @@
 # range_bench.py  line range, steps and replica mismatch
 # ======================================================================
 
-import sys
-
 import numpy as np
 
 import characterise as ch
@@ -58,8 +56,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ch.SimulationError, ch.MeasureError, KeyError) as error:
-        print(f"range bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    ch.bench_exit(main, "range")

@@ -16,7 +16,45 @@ Every analog block is a hand-written SPICE subcircuit in `cells/`, on kit transi
 
 The table below gives the figures measured so far. Each names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so no figure is from an extracted layout.
 
-RESULTS_TABLE
+The first table holds the specification's rows. "Schematic" means the transistor netlists of `cells/` with estimated wire loads, and "model" means the phase-domain loop model with parameters measured on those transistors at the same corner. Rows without a figure here are listed in `signoff/pending` with their reasons.
+
+| Row | Figure | Limit | Corner | Run | Source |
+|---|---|---|---|---|---|
+LOOP_ROWS
+| line_spare_low, 600 MHz | 4.62 steps | ≥ 2 | tt | `signoff sim signoff/dll.toml range --corner tt_1p20V_27C --at fck_mhz=600` | schematic |
+| line_spare_high, 600 MHz | 27.2 steps | ≥ 2 | tt | same run | schematic |
+| line_spare_low, 600 MHz | 1.43 steps, unmet | ≥ 2 | ss | `signoff sim signoff/dll.toml range --corner ss_1p14V_105C --at fck_mhz=600` | schematic |
+| line_spare_high, 600 MHz | 30.4 steps | ≥ 2 | ss | same run | schematic |
+| lock_time | 208 cycles | ≤ 512 | tt | `signoff sim signoff/dll.toml model --corner tt_1p20V_27C --at fck_mhz=600` | model |
+| false_lock | 0 | 0 | tt | same run | model |
+| ramp_skew_low / ramp_skew_high | −10.95 / +13.13 ps | ±60 ps | tt | same run | model |
+| lock_time | 224 cycles | ≤ 512 | ff | `signoff sim signoff/dll.toml model --corner ff_1p26V_m40C --at fck_mhz=400` | model |
+| false_lock | 0 | 0 | ff | same run | model |
+| ramp_skew_low / ramp_skew_high | −5.19 / +19.85 ps | ±60 ps | ff | same run | model |
+| lock_time | no lock at 600 MHz, unmet | ≤ 512 | ss | `signoff sim signoff/dll.toml model --corner ss_1p14V_105C --at fck_mhz=600` | model |
+
+The second table gives the loop's supporting figures from the same runs.
+
+| Figure | Value | Corner | Run | Source |
+|---|---|---|---|---|
+| Coarse step, mean over the line | 138.8 ps | tt | range bench | schematic |
+| Fine step, mean (least, most) | 17.3 ps (12.2, 21.9) | tt | range bench | schematic |
+| t_rx − t_rx' | −1.5 ps | tt | range bench | schematic |
+| t_dqdrv − t_repdrv | 2.6 ps | tt | range bench | schematic |
+| Replica mismatch, CK at 0.3 / 0.6 / 0.9 V | −0.8 / 3.9 / 2.6 ps | tt | benches/rxdrv.sp | schematic |
+| Detector aperture offset | 1.0 / 3.6 / −0.7 ps | tt / ss / ff | benches/pd.sp | schematic |
+| Transistor loop slice, 20 CK | 245 CPU s | ss | loop deck cut to 20 CK | schematic |
+
+The behavioural closure (`make behavioural`) runs the Verilated logic through d_cosim around behavioural stand-ins of the analog blocks, with the architecture's typical delays (120 ps coarse and 15 ps fine steps). Cycles count CK from the release of rst_n.
+
+| Case | One-period code | Lock code | CK cycles to lock |
+|---|---|---|---|
+| 600 MHz, search from reset | 70.4 | 70 | 196 |
+| 400 MHz, search from reset | 126.0 | 125 | 220 |
+| 600 MHz, crossing near code 20 | 20.4 | 20 | 172 |
+| 400 MHz, fast-corner steps, crossing near 235 | 235.6 | 235 | 276 |
+| 400 MHz, crossing near 245 | 245.6 | search_fail | none |
+| Restore at 65 and at 75, k = 0 | 70.4 | 70 | 276 |
 
 ## 2. Commands
 
