@@ -216,8 +216,9 @@ def loop_figures(path, vdd, period):
 def settle_cycles(samples, sequence, start_code, period):
     """CK from the first logic cycle on the restored code to the last move of c.
 
-    c is taken as the lower code of each neighbouring pair of logic cycles,
-    which places a move up to one logic cycle early.
+    While tracking, the code alternates between c and c + 1. A move up
+    applies c + 2 at once, and a move down repeats c before c - 1 appears,
+    so the move is placed on the repeated code.
     """
     restored = np.flatnonzero(sequence == start_code)
     if restored.size == 0:
@@ -225,11 +226,13 @@ def settle_cycles(samples, sequence, start_code, period):
     times, codes = samples[restored[0]:], sequence[restored[0]:]
     if codes.size < 4:
         raise MeasureError("too few logic cycles after restore")
-    pairs = np.minimum(codes[:-1], codes[1:])
-    moves = np.flatnonzero(np.diff(pairs) != 0)
-    if moves.size == 0:
-        return 0.0
-    return (times[moves[-1] + 1] - times[0]) / period
+    center, last = start_code, 0
+    for index in range(1, codes.size):
+        if codes[index] > center + 1:
+            center, last = codes[index] - 1, index
+        elif codes[index] < center:
+            center, last = codes[index], index - 1
+    return (times[last] - times[0]) / period
 
 
 # ----------------------------------------------------------------------

@@ -170,16 +170,22 @@ def test_loop_missing_file_fails(tmp_path):
         lb.loop_figures(tmp_path / "none.txt", VDD, PERIOD)
 
 
-def test_settle_counts_to_the_last_move():
+def test_settle_counts_to_the_last_move_up():
     samples = np.arange(12) * 8 * PERIOD
-    sequence = np.array([0, 0, 30, 31, 30, 31, 31, 32, 31, 32, 31, 32])
-    assert lb.settle_cycles(samples, sequence, 30, PERIOD) == pytest.approx(24)
+    sequence = np.array([0, 0, 30, 31, 30, 32, 31, 32, 31, 33, 32, 33])
+    assert lb.settle_cycles(samples, sequence, 30, PERIOD) == pytest.approx(56)
 
 
-def test_settle_from_above():
+def test_settle_counts_to_the_last_move_down():
     samples = np.arange(10) * 8 * PERIOD
-    sequence = np.array([0, 40, 41, 40, 41, 39, 40, 39, 40, 39])
+    sequence = np.array([0, 40, 41, 40, 40, 39, 40, 39, 40, 39])
     assert lb.settle_cycles(samples, sequence, 40, PERIOD) == pytest.approx(24)
+
+
+def test_settle_without_a_move_is_zero():
+    samples = np.arange(8) * 8 * PERIOD
+    sequence = np.array([0, 35, 36, 35, 36, 35, 36, 35])
+    assert lb.settle_cycles(samples, sequence, 35, PERIOD) == 0
 
 
 def test_settle_without_the_restored_code_fails():
