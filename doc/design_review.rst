@@ -38,7 +38,7 @@ in ``signoff/pending`` until it exists.
      - high
      - Interpolator ahead of the line, coarse and fine retimed together on
        the falling edge of linein.
-     - Line carry bench (benches/line_carry.sp) at ss and ff, both
+     - Line code-change bench (benches/line_code.sp) at tt, ss and ff, both
        directions.
    * - R3
      - The entry select changes while rxclk is high, because the logic's
@@ -48,8 +48,8 @@ in ``signoff/pending`` until it exists.
      - The retime block next to the line, clocked on the falling edge of
        linein. Bridge delays in the co-simulation come from the kit flop's
        clock-to-output at each corner.
-     - Line carry bench with changes at the earliest and latest logic output
-       times. Loop bench with the kit clock-to-output at the corner.
+     - Line code-change bench with changes early and late in the low phase of
+       linein. Loop bench with the kit clock-to-output at the corner.
    * - R4
      - Each dither code is held for 32 CK or longer, so a 32-cycle skew
        window can sit on one code.

@@ -1,6 +1,6 @@
 # DDR3 register-controlled DLL on IHP SG13G2
 
-An all-digital delay-locked loop for a DDR3 DRAM die, drawn for IHP SG13G2 thin-oxide devices at 1.2 V. It holds the forward path from the CK pins through the receiver, interpolator, delay line and DQ driver at one CK period from 400 to 600 MHz, so the DQ edge leaves the die aligned to the CK edge. A replica of the receiver and driver closes the loop through a bang-bang detector. The control logic finds the lock code with a delay range search and a 4-bit SAR, then tracks drift in fine steps, alternating c and c + 1 on every logic cycle.
+An all-digital delay-locked loop for a DDR3 DRAM die, designed on IHP SG13G2 thin-oxide devices at 1.2 V. It holds the forward path from the CK pins through the receiver, interpolator, delay line and DQ driver at one CK period from 400 to 600 MHz, so the DQ edge leaves the die aligned to the CK edge. A replica of the receiver and driver closes the loop through a bang-bang detector. The control logic finds the lock code with a delay range search and a 4-bit SAR, then tracks drift in fine steps, alternating c and c + 1 on every logic cycle.
 
 ```
  CK_P/CK_N ─► rx ─rxclk─► pi ─linein─► line (32 NAND-pair stages) ─dllclk─► dqdrv ─► DQ (1 pF)
@@ -14,36 +14,39 @@ Every analog block is a hand-written SPICE subcircuit in `cells/`, on kit transi
 
 ## 1. Results
 
-The table below gives the figures measured so far. Each names the run that made it and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so no figure is from an extracted layout.
+The figures below come from the CI run of `signoff run signoff/dll.toml` on commit 2b53634, at the corners tt (1.2 V, 27 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C). "Schematic" means the transistor netlists of `cells/` with estimated wire loads, and "model" means the phase-domain loop model with parameters measured on those transistors at the same corner. No block is drawn yet, so no figure is from an extracted layout. Rows that miss or were not measured are listed in `signoff/pending` with their reasons.
 
-The first table holds the specification's rows. "Schematic" means the transistor netlists of `cells/` with estimated wire loads, and "model" means the phase-domain loop model with parameters measured on those transistors at the same corner. Rows without a figure here are listed in `signoff/pending` with their reasons.
+| Row | Limit | tt | ss | ff | Bench | Source |
+|---|---|---|---|---|---|---|
+| lock_typical, lock held after settling | ≥ 32 CK | 40.0 | | | loop | schematic |
+| lock_corners | ≥ 32 CK | 40.0 | **not run** | **not run** | loop | schematic |
+| static_skew, mean over 32 locked CK | ±40 ps | 0.34 | **not run** | **not run** | loop | schematic |
+| model_agreement, settling error | ≤ 20 % | 0.0 | **not run** | **not run** | loop | schematic and model |
+| analog_power, 600 MHz with 1 pF | ≤ 8 mW | 3.98 | | | loop | schematic |
+| line_spare_low, 400 / 600 MHz | ≥ 2 steps | 10.4 / 4.62 | 5.85 / **1.43** | 15.6 / 8.12 | range | schematic |
+| line_spare_high, 400 / 600 MHz | ≥ 2 steps | 21.4 / 27.2 | 26.0 / 30.4 | 16.3 / 23.7 | range | schematic |
+| supply_jitter | ≤ 80 ps p-p | | **125.6** | | psij | schematic |
+| lock_time | ≤ 512 cycles | 208 | **no lock** | 224 | model | model |
+| false_lock | 0 | 0 | **no figure** | 0 | model | model |
+| ramp_skew_low / ramp_skew_high | ±60 ps | −10.95 / 13.13 | **no figure** | −5.19 / 19.85 | model | model |
+| duty_cycle, logic and flow rows | | | | | not built | |
 
-| Row | Figure | Limit | Corner | Run | Source |
-|---|---|---|---|---|---|
-LOOP_ROWS
-| line_spare_low, 600 MHz | 4.62 steps | ≥ 2 | tt | `signoff sim signoff/dll.toml range --corner tt_1p20V_27C --at fck_mhz=600` | schematic |
-| line_spare_high, 600 MHz | 27.2 steps | ≥ 2 | tt | same run | schematic |
-| line_spare_low, 600 MHz | 1.43 steps, unmet | ≥ 2 | ss | `signoff sim signoff/dll.toml range --corner ss_1p14V_105C --at fck_mhz=600` | schematic |
-| line_spare_high, 600 MHz | 30.4 steps | ≥ 2 | ss | same run | schematic |
-| lock_time | 208 cycles | ≤ 512 | tt | `signoff sim signoff/dll.toml model --corner tt_1p20V_27C --at fck_mhz=600` | model |
-| false_lock | 0 | 0 | tt | same run | model |
-| ramp_skew_low / ramp_skew_high | −10.95 / +13.13 ps | ±60 ps | tt | same run | model |
-| lock_time | 224 cycles | ≤ 512 | ff | `signoff sim signoff/dll.toml model --corner ff_1p26V_m40C --at fck_mhz=400` | model |
-| false_lock | 0 | 0 | ff | same run | model |
-| ramp_skew_low / ramp_skew_high | −5.19 / +19.85 ps | ±60 ps | ff | same run | model |
-| lock_time | no lock at 600 MHz, unmet | ≤ 512 | ss | `signoff sim signoff/dll.toml model --corner ss_1p14V_105C --at fck_mhz=600` | model |
+The loop bench at tt restored code 30, five fine steps below the estimated lock code of 35. The logic moved c one step every four logic cycles (30, 31, 32, 33, 34, 35), raised lock at the first split vote 456.7 ns into the run, and held it to the end, 40 CK later, alternating 35 and 36. The transistor loop took 152 CK from restore to its last move, as the model did. The run simulated 314 CK in 2,829 CPU seconds, characterisation included. At ss and ff the bench measures the line and runs the model only, since the full transistor run there would take about an hour a corner.
 
-The second table gives the loop's supporting figures from the same runs.
+At ss the model's search finds the one-period crossing in its first segment, which it refuses as end of line, because of the short low-end spare of the line at 600 MHz.
+
+The next table gives supporting figures. The range bench figures are from the same CI run, the others from the runs named.
 
 | Figure | Value | Corner | Run | Source |
 |---|---|---|---|---|
-| Coarse step, mean over the line | 138.8 ps | tt | range bench | schematic |
-| Fine step, mean (least, most) | 17.3 ps (12.2, 21.9) | tt | range bench | schematic |
-| t_rx − t_rx' | −1.5 ps | tt | range bench | schematic |
-| t_dqdrv − t_repdrv | 2.6 ps | tt | range bench | schematic |
+| Coarse step, mean over the line, 600 MHz | 138.8 / 186.2 / 107.9 ps | tt / ss / ff | range bench | schematic |
+| Fine step, mean, 600 MHz | 17.3 / 23.1 / 13.5 ps | tt / ss / ff | range bench | schematic |
+| t_rx − t_rx' + t_dqdrv − t_repdrv, 600 MHz | 1.1 / −8.0 / 6.5 ps | tt / ss / ff | range bench | schematic |
+| The same at 400 MHz | 7.8 / −4.7 / 9.0 ps | tt / ss / ff | range bench | schematic |
 | Replica mismatch, CK at 0.3 / 0.6 / 0.9 V | −0.8 / 3.9 / 2.6 ps | tt | benches/rxdrv.sp | schematic |
 | Detector aperture offset | 1.0 / 3.6 / −0.7 ps | tt / ss / ff | benches/pd.sp | schematic |
-| Transistor loop slice, 20 CK | 245 CPU s | ss | loop deck cut to 20 CK | schematic |
+| Transistor loop slice, 20 CK, timed before the full run | 245 CPU s | ss | loop deck cut to 20 CK | schematic |
+| Whole CI run (`.ci/run`) on 8 cores | 51 min | all | CI run of commit 2b53634 | |
 
 The behavioural closure (`make behavioural`) runs the Verilated logic through d_cosim around behavioural stand-ins of the analog blocks, with the architecture's typical delays (120 ps coarse and 15 ps fine steps). Cycles count CK from the release of rst_n.
 
