@@ -118,6 +118,17 @@ def ck_lines(edges, cm):
             f"rckp ckp_src ckp {CK_SOURCE_OHMS}", f"rckn ckn_src ckn {CK_SOURCE_OHMS}"]
 
 
+def running_ck_lines(period, cm=0.6):
+    """A running 50 % CK pair through the source resistors."""
+    high = f"{period / 2 - CK_EDGE:.6e}"
+    return [f"vckp ckp_src 0 pulse({cm - CK_SWING:g} {cm + CK_SWING:g} 0 {CK_EDGE:g} {CK_EDGE:g} {high} {period:.6e})",
+            f"vckn ckn_src 0 pulse({cm + CK_SWING:g} {cm - CK_SWING:g} 0 {CK_EDGE:g} {CK_EDGE:g} {high} {period:.6e})",
+            f"rckp ckp_src ckp {CK_SOURCE_OHMS}", f"rckn ckn_src ckn {CK_SOURCE_OHMS}"]
+
+
+CONTROL_HEAD = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+
+
 def code_lines(schedule, vdd, supply="vdd"):
     """Code bits from (time, code) steps, each through a kit buffer as the logic drives them."""
     lines = []
@@ -207,8 +218,7 @@ def pulse_delays(corner, codes, stem, width=0.8333e-9, spacing=10e-9, vdd=None, 
     lines = deck_head(corner, f"line delays {stem}")
     lines += [f"vdda vdda 0 {vdd:g}", f"vdd vdd 0 {vdd:g}", f"vrstb rstb 0 {vdd:g}"]
     lines += ck_lines(edges, cm) + code_lines(schedule, vdd) + top_instance()
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              f"tran 5p {stop:.4e} 0 {tmax:.3e}", f"wrdata {stem}.txt {' '.join(PROBES)}", ".endc", ".end"]
+    lines += CONTROL_HEAD + [f"tran 5p {stop:.4e} 0 {tmax:.3e}", f"wrdata {stem}.txt {' '.join(PROBES)}", ".endc", ".end"]
     run("\n".join(lines) + "\n", corner.folder, stem)
     waves = read_probes(corner.folder / f"{stem}.txt", NAMES)
     return [delays_of_pulse(waves, start, spacing, vdd, code) for start, code in zip(starts[1:], codes)]
@@ -270,15 +280,10 @@ def _mean_delay(start_edges, stop_edges, period, what):
 def replica_delays(corner, period, stem, code=0, vdd=None, cm=0.6):
     vdd = corner.vdd if vdd is None else vdd
     stop = REPLICA_SETTLE + (REPLICA_CYCLES + 1) * period
-    high = f"{period / 2 - CK_EDGE:.6e}"
     lines = deck_head(corner, f"replica delays {stem}")
-    lines += [f"vdda vdda 0 {vdd:g}", f"vdd vdd 0 {vdd:g}", f"vrstb rstb 0 {vdd:g}",
-              f"vckp ckp_src 0 pulse({cm - CK_SWING:g} {cm + CK_SWING:g} 0 {CK_EDGE:g} {CK_EDGE:g} {high} {period:.6e})",
-              f"vckn ckn_src 0 pulse({cm + CK_SWING:g} {cm - CK_SWING:g} 0 {CK_EDGE:g} {CK_EDGE:g} {high} {period:.6e})",
-              f"rckp ckp_src ckp {CK_SOURCE_OHMS}", f"rckn ckn_src ckn {CK_SOURCE_OHMS}"]
-    lines += code_lines([(0.0, code)], vdd) + top_instance()
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              f"tran 5p {stop:.4e} 0 {period / STEPS_PER_CK:.3e}", f"wrdata {stem}.txt {' '.join(PROBES)}",
+    lines += [f"vdda vdda 0 {vdd:g}", f"vdd vdd 0 {vdd:g}", f"vrstb rstb 0 {vdd:g}"]
+    lines += running_ck_lines(period, cm) + code_lines([(0.0, code)], vdd) + top_instance()
+    lines += CONTROL_HEAD + [f"tran 5p {stop:.4e} 0 {period / STEPS_PER_CK:.3e}", f"wrdata {stem}.txt {' '.join(PROBES)}",
               ".endc", ".end"]
     run("\n".join(lines) + "\n", corner.folder, stem)
     waves = read_probes(corner.folder / f"{stem}.txt", NAMES)

@@ -50,7 +50,7 @@ def kit_clock_to_output(corner):
               f"vd d 0 pulse(0 {vdd:g} 0.2n 50p 50p 3.8n 8n)",
               "xff q clk d vdd vdd 0 sg13g2_dfrbpq_1",
               "xload y q vdd 0 sg13g2_buf_1",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              *ch.CONTROL_HEAD,
               "tran 2p 12n 0 10p", "wrdata tcq.txt v(clk) v(q)", ".endc", ".end"]
     ch.run("\n".join(lines) + "\n", corner.folder, "tcq")
     waves = ch.read_probes(corner.folder / "tcq.txt", ["clk", "q"])
@@ -103,11 +103,9 @@ def loop_deck(corner, period, start_code, tcq, tstop):
     logic_out = " ".join(f"c{i}" for i in range(8)) + " lock lol ack " + " ".join(f"rd{i}" for i in range(8))
     lines = ch.deck_head(corner, "transistor loop with co-simulated logic")
     lines += [f"vdda vdda 0 {vdd:g}", f"vddl vddl 0 {vdd:g}",
-              f"vrstb rstb 0 {ch.pwl([(0, 0), (2e-9, 0), (2.05e-9, vdd)])}",
-              f"vckp ckp_src 0 pulse({0.6 - ch.CK_SWING:g} {0.6 + ch.CK_SWING:g} 0 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
-              f"vckn ckn_src 0 pulse({0.6 + ch.CK_SWING:g} {0.6 - ch.CK_SWING:g} 0 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
-              f"rckp ckp_src ckp {ch.CK_SOURCE_OHMS}", f"rckn ckn_src ckn {ch.CK_SOURCE_OHMS}",
-              f"xdll ckp ckn dq rstb clk_logic pdq {codes} vdda 0 dll_analog",
+              f"vrstb rstb 0 {ch.pwl([(0, 0), (2e-9, 0), (2.05e-9, vdd)])}"]
+    lines += ch.running_ck_lines(period)
+    lines += [f"xdll ckp ckn dq rstb clk_logic pdq {codes} vdda 0 dll_analog",
               ".nodeset v(xdll.nbias)=0.45 v(xdll.pbias)={vdd-0.58}",
               f"cdq dq 0 {ch.DQ_LOAD:g}"]
 
@@ -138,8 +136,7 @@ def loop_deck(corner, period, start_code, tcq, tstop):
     chunk = CHUNK_CYCLES * period
     # Looser reltol for this run alone: against the default it moved DQ
     # edges by 3 ps in an 8-cycle comparison and cut the CPU time by a third.
-    lines += [f".option reltol={LOOP_RELTOL:g}",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+    lines += [f".option reltol={LOOP_RELTOL:g}"] + ch.CONTROL_HEAD + [
               "let done = 0",
               "stop when v(lock_a) > 0.6", f"stop when time > {chunk:.6e}",
               f"tran 5p {tstop:.6e} 0 {period / STEPS_PER_CK:.4e}"]

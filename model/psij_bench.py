@@ -18,13 +18,9 @@ def ripple_deck(corner, period, code, ripple_v, ripple_hz, stop):
     vdd = corner.vdd
     lines = ch.deck_head(corner, "forward path with supply ripple")
     lines += [f"vdda vdda 0 sin({vdd:g} {ripple_v:g} {ripple_hz:g} {SETTLE_TIME:g})",
-              f"vdd vdd 0 {vdd:g}", f"vrstb rstb 0 {vdd:g}",
-              f"vckp ckp_src 0 pulse({0.6 - ch.CK_SWING:g} {0.6 + ch.CK_SWING:g} 0 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
-              f"vckn ckn_src 0 pulse({0.6 + ch.CK_SWING:g} {0.6 - ch.CK_SWING:g} 0 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
-              f"rckp ckp_src ckp {ch.CK_SOURCE_OHMS}", f"rckn ckn_src ckn {ch.CK_SOURCE_OHMS}"]
-    lines += ch.code_lines([(0.0, code)], vdd, supply="vdda") + ch.top_instance()
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              f"tran 2p {stop:.6e} 0 {period / STEPS_PER_CK:.4e}",
+              f"vdd vdd 0 {vdd:g}", f"vrstb rstb 0 {vdd:g}"]
+    lines += ch.running_ck_lines(period) + ch.code_lines([(0.0, code)], vdd, supply="vdda") + ch.top_instance()
+    lines += ch.CONTROL_HEAD + [f"tran 2p {stop:.6e} 0 {period / STEPS_PER_CK:.4e}",
               "wrdata psij.txt v(ckp) v(ckn) v(dq)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
