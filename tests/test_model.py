@@ -16,9 +16,9 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import dll_model  # noqa: E402
 import model_bench  # noqa: E402
-from dll_model import (CK_PER_LOGIC, Controller, Params, State,  # noqa: E402
-                             lock_from_reset, random_starts, restore_settle, run_loop,
-                             temperature_ramp)
+from controller import CK_PER_LOGIC, GUARD_LOW, LOL_RUN, Controller, State  # noqa: E402
+from dll_model import (Params, lock_from_reset, random_starts, restore_settle, run_loop,  # noqa: E402
+                       temperature_ramp)
 
 CORNERS = ["tt_1p20V_27C", "ss_1p14V_105C", "ff_1p26V_m40C"]
 FREQUENCIES = [400, 600]
@@ -277,8 +277,8 @@ def test_guard_band_raises_loss_of_lock():
     trace = run_loop(params, controller, 300, temp_start_c=params.temp_ref_c + 30)
     first = int(np.argmax(trace.lol))
     assert trace.lol[first]
-    assert trace.center[first] == dll_model.GUARD_LOW - 1
-    assert np.count_nonzero(np.diff(trace.center[:first + 1])) < dll_model.LOL_RUN
+    assert trace.center[first] == GUARD_LOW - 1
+    assert np.count_nonzero(np.diff(trace.center[:first + 1])) < LOL_RUN
 
 
 # ----------------------------------------------------------------------

@@ -1,0 +1,235 @@
+# ======================================================================
+# controller.py  dll_ctrl as the loop model runs it
+# ======================================================================
+
+from enum import IntEnum
+
+# ----------------------------------------------------------------------
+# Code space and controller constants
+# ----------------------------------------------------------------------
+
+STAGES            = 32
+FINE_STEPS        = 8
+CODES             = STAGES * FINE_STEPS
+SEGMENT           = 16
+BOUNDS            = CODES // SEGMENT
+GUARD_LOW         = 16
+GUARD_HIGH        = CODES - 16
+C_MAX             = CODES - 2
+CK_PER_LOGIC      = 8
+
+RESET_SYNC_CYCLES = 2
+STARTUP_CYCLES    = 8
+DECISION_CYCLES   = 2
+LOL_RUN           = 8
+
+
+# ======================================================================
+# Control logic
+# ======================================================================
+
+class State(IntEnum):
+    RESET = 0
+    WAIT = 1
+    SCAN = 2
+    SAR = 3
+    TRACK = 4
+    FAIL = 5
+
+
+class Controller:
+    """dll_ctrl, one call of edge() per rising edge of clk_logic.
+
+    The pd input of edge() is the detector output during the cycle that
+    ends at this edge, so it reflects the code applied one edge earlier.
+    It enters the synchroniser, and the decision uses the synchroniser's
+    previous content, the result for the code applied two edges earlier.
+    """
+
+    def __init__(self, update_k=3, auto_relock=False, preset_code=0, preset_sync=0):
+        if not 0 <= update_k <= 7:
+            raise ValueError(f"update interval k must be 0 to 7, got {update_k}")
+        self.update_k = update_k
+        self.auto_relock = auto_relock
+        self.code = preset_code
+        self.sync = preset_sync
+        self.state = State.RESET
+        self.timer = RESET_SYNC_CYCLES
+        self.cycle = 0
+        self.lock = False
+        self.lol = False
+        self.search_fail = False
+        self.lock_code = None
+        self.lock_cycle = None
+        self.center = preset_code
+        self.phase = 0
+        self.lock_pending = False
+
+    # ------------------------------------------------------------------
+    # Register actions
+    # ------------------------------------------------------------------
+
+    def restore(self, code):
+        self._start_tracking(code)
+        self.lock = False
+        self.lock_pending = True
+
+    # ------------------------------------------------------------------
+    # Clock edge
+    # ------------------------------------------------------------------
+
+    def edge(self, pd):
+        vote = self.sync
+        self.sync = pd
+        self.cycle += 1
+
+        if self.state == State.TRACK:
+            self._track(vote)
+        elif self.state == State.SAR:
+            self._sar(vote)
+        elif self.state == State.SCAN:
+            self._scan(vote)
+        elif self.state == State.WAIT:
+            self.code = 0
+            self.timer -= 1
+            if self.timer == 0:
+                self._start_scan()
+        elif self.state == State.RESET:
+            self.timer -= 1
+            if self.timer == 0:
+                self._start_wait()
+
+    # ------------------------------------------------------------------
+    # Start-up wait and range search
+    # ------------------------------------------------------------------
+
+    def _start_wait(self):
+        self.state = State.WAIT
+        self.timer = STARTUP_CYCLES
+        self.lock = False
+
+    def _start_scan(self):
+        self.state = State.SCAN
+        self.readings = []
+        self.code = 0
+        self.next_bound = 1
+        self.stale = DECISION_CYCLES - 1
+
+    def _scan(self, vote):
+        if self.stale:
+            self.stale -= 1
+        else:
+            index = len(self.readings)
+            self.readings.append(vote)
+            if index >= 1 and self.readings[index - 1] == 0 and vote == 1:
+                # Crossings between bounds 0 and 16 or above bound 240
+                # are refused as end of line.
+                if index == 1 or index == BOUNDS:
+                    self._fail()
+                else:
+                    self._start_sar(SEGMENT * (index - 1))
+                return
+            if index == BOUNDS:
+                self._fail()
+                return
+
+        if self.next_bound < BOUNDS:
+            self.code = SEGMENT * self.next_bound
+            self.next_bound += 1
+        elif self.next_bound == BOUNDS:
+            self.code = CODES - 1
+            self.next_bound += 1
+
+    def _fail(self):
+        self.state = State.FAIL
+        self.search_fail = True
+        self.lock = False
+
+    # ------------------------------------------------------------------
+    # SAR
+    # ------------------------------------------------------------------
+
+    def _start_sar(self, base):
+        self.state = State.SAR
+        self.result = base
+        self.bit = SEGMENT // 2
+        self.code = base + self.bit
+        self.timer = DECISION_CYCLES
+
+    def _sar(self, vote):
+        self.timer -= 1
+        if self.timer:
+            return
+        if vote == 0:
+            self.result += self.bit
+        self.bit //= 2
+        if self.bit:
+            self.code = self.result + self.bit
+            self.timer = DECISION_CYCLES
+            return
+        self.lock_code = self.result
+        self._start_tracking(self.result)
+        self._assert_lock()
+        self.lock_pending = False
+
+    # ------------------------------------------------------------------
+    # Tracking
+    # ------------------------------------------------------------------
+
+    def _start_tracking(self, code):
+        self.state = State.TRACK
+        self.center = min(max(code, 0), C_MAX)
+        self.phase = 0
+        self.code = self.center
+        self.vote_low = 0
+        self.stale = True
+        self.interval = 0
+        self.run = 0
+        self.run_up = False
+
+    def _assert_lock(self):
+        self.lock = True
+        if self.lock_cycle is None:
+            self.lock_cycle = self.cycle
+
+    def _track(self, vote):
+        # A pair is c, then c + 1, and it is judged when the result of
+        # c + 1 arrives. Only the last pair of each 2^k is counted.
+        if self.phase:
+            self.vote_low = vote
+            self.phase = 0
+            self.code = self.center
+            return
+
+        self.phase = 1
+        self.code = self.center + 1
+        if self.stale:
+            self.stale = False
+        elif self.interval:
+            self.interval -= 1
+        else:
+            self.interval = (1 << self.update_k) - 1
+            if self.vote_low and vote and self.center != 0:
+                self._move(-1)
+            elif not self.vote_low and not vote and self.center != C_MAX:
+                self._move(1)
+            elif self.vote_low != vote:
+                self.run = 0
+                if self.lock_pending:
+                    self.lock_pending = False
+                    self._assert_lock()
+
+    def _move(self, step):
+        up = step > 0
+        self.run = self.run + 1 if (self.run and up == self.run_up) else 1
+        self.run_up = up
+        self.center += step
+        self.code = self.center + 1
+        # The next pair was applied partly before the move, so it is dropped.
+        self.stale = True
+        if self.lock and (self.run >= LOL_RUN or self.center < GUARD_LOW
+                          or self.center >= GUARD_HIGH):
+            self.lol = True
+            self.lock = False
+            if self.auto_relock:
+                self._start_wait()
