@@ -10,6 +10,7 @@ CORNER ?= tt_1p20V_27C
 all: cosim
 
 include mk/logic.mk
+include mk/tb.mk
 
 # ----------------------------------------------------------------------
 # Tests

@@ -22,6 +22,7 @@ RESET_SYNC_CYCLES = 2
 STARTUP_CYCLES    = 8
 DECISION_CYCLES   = 2
 LOL_RUN           = 8
+LOL_INVERTED      = 4
 
 
 # ======================================================================
@@ -64,6 +65,7 @@ class Controller:
         self.center = preset_code
         self.phase = 0
         self.lock_pending = False
+        self.inverted = 0
 
     # ------------------------------------------------------------------
     # Register actions
@@ -186,6 +188,7 @@ class Controller:
         self.interval = 0
         self.run = 0
         self.run_up = False
+        self.inverted = 0
 
     def _assert_lock(self):
         self.lock = True
@@ -210,14 +213,27 @@ class Controller:
         else:
             self.interval = (1 << self.update_k) - 1
             if self.vote_low and vote and self.center != 0:
+                self.inverted = 0
                 self._move(-1)
             elif not self.vote_low and not vote and self.center != C_MAX:
+                self.inverted = 0
                 self._move(1)
-            elif self.vote_low != vote:
+            elif not self.vote_low and vote:
                 self.run = 0
+                self.inverted = 0
                 if self.lock_pending:
                     self.lock_pending = False
                     self._assert_lock()
+            elif self.vote_low and not vote:
+                # c late and c + 1 early is a half-period point. No move is
+                # safe there, and a restore that has not locked is flagged too.
+                self.run = 0
+                self.inverted += 1
+                if self.inverted == LOL_INVERTED:
+                    self.inverted = 0
+                    self._lose_lock()
+            else:
+                self.inverted = 0
 
     def _move(self, step):
         up = step > 0
@@ -229,7 +245,11 @@ class Controller:
         self.stale = True
         if self.lock and (self.run >= LOL_RUN or self.center < GUARD_LOW
                           or self.center >= GUARD_HIGH):
-            self.lol = True
-            self.lock = False
-            if self.auto_relock:
-                self._start_wait()
+            self._lose_lock()
+
+    def _lose_lock(self):
+        self.lol = True
+        self.lock = False
+        self.lock_pending = False
+        if self.auto_relock:
+            self._start_wait()

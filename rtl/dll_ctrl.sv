@@ -54,13 +54,14 @@ module dll_ctrl (
   localparam logic [2:0] ADDR_LOCKCODE = 3'd4;
   localparam logic [2:0] ADDR_CLEAR    = 3'd5;
 
-  localparam logic [2:0] WAIT_LAST  = 3'd7;    // 8 logic cycles
-  localparam logic [4:0] SCAN_TOP   = 5'd15;   // bounds 0, 16, ..., 240, then 255
-  localparam logic [4:0] SCAN_LAST  = 5'd16;
-  localparam logic [7:0] GUARD_LOW  = 8'd16;   // two coarse steps
-  localparam logic [7:0] GUARD_HIGH = 8'd240;
-  localparam logic [7:0] C_MAX      = 8'd254;  // c + 1 must fit in 8 bits
-  localparam logic [3:0] RUN_LIMIT  = 4'd8;
+  localparam logic [2:0] WAIT_LAST     = 3'd7;    // 8 logic cycles
+  localparam logic [4:0] SCAN_TOP      = 5'd15;   // bounds 0, 16, ..., 240, then 255
+  localparam logic [4:0] SCAN_LAST     = 5'd16;
+  localparam logic [7:0] GUARD_LOW     = 8'd16;   // two coarse steps
+  localparam logic [7:0] GUARD_HIGH    = 8'd240;
+  localparam logic [7:0] C_MAX         = 8'd254;  // c + 1 must fit in 8 bits
+  localparam logic [3:0] RUN_LIMIT     = 4'd8;
+  localparam logic [1:0] INVERTED_LAST = 2'd3;    // four inverted splits
 
   // ====================================================================
   // Reset release
@@ -174,12 +175,14 @@ module dll_ctrl (
   logic [6:0] interval;      // vote pairs left before the next count
   logic [3:0] run;           // moves in a row in one direction
   logic       run_up;
-  logic       lock_pending;  // restore waits for its first split vote
+  logic [1:0] inverted;      // inverted split votes in a row
+  logic       lock_pending;  // restore waits for its first lock split
 
   logic [4:0] bound_index;
   logic [7:0] sar_trial;
   logic [7:0] c_up, c_down;
   logic       both_late, both_early;
+  logic       split_lock, split_inverted;
 
   assign bound_index = step - 5'd1;
   assign sar_trial   = c | (8'd1 << step[1:0]);
@@ -187,6 +190,11 @@ module dll_ctrl (
   assign c_down      = c - 8'd1;
   assign both_late   = vote_low && pd_sync;
   assign both_early  = !vote_low && !pd_sync;
+
+  // pd = 1 means the feedback edge is late. Only c early with c + 1 late
+  // is the one-period point, and the inverted split sits at 0.5 T or 1.5 T.
+  assign split_lock     = !vote_low &&  pd_sync;
+  assign split_inverted =  vote_low && !pd_sync;
 
   always_ff @(posedge clk_logic or negedge rst_sync)
     if (!rst_sync) begin
@@ -202,6 +210,7 @@ module dll_ctrl (
       interval     <= 7'd0;
       run          <= 4'd0;
       run_up       <= 1'b0;
+      inverted     <= 2'd0;
       lock_q       <= 1'b0;
       lock_pending <= 1'b0;
       lock_code    <= 8'd0;
@@ -233,6 +242,7 @@ module dll_ctrl (
         stale        <= 1'b1;
         interval     <= 7'd0;
         run          <= 4'd0;
+        inverted     <= 2'd0;
         lock_q       <= 1'b0;
         lock_pending <= 1'b1;
       end else begin
@@ -301,6 +311,7 @@ module dll_ctrl (
                 stale        <= 1'b1;
                 interval     <= 7'd0;
                 run          <= 4'd0;
+                inverted     <= 2'd0;
               end else begin
                 if (!pd_sync) c <= sar_trial;
                 code <= (pd_sync ? c : sar_trial) | (8'd1 << (step[1:0] - 2'd1));
@@ -326,11 +337,12 @@ module dll_ctrl (
               end else begin
                 interval <= 7'((8'd1 << ctrl_k) - 8'd1);
                 if (both_late && c != 8'd0) begin
-                  c      <= c_down;
-                  code   <= c;
-                  stale  <= 1'b1;
-                  run    <= (!run_up && run != RUN_LIMIT) ? run + 4'd1 : 4'd1;
-                  run_up <= 1'b0;
+                  c        <= c_down;
+                  code     <= c;
+                  stale    <= 1'b1;
+                  run      <= (!run_up && run != RUN_LIMIT) ? run + 4'd1 : 4'd1;
+                  run_up   <= 1'b0;
+                  inverted <= 2'd0;
                   if (lock_q && ((!run_up && run == RUN_LIMIT - 4'd1) || c_down < GUARD_LOW)) begin
                     lock_q  <= 1'b0;
                     lol_q   <= 1'b1;
@@ -340,11 +352,12 @@ module dll_ctrl (
                     end
                   end
                 end else if (both_early && c != C_MAX) begin
-                  c      <= c_up;
-                  code   <= c_up + 8'd1;
-                  stale  <= 1'b1;
-                  run    <= (run_up && run != RUN_LIMIT) ? run + 4'd1 : 4'd1;
-                  run_up <= 1'b1;
+                  c        <= c_up;
+                  code     <= c_up + 8'd1;
+                  stale    <= 1'b1;
+                  run      <= (run_up && run != RUN_LIMIT) ? run + 4'd1 : 4'd1;
+                  run_up   <= 1'b1;
+                  inverted <= 2'd0;
                   if (lock_q && ((run_up && run == RUN_LIMIT - 4'd1) || c_up >= GUARD_HIGH)) begin
                     lock_q  <= 1'b0;
                     lol_q   <= 1'b1;
@@ -353,12 +366,32 @@ module dll_ctrl (
                       step  <= 5'd0;
                     end
                   end
-                end else if (!both_late && !both_early) begin
-                  run <= 4'd0;
+                end else if (split_lock) begin
+                  run      <= 4'd0;
+                  inverted <= 2'd0;
                   if (lock_pending) begin
                     lock_q       <= 1'b1;
                     lock_pending <= 1'b0;
                   end
+                end else if (split_inverted) begin
+                  // No move is safe here, since down from 0.5 T runs to the
+                  // end of the line and up from 1.5 T reaches 2 T. This also
+                  // flags a restore that has not asserted lock yet.
+                  run <= 4'd0;
+                  if (inverted == INVERTED_LAST) begin
+                    inverted     <= 2'd0;
+                    lock_q       <= 1'b0;
+                    lock_pending <= 1'b0;
+                    lol_q        <= 1'b1;
+                    if (ctrl_auto_relock) begin
+                      state <= ST_WAIT;
+                      step  <= 5'd0;
+                    end
+                  end else begin
+                    inverted <= inverted + 2'd1;
+                  end
+                end else begin
+                  inverted <= 2'd0;
                 end
               end
             end
