@@ -4,10 +4,8 @@
 
 LOGIC_RTL     := rtl/dll_ctrl.sv rtl/dll_ctrl_cosim.sv
 LOGIC_COSIM   := build/cosim/dll_ctrl_cosim.so
-LOGIC_PLANT   := build/logic/path_standin.vvp
 LOGIC_DECKS   := build/logic/behavioural
 LOGIC_NGSPICE ?= ngspice
-LOGIC_IVLOG   ?= iverilog
 LOGIC_JOBS    ?= 2
 LOGIC_PYTHON  ?= $(or $(PYTHON),python3)
 
@@ -34,13 +32,7 @@ $(LOGIC_COSIM): $(LOGIC_RTL)
 # Behavioural loop
 # ======================================================================
 
-$(LOGIC_PLANT): benches/behavioural/path_standin.sv
-	mkdir -p $(dir $@)
-	$(LOGIC_IVLOG) -g2012 -o $@ $<
-
-behavioural: $(LOGIC_COSIM) $(LOGIC_PLANT)
+# The closure compiles the Icarus plant into its own folder
+behavioural: $(LOGIC_COSIM)
 	rm -rf $(LOGIC_DECKS)
-	cases=$$($(LOGIC_PYTHON) benches/behavioural/make_deck.py write $(LOGIC_DECKS)) && \
-	printf '%s\n' $$cases | xargs -P $(LOGIC_JOBS) -I{} \
-	    sh -c '$(LOGIC_NGSPICE) -b $(LOGIC_DECKS)/{}.sp > $(LOGIC_DECKS)/{}.log 2>&1'
-	$(LOGIC_PYTHON) benches/behavioural/make_deck.py report $(LOGIC_DECKS)
+	$(LOGIC_PYTHON) benches/behavioural/closure.py $(LOGIC_DECKS) --jobs $(LOGIC_JOBS)
