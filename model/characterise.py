@@ -1,9 +1,10 @@
 # ======================================================================
-# characterise.py  path delays of the analog top per code
+# characterise.py  block decks and the measured loop parameters
 # ======================================================================
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -11,17 +12,40 @@ from pathlib import Path
 
 import numpy as np
 
-from dll_model import Params
 from measure import MeasureError, crossings, differential_crossings, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "dll_analog.spice"
 
-CK_SWING = 0.2
-CK_EDGE = 50e-12
+CK_CM          = 0.6
+CK_SWING       = 0.2
+CK_EDGE        = 50e-12
 CK_SOURCE_OHMS = 50
-DQ_LOAD = 1e-12
-STEPS_PER_CK = 50
+CK_START       = 0.2e-9
+DQ_LOAD        = 1e-12
+STEPS_PER_CK   = 200           # maximum time step of the block decks, a CK over this
+
+STAGES         = 32
+FINE_STEPS     = 8
+CODES          = STAGES * FINE_STEPS
+
+# Until the regulator cell exists, pi and line sit on a source this far
+# below vdd, the middle of the regulator's planned drop at ss.
+VDLL_DROP      = 0.070
+
+# Source stepping finds the operating point of the block decks, where gmin
+# stepping fails on the line. A deck whose operating point fails from a
+# finished run's is run again from scratch, then with ngspice's defaults.
+SIM_OPTIONS      = "gminsteps=0"
+OP_LADDER        = ((True, SIM_OPTIONS), (False, SIM_OPTIONS), (False, ""))
+REFERENCE_COARSE = 4           # static code of the reference and drift runs
+TEMP_ENDS        = (-40.0, 105.0)
+SUPPLY_STEP      = 0.020
+DRIVER_EDGE      = 50e-12      # code source edges into the kit drivers
+DRIVER_LEAD      = 60e-12      # source edge start before the pin should switch
+CHANGE_GUARD     = 40e-12
+
+IP_CELLS = ("bias", "vreg", "rx", "pi", "line", "retime", "dqdrv", "repdrv", "pd", "div8")
 
 
 class SimulationError(RuntimeError):
@@ -69,7 +93,7 @@ def corner_from_environment():
 # ----------------------------------------------------------------------
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-BENCH_KIT_CELLS = ["sg13g2_buf_1", "sg13g2_dfrbpq_1"]
+BENCH_KIT_CELLS = ["sg13g2_buf_1", "sg13g2_dfrbpq_1", "sg13g2_inv_1", "sg13g2_inv_4", "sg13g2_tiehi", "sg13g2_tielo"]
 
 
 def kit_cells(corner):
@@ -88,9 +112,11 @@ def kit_cells(corner):
     return path
 
 
-def deck_head(corner, title):
-    return [f"* {title}", f".include \"{corner.header}\"", f".include \"{corner.netlist}\"",
-            f".include \"{kit_cells(corner)}\"", f".include \"{TOP}\""]
+def deck_head(corner, title, header=None, top=True):
+    header = corner.header if header is None else header
+    lines = [f"* {title}", f".include \"{header}\"", f".include \"{corner.netlist}\"",
+             f".include \"{kit_cells(corner)}\""]
+    return lines + ([f".include \"{TOP}\""] if top else [])
 
 
 def pwl(points):
@@ -118,11 +144,11 @@ def ck_lines(edges, cm):
             f"rckp ckp_src ckp {CK_SOURCE_OHMS}", f"rckn ckn_src ckn {CK_SOURCE_OHMS}"]
 
 
-def running_ck_lines(period, cm=0.6):
+def running_ck_lines(period, cm=CK_CM, delay=0.0):
     """A running 50 % CK pair through the source resistors."""
     high = f"{period / 2 - CK_EDGE:.6e}"
-    return [f"vckp ckp_src 0 pulse({cm - CK_SWING:g} {cm + CK_SWING:g} 0 {CK_EDGE:g} {CK_EDGE:g} {high} {period:.6e})",
-            f"vckn ckn_src 0 pulse({cm + CK_SWING:g} {cm - CK_SWING:g} 0 {CK_EDGE:g} {CK_EDGE:g} {high} {period:.6e})",
+    return [f"vckp ckp_src 0 pulse({cm - CK_SWING:g} {cm + CK_SWING:g} {delay:.6e} {CK_EDGE:g} {CK_EDGE:g} {high} {period:.6e})",
+            f"vckn ckn_src 0 pulse({cm + CK_SWING:g} {cm - CK_SWING:g} {delay:.6e} {CK_EDGE:g} {CK_EDGE:g} {high} {period:.6e})",
             f"rckp ckp_src ckp {CK_SOURCE_OHMS}", f"rckn ckn_src ckn {CK_SOURCE_OHMS}"]
 
 
@@ -156,11 +182,6 @@ def top_instance(supply="vdda"):
             "xclkload clk_logic_buf clk_logic vdd 0 sg13g2_buf_1"]
 
 
-PROBES = ["v(ckp)", "v(ckn)", "v(xdll.rxclk)", "v(xdll.linein)", "v(xdll.dllclk)", "v(dq)",
-          "v(xdll.repp)", "v(xdll.repn)", "v(xdll.fbclk)"]
-NAMES = ["ckp", "ckn", "rxclk", "linein", "dllclk", "dq", "repp", "repn", "fbclk"]
-
-
 def read_probes(path, names):
     """wrdata columns under short names, in the order they were written."""
     waves = read_wrdata(path, single_scale=True)
@@ -189,71 +210,348 @@ def run(deck_text, folder, stem, minutes=30):
     return log
 
 
-# ----------------------------------------------------------------------
-# Line delays on isolated pulses
-# ----------------------------------------------------------------------
+# ======================================================================
+# Block decks
+# ======================================================================
 
-# Each code is measured on a lone CK pulse, far enough from the next that
-# every edge has left the line, so the one-period ambiguity of a running
-# clock cannot alias a long delay. The pulse before loads the code into
-# retime on its falling edge, as in the running loop. The replica driver
-# is AC-coupled and needs a 50 % clock, so it is measured apart.
-
-@dataclass
-class LineDelays:
-    code: int
-    t_rx: float
-    t_pi_line: float
-    t_dqdrv: float
+def subckt_ports(text, name):
+    """Port names of a subcircuit in netlist text, or None."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?im)^\.subckt\s+{name}\s+([^\n]*)$", joined)
+    if not match:
+        return None
+    return [port.lower() for port in match.group(1).split() if "=" not in port]
 
 
-def pulse_delays(corner, codes, stem, width=0.8333e-9, spacing=10e-9, vdd=None, cm=0.6, tmax=None):
-    vdd = corner.vdd if vdd is None else vdd
-    tmax = 2 * width / STEPS_PER_CK if tmax is None else tmax
-    first = 2e-9
-    starts = [first + index * spacing for index in range(len(codes) + 1)]
-    edges = [edge for start in starts for edge in ((start, 1), (start + width, 0))]
-    schedule = [(0.0, codes[0])] + [(starts[index] - spacing / 2, code) for index, code in enumerate(codes) if index]
-    stop = starts[-1] + spacing
-    lines = deck_head(corner, f"line delays {stem}")
-    lines += [f"vdda vdda 0 {vdd:g}", f"vdd vdd 0 {vdd:g}", f"vrstb rstb 0 {vdd:g}"]
-    lines += ck_lines(edges, cm) + code_lines(schedule, vdd) + top_instance()
-    lines += CONTROL_HEAD + [f"tran 5p {stop:.4e} 0 {tmax:.3e}", f"wrdata {stem}.txt {' '.join(PROBES)}", ".endc", ".end"]
-    run("\n".join(lines) + "\n", corner.folder, stem)
-    waves = read_probes(corner.folder / f"{stem}.txt", NAMES)
-    return [delays_of_pulse(waves, start, spacing, vdd, code) for start, code in zip(starts[1:], codes)]
+def instance(name, cell, ports, nets):
+    """An instance line that connects each port to the deck net of the same name."""
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise SimulationError(f"cell {cell} has ports {missing} that the block decks do not know")
+    return f"{name} {' '.join(nets[port] for port in ports)} {cell}"
 
 
-def _first_after(edges, time, limit):
-    later = edges[(edges >= time) & (edges < limit)]
-    if later.size == 0:
-        raise MeasureError(f"no edge between {time * 1e9:.3f} and {limit * 1e9:.3f} ns")
-    return float(later[0])
+@dataclass(frozen=True)
+class Condition:
+    name: str
+    temp: float
+    vdd: float
 
 
-def delays_of_pulse(waves, start, spacing, vdd, code):
-    half = vdd / 2
+def condition_header(corner, condition):
+    """The corner's header, with the condition's temperature."""
+    if condition.temp == corner.temp:
+        return corner.header
+    text = corner.header.read_text()
+    if not re.search(r"(?im)^\.temp\s", text):
+        raise SimulationError(f"{corner.header}: no .temp line to change")
+    path = corner.folder / f"header_{condition.name}.spice"
+    path.write_text(re.sub(r"(?im)^\.temp\s.*$", f".temp {condition.temp:g}", text))
+    return path
+
+
+def supply_lines(corner, vdd):
+    """Supplies, bias and the pi and line supply; returns (lines, regulated)."""
+    text = corner.netlist.read_text()
+    nets = {"vdd": "vdd", "vss": "0", "vdll": "vdll", "pbias": "pbias", "nbias": "nbias", "pbiasl": "pbiasl"}
+    bias = subckt_ports(text, "bias")
+    if bias is None:
+        raise SimulationError(f"{corner.netlist}: no bias cell")
+    lines = [f"vdd vdd 0 {vdd:.6g}", instance("xbias", "bias", bias, nets)]
+    if "pbiasl" not in bias:
+        lines.append("vpbiasl pbias pbiasl 0")
+    vreg = subckt_ports(text, "vreg")
+    if vreg:
+        lines.append(instance("xvreg", "vreg", vreg, nets))
+    else:
+        lines += ["* no regulator cell yet: pi and line take a source at vdd - 70 mV",
+                  f"vvdll vdll 0 {vdd - VDLL_DROP:.6g}"]
+    lines.append(f".nodeset v(nbias)=0.45 v(pbias)={vdd - 0.58:.6g}")
+    return lines, bool(vreg)
+
+
+def top_loads(nets):
+    """Wire loads and dummy gates of the analog top on nets that a block deck has."""
+    text = re.sub(r"\n\+", " ", TOP.read_text())
+    match = re.search(r"(?ims)^\.subckt\s+dll_analog\b.*?$(.*?)^\.ends", text)
+    if not match:
+        raise SimulationError(f"{TOP}: no dll_analog subcircuit")
+    known = {net: net for net in nets}
+    known["vss"] = "0"
+    lines = []
+    for line in match.group(1).splitlines():
+        tokens = line.split("$")[0].split(";")[0].split()
+        if not tokens or tokens[0].startswith("*") or tokens[0][0].lower() not in "cxr":
+            continue
+        if tokens[0][0].lower() == "x":
+            plain = [token for token in tokens[1:] if "=" not in token]
+            cell = plain[-1].lower()
+            if cell in IP_CELLS:
+                continue
+            nodes = plain[:-1]
+        else:
+            nodes = tokens[1:3]
+        if all(node.lower() in known for node in nodes):
+            mapped = [known[node.lower()] for node in nodes]
+            lines.append(" ".join([f"{tokens[0]}_top"] + mapped + tokens[1 + len(nodes):]))
+    return lines
+
+
+def fine_levels(code):
+    return [int(bit < code % FINE_STEPS) for bit in range(FINE_STEPS - 1)]
+
+
+def sel_levels(code):
+    return [int(stage == code // FINE_STEPS) for stage in range(STAGES)]
+
+
+def code_pin_lines(codes, sel_times, fine_times, vdd):
+    """sel and fine pins from kit inverters, one code for each CK rising edge.
+
+    A pin that never changes is tied to a kit tie cell. sel_times[n] and
+    fine_times[n] are the times at which the pins of edge n's code switch.
+    """
+    lines = ["xtiehi code_high vdd 0 sg13g2_tiehi", "xtielo code_low vdd 0 sg13g2_tielo"]
+    pins = [(f"sel{stage}", [sel_levels(code)[stage] for code in codes], sel_times) for stage in range(STAGES)]
+    pins += [(f"fine{bit}", [fine_levels(code)[bit] for code in codes], fine_times) for bit in range(FINE_STEPS - 1)]
+    for pin, levels, times in pins:
+        if len(set(levels)) == 1:
+            lines.append(f"v{pin}_tie {pin} {'code_high' if levels[0] else 'code_low'} 0")
+            continue
+        # The driver inverts, so its source carries the complement.
+        points = [(0.0, (1 - levels[0]) * vdd)]
+        for index in range(1, len(levels)):
+            if levels[index] != levels[index - 1]:
+                start = times[index] - DRIVER_LEAD
+                points += [(start, (1 - levels[index - 1]) * vdd), (start + DRIVER_EDGE, (1 - levels[index]) * vdd)]
+        lines += [f"v{pin}_src {pin}_src 0 {pwl(points)}", f"x{pin}_drv {pin} {pin}_src vdd 0 sg13g2_inv_1"]
+    return lines
+
+
+BLOCK_NETS = ["vdd", "vdll", "pbias", "nbias", "pbiasl", "ckp", "ckn", "rxclk", "rxclk_b", "linein", "dllclk",
+              "dq", "repp", "repn", "fbclk", "fbclk_b", "pdq", "clk_logic"]
+
+
+def path_blocks():
+    """The forward path and the replica, each block loaded as in the analog top."""
+    sel = " ".join(f"sel{stage}" for stage in range(STAGES))
+    fine = " ".join(f"fine{bit}" for bit in range(FINE_STEPS - 1))
+    lines = ["xrx    ckp ckn rxclk rxclk_b pbias nbias vdd 0 rx",
+             f"xpi    rxclk {fine} linein pbiasl nbias vdll 0 pi",
+             f"xline  linein {sel} dllclk pbiasl nbias vdll 0 line",
+             "xdq    dllclk dq vdd 0 dqdrv",
+             f"cdq    dq 0 {DQ_LOAD:g}",
+             "xrep   dllclk ckp ckn repp repn vdd 0 repdrv",
+             "xrxr   repp repn fbclk fbclk_b pbias nbias vdd 0 rx",
+             "xpd    rxclk fbclk pdq vdd 0 pd",
+             "xdiv   rxclk_b vdd clk_logic vdd 0 div8",
+             "xpdload pdq_buf pdq vdd 0 sg13g2_buf_1",
+             "xclkload clk_logic_buf clk_logic vdd 0 sg13g2_buf_1",
+             "* retime's clock input on linein, a kit inverter as in that cell",
+             "xretimeload retime_sample linein vdd 0 sg13g2_inv_4"]
+    return lines + top_loads(BLOCK_NETS)
+
+
+PATH_PROBES = ["ckp", "ckn", "rxclk", "linein", "dllclk", "dq", "repp", "repn", "fbclk", "vdll"]
+
+
+def operating_point(log):
+    """Node voltages of the initial transient solution that ngspice printed in a log."""
+    text = Path(log).read_text(errors="replace")
+    start = text.find("Initial Transient Solution")
+    if start < 0:
+        raise SimulationError(f"{log}: no initial transient solution")
+    voltages = {}
+    for line in text[start:].splitlines()[5:]:
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            break
+        try:
+            value = float(fields[1])
+        except ValueError:
+            break
+        if "#" not in fields[0]:
+            voltages[fields[0]] = value
+    if not voltages:
+        raise SimulationError(f"{log}: the initial transient solution is empty")
+    return voltages
+
+
+def path_deck(corner, condition, period, codes, sel_times, fine_times, stop, probes, stem,
+              precharge=None, stops=(), tail=0.0, start=None, options=SIM_OPTIONS):
+    """One running-clock deck of the forward path and replica.
+
+    With stops, the run halts at each ngspice stop condition in turn and
+    ends tail after the last; stop is then only the longest it may run.
+    """
+    vdd = condition.vdd
+    lines = deck_head(corner, f"block characterisation, {condition.name}, {stem}",
+                      condition_header(corner, condition), top=False)
+    lines += [f".options {options}"]
+    supply, _ = supply_lines(corner, vdd)
+    lines += supply + running_ck_lines(period, delay=CK_START) + path_blocks()
+    lines += code_pin_lines(codes, sel_times, fine_times, vdd)
+    if start:
+        # A finished run's operating point, scaled to this supply, saves the
+        # source stepping, which took about 1,200 Newton iterations here.
+        held = {"vdd", "vdll", "ckp_src", "ckn_src"} | ({"repp", "repn"} if precharge else set())
+        scale = vdd / start["vdd"]
+        lines += [f".nodeset v({node})={value * scale:.6g}" for node, value in start.items()
+                  if node not in held and not node.endswith("_src")]
+    if precharge:
+        # The replica driver's coupling settles over tens of ns. Its outputs
+        # start from the levels that the reference run found, so a short run is settled.
+        lines.append(f".ic v(repp)={precharge[0]:.6g} v(repn)={precharge[1]:.6g}")
+    step = period / STEPS_PER_CK
+    lines += [f"* maximum step {STEPS_PER_CK} a CK: {step * 1e12:.2f} ps"] + CONTROL_HEAD
+    if stops:
+        lines += [stops[0], f"tran 1p {stop:.6e} 0 {step:.4e}"]
+        for condition_line in stops[1:]:
+            lines += ["delete all", condition_line, "resume"]
+        lines += ["delete all", "let t_last = time[length(time)-1]", f"let t_end = t_last + {tail:.6e}",
+                  "stop when time > $&t_end", "resume"]
+    else:
+        lines.append(f"tran 1p {stop:.6e} 0 {step:.4e}")
+    lines += [f"wrdata {stem}.txt {' '.join(f'v({probe})' for probe in probes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_path(corner, stem, build, start=None):
+    """Runs a path deck built by build(start, options), stepping down OP_LADDER while its operating point fails."""
+    ladder = [(use, options) for use, options in OP_LADDER if start or not use]
+    for number, (use, options) in enumerate(ladder):
+        try:
+            return run(build(start if use else None, options), corner.folder, stem)
+        except SimulationError as error:
+            text = (corner.folder / f"{stem}.log").read_text(errors="replace")
+            if number == len(ladder) - 1 or "operating point" not in text:
+                raise error
+
+
+# ======================================================================
+# Edge analysis
+# ======================================================================
+
+def chain(start, stop, count, lower, upper, what):
+    """Delays from the n-th start edge to the n-th stop edge after the first start."""
+    later = stop[stop > start[0]]
+    if start.size < count or later.size < count:
+        raise MeasureError(f"{what}: {min(start.size, later.size)} edges, need {count}")
+    delays = later[:count] - start[:count]
+    bad = np.flatnonzero((delays <= lower) | (delays >= upper))
+    if bad.size:
+        raise MeasureError(f"{what}: delay of edge {bad[0]} is {delays[bad[0]] * 1e12:.1f} ps, "
+                           f"outside {lower * 1e12:.0f} to {upper * 1e12:.0f} ps")
+    return delays
+
+
+@dataclass(frozen=True)
+class PathEdges:
+    """Edge times of one path deck, for one polarity of the CK edge.
+
+    Index n is the n-th CK edge of that polarity from the start of the run.
+    """
+    ck: np.ndarray
+    rxclk: np.ndarray
+    linein: np.ndarray
+    dllclk: np.ndarray
+    dq: np.ndarray
+
+
+def path_edges(waves, vdd, vdll, period, count, polarity):
+    """The first count edges of the forward path, paired by counting from the first CK edge."""
     time = waves["ckp"].time
-    ck = differential_crossings(time, waves["ckp"].value, waves["ckn"].value, "rising")
-    rising = {name: crossings(time, waves[name].value, half, "rising") for name in ("rxclk", "dllclk", "dq")}
-    limit = start + spacing * 0.9
-    t_ck = _first_after(ck, start - 0.1e-9, limit)
-    t_rxclk = _first_after(rising["rxclk"], t_ck, limit)
-    t_dllclk = _first_after(rising["dllclk"], t_rxclk, limit)
-    t_dq = _first_after(rising["dq"], t_dllclk, limit)
-    return LineDelays(code, t_rxclk - t_ck, t_dllclk - t_rxclk, t_dq - t_dllclk)
+    ck = differential_crossings(time, waves["ckp"].value, waves["ckn"].value, polarity)
+    ck = ck[ck > CK_START]
+    rxclk = crossings(time, waves["rxclk"].value, vdd / 2, polarity, minimum=0)
+    linein = crossings(time, waves["linein"].value, vdll / 2, polarity, minimum=0)
+    dllclk = crossings(time, waves["dllclk"].value, vdll / 2, polarity, minimum=0)
+    dq = crossings(time, waves["dq"].value, vdd / 2, polarity, minimum=0)
+    t_rx = chain(ck, rxclk, count, 0, period / 2, f"rx {polarity}")
+    rx_edges = ck[:count] + t_rx
+    t_pi = chain(rx_edges, linein, count, 0, period, f"pi {polarity}")
+    li_edges = rx_edges + t_pi
+    t_line = chain(li_edges, dllclk, count, 0, 40e-9, f"line {polarity}")
+    dl_edges = li_edges + t_line
+    t_dq = chain(dl_edges, dq, count, 0, period / 2, f"dqdrv {polarity}")
+    return PathEdges(ck[:count], rx_edges, li_edges, dl_edges, dl_edges + t_dq)
 
 
-# ----------------------------------------------------------------------
-# Replica delays on a running clock
-# ----------------------------------------------------------------------
-
-REPLICA_SETTLE = 45e-9     # five time constants of the replica coupling
-REPLICA_CYCLES = 6
+REPLICA_PLATEAU = 0.15         # of a CK period before a replica crossing
+REPLICA_SLOPE   = 5e-12
 
 
-@dataclass
+def replica_edge(waves, vdd, period, dllclk_edge, duty, polarity):
+    """(t_repdrv, t_rx', offset) of one dllclk edge, the replica crossing moved to its settled place.
+
+    The replica outputs are AC coupled, and in a short run they still carry
+    part of their start-up offset. A settled differential swings as far
+    below its mean before a rising crossing as above it before the falling
+    one of the same cycle, apart from the duty term, so the mean of the
+    two plateaus less that term is the offset, and the crossing moves by
+    offset over slope.
+    """
+    time = waves["repp"].time
+    diff = waves["repp"].value - waves["repn"].value
+    other = "falling" if polarity == "rising" else "rising"
+    found = differential_crossings(time, waves["repp"].value, waves["repn"].value, polarity, minimum=0)
+    opposite = differential_crossings(time, waves["repp"].value, waves["repn"].value, other, minimum=0)
+    later = found[(found > dllclk_edge) & (found < dllclk_edge + period / 2)]
+    if later.size == 0:
+        raise MeasureError(f"repdrv {polarity}: no replica crossing within half a period of dllclk")
+    crossing = float(later[0])
+    # The partner is the other crossing of the same CK cycle.
+    if polarity == "rising":
+        near = opposite[(opposite > crossing) & (opposite < crossing + 0.9 * period)]
+    else:
+        near = opposite[(opposite < crossing) & (opposite > crossing - 0.9 * period)][::-1]
+    if near.size == 0:
+        raise MeasureError(f"repdrv {polarity}: no opposite replica crossing in the same cycle")
+    partner = float(near[0])
+    here = float(np.interp(crossing - REPLICA_PLATEAU * period, time, diff))
+    there = float(np.interp(partner - REPLICA_PLATEAU * period, time, diff))
+    jump = float(np.interp(crossing + REPLICA_PLATEAU * period, time, diff)) - here
+    slope = (np.interp(crossing + REPLICA_SLOPE, time, diff) - np.interp(crossing - REPLICA_SLOPE, time, diff)) \
+        / (2 * REPLICA_SLOPE)
+    low, high = (here, there) if polarity == "rising" else (there, here)
+    offset = (low + high) / 2 - abs(jump) * (0.5 - duty)
+    settled = crossing + offset / slope
+    fbclk = crossings(time, waves["fbclk"].value, vdd / 2, polarity, minimum=0)
+    fbclk = fbclk[(fbclk > crossing) & (fbclk < crossing + period / 2)]
+    if fbclk.size == 0:
+        raise MeasureError(f"rx' {polarity}: no fbclk edge within half a period of the replica crossing")
+    return settled - dllclk_edge, float(fbclk[0]) - crossing, offset
+
+
+def stage_times(waves, vdll, start, stages, period, polarity):
+    """Crossing times of y[stages[0]] down to y[stages[-1]] for one edge that entered the line at start.
+
+    Each node's crossing is looked for from a quarter period before the
+    crossing of the node above it, so a stage that is bypassed shows as a
+    delay near zero and not as a missing edge.
+    """
+    edge = "falling" if polarity == "rising" else "rising"
+    times, last = [], start
+    for stage in stages:
+        node = waves[f"y{stage}"]
+        found = crossings(node.time, node.value, vdll / 2, edge, minimum=0)
+        found = found[found > last - period / 4]
+        if found.size == 0 or found[0] - last > period / 2:
+            raise MeasureError(f"no {edge} edge on y{stage} within half a period of the stage above")
+        last = float(found[0])
+        times.append(last)
+    return np.array(times)
+
+
+# ======================================================================
+# Runs
+# ======================================================================
+
+@dataclass(frozen=True)
 class ReplicaDelays:
+    """CK to rxclk, dllclk to DQ, dllclk to the replica crossing, and on to fbclk."""
     t_rx: float
     t_dqdrv: float
     t_repdrv: float
@@ -264,99 +562,553 @@ class ReplicaDelays:
         return (self.t_rx - self.t_rxr) + (self.t_dqdrv - self.t_repdrv)
 
 
-def _mean_delay(start_edges, stop_edges, period, what):
-    """Mean delay from each start edge to the next stop edge, within one period."""
-    delays = []
-    for edge in start_edges:
-        later = stop_edges[(stop_edges >= edge) & (stop_edges < edge + period)]
-        if later.size == 0:
-            raise MeasureError(f"{what}: no edge within a period of {edge * 1e9:.3f} ns")
-        delays.append(later[0] - edge)
+# ----------------------------------------------------------------------
+# Static runs
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class StaticRun:
+    """The first CK edge of a run at the static code REFERENCE_COARSE * 8, in s.
+
+    line runs from linein to dllclk, entry from linein to the entry stage's
+    output, stage is the mean delay of the stages between the entry and
+    stage 1, which drives the larger output NAND. The falling fields, swing
+    and settle (the replica outputs' step and decay time constant after the
+    first edge, for precharging) hold only in a run that went on past the
+    falling edge, the replica fields only in a precharged run, with the
+    differential offset that their crossing was corrected for, in V. start
+    is the run's operating point.
+    """
+    condition: Condition
+    t_rx: float
+    t_pi: float
+    line: float
+    entry: float
+    stage: float
+    t_dqdrv: float
+    vdll: float
+    start: dict = field(repr=False, default_factory=dict)
+    t_rx_fall: float = float("nan")
+    t_pi_fall: float = float("nan")
+    swing: float = float("nan")
+    settle: float = float("nan")
+    t_repdrv: float = float("nan")
+    t_rxr: float = float("nan")
+    replica_offset: float = float("nan")
+
+    @property
+    def replica(self):
+        return ReplicaDelays(self.t_rx, self.t_dqdrv, self.t_repdrv, self.t_rxr)
+
+
+def static_probes(coarse):
+    return PATH_PROBES + [f"xline.y{stage}" for stage in range(coarse, 0, -1)]
+
+
+def replica_swing(waves, period, dllclk_edge):
+    """Single-ended step of repp at its first rising crossing after a dllclk edge, and its decay time constant."""
+    time, value = waves["repp"].time, waves["repp"].value - CK_CM
+    rise = differential_crossings(time, waves["repp"].value, waves["repn"].value, "rising", minimum=0)
+    fall = differential_crossings(time, waves["repp"].value, waves["repn"].value, "falling", minimum=0)
+    rise = rise[rise > dllclk_edge]
+    if rise.size == 0:
+        raise MeasureError("the replica outputs do not rise after dllclk")
+    rise = rise[0]
+    fall = fall[fall > rise]
+    if fall.size == 0:
+        raise MeasureError("the replica outputs do not fall after their first rise")
+    before = float(np.interp(rise - period / 10, time, value))
+    early, late = rise + period / 8, fall[0] - period / 10
+    after, end = float(np.interp(early, time, value)), float(np.interp(late, time, value))
+    if after * end <= 0 or abs(end) >= abs(after):
+        raise MeasureError("the replica outputs do not decay towards the CK common mode")
+    return after - before, (late - early) / np.log(after / end)
+
+
+def precharge_levels(swing, settle, first_edge):
+    """repp and repn at t = 0 such that they sit at their settled levels when dllclk first rises."""
+    level = swing / 2 * np.exp(first_edge / settle)
+    return CK_CM - level, CK_CM + level
+
+
+def static_run(corner, condition, period, stem, precharge=None, start=None, falling=True):
+    """A rising CK edge at a static code, and the falling one after it if asked, run until the replica answered."""
+    code = REFERENCE_COARSE * FINE_STEPS
+    probes = static_probes(REFERENCE_COARSE)
+    half = condition.vdd / 2
+    node = "fbclk" if precharge else "dq"
+    stops = [f"stop when v({node}) > {half:g}"] + ([f"stop when v({node}) < {half:g}"] if falling else [])
+    log = run_path(corner, stem, lambda start, options: path_deck(
+        corner, condition, period, [code], [0.0], [0.0], CK_START + 12 * period, probes, stem,
+        precharge=precharge, stops=stops, tail=period / 4, start=start, options=options), start)
+    names = PATH_PROBES + [f"y{stage}" for stage in range(REFERENCE_COARSE, 0, -1)]
+    waves = read_probes(corner.folder / f"{stem}.txt", names)
+    vdll = float(np.mean(waves["vdll"].value))
+    rising = path_edges(waves, condition.vdd, vdll, period, 1, "rising")
+    stages = stage_times(waves, vdll, rising.linein[0], range(REFERENCE_COARSE, 0, -1), period, "rising")
+    fields = dict(t_rx=rising.rxclk[0] - rising.ck[0], t_pi=rising.linein[0] - rising.rxclk[0],
+                  line=rising.dllclk[0] - rising.linein[0], entry=stages[0] - rising.linein[0],
+                  stage=(stages[-2] - stages[0]) / (REFERENCE_COARSE - 2),
+                  t_dqdrv=rising.dq[0] - rising.dllclk[0], vdll=vdll)
+    if falling:
+        down = path_edges(waves, condition.vdd, vdll, period, 1, "falling")
+        fields.update(t_rx_fall=down.rxclk[0] - down.ck[0], t_pi_fall=down.linein[0] - down.rxclk[0])
+        if not precharge:
+            fields.update(zip(("swing", "settle"), replica_swing(waves, period, rising.dllclk[0])))
+    if precharge:
+        duty = (down.dllclk[0] - rising.dllclk[0]) / period
+        t_repdrv, t_rxr, offset = replica_edge(waves, condition.vdd, period, rising.dllclk[0], duty, "rising")
+        fields.update(t_repdrv=t_repdrv, t_rxr=t_rxr, replica_offset=offset)
+    return StaticRun(condition, start=operating_point(log), **{key: float(value) for key, value in fields.items()})
+
+
+# ----------------------------------------------------------------------
+# Main run
+# ----------------------------------------------------------------------
+
+# Every measured edge follows an edge of the same code. A starved stage
+# remembers how long ago its last edge passed, and a code that changed
+# every CK moved the stage delays by about 2 ps each at ss and the first
+# fine steps by up to 6 ps at ff. The interpolator shares its bias with
+# the line's stages, so its delay also waits for the line to fill.
+#
+#   code 0, two edges          line input to output at code 0, replica
+#   fine 1 to 7, HOLD each     interpolator and code-0 line at each fine code
+#   coarse 31, two edges       the second passes every stage: entry, stages, exit
+#   coarse 31 until full       interpolator at fine 0 with every stage switching
+
+HOLD = 2
+
+
+@dataclass(frozen=True)
+class Schedule:
+    """Codes of the main run, one for each CK rising edge, and the edges that are measured."""
+    codes: list
+    zero: int           # code 0, replica
+    fine: list          # fine codes 0 to 7 at coarse 0
+    travel: int         # the edge that passes every stage
+    full: int           # coarse 31, fine 0, the line full
+
+
+def main_schedule(period, reference):
+    top = (STAGES - 1) * FINE_STEPS
+    codes = [0, 0] + [fine for fine in range(1, FINE_STEPS) for _ in range(HOLD)] + [top, top]
+    travel = len(codes) - 1
+    line = reference.line + (STAGES - 1 - REFERENCE_COARSE) * reference.stage
+    codes += [top] * int(np.ceil(line / period))
+    fine = [1] + [1 + HOLD * step for step in range(1, FINE_STEPS)]
+    return Schedule(codes, 1, fine, travel, len(codes) - 1)
+
+
+def change_times(codes, period, reference):
+    """Times at which the sel and fine pins of each edge's code should switch.
+
+    fine switches after linein has fallen and before rxclk rises, sel while
+    the entry clock is low. Both windows come from the reference run; where
+    the fine window is shut, the rising edge is kept whole.
+    """
+    sel_times, fine_times = [0.0], [0.0]
+    tree = max(reference.entry - reference.stage, 0.0)
+    for index in range(1, len(codes)):
+        ck_rise = CK_START + index * period + CK_EDGE / 2
+        rx_rise = ck_rise + reference.t_rx
+        rx_fall = ck_rise - period / 2 + reference.t_rx_fall
+        pi_fall = reference.t_pi_fall + (codes[index - 1] % FINE_STEPS) * reference.stage / FINE_STEPS
+        pi_rise = reference.t_pi + (codes[index] % FINE_STEPS) * reference.stage / FINE_STEPS
+        linein_fall, linein_rise = rx_fall + pi_fall, rx_rise + pi_rise
+        sel_times.append((linein_fall + linein_rise) / 2 + tree)
+        if rx_rise - linein_fall > 2 * CHANGE_GUARD:
+            fine_times.append((linein_fall + rx_rise) / 2)
+        else:
+            fine_times.append(rx_rise - CHANGE_GUARD)
+    return sel_times, fine_times
+
+
+def switch_delay(waves, vdd, pin, planned, polarity):
+    """Mean time from the planned switching times to the pin's own crossings."""
+    found = crossings(waves[pin].time, waves[pin].value, vdd / 2, polarity, minimum=0)
+    delays = [found[found > time - DRIVER_LEAD][0] - time for time in planned
+              if np.any(found > time - DRIVER_LEAD)]
     if not delays:
-        raise MeasureError(f"{what}: no edges in the window")
+        raise MeasureError(f"{pin}: no {polarity} switch seen")
     return float(np.mean(delays))
 
 
-def replica_delays(corner, period, stem, code=0, vdd=None, cm=0.6):
-    vdd = corner.vdd if vdd is None else vdd
-    stop = REPLICA_SETTLE + (REPLICA_CYCLES + 1) * period
-    lines = deck_head(corner, f"replica delays {stem}")
-    lines += [f"vdda vdda 0 {vdd:g}", f"vdd vdd 0 {vdd:g}", f"vrstb rstb 0 {vdd:g}"]
-    lines += running_ck_lines(period, cm) + code_lines([(0.0, code)], vdd) + top_instance()
-    lines += CONTROL_HEAD + [f"tran 5p {stop:.4e} 0 {period / STEPS_PER_CK:.3e}", f"wrdata {stem}.txt {' '.join(PROBES)}",
-              ".endc", ".end"]
-    run("\n".join(lines) + "\n", corner.folder, stem)
-    waves = read_probes(corner.folder / f"{stem}.txt", NAMES)
-    time = waves["ckp"].time
-    half = vdd / 2
-    window = (REPLICA_SETTLE, REPLICA_SETTLE + REPLICA_CYCLES * period)
-    ck = differential_crossings(time, waves["ckp"].value, waves["ckn"].value, "rising")
-    rep = differential_crossings(time, waves["repp"].value, waves["repn"].value, "rising")
-    rising = {name: crossings(time, waves[name].value, half, "rising") for name in ("rxclk", "dllclk", "dq", "fbclk")}
+@dataclass(frozen=True)
+class LineRun:
+    """Steady-code delays of the main run at the corner, in s.
 
-    def inside(edges):
-        return edges[(edges >= window[0]) & (edges < window[1])]
-
-    return ReplicaDelays(_mean_delay(inside(ck), rising["rxclk"], period, "rx"),
-                         _mean_delay(inside(rising["dllclk"]), rising["dq"], period, "dqdrv"),
-                         _mean_delay(inside(rising["dllclk"]), rep, period, "repdrv"),
-                         _mean_delay(inside(rep), rising["fbclk"], period, "rx'"))
-
-
-# ----------------------------------------------------------------------
-# Line summary
-# ----------------------------------------------------------------------
-
-RANGE_CODES = [0, 8, 16, 128, 129, 130, 131, 132, 133, 134, 135, 136, 240, 248, 255]
-MODEL_CODES = [0, 8, 16, 32, 64, 128, 129, 130, 131, 132, 133, 134, 135, 136, 248]
-
-
-@dataclass
-class LineSummary:
-    delays: dict
+    pi_rise and pi_fall hold rxclk to linein and zero_rise and zero_fall
+    linein to dllclk for fine codes 0 to 7 at coarse 0. pi_full is the
+    interpolator at code 248 once every stage of the line switches. entry
+    runs from linein to y31, stage[i - 1] from y[i + 1] to y[i] for i = 1
+    to 30, and exit from y1 to dllclk, all on the edge that entered at
+    stage 31. replica_offset is the differential offset, in V, that the
+    replica crossing was corrected for. falling_clean counts falling edges
+    whose code held while they crossed; the others are NaN.
+    """
+    pi_rise: np.ndarray
+    pi_fall: np.ndarray
+    pi_full: float
+    pi_full_fall: float
+    zero_rise: np.ndarray
+    zero_fall: np.ndarray
+    entry_rise: float
+    entry_fall: float
+    stage_rise: np.ndarray
+    stage_fall: np.ndarray
+    exit_rise: float
+    exit_fall: float
     replica: ReplicaDelays
+    replica_fall: ReplicaDelays
+    replica_offset: float
+    falling_clean: int
+    vdll: float
 
-    def loop(self, code):
-        return self.delays[code].t_pi_line + self.replica.t_repdrv + self.replica.t_rxr
+    def line(self, edge="rise"):
+        """linein to dllclk of every coarse code at fine 0, from the code 0 path and the stage delays."""
+        zero, entry, stage, last = ((self.zero_rise, self.entry_rise, self.stage_rise, self.exit_rise) if edge == "rise"
+                                    else (self.zero_fall, self.entry_fall, self.stage_fall, self.exit_fall))
+        below = np.concatenate(([0.0], np.cumsum(stage)))
+        return np.concatenate(([zero[0]], entry + below + last))
 
-    def forward(self, code):
-        return self.replica.t_rx + self.delays[code].t_pi_line + self.replica.t_dqdrv
+    def path(self, edge="rise"):
+        """rxclk to dllclk by coarse and fine code, 32 by 8.
 
-    @property
-    def coarse_step(self):
-        return (self.loop(248) - self.loop(0)) / 31
-
-    @property
-    def fine_steps(self):
-        return np.diff([self.loop(code) for code in range(128, 137)])
-
-    def spare_low(self, period):
-        return (period - self.loop(0)) / self.coarse_step
-
-    def spare_high(self, period):
-        return (self.loop(255) - period) / self.coarse_step
+        The fine codes are measured at coarse 0, where the line's input tree
+        answers each one as it does at every coarse code. The interpolator
+        shares its bias with the line's stages and slows or speeds as more
+        of them switch, so its change from coarse 0 to the full line is
+        spread in proportion to the coarse code.
+        """
+        pi, zero, full = ((self.pi_rise, self.zero_rise, self.pi_full) if edge == "rise"
+                          else (self.pi_fall, self.zero_fall, self.pi_full_fall))
+        fine = pi + zero - zero[0]
+        share = np.arange(STAGES) / (STAGES - 1)
+        return self.line(edge)[:, None] + fine[None, :] + (full - pi[0]) * share[:, None]
 
 
-def line_summary(corner, period, codes=RANGE_CODES, stem="line"):
-    found = pulse_delays(corner, codes, stem, width=period / 2)
-    replica = replica_delays(corner, period, f"{stem}_replica")
-    return LineSummary({delay.code: delay for delay in found}, replica)
+def main_run(corner, condition, period, reference, precharge, stem="main"):
+    plan = main_schedule(period, reference)
+    codes, count = plan.codes, len(plan.codes)
+    sel_times, fine_times = change_times(codes, period, reference)
+    travel = reference.line + (STAGES - 1 - REFERENCE_COARSE) * reference.stage
+    stop = max(CK_START + plan.travel * period + reference.t_rx + reference.t_pi + travel,
+               CK_START + plan.full * period + reference.t_rx + reference.t_pi + reference.stage) + 0.75 * period
+    stages = [f"y{stage}" for stage in range(STAGES - 1, 0, -1)]
+    pins = ["sel0", "sel31", "fine0", "fine6"]
+    run_path(corner, stem, lambda start, options: path_deck(
+        corner, condition, period, codes, sel_times, fine_times, stop,
+        PATH_PROBES + [f"xline.{node}" for node in stages] + pins, stem, precharge=precharge,
+        start=start, options=options), reference.start)
+    waves = read_probes(corner.folder / f"{stem}.txt", PATH_PROBES + stages + pins)
+    vdd = condition.vdd
+    vdll = float(np.mean(waves["vdll"].value))
+    rising = path_edges(waves, vdd, vdll, period, plan.travel + 1, "rising")
+    falling = path_edges(waves, vdd, vdll, period, plan.travel + 1, "falling")
+
+    # The interpolator sees every edge, the line only those it has passed by the end
+    time = waves["ckp"].time
+    ck = differential_crossings(time, waves["ckp"].value, waves["ckn"].value, "rising")
+    ck = ck[ck > CK_START][:count]
+    rx = ck + chain(ck, crossings(time, waves["rxclk"].value, vdd / 2, "rising"), count, 0, period / 2, "rx rising")
+    linein = rx + chain(rx, crossings(time, waves["linein"].value, vdll / 2, "rising"), count, 0, period, "pi rising")
+    ck_fall = differential_crossings(time, waves["ckp"].value, waves["ckn"].value, "falling")
+    ck_fall = ck_fall[ck_fall > CK_START][:count]
+    rx_fall = ck_fall + chain(ck_fall, crossings(time, waves["rxclk"].value, vdd / 2, "falling"), count, 0,
+                              period / 2, "rx falling")
+    linein_fall = rx_fall + chain(rx_fall, crossings(time, waves["linein"].value, vdll / 2, "falling"), count,
+                                  0, period, "pi falling")
+
+    # Code pins switched inside their windows
+    leave = next(index for index in range(1, count) if codes[index] // FINE_STEPS != codes[index - 1] // FINE_STEPS)
+    sel_delay = np.mean([switch_delay(waves, vdd, "sel0", [sel_times[leave]], "falling"),
+                         switch_delay(waves, vdd, "sel31", [sel_times[leave]], "rising")])
+    switched = [next(index for index in range(1, count) if fine_levels(codes[index])[bit]
+                     and not fine_levels(codes[index - 1])[bit]) for bit in (0, FINE_STEPS - 2)]
+    fine_delay = np.mean([switch_delay(waves, vdd, "fine0", [fine_times[switched[0]]], "rising"),
+                          switch_delay(waves, vdd, "fine6", [fine_times[switched[1]]], "rising")])
+    tree = max(reference.entry - reference.stage, 0.0)
+    clean = np.ones(count, dtype=bool)
+    for index in range(1, count):
+        if codes[index] == codes[index - 1]:
+            continue
+        sel_at, fine_at = sel_times[index] + sel_delay, fine_times[index] + fine_delay
+        if sel_at > linein[index] or fine_at > rx[index]:
+            raise MeasureError(f"the code of edge {index} switched after the edge entered")
+        if sel_at < linein_fall[index - 1] + tree or fine_at < linein_fall[index - 1]:
+            clean[index - 1] = False
+
+    def falling_or_nan(values, index):
+        return float(values[index]) if clean[index] else np.nan
+
+    # Interpolator and code-0 line by fine code, and the interpolator with the line full
+    pi_rise = linein[plan.fine] - rx[plan.fine]
+    pi_fall = np.array([falling_or_nan(linein_fall - rx_fall, index) for index in plan.fine])
+    zero_rise = rising.dllclk[plan.fine] - rising.linein[plan.fine]
+    zero_fall = np.array([falling_or_nan(falling.dllclk - falling.linein, index) for index in plan.fine])
+
+    # The edge that passes every stage
+    travel_rise = stage_times(waves, vdll, rising.linein[plan.travel], range(STAGES - 1, 0, -1), period, "rising")
+    travel_fall = stage_times(waves, vdll, falling.linein[plan.travel], range(STAGES - 1, 0, -1), period, "falling")
+
+    # Replica on the second code-0 edge
+    duty = (falling.dllclk[plan.zero] - rising.dllclk[plan.zero]) / period
+    rep_rise = replica_edge(waves, vdd, period, rising.dllclk[plan.zero], duty, "rising")
+    rep_fall = replica_edge(waves, vdd, period, falling.dllclk[plan.zero], duty, "falling")
+    replica = ReplicaDelays(rising.rxclk[plan.zero] - rising.ck[plan.zero],
+                            rising.dq[plan.zero] - rising.dllclk[plan.zero], rep_rise[0], rep_rise[1])
+    replica_fall = ReplicaDelays(falling.rxclk[plan.zero] - falling.ck[plan.zero],
+                                 falling.dq[plan.zero] - falling.dllclk[plan.zero], rep_fall[0], rep_fall[1])
+
+    return LineRun(pi_rise=pi_rise, pi_fall=pi_fall,
+                   pi_full=float(linein[plan.full] - rx[plan.full]),
+                   pi_full_fall=falling_or_nan(linein_fall - rx_fall, plan.full),
+                   zero_rise=zero_rise, zero_fall=zero_fall,
+                   entry_rise=float(travel_rise[0] - rising.linein[plan.travel]),
+                   entry_fall=float(travel_fall[0] - falling.linein[plan.travel]),
+                   stage_rise=np.diff(travel_rise)[::-1], stage_fall=np.diff(travel_fall)[::-1],
+                   exit_rise=float(rising.dllclk[plan.travel] - travel_rise[-1]),
+                   exit_fall=float(falling.dllclk[plan.travel] - travel_fall[-1]),
+                   replica=replica, replica_fall=replica_fall, replica_offset=rep_rise[2],
+                   falling_clean=int(np.count_nonzero(clean)), vdll=vdll)
 
 
 # ----------------------------------------------------------------------
-# Model parameters from the measured line
+# Detector aperture
 # ----------------------------------------------------------------------
 
-def params_from_line(line, period):
-    fine = [line.loop(code) - line.loop(128) for code in range(128, 136)]
-    step = line.loop(136) - line.loop(128)
-    return Params(period_ps=period * 1e12, d0_ps=line.loop(0) * 1e12,
-                  coarse_ps=[line.coarse_step * 1e12] * 32,
-                  fine_fraction=[value / step for value in fine],
-                  offset_ps=line.replica.mismatch * 1e12)
+PD_STEPS   = 7
+PD_BRACKET = 16e-12
+PD_PRESET  = 100e-12
+PD_START   = 0.3e-9
 
 
-def lock_code_estimate(line, period):
-    codes = sorted(line.delays)
-    delays = [line.loop(code) for code in codes]
-    return int(round(np.interp(period, delays, codes)))
+def detector_deck(corner, period, stem):
+    """pd alone, its inputs from kit inverters, bisecting the skew that flips q."""
+    vdd = corner.vdd
+    lines = deck_head(corner, f"detector aperture, {stem}", top=False)
+    lines += [".param skew = 0", f".param pre = {-PD_PRESET:g}", f"vdd vdd 0 {vdd:.6g}"]
+
+    # Sources are inverted by the kit drivers. clk's first edge presets q,
+    # the next two sit at the trial skew from d's edges.
+    data, clock = [(0.0, vdd)], [("0", vdd)]
+    for cycle in range(3):
+        start = PD_START + cycle * period
+        data += [(start, vdd), (start + CK_EDGE, 0.0), (start + period / 2, 0.0), (start + period / 2 + CK_EDGE, vdd)]
+        shift = "skew" if cycle else "pre"
+        clock += [(f"{{{start:.6e}+{shift}}}", vdd), (f"{{{start + CK_EDGE:.6e}+{shift}}}", 0.0),
+                  (f"{{{start + period / 2:.6e}+{shift}}}", 0.0), (f"{{{start + period / 2 + CK_EDGE:.6e}+{shift}}}", vdd)]
+    lines += [f"vd dsrc 0 {pwl(data)}",
+              "vclk csrc 0 pwl(" + " ".join(f"{time} {value:.6g}" for time, value in clock) + ")",
+              f"rd dsrc dbuf {CK_SOURCE_OHMS}", f"rclk csrc cbuf {CK_SOURCE_OHMS}",
+              "xdrvd rxclk dbuf vdd 0 sg13g2_inv_4", "xdrvc fbclk cbuf vdd 0 sg13g2_inv_4",
+              "xpd rxclk fbclk pdq vdd 0 pd", "xpdload pdq_buf pdq vdd 0 sg13g2_buf_1"]
+    lines += top_loads(["vdd", "rxclk", "fbclk", "pdq"])
+
+    # q is read after the second trial edge, once from q low and once from
+    # q high. The pin skew of the last trial sets the threshold at the pins.
+    # Results are declared before the first run so that they outlive its plot.
+    read = PD_START + 2.4 * period
+    step = period / STEPS_PER_CK
+    lines += [f"* maximum step {STEPS_PER_CK} a CK: {step * 1e12:.2f} ps"] + CONTROL_HEAD[:2]
+    lines += [f"let {name} = 0" for name in ("lo", "hi", "mid", "n", "qv", "td", "tc", "pin0", "pin1",
+                                             "source0", "source1", "threshold0", "threshold1")]
+    for side, preset in enumerate((-PD_PRESET, PD_PRESET)):
+        lines += [f"alterparam pre={preset:.6e}",
+                  f"let lo = {-PD_BRACKET:.6e}", f"let hi = {PD_BRACKET:.6e}", "let n = 0",
+                  f"while n lt {PD_STEPS}",
+                  "  let mid = (lo + hi) / 2", "  set value = \"$&mid\"", "  alterparam skew=$value", "  reset",
+                  f"  tran 1p {read:.6e} 0 {step:.4e}",
+                  "  let qv = v(pdq)[length(time)-1]",
+                  f"  if qv gt {vdd / 2:g}", "    let hi = mid", "  else", "    let lo = mid", "  end",
+                  "  let n = n + 1", "end",
+                  "let td = -1", "let tc = -1",
+                  f"meas tran td when v(rxclk)={vdd / 2:g} rise=3",
+                  f"meas tran tc when v(fbclk)={vdd / 2:g} rise=3",
+                  "if td lt 0", "  echo \"detector: data edge not found\"", "end",
+                  "if tc lt 0", "  echo \"detector: clock edge not found\"", "end",
+                  f"let pin{side} = tc - td", f"let source{side} = mid", f"let threshold{side} = (lo + hi) / 2"]
+    lines += [f"echo \"pd_{name}{side} = $&{name}{side}\"" for side in (0, 1) for name in ("pin", "source", "threshold")]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass(frozen=True)
+class Detector:
+    """clk minus d skew at the pd pins at which q turns, mean of both starting states, and their difference, s."""
+    offset: float
+    hysteresis: float
+
+
+def detector_run(corner, period, stem="detector"):
+    log = run(detector_deck(corner, period, stem), corner.folder, stem)
+    text = log.read_text(errors="replace")
+    if "edge not found" in text:
+        raise MeasureError(f"{stem}: a detector edge was not found, see {log}")
+    values = {}
+    for name in ("pin", "source", "threshold"):
+        for side in (0, 1):
+            match = re.search(rf"^pd_{name}{side} = (\S+)", text, re.MULTILINE)
+            if not match:
+                raise MeasureError(f"{stem}: pd_{name}{side} not printed, see {log}")
+            values[f"{name}{side}"] = float(match.group(1))
+    pins = []
+    for side in (0, 1):
+        if abs(values[f"threshold{side}"]) > PD_BRACKET * (1 - 0.5 ** (PD_STEPS - 1)):
+            raise MeasureError(f"{stem}: the detector threshold lies outside +-{PD_BRACKET * 1e12:.0f} ps")
+        pins.append(values[f"threshold{side}"] + values[f"pin{side}"] - values[f"source{side}"])
+    return Detector((pins[0] + pins[1]) / 2, abs(pins[0] - pins[1]))
+
+
+# ======================================================================
+# Characterisation
+# ======================================================================
+
+@dataclass(frozen=True)
+class Drift:
+    """Loop table and forward offset at one temperature or supply, in s."""
+    condition: Condition
+    loop: np.ndarray            # rxclk to fbclk, all 256 codes, rising edges
+    offset: float               # forward minus loop delay
+    static: StaticRun
+
+
+@dataclass(frozen=True)
+class Characterisation:
+    """Everything the loop model takes from one corner, at one CK period.
+
+    Delays are in s and belong to rising edges unless named fall. A code is
+    coarse * 8 + fine. The loop delay D(code) runs from rxclk to fbclk, the
+    forward delay F(code) from CK to DQ:
+
+        D(code) = t_pi(fine) + t_line(coarse) + t_repdrv + t_rx'
+        F(code) = t_rx + t_pi(fine) + t_line(coarse) + t_dqdrv
+
+    corner, period, temp, vdd   where it was measured
+    regulated                   True when a regulator cell fed pi and line
+    vdll                        mean pi and line supply of the main run, V
+    line                        steady-code delays of the main run (LineRun)
+    reference                   the static reference run at the corner (StaticRun)
+    detector                    aperture offset and hysteresis of pd (Detector)
+    drifts                      Drift at -40 and 105 C and at vdd +- 20 mV
+    cpu_seconds                 ngspice CPU time of each run, by name
+    """
+    corner: str
+    period: float
+    temp: float
+    vdd: float
+    regulated: bool
+    vdll: float
+    line: LineRun
+    reference: StaticRun
+    detector: Detector
+    drifts: tuple
+    cpu_seconds: dict
+
+    @property
+    def replica(self):
+        return self.line.replica
+
+    def loop_table(self, edge="rise"):
+        """D(code), all 256 codes."""
+        replica = self.line.replica if edge == "rise" else self.line.replica_fall
+        return self.line.path(edge).ravel() + replica.t_repdrv + replica.t_rxr
+
+    def forward_table(self, edge="rise"):
+        """F(code), all 256 codes."""
+        replica = self.line.replica if edge == "rise" else self.line.replica_fall
+        return self.loop_table(edge) + replica.mismatch
+
+    def fine_steps(self, coarse, edge="rise"):
+        """The eight steps from code coarse * 8, the last one the carry to the next coarse code."""
+        table = self.loop_table(edge)
+        start = coarse * FINE_STEPS
+        return np.diff(table[start:start + FINE_STEPS + 1])
+
+    def drift(self, name):
+        found = [drift for drift in self.drifts if drift.condition.name == name]
+        return found[0] if found else None
+
+    def params(self):
+        """The loop model's parameters, in ps."""
+        from dll_model import Params
+        temps = sorted((drift for drift in self.drifts
+                        if drift.condition.vdd == self.vdd and drift.condition.temp != self.temp),
+                       key=lambda drift: drift.condition.temp)
+        high, low = self.drift("vdd_high"), self.drift("vdd_low")
+        supply = {}
+        if high and low:
+            span = high.condition.vdd - low.condition.vdd
+            supply = dict(supply_table_ps_per_v=tuple((high.loop - low.loop) * 1e12 / span),
+                          supply_offset_ps_per_v=(high.offset - low.offset) * 1e12 / span)
+        return Params(period_ps=self.period * 1e12,
+                      table_ps=tuple(self.loop_table() * 1e12),
+                      offset_ps=self.replica.mismatch * 1e12,
+                      pd_offset_ps=self.detector.offset * 1e12,
+                      temp_ref_c=self.temp, vdd_ref_v=self.vdd,
+                      drift_temp_c=tuple(drift.condition.temp for drift in temps),
+                      drift_table_ps=tuple(tuple(drift.loop * 1e12) for drift in temps),
+                      drift_offset_ps=tuple(drift.offset * 1e12 for drift in temps),
+                      **supply)
+
+
+def drift_conditions(corner):
+    conditions = [Condition(f"temp_{'m' if temp < 0 else ''}{abs(temp):g}c", temp, corner.vdd)
+                  for temp in TEMP_ENDS if temp != corner.temp]
+    return conditions + [Condition("vdd_low", corner.temp, corner.vdd - SUPPLY_STEP),
+                         Condition("vdd_high", corner.temp, corner.vdd + SUPPLY_STEP)]
+
+
+def drift_of(line, reference, static):
+    """Loop table and offset at a drift condition, from its static run against the reference.
+
+    The fixed part of the line moves as the static code's path did, and the
+    part above it scales with the stage delay. The replica delays are the
+    condition's own.
+    """
+    scale = static.stage / reference.stage
+    path = line.path()
+    fixed = path[REFERENCE_COARSE, 0]
+    shift = (static.t_pi + static.line) - (reference.t_pi + reference.line)
+    loop = (path + shift + (path - fixed) * (scale - 1)).ravel() + static.t_repdrv + static.t_rxr
+    return Drift(static.condition, loop, static.replica.mismatch, static)
+
+
+def measure_blocks(corner, period, drifts=True, detector=True):
+    """Measure the blocks of this corner at one CK period; returns a Characterisation."""
+    cpu = {}
+
+    def timed(name, step, *args, **keywords):
+        began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        result = step(*args, **keywords)
+        cpu[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
+        return result
+
+    here = Condition("corner", corner.temp, corner.vdd)
+    reference = timed("reference", static_run, corner, here, period, "reference")
+
+    # The replica outputs start where the reference run says they settle.
+    first = CK_START + CK_EDGE / 2 + reference.t_rx + reference.t_pi
+    zero_line = reference.line - REFERENCE_COARSE * reference.stage
+    line = timed("main", main_run, corner, here, period, reference,
+                 precharge_levels(reference.swing, reference.settle, first + zero_line))
+    pd = timed("detector", detector_run, corner, period) if detector else Detector(float("nan"), float("nan"))
+
+    found = []
+    for condition in drift_conditions(corner) if drifts else []:
+        swing = reference.swing * condition.vdd / corner.vdd
+        static = timed(condition.name, static_run, corner, condition, period, condition.name, start=reference.start,
+                       precharge=precharge_levels(swing, reference.settle, first + reference.line))
+        found.append(drift_of(line, reference, static))
+    return Characterisation(corner.name, period, corner.temp, corner.vdd, supply_lines(corner, corner.vdd)[1],
+                            line.vdll, line, reference, pd, tuple(found), cpu)
+
+
+def lock_code_estimate(characterisation, period):
+    """Highest code whose rising loop delay is still below the period."""
+    table = characterisation.loop_table()
+    below = np.flatnonzero(table < period)
+    if below.size == 0:
+        raise MeasureError("every code's loop delay exceeds the period")
+    return int(below[-1])

@@ -9,27 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from controller import (BOUNDS, CK_PER_LOGIC, CODES, DECISION_CYCLES, FINE_STEPS, GUARD_HIGH, GUARD_LOW,
+from controller import (BOUNDS, C_MAX, CK_PER_LOGIC, CODES, DECISION_CYCLES, FINE_STEPS, GUARD_HIGH, GUARD_LOW,
                         RESET_SYNC_CYCLES, STAGES, STARTUP_CYCLES, Controller)
-
-# First-cut budget per process corner: replica (rx + dqdrv), pi at fine 0
-# with line input tree and one stage, coarse step, corner temperature
-# and supply. The fine step is an eighth of the coarse step.
-BUDGET = {
-    "tt": {"replica_ps": 350.0, "entry_ps": 260.0, "coarse_ps": 120.0, "temp_c":  27.0, "vdd_v": 1.20},
-    "ss": {"replica_ps": 580.0, "entry_ps": 440.0, "coarse_ps": 190.0, "temp_c": 105.0, "vdd_v": 1.14},
-    "ff": {"replica_ps": 230.0, "entry_ps": 170.0, "coarse_ps":  75.0, "temp_c": -40.0, "vdd_v": 1.26},
-}
-
-# First-cut delay drift, used until the block benches measure it. A kit
-# FO4 inverter at 1.2 V drifts only +0.03 %/C from -40 to 105 C (tt), so
-# +0.15 %/C is set to make the ramp exercise tracking well beyond plain
-# gates, since starved stages follow their bias current. -0.75 /V is the
-# mix of starved (-0.5 dV/V) and plain (-2 dV/V) stages in the loop.
-TEMP_COEFF_PER_C   =  0.0015
-SUPPLY_COEFF_PER_V = -0.75
-
-LINEAR_FINE = tuple(step / FINE_STEPS for step in range(FINE_STEPS))
 
 
 class ModelError(RuntimeError):
@@ -40,48 +21,93 @@ class ModelError(RuntimeError):
 # Quantised line
 # ======================================================================
 
-@dataclass(frozen=True)
+@dataclass(frozen=True, kw_only=True)
 class Params:
+    """The loop as the model sees it, delays in ps.
+
+    The loop delay of every code at the reference point is either given
+    whole (table_ps) or built from a base delay, 32 stage delays and the
+    interpolator's 8 fractions of a stage. Drift is given as whole loop
+    tables and forward offsets at other temperatures, between which the
+    model interpolates, and as the table's derivative in supply.
+    """
     period_ps: float
-    d0_ps: float
-    coarse_ps: tuple
-    fine_fraction: tuple = LINEAR_FINE
+    temp_ref_c: float
+    vdd_ref_v: float
+    table_ps: tuple = ()
+    d0_ps: float = None
+    coarse_ps: tuple = ()
+    fine_fraction: tuple = ()
     offset_ps: float = 0.0
     pd_offset_ps: float = 0.0
-    temp_coeff_per_c: float = TEMP_COEFF_PER_C
-    supply_coeff_per_v: float = SUPPLY_COEFF_PER_V
-    temp_ref_c: float = 27.0
-    vdd_ref_v: float = 1.20
+    drift_temp_c: tuple = ()
+    drift_table_ps: tuple = ()
+    drift_offset_ps: tuple = ()
+    supply_table_ps_per_v: tuple = ()
+    supply_offset_ps_per_v: float = 0.0
+    _line: dict = field(default=None, init=False, repr=False, compare=False)
 
     def __post_init__(self):
-        object.__setattr__(self, "coarse_ps", tuple(float(x) for x in self.coarse_ps))
-        object.__setattr__(self, "fine_fraction", tuple(float(x) for x in self.fine_fraction))
-        if len(self.coarse_ps) != STAGES:
-            raise ValueError(f"coarse_ps needs {STAGES} stage delays, got {len(self.coarse_ps)}")
-        if len(self.fine_fraction) != FINE_STEPS:
-            raise ValueError(f"fine_fraction needs {FINE_STEPS} entries, got {len(self.fine_fraction)}")
-        scalars = [self.period_ps, self.d0_ps, self.offset_ps, self.pd_offset_ps,
-                   self.temp_coeff_per_c, self.supply_coeff_per_v, self.temp_ref_c, self.vdd_ref_v]
-        if not all(math.isfinite(x) for x in scalars + list(self.coarse_ps) + list(self.fine_fraction)):
+        def floats(values):
+            return tuple(float(value) for value in values)
+
+        for name in ("table_ps", "coarse_ps", "fine_fraction", "drift_temp_c", "drift_offset_ps",
+                     "supply_table_ps_per_v"):
+            object.__setattr__(self, name, floats(getattr(self, name)))
+        object.__setattr__(self, "drift_table_ps", tuple(floats(table) for table in self.drift_table_ps))
+
+        parts = self.d0_ps is not None or self.coarse_ps or self.fine_fraction
+        if self.table_ps and parts:
+            raise ValueError("give the loop table or its parts, not both")
+        if self.table_ps:
+            table = np.array(self.table_ps)
+        elif parts:
+            if self.d0_ps is None or len(self.coarse_ps) != STAGES or len(self.fine_fraction) != FINE_STEPS:
+                raise ValueError(f"the line needs d0_ps, {STAGES} coarse_ps and {FINE_STEPS} fine_fraction")
+            if self.d0_ps <= 0 or min(self.coarse_ps) <= 0:
+                raise ValueError("d0 and stage delays must be positive")
+            coarse = np.array(self.coarse_ps)
+            entry = self.d0_ps + np.concatenate(([0.0], np.cumsum(coarse[:-1])))
+            table = (entry[:, None] + np.outer(coarse, self.fine_fraction)).ravel()
+        else:
+            raise ValueError("no loop table: give table_ps or d0_ps, coarse_ps and fine_fraction")
+
+        if table.size != CODES:
+            raise ValueError(f"the loop table needs {CODES} codes, got {table.size}")
+        drifts = len(self.drift_temp_c)
+        if len(self.drift_table_ps) != drifts or len(self.drift_offset_ps) != drifts:
+            raise ValueError("drift temperatures, tables and offsets must come in equal numbers")
+        if any(len(drift) != CODES for drift in self.drift_table_ps):
+            raise ValueError(f"every drift table needs {CODES} codes")
+        if self.temp_ref_c in self.drift_temp_c or len(set(self.drift_temp_c)) != drifts:
+            raise ValueError("drift temperatures must differ from each other and from the reference")
+        if self.supply_table_ps_per_v and len(self.supply_table_ps_per_v) != CODES:
+            raise ValueError(f"the supply table needs {CODES} codes")
+        scalars = [self.period_ps, self.temp_ref_c, self.vdd_ref_v, self.offset_ps, self.pd_offset_ps,
+                   self.supply_offset_ps_per_v]
+        every = scalars + list(table) + list(self.drift_temp_c) + list(self.drift_offset_ps) \
+            + [value for drift in self.drift_table_ps for value in drift] + list(self.supply_table_ps_per_v)
+        if not all(math.isfinite(value) for value in every):
             raise ValueError("parameters contain NaN or infinite values")
-        if self.period_ps <= 0 or self.d0_ps <= 0 or min(self.coarse_ps) <= 0:
-            raise ValueError("period, d0 and stage delays must be positive")
+        if self.period_ps <= 0 or np.any(table <= 0):
+            raise ValueError("the period and every loop delay must be positive")
+
+        # Temperature points in order, each with its table and offset
+        points = sorted([(self.temp_ref_c, table, self.offset_ps)]
+                        + [(temp, np.array(drift), offset) for temp, drift, offset
+                           in zip(self.drift_temp_c, self.drift_table_ps, self.drift_offset_ps)],
+                        key=lambda point: point[0])
+        supply = np.array(self.supply_table_ps_per_v) if self.supply_table_ps_per_v else np.zeros(CODES)
+        object.__setattr__(self, "_line", {
+            "temps": [point[0] for point in points],
+            "tables": [point[1] for point in points],
+            "lists": [point[1].tolist() for point in points],
+            "offsets": [point[2] for point in points],
+            "supply": supply})
 
     # ------------------------------------------------------------------
-    # Factories
+    # Files and frequency
     # ------------------------------------------------------------------
-
-    @classmethod
-    def from_budget(cls, corner, fck_mhz):
-        process = corner.split("_")[0].lower()
-        if process not in BUDGET:
-            raise ValueError(f"unknown corner {corner!r}, expected one of tt, ss, ff")
-        budget = BUDGET[process]
-        return cls(period_ps=1e6 / fck_mhz,
-                   d0_ps=budget["replica_ps"] + budget["entry_ps"],
-                   coarse_ps=(budget["coarse_ps"],) * STAGES,
-                   temp_ref_c=budget["temp_c"],
-                   vdd_ref_v=budget["vdd_v"])
 
     @classmethod
     def from_json(cls, path):
@@ -94,7 +120,7 @@ class Params:
             raise ValueError(f"{path}: not valid JSON ({error})") from None
         if not isinstance(fields, dict):
             raise ValueError(f"{path}: expected a JSON object")
-        known = set(cls.__dataclass_fields__)
+        known = {name for name in cls.__dataclass_fields__ if not name.startswith("_")}
         unknown = set(fields) - known
         if unknown:
             raise ValueError(f"{path}: unknown fields {sorted(unknown)}")
@@ -104,7 +130,8 @@ class Params:
             raise ValueError(f"{path}: {error}") from None
 
     def to_json(self, path):
-        Path(path).write_text(json.dumps(asdict(self), indent=2) + "\n")
+        fields = {name: value for name, value in asdict(self).items() if not name.startswith("_")}
+        Path(path).write_text(json.dumps(fields, indent=2) + "\n")
 
     def at_frequency(self, fck_mhz):
         return replace(self, period_ps=1e6 / fck_mhz)
@@ -113,25 +140,65 @@ class Params:
     # Delays
     # ------------------------------------------------------------------
 
-    def scale(self, temp_c=None, vdd_v=None):
-        temp_c = self.temp_ref_c if temp_c is None else temp_c
-        vdd_v = self.vdd_ref_v if vdd_v is None else vdd_v
-        return (1.0 + self.temp_coeff_per_c * (temp_c - self.temp_ref_c)
-                + self.supply_coeff_per_v * (vdd_v - self.vdd_ref_v))
+    def _segment(self, temp_c):
+        """(index, weight) of the temperature segment, ends extended in a straight line."""
+        temps = self._line["temps"]
+        if len(temps) == 1:
+            return 0, 0.0
+        index = min(max(int(np.searchsorted(temps, temp_c)) - 1, 0), len(temps) - 2)
+        return index, (temp_c - temps[index]) / (temps[index + 1] - temps[index])
+
+    def _supply(self, vdd_v):
+        return 0.0 if vdd_v is None else vdd_v - self.vdd_ref_v
 
     def loop_delay_table(self, temp_c=None, vdd_v=None):
         """D(code) from rxclk to fbclk, all 256 codes."""
-        coarse = np.array(self.coarse_ps)
-        entry = self.d0_ps + np.concatenate(([0.0], np.cumsum(coarse[:-1])))
-        fine = np.outer(coarse, self.fine_fraction)
-        return (entry[:, None] + fine).ravel() * self.scale(temp_c, vdd_v)
+        line = self._line
+        temp_c = self.temp_ref_c if temp_c is None else temp_c
+        index, weight = self._segment(temp_c)
+        tables = line["tables"]
+        table = tables[index] if len(tables) == 1 else tables[index] + weight * (tables[index + 1] - tables[index])
+        return table + line["supply"] * self._supply(vdd_v)
+
+    def offset_at(self, temp_c=None, vdd_v=None):
+        """F(code) - D(code), the replica mismatch."""
+        offsets = self._line["offsets"]
+        temp_c = self.temp_ref_c if temp_c is None else temp_c
+        index, weight = self._segment(temp_c)
+        offset = offsets[index] if len(offsets) == 1 else offsets[index] + weight * (offsets[index + 1] - offsets[index])
+        return offset + self.supply_offset_ps_per_v * self._supply(vdd_v)
 
     def forward_delay_table(self, temp_c=None, vdd_v=None):
         """F(code) from CK to DQ."""
-        return self.loop_delay_table(temp_c, vdd_v) + self.offset_ps * self.scale(temp_c, vdd_v)
+        return self.loop_delay_table(temp_c, vdd_v) + self.offset_at(temp_c, vdd_v)
 
-    def coarse_step_ps(self, code, temp_c=None, vdd_v=None):
-        return self.coarse_ps[min(code // FINE_STEPS, STAGES - 1)] * self.scale(temp_c, vdd_v)
+    def coarse_step_ps(self, temp_c=None, vdd_v=None):
+        """Mean coarse step over the line."""
+        table = self.loop_delay_table(temp_c, vdd_v)
+        return (table[CODES - FINE_STEPS] - table[0]) / (STAGES - 1)
+
+    def delay_stepper(self, temp_start_c, temp_step_c, vdd_v=None):
+        """A function of (cycle, code) giving (loop delay, forward delay), for long runs."""
+        line = self._line
+        temps, lists, offsets = line["temps"], line["lists"], line["offsets"]
+        supply = (line["supply"] * self._supply(vdd_v)).tolist()
+        supply_offset = self.supply_offset_ps_per_v * self._supply(vdd_v)
+        if len(temps) == 1:
+            base, offset = lists[0], offsets[0] + supply_offset
+
+            def fixed(cycle, code):
+                delay = base[code] + supply[code]
+                return delay, delay + offset
+            return fixed
+
+        def drifting(cycle, code):
+            temp = temp_start_c + temp_step_c * cycle
+            index, weight = self._segment(temp)
+            low, high = lists[index][code], lists[index + 1][code]
+            delay = low + weight * (high - low) + supply[code]
+            offset = offsets[index] + weight * (offsets[index + 1] - offsets[index]) + supply_offset
+            return delay, delay + offset
+        return drifting
 
     # ------------------------------------------------------------------
     # Detector
@@ -143,8 +210,7 @@ class Params:
 
     def crossing_code(self, temp_c=None, vdd_v=None):
         """Lowest code c with q(c) = 0 and q(c + 1) = 1, the one-period lock point."""
-        table = self.loop_delay_table(temp_c, vdd_v)
-        q = [self.detector(delay) for delay in table]
+        q = [self.detector(delay) for delay in self.loop_delay_table(temp_c, vdd_v)]
         for code in range(CODES - 1):
             if q[code] == 0 and q[code + 1] == 1:
                 return code
@@ -175,24 +241,20 @@ def run_loop(params, controller, cycles, temp_start_c=None, temp_rate_c_per_cycl
     window by one edge but keeps its 16/16 split.
     """
     temp_start_c = params.temp_ref_c if temp_start_c is None else temp_start_c
-    reference = params.loop_delay_table().tolist()
-    scale_start = params.scale(temp_start_c, vdd_v)
-    scale_step = params.temp_coeff_per_c * temp_rate_c_per_cycle
+    delays = params.delay_stepper(temp_start_c, temp_rate_c_per_cycle, vdd_v)
     period = params.period_ps
-    offset = params.offset_ps
 
     codes, centers, locks, losses, pds, skews = [], [], [], [], [], []
     code = controller.code
-    for n in range(cycles):
-        scale = scale_start + scale_step * n
-        delay = reference[code] * scale
+    for cycle in range(cycles):
+        delay, forward = delays(cycle, code)
         pd = params.detector(delay)
         codes.append(code)
         centers.append(controller.center)
         locks.append(controller.lock)
         losses.append(controller.lol)
         pds.append(pd)
-        skews.append(delay + offset * scale - period)
+        skews.append(forward - period)
 
         controller.edge(pd)
         code = controller.code
@@ -240,7 +302,7 @@ class SettleResult:
 def classify_lock(params, lock_code, temp_c=None):
     """(harmonic, end_of_line) for a lock code c."""
     delay = params.loop_delay_table(temp_c)[lock_code]
-    harmonic = bool(abs(delay - params.period_ps) > params.coarse_step_ps(lock_code, temp_c))
+    harmonic = bool(abs(delay - params.period_ps) > params.coarse_step_ps(temp_c))
     end_of_line = lock_code < GUARD_LOW or lock_code >= GUARD_HIGH
     return harmonic, end_of_line
 
@@ -285,8 +347,9 @@ def temperature_ramp(params, start_c=-40.0, stop_c=105.0, rate_c_per_ms=20.0, up
                      window_ck=32):
     """Skew extremes through a temperature ramp, after a lock at start_c.
 
-    Skew is F(code) - T, the forward delay including offset_ps, averaged
-    over every window of window_ck CK cycles that starts on a logic edge.
+    Skew is F(code) - T, the forward delay with the replica mismatch of the
+    ramp's temperature, averaged over every window of window_ck CK cycles
+    that starts on a logic edge.
     """
     logic_period_ms = CK_PER_LOGIC * params.period_ps * 1e-9
     ramp_cycles = int(math.ceil(abs(stop_c - start_c) / rate_c_per_ms / logic_period_ms))
@@ -318,6 +381,8 @@ def restore_settle(params, offset_steps, update_k=0, hold_cycles=64):
     if lock_code is None:
         raise ModelError("the line has no one-period crossing")
     start = lock_code + offset_steps
+    if not 0 <= start <= C_MAX:
+        raise ModelError(f"restore code {start} lies outside the code range")
     controller = Controller(update_k=update_k)
     controller.restore(start)
     per_step = 2 * ((1 << update_k) + 1)

@@ -1,106 +1,145 @@
 #!/usr/bin/env python3
 # ======================================================================
-# model_bench.py  loop model figures at one corner
+# model_bench.py  loop model figures at one corner and frequency
 # ======================================================================
 
 import argparse
 import math
-import os
 import sys
+
+import numpy as np
 
 from dll_model import (ModelError, Params, lock_from_reset, random_starts,
                        restore_settle, temperature_ramp)
 
-FREQUENCIES_MHZ = (400, 600)
-SETTLE_MHZ      = 600
-SETTLE_STEPS    = 5
 RANDOM_STARTS   = 64
 RANDOM_SEED     = 1
 RAMP_INTERVALS  = (3, 7)
+RAMP_ENDS_C     = (-40.0, 105.0)
+SETTLE_STEPS    = 5
 
 
 def bench_figures(params):
-    """Figures of the model rows for one set of block parameters."""
+    """Figures of the model rows for one set of measured parameters at one frequency.
+
+    A loop that does not lock gives no lock, ramp or settling figure, so
+    its rows fail; the reason goes to stderr.
+    """
     figures = {}
-    lock_cycles = []
-    false_locks = 0
-    search_fails = 0
-    skew_low = []
-    skew_high = []
-    losses = 0
+    lock = lock_from_reset(params)
+    figures["locked"] = int(lock.locked)
+    if lock.locked:
+        figures["lock_cycles"] = lock.lock_ck_cycles
+        figures["lock_code"] = lock.lock_code
+    else:
+        print(f"model_bench: no lock from reset ({'search_fail' if lock.search_fail else 'time-out'}), "
+              f"crossing at code {params.crossing_code()}", file=sys.stderr)
+    figures["false_locks"], figures["search_fails"] = random_starts(params, RANDOM_STARTS, RANDOM_SEED)
 
-    for fck in FREQUENCIES_MHZ:
-        at_fck = params.at_frequency(fck)
+    lows, highs, losses = [], [], 0
+    for update_k in RAMP_INTERVALS:
+        try:
+            ramp = temperature_ramp(params, *RAMP_ENDS_C, update_k=update_k)
+        except ModelError as error:
+            print(f"model_bench: ramp at k = {update_k}: {error}", file=sys.stderr)
+            continue
+        lows.append(ramp.skew_low_ps)
+        highs.append(ramp.skew_high_ps)
+        losses += int(ramp.loss_of_lock)
+    if len(lows) == len(RAMP_INTERVALS):
+        figures.update(ramp_skew_low_ps=min(lows), ramp_skew_high_ps=max(highs), ramp_loss_of_lock=losses)
 
-        lock = lock_from_reset(at_fck)
-        if not lock.locked:
-            raise ModelError(f"no lock from reset at {fck} MHz")
-        lock_cycles.append(lock.lock_ck_cycles)
-        figures[f"lock_code_{fck}"] = lock.lock_code
-
-        false, fails = random_starts(at_fck, RANDOM_STARTS, RANDOM_SEED)
-        false_locks += false
-        search_fails += fails
-
-        for update_k in RAMP_INTERVALS:
-            ramp = temperature_ramp(at_fck, update_k=update_k)
-            skew_low.append(ramp.skew_low_ps)
-            skew_high.append(ramp.skew_high_ps)
-            losses += int(ramp.loss_of_lock)
-
-    settle = params.at_frequency(SETTLE_MHZ)
-    below = restore_settle(settle, -SETTLE_STEPS, update_k=0)
-    above = restore_settle(settle, SETTLE_STEPS, update_k=0)
-
-    figures.update({
-        "lock_cycles":              max(lock_cycles),
-        "false_locks":              false_locks,
-        "search_fails":             search_fails,
-        "ramp_skew_low_ps":         min(skew_low),
-        "ramp_skew_high_ps":        max(skew_high),
-        "ramp_loss_of_lock":        losses,
-        "settle_from_below_cycles": below.settle_ck_cycles,
-        "settle_from_above_cycles": above.settle_ck_cycles,
-        "settle_cycles":            max(below.settle_ck_cycles, above.settle_ck_cycles),
-    })
+    for name, steps in (("settle_from_below_cycles", -SETTLE_STEPS), ("settle_from_above_cycles", SETTLE_STEPS)):
+        try:
+            figures[name] = restore_settle(params, steps, update_k=0).settle_ck_cycles
+        except ModelError as error:
+            print(f"model_bench: restore {steps:+d} steps: {error}", file=sys.stderr)
     for name, value in figures.items():
         if not math.isfinite(value):
             raise ModelError(f"{name} is not finite")
     return figures
 
 
-def measured_params():
-    """Line and replica of this corner's transistors, at the settling frequency."""
+# ----------------------------------------------------------------------
+# Parameters and the decks that measured them
+# ----------------------------------------------------------------------
+
+def parameter_lines(result, params):
+    """Each model parameter as a figure, beside the deck that measured it."""
+    table = params.loop_delay_table()
+    coarse = params.coarse_step_ps()
+    steps = np.diff(table)
+    lines = [("period_ps", params.period_ps, "the run's fck_mhz"),
+             ("loop_code0_ps", table[0], "main.sp, second code-0 edge, replica corrected"),
+             ("loop_code255_ps", table[-1], "main.sp, stage delays of the edge that entered at stage 31, "
+                                            "fine 7 at coarse 0, interpolator with the line full"),
+             ("coarse_step_ps", coarse, "main.sp, mean of the 31 coarse steps"),
+             ("fine_step_min_ps", steps.min(), "main.sp, all 255 steps of the table"),
+             ("fine_step_max_ps", steps.max(), "main.sp, all 255 steps of the table"),
+             ("replica_mismatch_ps", params.offset_ps, "main.sp, second code-0 edge"),
+             ("pd_offset_ps", params.pd_offset_ps, "detector.sp, bisection from q low and q high"),
+             ("pd_hysteresis_ps", result.detector.hysteresis * 1e12, "detector.sp")]
+    for temp in params.drift_temp_c:
+        name = f"{'m' if temp < 0 else ''}{abs(temp):g}c"
+        drift = params.loop_delay_table(temp_c=temp)
+        deck = f"temp_{name}.sp against reference.sp"
+        lines += [(f"loop_code0_ps_{name}", drift[0], deck),
+                  (f"loop_code255_ps_{name}", drift[-1], deck),
+                  (f"replica_mismatch_ps_{name}", params.offset_at(temp_c=temp), f"temp_{name}.sp")]
+    ends = sorted(set(params.drift_temp_c) | {params.temp_ref_c})
+    if len(ends) > 1:
+        low, high = ends[0], ends[-1]
+        span = (params.loop_delay_table(temp_c=high) - params.loop_delay_table(temp_c=low)) / (high - low)
+        lines += [("temp_coeff_code0_ppm_per_c", span[0] / table[0] * 1e6, "the -40 and 105 C runs"),
+                  ("temp_coeff_code255_ppm_per_c", span[-1] / table[-1] * 1e6, "the -40 and 105 C runs"),
+                  ("temp_coeff_mismatch_ps_per_c",
+                   (params.offset_at(temp_c=high) - params.offset_at(temp_c=low)) / (high - low),
+                   "the -40 and 105 C runs")]
+    if params.supply_table_ps_per_v:
+        supply = np.array(params.supply_table_ps_per_v)
+        lines += [("supply_coeff_code0_per_v", supply[0] / table[0], "vdd_low.sp and vdd_high.sp, +-20 mV"),
+                  ("supply_coeff_code255_per_v", supply[-1] / table[-1], "vdd_low.sp and vdd_high.sp, +-20 mV"),
+                  ("supply_coeff_mismatch_ps_per_v", params.supply_offset_ps_per_v, "vdd_low.sp and vdd_high.sp")]
+    return lines
+
+
+def measured(fck_mhz=None):
+    """This corner's characterisation at the run's frequency."""
     import characterise
     corner = characterise.corner_from_environment()
-    period = 1e-6 / SETTLE_MHZ
-    line = characterise.line_summary(corner, period, codes=characterise.MODEL_CODES)
-    return characterise.params_from_line(line, period)
+    if fck_mhz is None and "fck_mhz" not in corner.params:
+        raise ValueError("no fck_mhz from signoff")
+    period = 1e-6 / float(fck_mhz or corner.params["fck_mhz"])
+    return characterise.measure_blocks(corner, period)
 
 
 def main():
     parser = argparse.ArgumentParser(description="DLL loop model bench")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--params", help="measured parameters (JSON) instead of the budget")
+    parser.add_argument("--params", help="model parameters (JSON) instead of a characterisation")
     arguments = parser.parse_args()
 
+    import characterise
     try:
         if arguments.params:
-            params = Params.from_json(arguments.params)
-        elif os.environ.get("SIGNOFF_NETLIST"):
-            params = measured_params()
-        elif arguments.corner:
-            params = Params.from_budget(arguments.corner, SETTLE_MHZ)
+            params, lines, cpu = Params.from_json(arguments.params), [], None
         else:
-            raise ValueError("no corner: set SIGNOFF_CORNER or pass --corner")
+            result = measured()
+            params = result.params()
+            params.to_json(characterise.corner_from_environment().folder / "model_params.json")
+            lines, cpu = parameter_lines(result, params), result.cpu_seconds
         figures = bench_figures(params)
-    except (ModelError, ValueError, RuntimeError) as error:
+    except (ModelError, ValueError, RuntimeError, characterise.MeasureError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 
+    for name, value, deck in lines:
+        print(f"{name} = {value:.6g}    {deck}")
     for name, value in figures.items():
-        text = f"{value:.2f}" if isinstance(value, float) else f"{value}"
-        print(f"{name} = {text}")
+        print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
+    if cpu is not None:
+        for name, seconds in cpu.items():
+            print(f"cpu_seconds_{name} = {seconds:.1f}")
+        print(f"cpu_seconds = {sum(cpu.values()):.0f}")
     return 0
 
 

@@ -7,51 +7,75 @@ import numpy as np
 
 import characterise as ch
 
-SUPPLY_STEP = 0.020
-SUPPLY_MHZ  = 600
+
+def fine_figures(table, edge):
+    """Worst fine step and DNL over every code step of a loop table, NaN codes left out."""
+    steps = np.diff(table)
+    steps = steps[np.isfinite(steps)]
+    measured = np.flatnonzero(np.isfinite(table))
+    if steps.size == 0:
+        raise ch.MeasureError(f"no {edge} fine step was measured")
+    mean = (table[measured[-1]] - table[measured[0]]) / (measured[-1] - measured[0])
+    return {f"fine_step_min_ps_{edge}": steps.min() * 1e12,
+            f"fine_step_max_ps_{edge}": steps.max() * 1e12,
+            f"fine_dnl_min_{edge}": steps.min() / mean - 1,
+            f"fine_dnl_max_{edge}": steps.max() / mean - 1,
+            f"fine_steps_{edge}": steps.size}
+
+
+def range_figures(result):
+    """The range rows and their supporting figures, from a characterisation.
+
+    pi_full_line_ps is the interpolator's change at fine 0 from coarse 0 to
+    coarse 31, through the bias that it shares with the line's stages, and
+    line_input_by_fine_ps the spread of the code-0 line delay over the
+    fine codes, through the shape of the interpolator's output edge.
+    """
+    period = result.period
+    table = result.loop_table()
+    coarse = (table[ch.CODES - ch.FINE_STEPS] - table[0]) / (ch.STAGES - 1)
+    line = result.line
+    figures = {"period_ps": period * 1e12,
+               "loop_code0_ps": table[0] * 1e12,
+               "loop_code255_ps": table[-1] * 1e12,
+               "coarse_step_ps": coarse * 1e12,
+               "spare_low_steps": (period - table[0]) / coarse,
+               "spare_high_steps": (table[-1] - period) / coarse}
+
+    # Fine steps. The interpolator's own steps are the figures to compare
+    # between frequencies; the table's steps add the carry at every coarse code.
+    for fine, step in enumerate(np.diff(line.pi_rise), start=1):
+        figures[f"pi_step_{fine}_ps"] = step * 1e12
+    figures["pi_full_line_ps"] = (line.pi_full - line.pi_rise[0]) * 1e12
+    figures["line_input_by_fine_ps"] = np.ptp(line.zero_rise) * 1e12
+    figures.update(fine_figures(table, "rise"))
+    figures.update(fine_figures(result.loop_table("fall"), "fall"))
+    figures["falling_edges_clean"] = line.falling_clean
+
+    # Stages and the replica
+    figures["stage_min_ps"] = line.stage_rise.min() * 1e12
+    figures["stage_max_ps"] = line.stage_rise.max() * 1e12
+    replica = line.replica
+    figures.update({"t_rx_ps": replica.t_rx * 1e12, "t_rxr_ps": replica.t_rxr * 1e12,
+                    "t_dqdrv_ps": replica.t_dqdrv * 1e12, "t_repdrv_ps": replica.t_repdrv * 1e12,
+                    "rx_minus_rxr_ps": (replica.t_rx - replica.t_rxr) * 1e12,
+                    "dqdrv_minus_repdrv_ps": (replica.t_dqdrv - replica.t_repdrv) * 1e12,
+                    "replica_mismatch_ps": replica.mismatch * 1e12,
+                    "replica_offset_mv": line.replica_offset * 1e3,
+                    "vdll_v": result.vdll, "regulated": int(result.regulated)})
+    figures.update({f"cpu_seconds_{name}": seconds for name, seconds in result.cpu_seconds.items()})
+    figures["cpu_seconds"] = sum(result.cpu_seconds.values())
+    return figures
 
 
 def main():
     corner = ch.corner_from_environment()
-    fck_mhz = float(corner.params.get("fck_mhz", 600))
-    period = 1e-6 / fck_mhz
-    line = ch.line_summary(corner, period)
-
-    # Range rows
-    print(f"period_ps = {period * 1e12:.2f}")
-    print(f"loop_code0_ps = {line.loop(0) * 1e12:.2f}")
-    print(f"loop_code255_ps = {line.loop(255) * 1e12:.2f}")
-    print(f"coarse_step_ps = {line.coarse_step * 1e12:.2f}")
-    fine = line.fine_steps
-    print(f"fine_step_mean_ps = {np.mean(fine) * 1e12:.2f}")
-    print(f"fine_step_min_ps = {np.min(fine) * 1e12:.2f}")
-    print(f"fine_step_max_ps = {np.max(fine) * 1e12:.2f}")
-    print(f"spare_low_steps = {line.spare_low(period):.3f}")
-    print(f"spare_high_steps = {line.spare_high(period):.3f}")
-
-    # Replica mismatch, on a running clock
-    replica = line.replica
-    print(f"t_rx_ps = {replica.t_rx * 1e12:.2f}")
-    print(f"t_rxr_ps = {replica.t_rxr * 1e12:.2f}")
-    print(f"t_dqdrv_ps = {replica.t_dqdrv * 1e12:.2f}")
-    print(f"t_repdrv_ps = {replica.t_repdrv * 1e12:.2f}")
-    print(f"rx_minus_rxr_ps = {(replica.t_rx - replica.t_rxr) * 1e12:.2f}")
-    print(f"dqdrv_minus_repdrv_ps = {(replica.t_dqdrv - replica.t_repdrv) * 1e12:.2f}")
-    print(f"replica_mismatch_ps = {replica.mismatch * 1e12:.2f}")
-    print(f"t_pi_line_ps = {line.delays[128].t_pi_line * 1e12:.2f}")
-
-    # Block delays at vdd +-20 mV, at the supply-jitter frequency only
-    if fck_mhz != SUPPLY_MHZ:
-        return 0
-    for sign, label in ((-1, "m20mv"), (1, "p20mv")):
-        vdd = corner.vdd + sign * SUPPLY_STEP
-        shifted = ch.pulse_delays(corner, [128], f"supply_{label}", width=period / 2, vdd=vdd)[0]
-        shifted_replica = ch.replica_delays(corner, period, f"supply_{label}_replica", vdd=vdd)
-        print(f"t_rx_ps_{label} = {shifted_replica.t_rx * 1e12:.2f}")
-        print(f"t_pi_line_ps_{label} = {shifted.t_pi_line * 1e12:.2f}")
-        print(f"t_dqdrv_ps_{label} = {shifted_replica.t_dqdrv * 1e12:.2f}")
-        print(f"t_repdrv_ps_{label} = {shifted_replica.t_repdrv * 1e12:.2f}")
-        print(f"t_rxr_ps_{label} = {shifted_replica.t_rxr * 1e12:.2f}")
+    if "fck_mhz" not in corner.params:
+        raise ch.SimulationError("no fck_mhz from signoff")
+    period = 1e-6 / float(corner.params["fck_mhz"])
+    result = ch.measure_blocks(corner, period, drifts=False, detector=False)
+    for name, value in range_figures(result).items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

@@ -40,8 +40,6 @@ def line_params(fck_mhz, base_ps, coarse_ps, pd_offset_ps, temp_c, vdd_v):
                   fine_fraction=tuple(step / FINE_STEPS for step in range(FINE_STEPS)),
                   offset_ps=0.0,
                   pd_offset_ps=pd_offset_ps,
-                  temp_coeff_per_c=0.0,
-                  supply_coeff_per_v=0.0,
                   temp_ref_c=temp_c,
                   vdd_ref_v=vdd_v)
 

@@ -3,6 +3,7 @@
 # ======================================================================
 
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -12,8 +13,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 import characterise as ch  # noqa: E402
-import loop_bench as lb  # noqa: E402
+import measure  # noqa: E402
+import range_bench as rb  # noqa: E402
 from measure import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
 
 PS = 1e-12
 PERIOD = 1 / 600e6
@@ -29,31 +33,162 @@ def square(time, period, delay, high=0.5, edge=20e-12, low_level=0.0, high_level
 
 
 # ----------------------------------------------------------------------
-# Replica delays on a running clock
+# Synthetic waveforms
 # ----------------------------------------------------------------------
 
-def test_mean_delay_known_answer():
-    starts = np.arange(5) * PERIOD
-    stops = starts + 150 * PS
-    assert ch._mean_delay(starts, stops, PERIOD, "x") == pytest.approx(150 * PS, abs=0.01 * PS)
+EDGE = 40 * PS
 
 
-def test_mean_delay_takes_the_next_edge_not_the_previous():
-    starts = np.arange(1, 6) * PERIOD
-    stops = np.concatenate(([starts[0] - 100 * PS], starts + 300 * PS))
-    assert ch._mean_delay(starts, stops, PERIOD, "x") == pytest.approx(300 * PS, abs=0.01 * PS)
+def wave(rises, falls, low=0.0, high=VDD, stop=40e-9, start_high=False):
+    """Piecewise-linear clock with EDGE-wide ramps centred on the given crossing times."""
+    points = [(0.0, high if start_high else low)]
+    for time, level in sorted([(time, high) for time in rises] + [(time, low) for time in falls]):
+        other = low if level == high else high
+        points += [(time - EDGE / 2, other), (time + EDGE / 2, level)]
+    points.append((stop, points[-1][1]))
+    time = np.array([point[0] for point in points])
+    return measure.Waveform(time, np.array([point[1] for point in points]))
 
 
-def test_mean_delay_missing_edge_fails():
-    starts = np.arange(5) * PERIOD
-    stops = starts[:3] + 100 * PS
+def on_grid(signal, grid):
+    return measure.Waveform(grid, np.interp(grid, signal.time, signal.value))
+
+
+def clock_edges(first, count, period=PERIOD):
+    rises = first + period * np.arange(count)
+    return rises, rises + period / 2
+
+
+# ----------------------------------------------------------------------
+# Edge pairing
+# ----------------------------------------------------------------------
+
+def test_chain_pairs_by_count_past_a_period():
+    start = 1e-9 + PERIOD * np.arange(4)
+    stop = np.concatenate(([0.5e-9], start + 2.3e-9))
+    np.testing.assert_allclose(ch.chain(start, stop, 3, 0, 10e-9, "x"), 2.3e-9)
+
+
+def test_chain_with_too_few_edges_fails():
+    start = 1e-9 + PERIOD * np.arange(4)
     with pytest.raises(MeasureError):
-        ch._mean_delay(starts, stops, PERIOD, "x")
+        ch.chain(start, start[:2] + 0.2e-9, 3, 0, PERIOD, "x")
 
 
-def test_mean_delay_empty_window_fails():
+def test_chain_delay_out_of_range_fails():
+    start = 1e-9 + PERIOD * np.arange(3)
     with pytest.raises(MeasureError):
-        ch._mean_delay(np.array([]), np.array([1e-9]), PERIOD, "x")
+        ch.chain(start, start + 0.9 * PERIOD, 3, 0, PERIOD / 2, "x")
+
+
+def path_waves(t_rx, t_pi, t_line, t_dq, count=4):
+    rises, falls = clock_edges(ch.CK_START + ch.CK_EDGE / 2, count)
+    grid = np.arange(0, 15e-9, 1 * PS)
+    ck = on_grid(wave(rises, falls, 0.4, 0.8), grid)
+    waves = {"ckp": ck, "ckn": measure.Waveform(grid, 1.2 - ck.value),
+             "rxclk": wave(rises + t_rx, falls + t_rx),
+             "linein": wave(rises + t_rx + t_pi, falls + t_rx + t_pi, high=1.07),
+             "dllclk": wave(rises + t_rx + t_pi + t_line, falls + t_rx + t_pi + t_line, high=1.07),
+             "dq": wave(rises + t_rx + t_pi + t_line + t_dq, falls + t_rx + t_pi + t_line + t_dq)}
+    return {name: on_grid(signal, grid) for name, signal in waves.items()}
+
+
+def test_path_edges_known_delays_both_edges():
+    waves = path_waves(150 * PS, 600 * PS, 2.3e-9, 300 * PS)
+    for polarity in ("rising", "falling"):
+        edges = ch.path_edges(waves, VDD, 1.07, PERIOD, 3, polarity)
+        np.testing.assert_allclose(edges.rxclk - edges.ck, 150 * PS, atol=0.01 * PS)
+        np.testing.assert_allclose(edges.linein - edges.rxclk, 600 * PS, atol=0.01 * PS)
+        np.testing.assert_allclose(edges.dllclk - edges.linein, 2.3e-9, atol=0.01 * PS)
+        np.testing.assert_allclose(edges.dq - edges.dllclk, 300 * PS, atol=0.01 * PS)
+
+
+def test_path_edges_missing_output_edge_fails():
+    waves = path_waves(150 * PS, 600 * PS, 2.3e-9, 300 * PS, count=2)
+    with pytest.raises(MeasureError):
+        ch.path_edges(waves, VDD, 1.07, PERIOD, 3, "rising")
+
+
+def stage_waves(times):
+    """y nodes falling at the given times (y4 first), rising half a period later."""
+    return {f"y{stage}": wave([time + PERIOD / 2], [time], high=1.07, start_high=True)
+            for stage, time in zip(range(4, 0, -1), times)}
+
+
+def test_stage_times_known_answer():
+    times = [1.2e-9, 1.42e-9, 1.64e-9, 1.925e-9]
+    found = ch.stage_times(stage_waves(times), 1.07, 0.8e-9, range(4, 0, -1), PERIOD, "rising")
+    np.testing.assert_allclose(found, times, atol=0.01 * PS)
+
+
+def test_stage_times_bypassed_stage_reads_near_zero():
+    times = [1.2e-9, 1.42e-9, 1.41e-9, 1.63e-9]
+    found = ch.stage_times(stage_waves(times), 1.07, 0.8e-9, range(4, 0, -1), PERIOD, "rising")
+    assert found[2] - found[1] == pytest.approx(-10 * PS, abs=0.01 * PS)
+
+
+def test_stage_times_missing_edge_fails():
+    waves = stage_waves([1.2e-9, 1.42e-9, 1.64e-9, 1.925e-9])
+    waves["y2"] = measure.Waveform(np.array([0.0, 40e-9]), np.array([1.07, 1.07]))
+    with pytest.raises(MeasureError):
+        ch.stage_times(waves, 1.07, 0.8e-9, range(4, 0, -1), PERIOD, "rising")
+
+
+# ----------------------------------------------------------------------
+# Replica outputs
+# ----------------------------------------------------------------------
+
+def replica_waves(offset, crossing=2.0e-9, swing=0.33, fbclk_delay=150 * PS):
+    """A settled replica pair around 0.6 V with a differential offset, one rising and one falling crossing."""
+    grid = np.arange(0, 6e-9, 1 * PS)
+    settled = wave([crossing], [crossing + PERIOD / 2], -swing, swing, stop=6e-9)
+    diff = np.interp(grid, settled.time, settled.value) + offset
+    rise = grid[np.argmax(diff > 0)]
+    fall = grid[np.argmax((grid > rise) & (diff < 0))]
+    return {"repp": measure.Waveform(grid, ch.CK_CM + diff / 2),
+            "repn": measure.Waveform(grid, ch.CK_CM - diff / 2),
+            "fbclk": on_grid(wave([rise + fbclk_delay], [fall + fbclk_delay], stop=6e-9), grid)}
+
+
+@pytest.mark.parametrize("offset", [0.03, -0.03])
+def test_replica_edge_moves_crossing_to_settled_place(offset):
+    waves = replica_waves(offset)
+    t_repdrv, t_rxr, found = ch.replica_edge(waves, VDD, PERIOD, 1.7e-9, 0.5, "rising")
+    assert found == pytest.approx(offset, abs=1e-4)
+    assert t_repdrv == pytest.approx(0.3e-9, abs=0.2 * PS)
+    assert t_rxr == pytest.approx(150 * PS, abs=1.5 * PS)
+    t_fall, _, found_fall = ch.replica_edge(waves, VDD, PERIOD, 1.7e-9 + PERIOD / 2, 0.5, "falling")
+    assert found_fall == pytest.approx(offset, abs=1e-4)
+    assert t_fall == pytest.approx(0.3e-9, abs=0.2 * PS)
+
+
+def test_replica_edge_duty_term():
+    waves = replica_waves(0.0)
+    _, _, found = ch.replica_edge(waves, VDD, PERIOD, 1.7e-9, 0.55, "rising")
+    assert found == pytest.approx(-2 * 0.33 * (0.5 - 0.55), abs=1e-4)
+
+
+def test_replica_edge_without_crossing_fails():
+    waves = replica_waves(0.0)
+    with pytest.raises(MeasureError):
+        ch.replica_edge(waves, VDD, PERIOD, 3.5e-9, 0.5, "rising")
+
+
+def test_replica_swing_and_decay():
+    grid = np.arange(0, 8e-9, 1 * PS)
+    step, settle, rise, fall = 0.35, 10e-9, 2.0e-9, 2.0e-9 + PERIOD / 2
+    value = np.where(grid < rise, -0.005, step * np.exp(-(grid - rise) / settle))
+    value = np.where(grid < fall, value, value - step)
+    waves = {"repp": measure.Waveform(grid, ch.CK_CM + value), "repn": measure.Waveform(grid, ch.CK_CM - value)}
+    swing, tau = ch.replica_swing(waves, PERIOD, 1.7e-9)
+    assert swing == pytest.approx(step * np.exp(-PERIOD / 8 / settle) + 0.005, rel=1e-3)
+    assert tau == pytest.approx(settle, rel=1e-3)
+
+
+def test_precharge_levels_grow_back_over_the_wait():
+    low, high = ch.precharge_levels(0.4, 10e-9, 2e-9)
+    assert ch.CK_CM - low == pytest.approx(0.2 * np.exp(0.2))
+    assert high - ch.CK_CM == pytest.approx(0.2 * np.exp(0.2))
 
 
 def test_replica_mismatch_signs():
@@ -64,54 +199,224 @@ def test_replica_mismatch_signs():
 
 
 # ----------------------------------------------------------------------
-# Line summary and lock code
+# Line tables
 # ----------------------------------------------------------------------
 
-def summary(d0=600 * PS, coarse=150 * PS, fine=None, replica=400 * PS):
-    fine = fine or [coarse / 8] * 8
-    delays = {}
-    for code in ch.RANGE_CODES:
-        stage, step = divmod(code, 8)
-        line = d0 + stage * coarse + sum(fine[:step])
-        delays[code] = ch.LineDelays(code, 100 * PS, line, 200 * PS)
-    return ch.LineSummary(delays, ch.ReplicaDelays(100 * PS, 200 * PS, replica / 2, replica / 2))
+def line_run(stage=220 * PS, first=284 * PS, pi=None, replica=(150, 340, 345, 160), full_shift=0.0,
+             input_shift=0.0):
+    pi = np.array(pi if pi is not None else [640 + 24 * step for step in range(8)]) * PS
+    stages = np.full(30, stage)
+    stages[0] = first
+    delays = ch.ReplicaDelays(*(value * PS for value in replica))
+    zero = 415 * PS + input_shift * np.arange(8) / 7
+    return ch.LineRun(pi_rise=pi, pi_fall=pi + 10 * PS, pi_full=pi[0] + full_shift, pi_full_fall=pi[0] + 10 * PS,
+                      zero_rise=zero, zero_fall=zero + 5 * PS, entry_rise=446 * PS, entry_fall=440 * PS,
+                      stage_rise=stages, stage_fall=stages, exit_rise=171 * PS, exit_fall=175 * PS,
+                      replica=delays, replica_fall=delays, replica_offset=0.0, falling_clean=8, vdll=1.07)
 
 
-def test_line_summary_steps_and_spares():
-    line = summary()
-    assert line.coarse_step == pytest.approx(150 * PS)
-    assert np.allclose(line.fine_steps, 150 * PS / 8)
-    assert line.loop(0) == pytest.approx(1000 * PS)
-    assert line.spare_low(PERIOD) == pytest.approx((PERIOD - 1000 * PS) / (150 * PS))
-    assert line.spare_high(PERIOD) == pytest.approx((line.loop(255) - PERIOD) / (150 * PS))
+def characterisation(line=None, drifts=(), period=PERIOD):
+    line = line or line_run()
+    reference = ch.StaticRun(ch.Condition("corner", 27.0, 1.2), t_rx=150 * PS, t_pi=650 * PS, line=1.34e-9,
+                             entry=446 * PS, stage=220 * PS, t_dqdrv=340 * PS, vdll=1.13)
+    return ch.Characterisation("tt_1p20V_27C", period, 27.0, 1.2, False, 1.13, line, reference,
+                               ch.Detector(2 * PS, 1 * PS), tuple(drifts), {"main": 60.0, "reference": 20.0})
 
 
-def test_spares_follow_the_period():
-    line = summary()
-    assert line.spare_low(2.5e-9) > line.spare_low(PERIOD)
-    assert line.spare_high(2.5e-9) < line.spare_high(PERIOD)
+def test_line_composition_known_answer():
+    line = line_run().line()
+    assert line[0] == pytest.approx(415 * PS)
+    assert line[1] == pytest.approx((446 + 171) * PS)
+    assert line[2] == pytest.approx((446 + 284 + 171) * PS)
+    assert line[5] - line[4] == pytest.approx(220 * PS)
+    assert line.size == 32
 
 
-def test_lock_code_estimate_interpolates():
-    line = summary()
-    expected = (PERIOD - 1000 * PS) / (150 * PS / 8)
-    assert abs(ch.lock_code_estimate(line, PERIOD) - expected) <= 0.5
+def test_path_follows_the_coarse_code_and_the_line_input():
+    plain = line_run().path()
+    path = line_run(full_shift=6.2 * PS, input_shift=3.5 * PS).path()
+    assert path.shape == (32, 8)
+    np.testing.assert_allclose(path[0] - plain[0], 3.5 * PS * np.arange(8) / 7, atol=1e-18)
+    np.testing.assert_allclose(path[31, 0] - plain[31, 0], 6.2 * PS)
+    np.testing.assert_allclose(path[10, 7] - plain[10, 7], 6.2 * PS * 10 / 31 + 3.5 * PS)
 
 
-def test_params_from_line_carry_the_measured_numbers():
-    uneven = [10 * PS, 30 * PS, 10 * PS, 30 * PS, 10 * PS, 30 * PS, 10 * PS, 20 * PS]
-    line = summary(fine=uneven, coarse=150 * PS)
-    params = ch.params_from_line(line, PERIOD)
-    assert params.d0_ps == pytest.approx(1000)
-    assert params.coarse_ps[0] == pytest.approx(150, rel=1e-6)
-    assert params.fine_fraction[1] == pytest.approx(10 / 150)
-    assert params.fine_fraction[2] == pytest.approx(40 / 150)
-    assert params.offset_ps == pytest.approx(-100)
+def test_loop_and_forward_tables():
+    result = characterisation()
+    loop = result.loop_table()
+    assert loop[0] == pytest.approx((640 + 415 + 345 + 160) * PS)
+    assert loop[3 * 8 + 5] - loop[3 * 8] == pytest.approx(5 * 24 * PS)
+    np.testing.assert_allclose(result.forward_table() - loop, (150 - 160 + 340 - 345) * PS)
+
+
+def test_fine_steps_end_with_the_carry():
+    steps = characterisation().fine_steps(4)
+    np.testing.assert_allclose(steps[:7], 24 * PS)
+    assert steps[7] == pytest.approx((220 - 7 * 24) * PS)
+
+
+def test_lock_code_estimate_is_last_code_below_the_period():
+    result = characterisation()
+    loop = result.loop_table()
+    code = ch.lock_code_estimate(result, PERIOD)
+    assert loop[code] < PERIOD <= loop[code + 1]
+    with pytest.raises(MeasureError):
+        ch.lock_code_estimate(result, 0.5e-9)
+
+
+def static(condition, stage, line, t_pi, replica=(150, 340, 345, 160)):
+    return ch.StaticRun(condition, t_rx=replica[0] * PS, t_pi=t_pi, line=line, entry=446 * PS, stage=stage,
+                        t_dqdrv=replica[1] * PS, vdll=1.13, t_repdrv=replica[2] * PS, t_rxr=replica[3] * PS)
+
+
+def test_drift_shifts_the_fixed_part_and_scales_the_stages():
+    line = line_run()
+    reference = static(ch.Condition("corner", 27, 1.2), 220 * PS, 1340 * PS, 650 * PS)
+    cold = static(ch.Condition("temp_m40c", -40, 1.2), 242 * PS, 1400 * PS, 670 * PS, replica=(140, 330, 338, 150))
+    drift = ch.drift_of(line, reference, cold)
+    path = line.path()
+    expected = path[10, 3] + 80 * PS + (path[10, 3] - path[4, 0]) * 0.1 + (338 + 150) * PS
+    assert drift.loop[10 * 8 + 3] == pytest.approx(expected)
+    assert drift.loop[4 * 8] == pytest.approx(path[4, 0] + 80 * PS + (338 + 150) * PS)
+    assert drift.offset == pytest.approx((140 - 150 + 330 - 338) * PS)
+
+
+def test_params_carry_measured_tables():
+    line = line_run()
+    reference = static(ch.Condition("corner", 27, 1.2), 220 * PS, 1340 * PS, 650 * PS)
+    conditions = [ch.Condition("temp_m40c", -40, 1.2), ch.Condition("temp_105c", 105, 1.2),
+                  ch.Condition("vdd_low", 27, 1.18), ch.Condition("vdd_high", 27, 1.22)]
+    runs = [static(conditions[0], 242 * PS, 1400 * PS, 670 * PS), static(conditions[1], 200 * PS, 1290 * PS, 630 * PS),
+            static(conditions[2], 224 * PS, 1360 * PS, 655 * PS), static(conditions[3], 216 * PS, 1320 * PS, 645 * PS)]
+    result = characterisation(line, [ch.drift_of(line, reference, run) for run in runs])
+    params = result.params()
+    np.testing.assert_allclose(params.loop_delay_table(), result.loop_table() * 1e12)
+    np.testing.assert_allclose(params.loop_delay_table(temp_c=-40), result.drifts[0].loop * 1e12)
+    assert params.drift_temp_c == (-40.0, 105.0)
+    assert params.pd_offset_ps == pytest.approx(2.0)
+    supply = (result.drifts[3].loop - result.drifts[2].loop) * 1e12 / 0.04
+    np.testing.assert_allclose(params.supply_table_ps_per_v, supply)
+    assert supply[0] < 0
 
 
 # ----------------------------------------------------------------------
-# CK source
+# Decks
 # ----------------------------------------------------------------------
+
+def reference_for_windows(t_pi=300 * PS):
+    return ch.StaticRun(ch.Condition("corner", 27, 1.2), t_rx=150 * PS, t_pi=t_pi, line=1.3e-9, entry=400 * PS,
+                        stage=200 * PS, t_dqdrv=300 * PS, vdll=1.13, t_rx_fall=150 * PS, t_pi_fall=t_pi)
+
+
+def test_code_changes_fall_inside_their_windows():
+    codes = [0, 0, 248, 249]
+    sel_times, fine_times = ch.change_times(codes, PERIOD, reference_for_windows())
+    ck_rise = ch.CK_START + 3 * PERIOD + ch.CK_EDGE / 2
+    linein_fall = ck_rise - PERIOD / 2 + 150 * PS + 300 * PS
+    assert linein_fall < fine_times[3] < ck_rise + 150 * PS
+    assert linein_fall + 200 * PS < sel_times[3] < ck_rise + 150 * PS + 300 * PS + 200 * PS
+
+
+def test_shut_fine_window_keeps_the_rising_edge():
+    sel_times, fine_times = ch.change_times([0, 1], PERIOD, reference_for_windows(t_pi=800 * PS))
+    rx_rise = ch.CK_START + PERIOD + ch.CK_EDGE / 2 + 150 * PS
+    assert fine_times[1] == pytest.approx(rx_rise - ch.CHANGE_GUARD)
+
+
+def test_code_pins_tie_what_holds_and_drive_what_changes():
+    lines = ch.code_pin_lines([8, 8, 9], [0.0, 1e-9, 2e-9], [0.0, 1.1e-9, 2.1e-9], VDD)
+    text = "\n".join(lines)
+    assert "vsel1_tie sel1 code_high 0" in text
+    assert "vsel2_tie sel2 code_low 0" in text
+    assert "xfine0_drv fine0 fine0_src vdd 0 sg13g2_inv_1" in text
+    source = next(line for line in lines if line.startswith("vfine0_src"))
+    start = 2.1e-9 - ch.DRIVER_LEAD
+    assert f"{start:.6e} 1.2 {start + ch.DRIVER_EDGE:.6e} 0" in source
+    assert not any(line.startswith("vfine1_src") for line in lines)
+
+
+def test_top_loads_keep_wiring_on_known_nets(monkeypatch):
+    monkeypatch.setattr(ch, "TOP", CASES / "top_loads.spice")
+    lines = ch.top_loads(["vdd", "rxclk", "fbclk"])
+    assert any(line.startswith("xmp_dpi_top vdd fbclk vdd vdd sg13_lv_pmos") for line in lines)
+    assert "cw_rxclk_top rxclk 0 8f" in lines
+    assert len(lines) == 2
+
+
+def corner_with(tmp_path, netlist):
+    (tmp_path / "cells.spice").write_text(netlist)
+    (tmp_path / "header.spice").write_text("* tt\n.lib models.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
+    return ch.Corner("tt_1p20V_27C", 1.2, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+def test_supply_lines_follow_the_bias_ports(tmp_path):
+    plain = corner_with(tmp_path, ".subckt bias vdd vss pbias nbias\n.ends\n")
+    lines, regulated = ch.supply_lines(plain, 1.2)
+    assert "xbias vdd 0 pbias nbias bias" in lines and "vpbiasl pbias pbiasl 0" in lines
+    assert any(line.startswith("vvdll vdll 0 1.13") for line in lines) and not regulated
+    split = corner_with(tmp_path, ".subckt bias vdd vss vdll pbias nbias pbiasl\n.ends\n"
+                                  ".subckt vreg vdd vss vdll nbias\n.ends\n")
+    lines, regulated = ch.supply_lines(split, 1.2)
+    assert "xbias vdd 0 vdll pbias nbias pbiasl bias" in lines and "xvreg vdd 0 vdll nbias vreg" in lines
+    assert regulated and not any(line.startswith("vvdll") for line in lines)
+
+
+def test_supply_lines_unknown_port_fails(tmp_path):
+    with pytest.raises(ch.SimulationError):
+        ch.supply_lines(corner_with(tmp_path, ".subckt bias vdd vss iref pbias nbias\n.ends\n"), 1.2)
+    with pytest.raises(ch.SimulationError):
+        ch.supply_lines(corner_with(tmp_path, ".subckt rx inp inn\n.ends\n"), 1.2)
+
+
+def test_condition_header_changes_only_the_temperature(tmp_path):
+    corner = corner_with(tmp_path, "")
+    cold = ch.condition_header(corner, ch.Condition("temp_m40c", -40.0, 1.2))
+    assert ".temp -40" in cold.read_text() and ".lib models.lib mos_tt" in cold.read_text()
+    assert ch.condition_header(corner, ch.Condition("vdd_low", 27.0, 1.18)) == corner.header
+    (tmp_path / "header.spice").write_text("* no temperature\n")
+    with pytest.raises(ch.SimulationError):
+        ch.condition_header(corner, ch.Condition("temp_m40c", -40.0, 1.2))
+
+
+@pytest.mark.parametrize("failures, expected", [(0, [True]), (1, [True, False]), (2, [True, False, False])])
+def test_run_path_steps_down_on_a_failed_operating_point(monkeypatch, tmp_path, failures, expected):
+    corner = corner_with(tmp_path, "")
+    tried = []
+
+    def fake_run(deck, folder, stem):
+        tried.append(deck)
+        if len(tried) <= failures:
+            (folder / f"{stem}.log").write_text("Error: The operating point could not be simulated successfully.\n")
+            raise ch.SimulationError("failed")
+        return folder / f"{stem}.log"
+
+    monkeypatch.setattr(ch, "run", fake_run)
+    ch.run_path(corner, "deck", lambda start, options: (start is not None, options), start={"vdd": 1.2})
+    assert [used for used, _ in tried] == expected
+    assert [options for _, options in tried][-1] == ("" if failures == 2 else ch.SIM_OPTIONS)
+
+
+def test_run_path_gives_up_on_other_failures(monkeypatch, tmp_path):
+    corner = corner_with(tmp_path, "")
+
+    def fake_run(deck, folder, stem):
+        (folder / f"{stem}.log").write_text("Error: unknown subckt\n")
+        raise ch.SimulationError("failed")
+
+    monkeypatch.setattr(ch, "run", fake_run)
+    with pytest.raises(ch.SimulationError):
+        ch.run_path(corner, "deck", lambda start, options: "", start={"vdd": 1.2})
+
+
+def test_operating_point_from_log():
+    voltages = ch.operating_point(CASES / "op_log.txt")
+    assert voltages == {"vdd": 1.14, "xbias.core_n": 0.498725, "xline.y31": 1.07, "rxclk": 5.08036e-07}
+
+
+def test_operating_point_missing_fails():
+    with pytest.raises(ch.SimulationError):
+        ch.operating_point(CASES / "garbled.txt")
+
 
 def test_ck_legs_are_complementary_about_the_common_mode():
     positive, negative = ch.ck_points([(1e-9, 1), (2e-9, 0)], cm=0.3)
@@ -123,72 +428,64 @@ def test_ck_legs_are_complementary_about_the_common_mode():
 
 
 # ----------------------------------------------------------------------
-# Loop waveforms
+# Detector
 # ----------------------------------------------------------------------
 
-def write_loop(path, skew, lock_at, cycles=120, codes=None, drop_lock=None):
-    time = np.arange(0, cycles * PERIOD, PERIOD / 200)
-    ck = square(time, PERIOD, 0.0, low_level=0.4, high_level=0.8)
-    ckn = 1.2 - ck
-    dq = square(time, PERIOD, skew)
-    lock = np.where(time > lock_at, VDD, 0.0)
-    if drop_lock is not None:
-        lock = np.where(time > drop_lock, 0.0, lock)
-    lol = np.zeros_like(time)
-    clk_logic = square(time, 8 * PERIOD, 0.0)
-    logic_cycle = np.floor(time / (8 * PERIOD)).astype(int)
-    codes = codes or [40]
-    code = np.array([codes[min(cycle, len(codes) - 1)] for cycle in logic_cycle])
-    current = -np.full_like(time, 5e-3)
-    columns = [time, ck, ckn, dq, lock, lol, clk_logic, current] + [((code >> bit) & 1) * VDD for bit in range(8)]
-    header = "time v(ckp) v(ckn) v(dq) v(lock_a) v(lol_a) v(clk_logic_t) i(vdda) " + \
-        " ".join(f"v(code{bit})" for bit in range(8))
-    np.savetxt(path, np.column_stack(columns), header=header, comments="")
-    return path
+def detector_from(monkeypatch, tmp_path, text):
+    log = tmp_path / "detector.log"
+    log.write_text(text)
+    monkeypatch.setattr(ch, "detector_deck", lambda corner, period, stem: "")
+    monkeypatch.setattr(ch, "run", lambda deck, folder, stem: log)
+    return ch.detector_run(corner_with(tmp_path, ""), PERIOD)
 
 
-def test_loop_skew_sign_and_size(tmp_path):
-    late = lb.loop_figures(write_loop(tmp_path / "late.txt", 25 * PS, 20e-9), VDD, PERIOD)[0]
-    early = lb.loop_figures(write_loop(tmp_path / "early.txt", -25 * PS, 20e-9), VDD, PERIOD)[0]
-    assert late["skew_mean_ps"] == pytest.approx(25, abs=1)
-    assert early["skew_mean_ps"] == pytest.approx(-25, abs=1)
+def test_detector_offset_at_the_pins(monkeypatch, tmp_path):
+    found = detector_from(monkeypatch, tmp_path, (CASES / "detector_log.txt").read_text())
+    assert found.offset == pytest.approx(((2.0 + 0.26) + (3.0 + 0.51)) / 2 * PS)
+    assert found.hysteresis == pytest.approx(1.25 * PS)
 
 
-def test_loop_lock_held_and_power(tmp_path):
-    figures = lb.loop_figures(write_loop(tmp_path / "loop.txt", 0, 40 * PERIOD), VDD, PERIOD)[0]
-    assert figures["lock_held_cycles"] == pytest.approx(80, abs=0.1)
-    assert figures["analog_mw"] == pytest.approx(6.0, rel=0.01)
-
-
-def test_loop_lock_dropped_before_the_end_counts_zero(tmp_path):
-    path = write_loop(tmp_path / "drop.txt", 0, 20 * PERIOD, drop_lock=100 * PERIOD)
-    assert lb.loop_figures(path, VDD, PERIOD)[0]["lock_held_cycles"] == 0
-
-
-def test_loop_missing_file_fails(tmp_path):
+def test_detector_threshold_at_the_bracket_fails(monkeypatch, tmp_path):
+    text = (CASES / "detector_log.txt").read_text().replace("pd_threshold1 = 3.000000e-12", "pd_threshold1 = 15.9e-12")
     with pytest.raises(MeasureError):
-        lb.loop_figures(tmp_path / "none.txt", VDD, PERIOD)
+        detector_from(monkeypatch, tmp_path, text)
 
 
-def test_settle_counts_to_the_last_move_up():
-    samples = np.arange(12) * 8 * PERIOD
-    sequence = np.array([0, 0, 30, 31, 30, 32, 31, 32, 31, 33, 32, 33])
-    assert lb.settle_cycles(samples, sequence, 30, PERIOD) == pytest.approx(56)
-
-
-def test_settle_counts_to_the_last_move_down():
-    samples = np.arange(10) * 8 * PERIOD
-    sequence = np.array([0, 40, 41, 40, 40, 39, 40, 39, 40, 39])
-    assert lb.settle_cycles(samples, sequence, 40, PERIOD) == pytest.approx(24)
-
-
-def test_settle_without_a_move_is_zero():
-    samples = np.arange(8) * 8 * PERIOD
-    sequence = np.array([0, 35, 36, 35, 36, 35, 36, 35])
-    assert lb.settle_cycles(samples, sequence, 35, PERIOD) == 0
-
-
-def test_settle_without_the_restored_code_fails():
-    samples = np.arange(6) * 8 * PERIOD
+def test_detector_missing_figure_fails(monkeypatch, tmp_path):
+    text = (CASES / "detector_log.txt").read_text().replace("pd_pin1", "pd_pn1")
     with pytest.raises(MeasureError):
-        lb.settle_cycles(samples, np.array([0, 0, 7, 8, 7, 8]), 30, PERIOD)
+        detector_from(monkeypatch, tmp_path, text)
+
+
+# ----------------------------------------------------------------------
+# Range figures
+# ----------------------------------------------------------------------
+
+def test_range_spares_known_answer():
+    result = characterisation()
+    figures = rb.range_figures(result)
+    loop = result.loop_table()
+    coarse = (loop[248] - loop[0]) / 31
+    assert figures["spare_low_steps"] == pytest.approx((PERIOD - loop[0]) / coarse)
+    assert figures["spare_high_steps"] == pytest.approx((loop[255] - PERIOD) / coarse)
+    assert figures["spare_low_steps"] < figures["spare_high_steps"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_fine_step_either_order(order):
+    pi = [640, 650, 690, 714, 738, 762, 786, 810] if order == 0 else [640, 680, 690, 714, 738, 762, 786, 810]
+    figures = rb.range_figures(characterisation(line_run(pi=pi)))
+    assert figures["fine_step_min_ps_rise"] == pytest.approx(10.0)
+    assert figures["fine_step_max_ps_rise"] == pytest.approx(284 - 170, abs=1e-6)
+    assert figures["pi_step_1_ps"] == pytest.approx(10.0 if order == 0 else 40.0)
+
+
+def test_fine_figures_skip_unmeasured_falling_codes():
+    line = line_run()
+    pi_fall = line.pi_fall.copy()
+    pi_fall[5:] = np.nan
+    result = characterisation(replace(line, pi_fall=pi_fall))
+    figures = rb.range_figures(result)
+    assert figures["fine_steps_fall"] == 32 * 4
+    with pytest.raises(MeasureError):
+        rb.fine_figures(np.full(256, np.nan), "fall")
