@@ -18,6 +18,10 @@ vdq    vdd_dq   0  {vdd}
 vrep   vdd_rep  0  {vdd}
 vaux   vdd      0  {vdd}
 
+* The line output swings to vdll. Until the regulator cell exists vdll is
+* a plain source 70 mV below vdd.
+vdll   vdll     0  {vdd-0.07}
+
 * ----------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------
@@ -42,9 +46,12 @@ crxob  rxob  0     10f
 * Line output stand-in and drivers
 * ----------------------------------------------------------------------
 * The driver edge runs 0.2 ns after CK so each delay is read on its own edge.
-ved    e0    0     pulse(0 {vdd} 0.7n {tedge} {tedge} {tck/2-tedge} {tck})
-xe1    e1    e0    vdd     0  sg13g2_inv_2
-xe2    din   e1    vdd     0  sg13g2_inv_2
+* A kit NAND with its lower input held high stands in for the line's output
+* NAND, which has about the same devices, stack and wire load.
+ved    e0    0     pulse(0 {vdd-0.07} 0.7n {tedge} {tedge} {tck/2-tedge} {tck})
+xe1    e1    e0    vdll    0  sg13g2_inv_2
+xe2    din   e1    vdll    vdll    0  sg13g2_nand2_2
+cdin   din   0     10f
 xdq    din   dq    vdd_dq  0  dqdrv
 cdq    dq    0     1p
 xrep   din   ckp   ckn     repp  repn  vdd_rep  0  repdrv
@@ -65,9 +72,12 @@ option method=trap
 * ----------------------------------------------------------------------
 * The coupling network of repdrv settles with a 12 ns time constant, so the
 * edges are read after 73 ns. At 38 ns the mismatch still read 2 ps high.
+* The maximum step is 10 ps. A run with a 2 ps step moved the mismatch by
+* 0.1 ps and no delay by more than 0.3 ps.
 tran 2p 80n 0 10p
 let vnom = v(vdd)[0]
 let vh   = vnom/2
+let vhl  = v(vdll)[0]/2
 let v20  = 0.2*vnom
 let v80  = 0.8*vnom
 let tp   = 1/600e6
@@ -108,8 +118,8 @@ meas tran ck_r   when dck=0         rise=1 td=$&tm
 meas tran rx_r   when v(rxo)=$&vh   rise=1 td=$&ck_r
 meas tran rx_f   when v(rxo)=$&vh   fall=1 td=$&rx_r
 meas tran rx_r2  when v(rxo)=$&vh   rise=1 td=$&rx_f
-meas tran din_r  when v(din)=$&vh   rise=1 td=$&tm
-meas tran din_f  when v(din)=$&vh   fall=1 td=$&din_r
+meas tran din_r  when v(din)=$&vhl  rise=1 td=$&tm
+meas tran din_f  when v(din)=$&vhl  fall=1 td=$&din_r
 meas tran dq_r   when v(dq)=$&vh    rise=1 td=$&din_r
 meas tran dq_f   when v(dq)=$&vh    fall=1 td=$&din_f
 meas tran rep_r  when drep=0        rise=1 td=$&din_r
@@ -180,7 +190,8 @@ echo "p_repdrv_mw = $&p_rep"
 * Supply steps of 20 mV
 * ----------------------------------------------------------------------
 * Only rx and dqdrv are read here, so a short run does. Each run opens a
-* new plot, so the nominal figures travel as variables.
+* new plot, so the nominal figures travel as variables. vdll stays put,
+* as the regulator holds it against vdd ripple.
 set vnom_v  = "$&vnom"
 set trx_v   = "$&t_rx"
 set tdq_v   = "$&t_dqdrv"
@@ -193,6 +204,7 @@ foreach step 1 -1
   alter vaux dc = $&vs
   tran 2p 12n 0 10p
   let vsh   = v(vdd)[0]/2
+  let vshl  = v(vdll)[0]/2
   let tms   = 9n
   let dcks  = v(ckp) - v(ckn)
   let cks_r = -1
@@ -201,7 +213,7 @@ foreach step 1 -1
   let dqs_r = -1
   meas tran cks_r when dcks=0       rise=1 td=$&tms
   meas tran rxs_r when v(rxo)=$&vsh rise=1 td=$&cks_r
-  meas tran dis_r when v(din)=$&vsh rise=1 td=$&tms
+  meas tran dis_r when v(din)=$&vshl rise=1 td=$&tms
   meas tran dqs_r when v(dq)=$&vsh  rise=1 td=$&dis_r
   compose sall values $&cks_r $&rxs_r $&dis_r $&dqs_r
   if vecmin(sall) lt 0

@@ -8,7 +8,7 @@
 * Scaled driver stages
 * ----------------------------------------------------------------------
 xmnq1   q1     in     vss    vss  sg13_lv_nmos w=1.5u   l=0.13u  ng=1  ad=0.51p    as=0.51p    pd=3.68u    ps=3.68u    ; same as the dqdrv first stage, so the line output sees two equal loads
-xmpq1   q1     in     vdd    vdd  sg13_lv_pmos w=3u     l=0.13u  ng=1  ad=1.02p    as=1.02p    pd=6.68u    ps=6.68u    ; twice the NMOS for balanced edges
+xmpq1   q1     in     vdd    vdd  sg13_lv_pmos w=2.75u  l=0.13u  ng=1  ad=0.935p   as=0.935p   pd=6.18u    ps=6.18u    ; as the dqdrv first stage, switches near vdll/2
 xmnq2   q2     q1     vss    vss  sg13_lv_nmos w=3u     l=0.13u  ng=2  ad=0.57p    as=1.02p    pd=3.76u    ps=7.36u    ; drives the third stage and the complement pass gate
 xmpq2   q2     q1     vdd    vdd  sg13_lv_pmos w=6u     l=0.13u  ng=2  ad=1.14p    as=2.04p    pd=6.76u    ps=13.36u   ; twice the NMOS for balanced edges
 xmnq3   q3     q2     vss    vss  sg13_lv_nmos w=5u     l=0.13u  ng=2  ad=0.95p    as=1.7p     pd=5.76u    ps=11.36u   ; a third of the dqdrv third stage
@@ -16,8 +16,8 @@ xmpq3   q3     q2     vdd    vdd  sg13_lv_pmos w=10u    l=0.13u  ng=2  ad=1.9p  
 * The trim load is gate area, not a MIM capacitor, so it follows the
 * process corner like the stages it slows. A MIM trim moved the match by
 * its own 10 % corner spread.
-xmntr   vss    q1     vss    vss  sg13_lv_nmos w=3.1u   l=0.13u  ng=1  ad=1.054p   as=1.054p   pd=6.88u    ps=6.88u    ; trim load, sets the replica delay equal to dqdrv at tt
-xmptr   vdd    q1     vdd    vdd  sg13_lv_pmos w=6.2u   l=0.13u  ng=1  ad=2.108p   as=2.108p   pd=13.08u   ps=13.08u   ; trim load, twice xmntr so the load holds over the swing
+xmntr   vss    q1     vss    vss  sg13_lv_nmos w=2.7u   l=0.13u  ng=1  ad=0.918p   as=0.918p   pd=6.08u    ps=6.08u    ; trim load, centres the replica match over the corners
+xmptr   vdd    q1     vdd    vdd  sg13_lv_pmos w=5.4u   l=0.13u  ng=1  ad=1.836p   as=1.836p   pd=11.48u   ps=11.48u   ; trim load, twice xmntr so the load holds over the swing
 
 * ----------------------------------------------------------------------
 * Split output stage

@@ -18,24 +18,24 @@ xmpt    tp     pbias  vdd    vdd  sg13_lv_pmos w=120u   l=0.5u   ng=24 ad=22.8p 
 * ----------------------------------------------------------------------
 xmn1a   xna    inp    tn     vss  sg13_lv_nmos w=6u     l=0.13u  ng=2  ad=1.14p    as=2.04p    pd=6.76u    ps=13.36u   ; NMOS pair, works for CK common mode 0.5 V and up
 xmn2a   a      inn    tn     vss  sg13_lv_nmos w=6u     l=0.13u  ng=2  ad=1.14p    as=2.04p    pd=6.76u    ps=13.36u   ; matches xmn1a
-xmp3a   xna    xna    vdd    vdd  sg13_lv_pmos w=4u     l=0.13u  ng=2  ad=0.76p    as=1.36p    pd=4.76u    ps=9.36u    ; mirror diode, short for a fast pole
-xmp4a   a      xna    vdd    vdd  sg13_lv_pmos w=4u     l=0.13u  ng=2  ad=0.76p    as=1.36p    pd=4.76u    ps=9.36u    ; matches xmp3a
+xmp3a   xna    xna    vdd    vdd  sg13_lv_pmos w=6u     l=0.13u  ng=2  ad=1.14p    as=2.04p    pd=6.76u    ps=13.36u   ; mirror diode, wide so a still rises fast near vdd at cm 0.9
+xmp4a   a      xna    vdd    vdd  sg13_lv_pmos w=6u     l=0.13u  ng=2  ad=1.14p    as=2.04p    pd=6.76u    ps=13.36u   ; matches xmp3a
 xmp1a   xpa    inp    tp     vdd  sg13_lv_pmos w=16u    l=0.13u  ng=4  ad=3.04p    as=4.24p    pd=17.52u   ps=26.12u   ; PMOS pair, works for CK common mode 0.7 V and down
 xmp2a   a      inn    tp     vdd  sg13_lv_pmos w=16u    l=0.13u  ng=4  ad=3.04p    as=4.24p    pd=17.52u   ps=26.12u   ; matches xmp1a
-xmn3a   xpa    xpa    vss    vss  sg13_lv_nmos w=2u     l=0.13u  ng=2  ad=0.38p    as=0.68p    pd=2.76u    ps=5.36u    ; mirror diode, short for a fast pole
-xmn4a   a      xpa    vss    vss  sg13_lv_nmos w=2u     l=0.13u  ng=2  ad=0.38p    as=0.68p    pd=2.76u    ps=5.36u    ; matches xmn3a
+xmn3a   xpa    xpa    vss    vss  sg13_lv_nmos w=2.5u   l=0.13u  ng=2  ad=0.475p   as=0.85p    pd=3.26u    ps=6.36u    ; mirror diode, sized with xmp3a for equal edges at both ends of the common-mode range
+xmn4a   a      xpa    vss    vss  sg13_lv_nmos w=2.5u   l=0.13u  ng=2  ad=0.475p   as=0.85p    pd=3.26u    ps=6.36u    ; matches xmn3a
 
 * ----------------------------------------------------------------------
 * Half b, rises when inn is above inp
 * ----------------------------------------------------------------------
 xmn1b   xnb    inn    tn     vss  sg13_lv_nmos w=6u     l=0.13u  ng=2  ad=1.14p    as=2.04p    pd=6.76u    ps=13.36u   ; NMOS pair, works for CK common mode 0.5 V and up
 xmn2b   b      inp    tn     vss  sg13_lv_nmos w=6u     l=0.13u  ng=2  ad=1.14p    as=2.04p    pd=6.76u    ps=13.36u   ; matches xmn1b
-xmp3b   xnb    xnb    vdd    vdd  sg13_lv_pmos w=4u     l=0.13u  ng=2  ad=0.76p    as=1.36p    pd=4.76u    ps=9.36u    ; mirror diode, short for a fast pole
-xmp4b   b      xnb    vdd    vdd  sg13_lv_pmos w=4u     l=0.13u  ng=2  ad=0.76p    as=1.36p    pd=4.76u    ps=9.36u    ; matches xmp3b
+xmp3b   xnb    xnb    vdd    vdd  sg13_lv_pmos w=6u     l=0.13u  ng=2  ad=1.14p    as=2.04p    pd=6.76u    ps=13.36u   ; matches xmp3a
+xmp4b   b      xnb    vdd    vdd  sg13_lv_pmos w=6u     l=0.13u  ng=2  ad=1.14p    as=2.04p    pd=6.76u    ps=13.36u   ; matches xmp3b
 xmp1b   xpb    inn    tp     vdd  sg13_lv_pmos w=16u    l=0.13u  ng=4  ad=3.04p    as=4.24p    pd=17.52u   ps=26.12u   ; PMOS pair, works for CK common mode 0.7 V and down
 xmp2b   b      inp    tp     vdd  sg13_lv_pmos w=16u    l=0.13u  ng=4  ad=3.04p    as=4.24p    pd=17.52u   ps=26.12u   ; matches xmp1b
-xmn3b   xpb    xpb    vss    vss  sg13_lv_nmos w=2u     l=0.13u  ng=2  ad=0.38p    as=0.68p    pd=2.76u    ps=5.36u    ; mirror diode, short for a fast pole
-xmn4b   b      xpb    vss    vss  sg13_lv_nmos w=2u     l=0.13u  ng=2  ad=0.38p    as=0.68p    pd=2.76u    ps=5.36u    ; matches xmn3b
+xmn3b   xpb    xpb    vss    vss  sg13_lv_nmos w=2.5u   l=0.13u  ng=2  ad=0.475p   as=0.85p    pd=3.26u    ps=6.36u    ; matches xmn3a
+xmn4b   b      xpb    vss    vss  sg13_lv_nmos w=2.5u   l=0.13u  ng=2  ad=0.475p   as=0.85p    pd=3.26u    ps=6.36u    ; matches xmn3b
 
 * ----------------------------------------------------------------------
 * Output buffers
@@ -51,6 +51,18 @@ xmnxa   out    outb   vss    vss  sg13_lv_nmos w=1u     l=0.13u  ng=1  ad=0.34p 
 xmpxa   out    outb   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u  ng=1  ad=0.68p    as=0.68p    pd=4.68u    ps=4.68u    ; weak cross-couple
 xmnxb   outb   out    vss    vss  sg13_lv_nmos w=1u     l=0.13u  ng=1  ad=0.34p    as=0.34p    pd=2.68u    ps=2.68u    ; weak cross-couple
 xmpxb   outb   out    vdd    vdd  sg13_lv_pmos w=2u     l=0.13u  ng=1  ad=0.68p    as=0.68p    pd=4.68u    ps=4.68u    ; weak cross-couple
+
+* ----------------------------------------------------------------------
+* Output followers
+* ----------------------------------------------------------------------
+* At either end of the common-mode range one summing-node edge comes
+* through a mirror and lags the other. A follower on the opposite node
+* lets whichever node moves first start each output edge, so out rises and
+* falls alike at every common mode.
+xmnfa   vdd    a      out    vss  sg13_lv_nmos w=2u     l=0.13u  ng=1  ad=0.68p    as=0.68p    pd=4.68u    ps=4.68u    ; pulls out up as a rises, near the inverter drive at mid-rail
+xmpfa   vss    a      out    vdd  sg13_lv_pmos w=4u     l=0.13u  ng=2  ad=0.76p    as=1.36p    pd=4.76u    ps=9.36u    ; pulls out down as a falls, twice xmnfa
+xmnfb   vdd    b      outb   vss  sg13_lv_nmos w=2u     l=0.13u  ng=1  ad=0.68p    as=0.68p    pd=4.68u    ps=4.68u    ; matches xmnfa
+xmpfb   vss    b      outb   vdd  sg13_lv_pmos w=4u     l=0.13u  ng=2  ad=0.76p    as=1.36p    pd=4.76u    ps=9.36u    ; matches xmpfa
 
 * ----------------------------------------------------------------------
 * Wire estimates
