@@ -1,8 +1,8 @@
 * ======================================================================
-* bias.spice  beta-multiplier reference for pi, line and rx
+* bias.spice  beta-multiplier reference for rx, vreg, pi and line
 * ======================================================================
 
-.subckt bias vdd vss pbias nbias
+.subckt bias vdd vss vdll pbias nbias pbiasl
 
 * ----------------------------------------------------------------------
 * Beta-multiplier core, 10 uA a branch
@@ -61,18 +61,27 @@ xmn_out    out_nm  core_n  vss     vss    sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p a
 xmn_outc   pbias   core_n  out_nm  vss    sg13_lv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 * the convention diode for pbias
 xmp_pbias  pbias   pbias   vdd     vdd    sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+* two unit fingers, the pbiasl branch
+xmn_outl   outl_nm core_n  vss     vss    sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+* upper, four times wider
+xmn_outlc  pbiasl  core_n  outl_nm vss    sg13_lv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+* the convention diode for pbiasl, on vdll
+xmp_pbiasl pbiasl  pbiasl  vdll    vdll   sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
 * ----------------------------------------------------------------------
 * Decoupling
 * ----------------------------------------------------------------------
 
-* Decouple pbias to vdd and nbias to vss. Each gate voltage then follows its
-* own rail through supply ripple, and the mirrored currents stay put.
+* Decouple pbias to vdd, pbiasl to vdll and nbias to vss. Each gate voltage
+* then follows its own rail through supply ripple, and the mirrored currents
+* stay put.
 
 * about 0.8 pF against kick-back from the stages
 xmn_dec    vss     nbias   vss     vss    sg13_lv_nmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 * about 0.8 pF, the same on the PMOS side
 xmp_dec    vdd     pbias   vdd     vdd    sg13_lv_pmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* about 0.8 pF, pbiasl against the stages' kick-back
+xmp_decl   vdll    pbiasl  vdll    vdll   sg13_lv_pmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * ----------------------------------------------------------------------
 * Wire loads
@@ -80,6 +89,7 @@ xmp_dec    vdd     pbias   vdd     vdd    sg13_lv_pmos w=10u l=10u ng=1 ad=3.4p 
 
 cw_nbias   nbias   vss     20f
 cw_pbias   pbias   vss     20f
+cw_pbiasl  pbiasl  vss     20f
 cw_core_n  core_n  vss     3f
 cw_core_p  core_p  vss     3f
 

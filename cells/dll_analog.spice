@@ -8,7 +8,8 @@
 * Reference and receivers
 * ----------------------------------------------------------------------
 
-xbias  vdd vss pbias nbias                            bias
+xbias  vdd vss vdll pbias nbias pbiasl               bias
+xvreg  vdd vss vdll nbias                             vreg
 xrx    ckp ckn rxclk rxclk_b pbias nbias vdd vss      rx
 xrxr   repp repn fbclk fbclk_b pbias nbias vdd vss    rx
 
@@ -16,8 +17,8 @@ xrxr   repp repn fbclk fbclk_b pbias nbias vdd vss    rx
 * Forward path
 * ----------------------------------------------------------------------
 
-xpi    rxclk fine0 fine1 fine2 fine3 fine4 fine5 fine6 linein pbias nbias vdd vss pi
-xline  linein sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 dllclk pbias nbias vdd vss line
+xpi    rxclk fine0 fine1 fine2 fine3 fine4 fine5 fine6 linein pbiasl nbias vdll vss pi
+xline  linein sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 dllclk pbiasl nbias vdll vss line
 xret   linein code0 code1 code2 code3 code4 code5 code6 code7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 fine0 fine1 fine2 fine3 fine4 fine5 fine6 vdd vss retime
 xdq    dllclk dq vdd vss                              dqdrv
 

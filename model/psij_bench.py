@@ -11,13 +11,14 @@ from measure import crossings, differential_crossings, skew
 
 SETTLE_TIME  = 15e-9
 STEPS_PER_CK = 200
-PROBE_CODES  = [0, 64, 128, 248]
 
 
 def ripple_deck(corner, period, code, ripple_v, ripple_hz, stop):
     vdd = corner.vdd
     lines = ch.deck_head(corner, "forward path with supply ripple")
-    lines += [f"vdda vdda 0 sin({vdd:g} {ripple_v:g} {ripple_hz:g} {SETTLE_TIME:g})",
+    # The ripple starts with CK on a rising zero crossing, so the operating
+    # point and vreg's filtered reference see the nominal supply.
+    lines += [f"vdda vdda 0 sin({vdd:g} {ripple_v:g} {ripple_hz:g} 0)",
               f"vdd vdd 0 {vdd:g}", f"vrstb rstb 0 {vdd:g}"]
     lines += ch.running_ck_lines(period) + ch.code_lines([(0.0, code)], vdd, supply="vdda") + ch.top_instance()
     lines += ch.CONTROL_HEAD + [f"tran 2p {stop:.6e} 0 {period / STEPS_PER_CK:.4e}",
@@ -32,8 +33,8 @@ def main():
     ripple_hz = float(corner.params.get("ripple_mhz", 10)) * 1e6
 
     # Code at the one-period point
-    line = ch.line_summary(corner, period, codes=PROBE_CODES, stem="probe")
-    code = ch.lock_code_estimate(line, period)
+    blocks = ch.measure_blocks(corner, period, drifts=False, detector=False)
+    code = ch.lock_code_estimate(blocks, period)
     print(f"code = {code}")
 
     # Ripple run, one whole ripple period after settling
