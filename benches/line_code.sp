@@ -1,419 +1,478 @@
 * ======================================================================
-* line_code.sp  code changes in the low phase, pi and line
+* line_code.sp  code changes on a running clock, pi, line and retime
 * ======================================================================
 
-.param coarse = 5
-.param offset_early = 0n
-.param offset_late  = 0.2n
-.param period = 1.6667n
-.param vs     = {vdd}
-.param t1 = 10n
-.param t2 = 20n
-.param t3 = 30n
-.param t4 = 40n
-.param c_start = {coarse}
-.param f_start = 7
-.csparam code_coarse = {coarse}
-.csparam t_period    = {period}
-.csparam t_offset_early = {offset_early}
-.csparam t_offset_late  = {offset_late}
+.options method=trap
 
-* Code segments: (c, 7), (c+1, 0), (c, 7), (c+1, 7), (c, 7). The segment
-* boundaries t1 to t4 are set from a static run, a chosen offset after the
-* falling edge of linein.
-.param c0 = {c_start}
-.param f0 = {f_start}
-.param c1 = {coarse + 1}
-.param f1 = 0
-.param c2 = {coarse}
-.param f2 = 7
-.param c3 = {coarse + 1}
-.param f3 = 7
-.param c4 = {coarse}
-.param f4 = 7
+* ----------------------------------------------------------------------
+* Case
+* ----------------------------------------------------------------------
+
+* CK comes at 0.9 V common mode, where the receiver's low phase is shortest
+* and the fine window smallest. The codes are the pair of the tracking
+* alternation, A = (c, 7) and B = (c + 1, 0); c = 3 makes the carry move
+* both predecode groups of retime.
+.param fck_mhz   = 600
+.param period    = {1e-6/fck_mhz}
+.param ck_cm     = 0.9
+.param ck_swing  = 0.2
+.param ck_edge   = 50p
+.param ck_delay  = 0.3n
+.param coarse    = 3
+.param code_a    = {8*coarse + 7}
+.param code_b    = {8*coarse + 8}
+.param code_edge = 40p
+
+.func bit(code, k)   {floor(code/2^k) - 2*floor(code/2^(k+1))}
+.func level(code, k) {vdd*bit(code, k)}
+.func low_b(k)       {abs(coarse - 4*floor(coarse/4) - k) < 0.5 ? 0 : vdd}
+.func high_b(k)      {abs(floor(coarse/4) - k) < 0.5 ? 0 : vdd}
+
+.csparam t_period       = {period}
+.csparam t_ck           = {ck_delay}
+.csparam vdd_value      = {vdd}
+.csparam code_edge_half = {code_edge/2}
+.csparam code_edge_time = {code_edge}
+.csparam level_a0       = {level(code_a,0)}
+.csparam level_a1       = {level(code_a,1)}
+.csparam level_a2       = {level(code_a,2)}
+.csparam level_a3       = {level(code_a,3)}
+.csparam level_a4       = {level(code_a,4)}
+.csparam level_a5       = {level(code_a,5)}
+.csparam level_a6       = {level(code_a,6)}
+.csparam level_a7       = {level(code_a,7)}
+.csparam level_b0       = {level(code_b,0)}
+.csparam level_b1       = {level(code_b,1)}
+.csparam level_b2       = {level(code_b,2)}
+.csparam level_b3       = {level(code_b,3)}
+.csparam level_b4       = {level(code_b,4)}
+.csparam level_b5       = {level(code_b,5)}
+.csparam level_b6       = {level(code_b,6)}
+.csparam level_b7       = {level(code_b,7)}
 
 * ----------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------
 
-vdd       vdd       0         {vs}
-xbias     vdd       0         pbias     nbias     bias
+vdd       vdd       0         {vdd}
+
+xbias     vdd       0         vdll      pbias     nbias     pbiasl    bias
+xvreg     vdd       0         vdll      nbias     vreg
 
 * The reference has a zero-current solution, and the cold corner's operating
 * point does not converge from zero without a hint.
 .nodeset v(nbias)=0.45 v(pbias)={vdd-0.58}
 
 * ----------------------------------------------------------------------
-* Clock: 50 ohm source and a receiver-sized buffer
+* Clock: differential CK through 50 ohm into the receiver
 * ----------------------------------------------------------------------
 
-vck       ck_src    0         pulse(0 {vs} 0.3n 50p 50p {period/2-50p} {period})
-rck       ck_src    ck        50
-xmp_ck1   ck_b      ck        vdd       vdd       sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmn_ck1   ck_b      ck        0         0         sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmp_ck2   in        ck_b      vdd       vdd       sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xmn_ck2   in        ck_b      0         0         sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+* CK starts high, so the retime masters hold code A at the operating point
+* and the first falling edge loads it before the first rising edge.
+vckp      ckp_src   0         pulse({ck_cm+ck_swing} {ck_cm-ck_swing} {ck_delay} {ck_edge} {ck_edge} {period/2-ck_edge} {period})
+vckn      ckn_src   0         pulse({ck_cm-ck_swing} {ck_cm+ck_swing} {ck_delay} {ck_edge} {ck_edge} {period/2-ck_edge} {period})
+rckp      ckp_src   ckp       50
+rckn      ckn_src   ckn       50
+xrx       ckp       ckn       rxclk     rxclk_b   pbias     nbias     vdd       0         rx
+cw_rxclk  rxclk     0         8f
+cw_rxclkb rxclk_b   0         6f
+
+* detector data input on rxclk, gate-only copy
+xmp_dpd   vdd       rxclk     vdd       vdd       sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn_dpd   0         rxclk     0         0         sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * ----------------------------------------------------------------------
-* Code inputs: 50 ps source edges, kit buffers, 5 fF of wire
+* Logic clock and its output timing
 * ----------------------------------------------------------------------
 
-vfine0    fine0_src  0  pwl(0 {f0 > 0.5 ? vs : 0} {t1} {f0 > 0.5 ? vs : 0} {t1+50p} {f1 > 0.5 ? vs : 0} {t2} {f1 > 0.5 ? vs : 0} {t2+50p} {f2 > 0.5 ? vs : 0} {t3} {f2 > 0.5 ? vs : 0} {t3+50p} {f3 > 0.5 ? vs : 0} {t4} {f3 > 0.5 ? vs : 0} {t4+50p} {f4 > 0.5 ? vs : 0})
-xbuf_fine0  fine0  fine0_src  vdd  0  sg13g2_buf_1
-cw_fine0   fine0  0  5f
-vfine1    fine1_src  0  pwl(0 {f0 > 1.5 ? vs : 0} {t1} {f0 > 1.5 ? vs : 0} {t1+50p} {f1 > 1.5 ? vs : 0} {t2} {f1 > 1.5 ? vs : 0} {t2+50p} {f2 > 1.5 ? vs : 0} {t3} {f2 > 1.5 ? vs : 0} {t3+50p} {f3 > 1.5 ? vs : 0} {t4} {f3 > 1.5 ? vs : 0} {t4+50p} {f4 > 1.5 ? vs : 0})
-xbuf_fine1  fine1  fine1_src  vdd  0  sg13g2_buf_1
-cw_fine1   fine1  0  5f
-vfine2    fine2_src  0  pwl(0 {f0 > 2.5 ? vs : 0} {t1} {f0 > 2.5 ? vs : 0} {t1+50p} {f1 > 2.5 ? vs : 0} {t2} {f1 > 2.5 ? vs : 0} {t2+50p} {f2 > 2.5 ? vs : 0} {t3} {f2 > 2.5 ? vs : 0} {t3+50p} {f3 > 2.5 ? vs : 0} {t4} {f3 > 2.5 ? vs : 0} {t4+50p} {f4 > 2.5 ? vs : 0})
-xbuf_fine2  fine2  fine2_src  vdd  0  sg13g2_buf_1
-cw_fine2   fine2  0  5f
-vfine3    fine3_src  0  pwl(0 {f0 > 3.5 ? vs : 0} {t1} {f0 > 3.5 ? vs : 0} {t1+50p} {f1 > 3.5 ? vs : 0} {t2} {f1 > 3.5 ? vs : 0} {t2+50p} {f2 > 3.5 ? vs : 0} {t3} {f2 > 3.5 ? vs : 0} {t3+50p} {f3 > 3.5 ? vs : 0} {t4} {f3 > 3.5 ? vs : 0} {t4+50p} {f4 > 3.5 ? vs : 0})
-xbuf_fine3  fine3  fine3_src  vdd  0  sg13g2_buf_1
-cw_fine3   fine3  0  5f
-vfine4    fine4_src  0  pwl(0 {f0 > 4.5 ? vs : 0} {t1} {f0 > 4.5 ? vs : 0} {t1+50p} {f1 > 4.5 ? vs : 0} {t2} {f1 > 4.5 ? vs : 0} {t2+50p} {f2 > 4.5 ? vs : 0} {t3} {f2 > 4.5 ? vs : 0} {t3+50p} {f3 > 4.5 ? vs : 0} {t4} {f3 > 4.5 ? vs : 0} {t4+50p} {f4 > 4.5 ? vs : 0})
-xbuf_fine4  fine4  fine4_src  vdd  0  sg13g2_buf_1
-cw_fine4   fine4  0  5f
-vfine5    fine5_src  0  pwl(0 {f0 > 5.5 ? vs : 0} {t1} {f0 > 5.5 ? vs : 0} {t1+50p} {f1 > 5.5 ? vs : 0} {t2} {f1 > 5.5 ? vs : 0} {t2+50p} {f2 > 5.5 ? vs : 0} {t3} {f2 > 5.5 ? vs : 0} {t3+50p} {f3 > 5.5 ? vs : 0} {t4} {f3 > 5.5 ? vs : 0} {t4+50p} {f4 > 5.5 ? vs : 0})
-xbuf_fine5  fine5  fine5_src  vdd  0  sg13g2_buf_1
-cw_fine5   fine5  0  5f
-vfine6    fine6_src  0  pwl(0 {f0 > 6.5 ? vs : 0} {t1} {f0 > 6.5 ? vs : 0} {t1+50p} {f1 > 6.5 ? vs : 0} {t2} {f1 > 6.5 ? vs : 0} {t2+50p} {f2 > 6.5 ? vs : 0} {t3} {f2 > 6.5 ? vs : 0} {t3+50p} {f3 > 6.5 ? vs : 0} {t4} {f3 > 6.5 ? vs : 0} {t4+50p} {f4 > 6.5 ? vs : 0})
-xbuf_fine6  fine6  fine6_src  vdd  0  sg13g2_buf_1
-cw_fine6   fine6  0  5f
-
-vsel0    sel0_src  0  pwl(0 {abs(c0-0) < 0.5 ? vs : 0} {t1} {abs(c0-0) < 0.5 ? vs : 0} {t1+50p} {abs(c1-0) < 0.5 ? vs : 0} {t2} {abs(c1-0) < 0.5 ? vs : 0} {t2+50p} {abs(c2-0) < 0.5 ? vs : 0} {t3} {abs(c2-0) < 0.5 ? vs : 0} {t3+50p} {abs(c3-0) < 0.5 ? vs : 0} {t4} {abs(c3-0) < 0.5 ? vs : 0} {t4+50p} {abs(c4-0) < 0.5 ? vs : 0})
-xbuf_sel0   sel0  sel0_src  vdd  0  sg13g2_buf_1
-cw_sel0    sel0  0  5f
-vsel1    sel1_src  0  pwl(0 {abs(c0-1) < 0.5 ? vs : 0} {t1} {abs(c0-1) < 0.5 ? vs : 0} {t1+50p} {abs(c1-1) < 0.5 ? vs : 0} {t2} {abs(c1-1) < 0.5 ? vs : 0} {t2+50p} {abs(c2-1) < 0.5 ? vs : 0} {t3} {abs(c2-1) < 0.5 ? vs : 0} {t3+50p} {abs(c3-1) < 0.5 ? vs : 0} {t4} {abs(c3-1) < 0.5 ? vs : 0} {t4+50p} {abs(c4-1) < 0.5 ? vs : 0})
-xbuf_sel1   sel1  sel1_src  vdd  0  sg13g2_buf_1
-cw_sel1    sel1  0  5f
-vsel2    sel2_src  0  pwl(0 {abs(c0-2) < 0.5 ? vs : 0} {t1} {abs(c0-2) < 0.5 ? vs : 0} {t1+50p} {abs(c1-2) < 0.5 ? vs : 0} {t2} {abs(c1-2) < 0.5 ? vs : 0} {t2+50p} {abs(c2-2) < 0.5 ? vs : 0} {t3} {abs(c2-2) < 0.5 ? vs : 0} {t3+50p} {abs(c3-2) < 0.5 ? vs : 0} {t4} {abs(c3-2) < 0.5 ? vs : 0} {t4+50p} {abs(c4-2) < 0.5 ? vs : 0})
-xbuf_sel2   sel2  sel2_src  vdd  0  sg13g2_buf_1
-cw_sel2    sel2  0  5f
-vsel3    sel3_src  0  pwl(0 {abs(c0-3) < 0.5 ? vs : 0} {t1} {abs(c0-3) < 0.5 ? vs : 0} {t1+50p} {abs(c1-3) < 0.5 ? vs : 0} {t2} {abs(c1-3) < 0.5 ? vs : 0} {t2+50p} {abs(c2-3) < 0.5 ? vs : 0} {t3} {abs(c2-3) < 0.5 ? vs : 0} {t3+50p} {abs(c3-3) < 0.5 ? vs : 0} {t4} {abs(c3-3) < 0.5 ? vs : 0} {t4+50p} {abs(c4-3) < 0.5 ? vs : 0})
-xbuf_sel3   sel3  sel3_src  vdd  0  sg13g2_buf_1
-cw_sel3    sel3  0  5f
-vsel4    sel4_src  0  pwl(0 {abs(c0-4) < 0.5 ? vs : 0} {t1} {abs(c0-4) < 0.5 ? vs : 0} {t1+50p} {abs(c1-4) < 0.5 ? vs : 0} {t2} {abs(c1-4) < 0.5 ? vs : 0} {t2+50p} {abs(c2-4) < 0.5 ? vs : 0} {t3} {abs(c2-4) < 0.5 ? vs : 0} {t3+50p} {abs(c3-4) < 0.5 ? vs : 0} {t4} {abs(c3-4) < 0.5 ? vs : 0} {t4+50p} {abs(c4-4) < 0.5 ? vs : 0})
-xbuf_sel4   sel4  sel4_src  vdd  0  sg13g2_buf_1
-cw_sel4    sel4  0  5f
-vsel5    sel5_src  0  pwl(0 {abs(c0-5) < 0.5 ? vs : 0} {t1} {abs(c0-5) < 0.5 ? vs : 0} {t1+50p} {abs(c1-5) < 0.5 ? vs : 0} {t2} {abs(c1-5) < 0.5 ? vs : 0} {t2+50p} {abs(c2-5) < 0.5 ? vs : 0} {t3} {abs(c2-5) < 0.5 ? vs : 0} {t3+50p} {abs(c3-5) < 0.5 ? vs : 0} {t4} {abs(c3-5) < 0.5 ? vs : 0} {t4+50p} {abs(c4-5) < 0.5 ? vs : 0})
-xbuf_sel5   sel5  sel5_src  vdd  0  sg13g2_buf_1
-cw_sel5    sel5  0  5f
-vsel6    sel6_src  0  pwl(0 {abs(c0-6) < 0.5 ? vs : 0} {t1} {abs(c0-6) < 0.5 ? vs : 0} {t1+50p} {abs(c1-6) < 0.5 ? vs : 0} {t2} {abs(c1-6) < 0.5 ? vs : 0} {t2+50p} {abs(c2-6) < 0.5 ? vs : 0} {t3} {abs(c2-6) < 0.5 ? vs : 0} {t3+50p} {abs(c3-6) < 0.5 ? vs : 0} {t4} {abs(c3-6) < 0.5 ? vs : 0} {t4+50p} {abs(c4-6) < 0.5 ? vs : 0})
-xbuf_sel6   sel6  sel6_src  vdd  0  sg13g2_buf_1
-cw_sel6    sel6  0  5f
-vsel7    sel7_src  0  pwl(0 {abs(c0-7) < 0.5 ? vs : 0} {t1} {abs(c0-7) < 0.5 ? vs : 0} {t1+50p} {abs(c1-7) < 0.5 ? vs : 0} {t2} {abs(c1-7) < 0.5 ? vs : 0} {t2+50p} {abs(c2-7) < 0.5 ? vs : 0} {t3} {abs(c2-7) < 0.5 ? vs : 0} {t3+50p} {abs(c3-7) < 0.5 ? vs : 0} {t4} {abs(c3-7) < 0.5 ? vs : 0} {t4+50p} {abs(c4-7) < 0.5 ? vs : 0})
-xbuf_sel7   sel7  sel7_src  vdd  0  sg13g2_buf_1
-cw_sel7    sel7  0  5f
-vsel8    sel8_src  0  pwl(0 {abs(c0-8) < 0.5 ? vs : 0} {t1} {abs(c0-8) < 0.5 ? vs : 0} {t1+50p} {abs(c1-8) < 0.5 ? vs : 0} {t2} {abs(c1-8) < 0.5 ? vs : 0} {t2+50p} {abs(c2-8) < 0.5 ? vs : 0} {t3} {abs(c2-8) < 0.5 ? vs : 0} {t3+50p} {abs(c3-8) < 0.5 ? vs : 0} {t4} {abs(c3-8) < 0.5 ? vs : 0} {t4+50p} {abs(c4-8) < 0.5 ? vs : 0})
-xbuf_sel8   sel8  sel8_src  vdd  0  sg13g2_buf_1
-cw_sel8    sel8  0  5f
-vsel9    sel9_src  0  pwl(0 {abs(c0-9) < 0.5 ? vs : 0} {t1} {abs(c0-9) < 0.5 ? vs : 0} {t1+50p} {abs(c1-9) < 0.5 ? vs : 0} {t2} {abs(c1-9) < 0.5 ? vs : 0} {t2+50p} {abs(c2-9) < 0.5 ? vs : 0} {t3} {abs(c2-9) < 0.5 ? vs : 0} {t3+50p} {abs(c3-9) < 0.5 ? vs : 0} {t4} {abs(c3-9) < 0.5 ? vs : 0} {t4+50p} {abs(c4-9) < 0.5 ? vs : 0})
-xbuf_sel9   sel9  sel9_src  vdd  0  sg13g2_buf_1
-cw_sel9    sel9  0  5f
-vsel10   sel10_src  0  pwl(0 {abs(c0-10) < 0.5 ? vs : 0} {t1} {abs(c0-10) < 0.5 ? vs : 0} {t1+50p} {abs(c1-10) < 0.5 ? vs : 0} {t2} {abs(c1-10) < 0.5 ? vs : 0} {t2+50p} {abs(c2-10) < 0.5 ? vs : 0} {t3} {abs(c2-10) < 0.5 ? vs : 0} {t3+50p} {abs(c3-10) < 0.5 ? vs : 0} {t4} {abs(c3-10) < 0.5 ? vs : 0} {t4+50p} {abs(c4-10) < 0.5 ? vs : 0})
-xbuf_sel10  sel10  sel10_src  vdd  0  sg13g2_buf_1
-cw_sel10   sel10  0  5f
-vsel11   sel11_src  0  pwl(0 {abs(c0-11) < 0.5 ? vs : 0} {t1} {abs(c0-11) < 0.5 ? vs : 0} {t1+50p} {abs(c1-11) < 0.5 ? vs : 0} {t2} {abs(c1-11) < 0.5 ? vs : 0} {t2+50p} {abs(c2-11) < 0.5 ? vs : 0} {t3} {abs(c2-11) < 0.5 ? vs : 0} {t3+50p} {abs(c3-11) < 0.5 ? vs : 0} {t4} {abs(c3-11) < 0.5 ? vs : 0} {t4+50p} {abs(c4-11) < 0.5 ? vs : 0})
-xbuf_sel11  sel11  sel11_src  vdd  0  sg13g2_buf_1
-cw_sel11   sel11  0  5f
-vsel12   sel12_src  0  pwl(0 {abs(c0-12) < 0.5 ? vs : 0} {t1} {abs(c0-12) < 0.5 ? vs : 0} {t1+50p} {abs(c1-12) < 0.5 ? vs : 0} {t2} {abs(c1-12) < 0.5 ? vs : 0} {t2+50p} {abs(c2-12) < 0.5 ? vs : 0} {t3} {abs(c2-12) < 0.5 ? vs : 0} {t3+50p} {abs(c3-12) < 0.5 ? vs : 0} {t4} {abs(c3-12) < 0.5 ? vs : 0} {t4+50p} {abs(c4-12) < 0.5 ? vs : 0})
-xbuf_sel12  sel12  sel12_src  vdd  0  sg13g2_buf_1
-cw_sel12   sel12  0  5f
-vsel13   sel13_src  0  pwl(0 {abs(c0-13) < 0.5 ? vs : 0} {t1} {abs(c0-13) < 0.5 ? vs : 0} {t1+50p} {abs(c1-13) < 0.5 ? vs : 0} {t2} {abs(c1-13) < 0.5 ? vs : 0} {t2+50p} {abs(c2-13) < 0.5 ? vs : 0} {t3} {abs(c2-13) < 0.5 ? vs : 0} {t3+50p} {abs(c3-13) < 0.5 ? vs : 0} {t4} {abs(c3-13) < 0.5 ? vs : 0} {t4+50p} {abs(c4-13) < 0.5 ? vs : 0})
-xbuf_sel13  sel13  sel13_src  vdd  0  sg13g2_buf_1
-cw_sel13   sel13  0  5f
-vsel14   sel14_src  0  pwl(0 {abs(c0-14) < 0.5 ? vs : 0} {t1} {abs(c0-14) < 0.5 ? vs : 0} {t1+50p} {abs(c1-14) < 0.5 ? vs : 0} {t2} {abs(c1-14) < 0.5 ? vs : 0} {t2+50p} {abs(c2-14) < 0.5 ? vs : 0} {t3} {abs(c2-14) < 0.5 ? vs : 0} {t3+50p} {abs(c3-14) < 0.5 ? vs : 0} {t4} {abs(c3-14) < 0.5 ? vs : 0} {t4+50p} {abs(c4-14) < 0.5 ? vs : 0})
-xbuf_sel14  sel14  sel14_src  vdd  0  sg13g2_buf_1
-cw_sel14   sel14  0  5f
-vsel15   sel15_src  0  pwl(0 {abs(c0-15) < 0.5 ? vs : 0} {t1} {abs(c0-15) < 0.5 ? vs : 0} {t1+50p} {abs(c1-15) < 0.5 ? vs : 0} {t2} {abs(c1-15) < 0.5 ? vs : 0} {t2+50p} {abs(c2-15) < 0.5 ? vs : 0} {t3} {abs(c2-15) < 0.5 ? vs : 0} {t3+50p} {abs(c3-15) < 0.5 ? vs : 0} {t4} {abs(c3-15) < 0.5 ? vs : 0} {t4+50p} {abs(c4-15) < 0.5 ? vs : 0})
-xbuf_sel15  sel15  sel15_src  vdd  0  sg13g2_buf_1
-cw_sel15   sel15  0  5f
-vsel16   sel16_src  0  pwl(0 {abs(c0-16) < 0.5 ? vs : 0} {t1} {abs(c0-16) < 0.5 ? vs : 0} {t1+50p} {abs(c1-16) < 0.5 ? vs : 0} {t2} {abs(c1-16) < 0.5 ? vs : 0} {t2+50p} {abs(c2-16) < 0.5 ? vs : 0} {t3} {abs(c2-16) < 0.5 ? vs : 0} {t3+50p} {abs(c3-16) < 0.5 ? vs : 0} {t4} {abs(c3-16) < 0.5 ? vs : 0} {t4+50p} {abs(c4-16) < 0.5 ? vs : 0})
-xbuf_sel16  sel16  sel16_src  vdd  0  sg13g2_buf_1
-cw_sel16   sel16  0  5f
-vsel17   sel17_src  0  pwl(0 {abs(c0-17) < 0.5 ? vs : 0} {t1} {abs(c0-17) < 0.5 ? vs : 0} {t1+50p} {abs(c1-17) < 0.5 ? vs : 0} {t2} {abs(c1-17) < 0.5 ? vs : 0} {t2+50p} {abs(c2-17) < 0.5 ? vs : 0} {t3} {abs(c2-17) < 0.5 ? vs : 0} {t3+50p} {abs(c3-17) < 0.5 ? vs : 0} {t4} {abs(c3-17) < 0.5 ? vs : 0} {t4+50p} {abs(c4-17) < 0.5 ? vs : 0})
-xbuf_sel17  sel17  sel17_src  vdd  0  sg13g2_buf_1
-cw_sel17   sel17  0  5f
-vsel18   sel18_src  0  pwl(0 {abs(c0-18) < 0.5 ? vs : 0} {t1} {abs(c0-18) < 0.5 ? vs : 0} {t1+50p} {abs(c1-18) < 0.5 ? vs : 0} {t2} {abs(c1-18) < 0.5 ? vs : 0} {t2+50p} {abs(c2-18) < 0.5 ? vs : 0} {t3} {abs(c2-18) < 0.5 ? vs : 0} {t3+50p} {abs(c3-18) < 0.5 ? vs : 0} {t4} {abs(c3-18) < 0.5 ? vs : 0} {t4+50p} {abs(c4-18) < 0.5 ? vs : 0})
-xbuf_sel18  sel18  sel18_src  vdd  0  sg13g2_buf_1
-cw_sel18   sel18  0  5f
-vsel19   sel19_src  0  pwl(0 {abs(c0-19) < 0.5 ? vs : 0} {t1} {abs(c0-19) < 0.5 ? vs : 0} {t1+50p} {abs(c1-19) < 0.5 ? vs : 0} {t2} {abs(c1-19) < 0.5 ? vs : 0} {t2+50p} {abs(c2-19) < 0.5 ? vs : 0} {t3} {abs(c2-19) < 0.5 ? vs : 0} {t3+50p} {abs(c3-19) < 0.5 ? vs : 0} {t4} {abs(c3-19) < 0.5 ? vs : 0} {t4+50p} {abs(c4-19) < 0.5 ? vs : 0})
-xbuf_sel19  sel19  sel19_src  vdd  0  sg13g2_buf_1
-cw_sel19   sel19  0  5f
-vsel20   sel20_src  0  pwl(0 {abs(c0-20) < 0.5 ? vs : 0} {t1} {abs(c0-20) < 0.5 ? vs : 0} {t1+50p} {abs(c1-20) < 0.5 ? vs : 0} {t2} {abs(c1-20) < 0.5 ? vs : 0} {t2+50p} {abs(c2-20) < 0.5 ? vs : 0} {t3} {abs(c2-20) < 0.5 ? vs : 0} {t3+50p} {abs(c3-20) < 0.5 ? vs : 0} {t4} {abs(c3-20) < 0.5 ? vs : 0} {t4+50p} {abs(c4-20) < 0.5 ? vs : 0})
-xbuf_sel20  sel20  sel20_src  vdd  0  sg13g2_buf_1
-cw_sel20   sel20  0  5f
-vsel21   sel21_src  0  pwl(0 {abs(c0-21) < 0.5 ? vs : 0} {t1} {abs(c0-21) < 0.5 ? vs : 0} {t1+50p} {abs(c1-21) < 0.5 ? vs : 0} {t2} {abs(c1-21) < 0.5 ? vs : 0} {t2+50p} {abs(c2-21) < 0.5 ? vs : 0} {t3} {abs(c2-21) < 0.5 ? vs : 0} {t3+50p} {abs(c3-21) < 0.5 ? vs : 0} {t4} {abs(c3-21) < 0.5 ? vs : 0} {t4+50p} {abs(c4-21) < 0.5 ? vs : 0})
-xbuf_sel21  sel21  sel21_src  vdd  0  sg13g2_buf_1
-cw_sel21   sel21  0  5f
-vsel22   sel22_src  0  pwl(0 {abs(c0-22) < 0.5 ? vs : 0} {t1} {abs(c0-22) < 0.5 ? vs : 0} {t1+50p} {abs(c1-22) < 0.5 ? vs : 0} {t2} {abs(c1-22) < 0.5 ? vs : 0} {t2+50p} {abs(c2-22) < 0.5 ? vs : 0} {t3} {abs(c2-22) < 0.5 ? vs : 0} {t3+50p} {abs(c3-22) < 0.5 ? vs : 0} {t4} {abs(c3-22) < 0.5 ? vs : 0} {t4+50p} {abs(c4-22) < 0.5 ? vs : 0})
-xbuf_sel22  sel22  sel22_src  vdd  0  sg13g2_buf_1
-cw_sel22   sel22  0  5f
-vsel23   sel23_src  0  pwl(0 {abs(c0-23) < 0.5 ? vs : 0} {t1} {abs(c0-23) < 0.5 ? vs : 0} {t1+50p} {abs(c1-23) < 0.5 ? vs : 0} {t2} {abs(c1-23) < 0.5 ? vs : 0} {t2+50p} {abs(c2-23) < 0.5 ? vs : 0} {t3} {abs(c2-23) < 0.5 ? vs : 0} {t3+50p} {abs(c3-23) < 0.5 ? vs : 0} {t4} {abs(c3-23) < 0.5 ? vs : 0} {t4+50p} {abs(c4-23) < 0.5 ? vs : 0})
-xbuf_sel23  sel23  sel23_src  vdd  0  sg13g2_buf_1
-cw_sel23   sel23  0  5f
-vsel24   sel24_src  0  pwl(0 {abs(c0-24) < 0.5 ? vs : 0} {t1} {abs(c0-24) < 0.5 ? vs : 0} {t1+50p} {abs(c1-24) < 0.5 ? vs : 0} {t2} {abs(c1-24) < 0.5 ? vs : 0} {t2+50p} {abs(c2-24) < 0.5 ? vs : 0} {t3} {abs(c2-24) < 0.5 ? vs : 0} {t3+50p} {abs(c3-24) < 0.5 ? vs : 0} {t4} {abs(c3-24) < 0.5 ? vs : 0} {t4+50p} {abs(c4-24) < 0.5 ? vs : 0})
-xbuf_sel24  sel24  sel24_src  vdd  0  sg13g2_buf_1
-cw_sel24   sel24  0  5f
-vsel25   sel25_src  0  pwl(0 {abs(c0-25) < 0.5 ? vs : 0} {t1} {abs(c0-25) < 0.5 ? vs : 0} {t1+50p} {abs(c1-25) < 0.5 ? vs : 0} {t2} {abs(c1-25) < 0.5 ? vs : 0} {t2+50p} {abs(c2-25) < 0.5 ? vs : 0} {t3} {abs(c2-25) < 0.5 ? vs : 0} {t3+50p} {abs(c3-25) < 0.5 ? vs : 0} {t4} {abs(c3-25) < 0.5 ? vs : 0} {t4+50p} {abs(c4-25) < 0.5 ? vs : 0})
-xbuf_sel25  sel25  sel25_src  vdd  0  sg13g2_buf_1
-cw_sel25   sel25  0  5f
-vsel26   sel26_src  0  pwl(0 {abs(c0-26) < 0.5 ? vs : 0} {t1} {abs(c0-26) < 0.5 ? vs : 0} {t1+50p} {abs(c1-26) < 0.5 ? vs : 0} {t2} {abs(c1-26) < 0.5 ? vs : 0} {t2+50p} {abs(c2-26) < 0.5 ? vs : 0} {t3} {abs(c2-26) < 0.5 ? vs : 0} {t3+50p} {abs(c3-26) < 0.5 ? vs : 0} {t4} {abs(c3-26) < 0.5 ? vs : 0} {t4+50p} {abs(c4-26) < 0.5 ? vs : 0})
-xbuf_sel26  sel26  sel26_src  vdd  0  sg13g2_buf_1
-cw_sel26   sel26  0  5f
-vsel27   sel27_src  0  pwl(0 {abs(c0-27) < 0.5 ? vs : 0} {t1} {abs(c0-27) < 0.5 ? vs : 0} {t1+50p} {abs(c1-27) < 0.5 ? vs : 0} {t2} {abs(c1-27) < 0.5 ? vs : 0} {t2+50p} {abs(c2-27) < 0.5 ? vs : 0} {t3} {abs(c2-27) < 0.5 ? vs : 0} {t3+50p} {abs(c3-27) < 0.5 ? vs : 0} {t4} {abs(c3-27) < 0.5 ? vs : 0} {t4+50p} {abs(c4-27) < 0.5 ? vs : 0})
-xbuf_sel27  sel27  sel27_src  vdd  0  sg13g2_buf_1
-cw_sel27   sel27  0  5f
-vsel28   sel28_src  0  pwl(0 {abs(c0-28) < 0.5 ? vs : 0} {t1} {abs(c0-28) < 0.5 ? vs : 0} {t1+50p} {abs(c1-28) < 0.5 ? vs : 0} {t2} {abs(c1-28) < 0.5 ? vs : 0} {t2+50p} {abs(c2-28) < 0.5 ? vs : 0} {t3} {abs(c2-28) < 0.5 ? vs : 0} {t3+50p} {abs(c3-28) < 0.5 ? vs : 0} {t4} {abs(c3-28) < 0.5 ? vs : 0} {t4+50p} {abs(c4-28) < 0.5 ? vs : 0})
-xbuf_sel28  sel28  sel28_src  vdd  0  sg13g2_buf_1
-cw_sel28   sel28  0  5f
-vsel29   sel29_src  0  pwl(0 {abs(c0-29) < 0.5 ? vs : 0} {t1} {abs(c0-29) < 0.5 ? vs : 0} {t1+50p} {abs(c1-29) < 0.5 ? vs : 0} {t2} {abs(c1-29) < 0.5 ? vs : 0} {t2+50p} {abs(c2-29) < 0.5 ? vs : 0} {t3} {abs(c2-29) < 0.5 ? vs : 0} {t3+50p} {abs(c3-29) < 0.5 ? vs : 0} {t4} {abs(c3-29) < 0.5 ? vs : 0} {t4+50p} {abs(c4-29) < 0.5 ? vs : 0})
-xbuf_sel29  sel29  sel29_src  vdd  0  sg13g2_buf_1
-cw_sel29   sel29  0  5f
-vsel30   sel30_src  0  pwl(0 {abs(c0-30) < 0.5 ? vs : 0} {t1} {abs(c0-30) < 0.5 ? vs : 0} {t1+50p} {abs(c1-30) < 0.5 ? vs : 0} {t2} {abs(c1-30) < 0.5 ? vs : 0} {t2+50p} {abs(c2-30) < 0.5 ? vs : 0} {t3} {abs(c2-30) < 0.5 ? vs : 0} {t3+50p} {abs(c3-30) < 0.5 ? vs : 0} {t4} {abs(c3-30) < 0.5 ? vs : 0} {t4+50p} {abs(c4-30) < 0.5 ? vs : 0})
-xbuf_sel30  sel30  sel30_src  vdd  0  sg13g2_buf_1
-cw_sel30   sel30  0  5f
-vsel31   sel31_src  0  pwl(0 {abs(c0-31) < 0.5 ? vs : 0} {t1} {abs(c0-31) < 0.5 ? vs : 0} {t1+50p} {abs(c1-31) < 0.5 ? vs : 0} {t2} {abs(c1-31) < 0.5 ? vs : 0} {t2+50p} {abs(c2-31) < 0.5 ? vs : 0} {t3} {abs(c2-31) < 0.5 ? vs : 0} {t3+50p} {abs(c3-31) < 0.5 ? vs : 0} {t4} {abs(c3-31) < 0.5 ? vs : 0} {t4+50p} {abs(c4-31) < 0.5 ? vs : 0})
-xbuf_sel31  sel31  sel31_src  vdd  0  sg13g2_buf_1
-cw_sel31   sel31  0  5f
+* The divider leaves reset before the first CK fall, so clk_logic rises on
+* the first rising edge of rxclk_b. Two kit flops on the first logic edge
+* give the clock-to-output of a rising and a falling code bit: flop rise
+* takes a 1, and flop fall starts at 1 and takes the 0 that flop rise
+* still holds.
+vrstb     rstb      0         pwl(0 0 {ck_delay-0.2n} 0 {ck_delay-0.15n} {vdd})
+xdiv      rxclk_b   rstb      clk_logic vdd       0         div8
+xclkbuf   clk_tree  clk_logic vdd       0         sg13g2_buf_1
+cw_clk    clk_tree  0         10f
+xflop_r   q_rise    clk_tree  vdd       rstb      vdd       0         sg13g2_dfrbpq_1
+xflop_f   q_fall    clk_tree  q_rise    vdd       vdd       0         sg13g2_dfrbpq_1
+xqbuf_r   pin_rise  q_rise    vdd       0         sg13g2_buf_1
+xqbuf_f   pin_fall  q_fall    vdd       0         sg13g2_buf_1
+cw_pin_r  pin_rise  0         5f
+cw_pin_f  pin_fall  0         5f
+.ic v(q_fall)={vdd} v(xflop_f.net5)={vdd} v(xflop_f.net1)=0 v(xflop_f.net2)=0
 
 * ----------------------------------------------------------------------
-* Interpolator and line
+* Code from the logic: flop output edges, kit buffers, 5 fF of wire
 * ----------------------------------------------------------------------
 
-xpi       in        fine0 fine1 fine2 fine3 fine4 fine5 fine6
-+         linein    pbias     nbias     vdd       0         pi
+* The sources stand for the logic flop outputs, with 40 ps edges as in the
+* loop's co-simulation. The control block sets their change times once
+* the first logic edge has given the clock-to-output.
+vq0       q0        0         pwl(0 {level(code_a,0)} 1u {level(code_a,0)} {1u+code_edge} {level(code_b,0)} 2u {level(code_b,0)} {2u+code_edge} {level(code_a,0)})
+vq1       q1        0         pwl(0 {level(code_a,1)} 1u {level(code_a,1)} {1u+code_edge} {level(code_b,1)} 2u {level(code_b,1)} {2u+code_edge} {level(code_a,1)})
+vq2       q2        0         pwl(0 {level(code_a,2)} 1u {level(code_a,2)} {1u+code_edge} {level(code_b,2)} 2u {level(code_b,2)} {2u+code_edge} {level(code_a,2)})
+vq3       q3        0         pwl(0 {level(code_a,3)} 1u {level(code_a,3)} {1u+code_edge} {level(code_b,3)} 2u {level(code_b,3)} {2u+code_edge} {level(code_a,3)})
+vq4       q4        0         pwl(0 {level(code_a,4)} 1u {level(code_a,4)} {1u+code_edge} {level(code_b,4)} 2u {level(code_b,4)} {2u+code_edge} {level(code_a,4)})
+vq5       q5        0         pwl(0 {level(code_a,5)} 1u {level(code_a,5)} {1u+code_edge} {level(code_b,5)} 2u {level(code_b,5)} {2u+code_edge} {level(code_a,5)})
+vq6       q6        0         pwl(0 {level(code_a,6)} 1u {level(code_a,6)} {1u+code_edge} {level(code_b,6)} 2u {level(code_b,6)} {2u+code_edge} {level(code_a,6)})
+vq7       q7        0         pwl(0 {level(code_a,7)} 1u {level(code_a,7)} {1u+code_edge} {level(code_b,7)} 2u {level(code_b,7)} {2u+code_edge} {level(code_a,7)})
+xqbuf0    code0     q0        vdd       0         sg13g2_buf_1
+xqbuf1    code1     q1        vdd       0         sg13g2_buf_1
+xqbuf2    code2     q2        vdd       0         sg13g2_buf_1
+xqbuf3    code3     q3        vdd       0         sg13g2_buf_1
+xqbuf4    code4     q4        vdd       0         sg13g2_buf_1
+xqbuf5    code5     q5        vdd       0         sg13g2_buf_1
+xqbuf6    code6     q6        vdd       0         sg13g2_buf_1
+xqbuf7    code7     q7        vdd       0         sg13g2_buf_1
+cw_code0  code0     0         5f
+cw_code1  code1     0         5f
+cw_code2  code2     0         5f
+cw_code3  code3     0         5f
+cw_code4  code4     0         5f
+cw_code5  code5     0         5f
+cw_code6  code6     0         5f
+cw_code7  code7     0         5f
 
-* retime clock pins and wire on linein
-cretime   linein    0         20f
+* ----------------------------------------------------------------------
+* Interpolator, retime and line
+* ----------------------------------------------------------------------
+
+xpi       rxclk     fine0 fine1 fine2 fine3 fine4 fine5 fine6
++         linein    pbiasl    nbias     vdll      0         pi
+cw_linein linein    0         6f
+
+* The retime outputs are latches, closed at the operating point. They start
+* at code A, so the line starts from a state that the code can reach.
+.ic v(fine0)={vdd} v(fine1)={vdd} v(fine2)={vdd} v(fine3)={vdd} v(fine4)={vdd} v(fine5)={vdd} v(fine6)={vdd}
+.ic v(xretime.low0_b)={low_b(0)} v(xretime.low1_b)={low_b(1)} v(xretime.low2_b)={low_b(2)} v(xretime.low3_b)={low_b(3)}
+.ic v(xretime.high0_b)={high_b(0)} v(xretime.high1_b)={high_b(1)} v(xretime.high2_b)={high_b(2)} v(xretime.high3_b)={high_b(3)}
+.ic v(xretime.high4_b)={high_b(4)} v(xretime.high5_b)={high_b(5)} v(xretime.high6_b)={high_b(6)} v(xretime.high7_b)={high_b(7)}
+
+xretime   linein    code0 code1 code2 code3 code4 code5 code6 code7
++         sel0  sel1  sel2  sel3  sel4  sel5  sel6  sel7
++         sel8  sel9  sel10 sel11 sel12 sel13 sel14 sel15
++         sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23
++         sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
++         fine0 fine1 fine2 fine3 fine4 fine5 fine6 vdd 0 retime
 
 xline     linein
 +         sel0  sel1  sel2  sel3  sel4  sel5  sel6  sel7
 +         sel8  sel9  sel10 sel11 sel12 sel13 sel14 sel15
 +         sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23
 +         sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
-+         out       pbias     nbias     vdd       0         line
++         dllclk    pbiasl    nbias     vdll      0         line
+cw_dllclk dllclk    0         10f
 
-* DQ driver and replica driver inputs
-cload     out       0         10f
+* ----------------------------------------------------------------------
+* DQ driver with 1 pF, and the replica driver input
+* ----------------------------------------------------------------------
+
+xdq       dllclk    dq        vdd       0         dqdrv
+cdq       dq        0         1p
+xmp_drep  vdd       dllclk    vdd       vdd       sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmn_drep  0         dllclk    0         0         sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 .control
 set num_threads=1
 
 * ----------------------------------------------------------------------
-* Static runs: (c, 7), (c+1, 0), (c+1, 7)
+* Results, declared before the run so that they outlive its plot
 * ----------------------------------------------------------------------
 
-* Delays at 20, 50 and 80 % of vdd, rising and falling, from the third
-* input edge. Row 0 to 2 are the three codes.
-let c_a = code_coarse
-let c_b = code_coarse + 1
-let st_c = vector(3) * 0
-let st_f = vector(3) * 0
-let st_c[0] = c_a
-let st_f[0] = 7
-let st_c[1] = c_b
-let st_f[1] = 0
-let st_c[2] = c_b
-let st_f[2] = 7
-let d_r = vector(9) * 0
-let d_f = vector(9) * 0
-let d_pif = vector(3) * 0
-let t_if3 = vector(2) * 0
-let th = vector(3) * 0
-let ok = vector(2) * 0 + 1
+let period   = t_period
+let vh       = 0
+let vhl      = 0
+let t_rxb    = 0
+let t_div    = 0
+let t_cbuf   = 0
+let tcq_r    = 0
+let tcq_f    = 0
+let buf_r    = 0
+let buf_f    = 0
+let t_early  = 0
+let t_late   = 0
+let t_up     = 0
+let t_down   = 0
+let t_end    = 0
+let d_r      = vector(14)*0
+let d_f      = vector(14)*0
+let drift_r  = vector(14)*0
+let drift_f  = vector(14)*0
+let bend     = 0
+let worst    = 0
+let step     = 0
+let extra    = 0
+let settle   = vector(4)*0
+let window   = 0
+let j        = 0
+let n        = 0
 
-* cycle j uses code row seg_row[j]
-let seg_row = vector(12) * 0
-let seg_row[4] = 1
-let seg_row[5] = 1
-let seg_row[8] = 2
-let seg_row[9] = 2
-let offsets = vector(2) * 0
-let offsets[0] = t_offset_early
-let offsets[1] = t_offset_late
-let res_err = vector(2) * 0
-let res_extra = vector(2) * 0
-let res_after = vector(2) * 0
-let res_window = vector(2) * 0
-let res_ok = vector(2) * 0
-let q = 0
-alterparam t1=100n
-alterparam t2=100n
-alterparam t3=100n
-alterparam t4=100n
+* ----------------------------------------------------------------------
+* Logic output time, from the first logic clock edge
+* ----------------------------------------------------------------------
 
-let s = 0
-while s < 3
-  let cc = st_c[s]
-  let ff = st_f[s]
-  alterparam c_start=$&cc
-  alterparam f_start=$&ff
-  reset
-  let t_stop = 5.6e-9 + 0.8e-9 + cc * 0.23e-9
-  tran 5p $&t_stop
-  let vv = v(vdd)[0]
-  let th[0] = 0.2 * vv
-  let th[1] = 0.5 * vv
-  let th[2] = 0.8 * vv
-  let vh = th[1]
-  let m_pf = -1
-  let m_if = -1
-  meas tran m_pf trig v(in) val=vh fall=3 targ v(linein) val=vh fall=3
-  meas tran m_if when v(in)=vh fall=3
-  if m_pf < 0 | m_if < 0
-    let ok[0] = 0
-  end
-  let d_pif[s] = m_pf
-  let t_if3[0] = m_if
-  let h = 0
-  while h < 3
-    let lv = th[h]
-    let m_r = -1
-    let m_f = -1
-    meas tran m_r trig v(in) val=vh rise=3 targ v(out) val=lv rise=3
-    meas tran m_f trig v(in) val=vh fall=3 targ v(out) val=lv fall=3
-    if m_r < 0 | m_f < 0
-      let ok[0] = 0
-    end
-    let d_r[3 * s + h] = m_r
-    let d_f[3 * s + h] = m_f
-    let h = h + 1
-  end
-  let s = s + 1
+* The run stops once the kit flops have taken the first logic edge. The
+* earliest flop output is clocked straight from the divider and the latest
+* through one kit buffer, as in the loop's co-simulation.
+let t_max = t_ck + 6*period + 5e-9
+let v_stop = 0.05*vdd_value
+stop when v(pin_fall) < $&v_stop
+tran 10p $&t_max 0 6p
+let vh = v(vdd)[0]/2
+meas tran m_rxb  when v(rxclk_b)=vh rise=1
+meas tran m_clk  when v(clk_logic)=vh rise=1
+meas tran m_tree when v(clk_tree)=vh rise=1
+meas tran m_qr   when v(q_rise)=vh rise=1
+meas tran m_qf   when v(q_fall)=vh fall=1
+meas tran m_pr   when v(pin_rise)=vh rise=1
+meas tran m_pf   when v(pin_fall)=vh fall=1
+let t_rxb  = m_rxb
+let t_div  = m_clk - m_rxb
+let t_cbuf = m_tree - m_clk
+let tcq_r  = m_qr - m_tree
+let tcq_f  = m_qf - m_tree
+let buf_r  = m_pr - m_qr
+let buf_f  = m_pf - m_qf
+let t_early = t_div + tcq_r
+if tcq_f lt tcq_r
+  let t_early = t_div + tcq_f
+end
+let t_late = t_div + t_cbuf + tcq_r
+if tcq_f gt tcq_r
+  let t_late = t_div + t_cbuf + tcq_f
 end
 
 * ----------------------------------------------------------------------
-* Code-change runs, early and late
+* Code changes: A, carry up to B, carry down to A
 * ----------------------------------------------------------------------
 
-* Changes follow the input falling edges 3, 5, 7 and 9, each an offset after
-* linein falls under the code then in force. The fine code must settle before
-* the next input rising edge enters the interpolator, which comes half a
-* period minus the interpolator delay after linein falls.
+* Pair j is CK rise j and the fall after it, and takes the code that linein
+* fall j sampled. The logic changes the code after rxclk_b rises 2 and 4,
+* so pairs 1 and 2 run at A, 3 and 4 at B, 5 and 6 at A again. At 600 MHz
+* the carry up comes at the earliest logic time and the carry down at the
+* latest, at 400 MHz the other way round, so each corner has both times in
+* both directions. The 6 ps maximum step resolves the edges to 0.4 ps
+* against a 1 ps step on the same circuit.
+if period lt 2e-9
+  let t_up   = t_rxb + period + t_early - code_edge_half
+  let t_down = t_rxb + 3*period + t_late - code_edge_half
+else
+  let t_up   = t_rxb + period + t_late - code_edge_half
+  let t_down = t_rxb + 3*period + t_early - code_edge_half
+end
+let t_up_e   = t_up + code_edge_time
+let t_down_e = t_down + code_edge_time
+alter @vq0[pwl] = [ 0 $&level_a0 $&t_up $&level_a0 $&t_up_e $&level_b0 $&t_down $&level_b0 $&t_down_e $&level_a0 ]
+alter @vq1[pwl] = [ 0 $&level_a1 $&t_up $&level_a1 $&t_up_e $&level_b1 $&t_down $&level_b1 $&t_down_e $&level_a1 ]
+alter @vq2[pwl] = [ 0 $&level_a2 $&t_up $&level_a2 $&t_up_e $&level_b2 $&t_down $&level_b2 $&t_down_e $&level_a2 ]
+alter @vq3[pwl] = [ 0 $&level_a3 $&t_up $&level_a3 $&t_up_e $&level_b3 $&t_down $&level_b3 $&t_down_e $&level_a3 ]
+alter @vq4[pwl] = [ 0 $&level_a4 $&t_up $&level_a4 $&t_up_e $&level_b4 $&t_down $&level_b4 $&t_down_e $&level_a4 ]
+alter @vq5[pwl] = [ 0 $&level_a5 $&t_up $&level_a5 $&t_up_e $&level_b5 $&t_down $&level_b5 $&t_down_e $&level_a5 ]
+alter @vq6[pwl] = [ 0 $&level_a6 $&t_up $&level_a6 $&t_up_e $&level_b6 $&t_down $&level_b6 $&t_down_e $&level_a6 ]
+alter @vq7[pwl] = [ 0 $&level_a7 $&t_up $&level_a7 $&t_up_e $&level_b7 $&t_down $&level_b7 $&t_down_e $&level_a7 ]
+delete all
+let x = t_rxb + 5*period
+stop when time > $&x
+resume
 
-while q < 2
-  let t_off = offsets[q]
-  let tn1 = t_if3[0] + d_pif[0] + t_off
-  let tn2 = t_if3[0] + 2 * t_period + d_pif[1] + t_off
-  let tn3 = t_if3[0] + 4 * t_period + d_pif[0] + t_off
-  let tn4 = t_if3[0] + 6 * t_period + d_pif[2] + t_off
-  alterparam t1=$&tn1
-  alterparam t2=$&tn2
-  alterparam t3=$&tn3
-  alterparam t4=$&tn4
-  alterparam c_start=$&c_a
-  alterparam f_start=7
-  reset
-  let t_stop = t_if3[0] + 8 * t_period + d_r[8] + 0.25e-9
-  tran 5p $&t_stop
+* The run ends 0.2 ns after the last pair has left DQ
+meas tran m_ir1 when v(rxclk)=vh rise=1
+meas tran m_or1 when v(dq)=vh rise=1
+meas tran m_if2 when v(rxclk)=vh fall=2
+meas tran m_of2 when v(dq)=vh fall=2
+let t_end = t_rxb + 6*period + (m_of2 - m_if2) + 0.2e-9
+if m_or1 - m_ir1 gt m_of2 - m_if2
+  let t_end = t_rxb + 6*period + (m_or1 - m_ir1) + 0.2e-9
+end
+delete all
+stop when time > $&t_end
+resume
+let vh  = v(vdd)[0]/2
+let vhl = v(vdll)[0]/2
 
-  let vv = v(vdd)[0]
-  let th[0] = 0.2 * vv
-  let th[1] = 0.5 * vv
-  let th[2] = 0.8 * vv
-  let vh = th[1]
-  let run_ok = 1
-  let err_max = 0
-  let n_edges = 0
-  let j = 2
-  while j <= 11
-    let m_ir = -1
-    let m_if = -1
-    meas tran m_ir when v(in)=vh rise=$&j
-    meas tran m_if when v(in)=vh fall=$&j
-    if m_ir < 0 | m_if < 0
-      let run_ok = 0
+* ----------------------------------------------------------------------
+* Edge delays and their error against the nearer steady code
+* ----------------------------------------------------------------------
+
+* Pair j is rxclk rise j and fall j + 1, and DQ and the line output carry
+* exactly one edge for each. Index 2j holds DQ, 2j + 1 the line output.
+let j = 1
+while j le 6
+  let jf = j + 1
+  meas tran m_ir when v(rxclk)=vh rise=$&j
+  meas tran m_if when v(rxclk)=vh fall=$&jf
+  meas tran m_or when v(dq)=vh rise=$&j
+  meas tran m_of when v(dq)=vh fall=$&jf
+  meas tran m_lr when v(dllclk)=vhl rise=$&j
+  meas tran m_lf when v(dllclk)=vhl fall=$&jf
+  let n = 2*j
+  let d_r[n]   = m_or - m_ir
+  let d_f[n]   = m_of - m_if
+  let d_r[n+1] = m_lr - m_ir
+  let d_f[n+1] = m_lf - m_if
+  let j = j + 1
+end
+
+* vdll sags through the run as vreg takes up the load of the starting
+* clock, by 3 to 5 ps of delay a period at ss, so the steady delays drift.
+* The drift is taken as linear from pair 1 to pair 6, both steady at A, and
+* pair 2 checks it. The steady delay of A at pair j is then A1 plus the
+* drift, and that of B is the pair 4 delay plus the drift from pair 4.
+* Only the rising edges of pair 2 check the drift, since its fall is the
+* edge that takes the first change.
+let n = 2
+while n le 3
+  let drift_r[n] = (d_r[n+10] - d_r[n])/5
+  let drift_f[n] = (d_f[n+10] - d_f[n])/5
+  let n = n + 1
+end
+let step = ((d_r[8] - d_r[2] - 3*drift_r[2]) + (d_f[8] - d_f[2] - 3*drift_f[2]))/2
+let bend = 0
+let worst = 0
+let n = 2
+while n le 13
+  let node = n % 2
+  let pair = floor(n/2)
+  let a_r = d_r[2 + node] + (pair - 1)*drift_r[2 + node]
+  let a_f = d_f[2 + node] + (pair - 1)*drift_f[2 + node]
+  let b_r = d_r[8 + node] + (pair - 4)*drift_r[2 + node]
+  let b_f = d_f[8 + node] + (pair - 4)*drift_f[2 + node]
+  let e_r = abs(d_r[n] - a_r)
+  if abs(d_r[n] - b_r) lt e_r
+    let e_r = abs(d_r[n] - b_r)
+  end
+  let e_f = abs(d_f[n] - a_f)
+  if abs(d_f[n] - b_f) lt e_f
+    let e_f = abs(d_f[n] - b_f)
+  end
+  if e_r gt worst
+    let worst = e_r
+  end
+  if e_f gt worst
+    let worst = e_f
+  end
+  if pair eq 2
+    if abs(d_r[n] - a_r) gt bend
+      let bend = abs(d_r[n] - a_r)
     end
-    let r = seg_row[j]
-    let h = 0
-    while h < 3
-      let lv = th[h]
-      let m_or = -1
-      let m_of = -1
-      meas tran m_or when v(out)=$&lv rise=$&j
-      meas tran m_of when v(out)=$&lv fall=$&j
-      if m_or < 0 | m_of < 0
-        let run_ok = 0
+  end
+  let n = n + 1
+end
+
+* ----------------------------------------------------------------------
+* Extra and missing edges
+* ----------------------------------------------------------------------
+
+* From a quarter period before the first rise of pair 1 to 80 ps after the
+* fall of pair 6, DQ and the line output must each rise and fall 6 times.
+meas tran m_ir1 when v(rxclk)=vh rise=1
+meas tran m_if7 when v(rxclk)=vh fall=7
+let n_pts = length(time)
+let t_hi  = time[1,n_pts-1]
+let extra = 0
+foreach node dq dllclk
+  if "$node" eq "dq"
+    let level_half = vh
+    let t_w0 = m_ir1 + d_r[2] - period/4
+    let t_w1 = m_if7 + d_f[12] + 80e-12
+  else
+    let level_half = vhl
+    let t_w0 = m_ir1 + d_r[3] - period/4
+    let t_w1 = m_if7 + d_f[13] + 80e-12
+  end
+  let above = v($node) gt level_half
+  let a_hi  = above[1,n_pts-1]
+  let a_lo  = above[0,n_pts-2]
+  let win   = (t_hi ge t_w0) * (t_hi le t_w1)
+  let n_up  = floor(mean(((a_hi - a_lo) gt 0.5) * win) * (n_pts - 1) + 0.5)
+  let n_dn  = floor(mean(((a_lo - a_hi) gt 0.5) * win) * (n_pts - 1) + 0.5)
+  let extra = extra + abs(n_up - 6) + abs(n_dn - 6)
+end
+
+* ----------------------------------------------------------------------
+* Retime outputs after the sampling edges
+* ----------------------------------------------------------------------
+
+* Last crossing of any fine or sel output within a period after linein
+* falls 3 and 5, the edges that take the two changes, to within the 6 ps
+* maximum step
+foreach edge 3 5
+  meas tran m_ls when v(linein)=vhl fall=$edge
+  meas tran m_in when v(rxclk)=vh rise=$edge
+  let win = (t_hi ge m_ls) * (t_hi le m_ls + period)
+  let last_fine = 0
+  let last_sel  = 0
+  let j = 0
+  while j lt 39
+    if j lt 7
+      set out = fine$&j
+    else
+      let n = j - 7
+      set out = sel$&n
+    end
+    let above = v($out) gt vh
+    let a_hi  = above[1,n_pts-1]
+    let a_lo  = above[0,n_pts-2]
+    let t_x   = vecmax(abs(a_hi - a_lo) * win * t_hi)
+    if j lt 7
+      if t_x gt last_fine
+        let last_fine = t_x
       end
-      let e_r = abs(m_or - m_ir - d_r[3 * r + h])
-      let e_f = abs(m_of - m_if - d_f[3 * r + h])
-      if e_r > err_max
-        let err_max = e_r
+    else
+      if t_x gt last_sel
+        let last_sel = t_x
       end
-      if e_f > err_max
-        let err_max = e_f
-      end
-      let n_edges = n_edges + 2
-      let h = h + 1
     end
     let j = j + 1
   end
-
-* No out crossing beyond the expected count may exist.
-  let n_last = 12
-  let m_x = -1
-  meas tran m_x when v(out)=$&vh rise=$&n_last
-  let extra = 0
-  if m_x > 0
-    let extra = 1
+  if $edge eq 3
+    let settle[0] = last_fine - m_ls
+    let settle[1] = last_sel - m_ls
+    let window = m_in - m_ls
+  else
+    let settle[2] = last_fine - m_ls
+    let settle[3] = last_sel - m_ls
   end
-
-* fine0 at its pin against the linein edge before it, and the room left
-* before the next input rising edge
-  let m_sel = -1
-  let m_lf = -1
-  let m_ir4 = -1
-  meas tran m_lf when v(linein)=vh fall=3
-  meas tran m_sel when v(fine0)=vh fall=1
-  meas tran m_ir4 when v(in)=vh rise=4
-  if m_sel < 0 | m_lf < 0 | m_ir4 < 0
-    let run_ok = 0
-  end
-  let res_err[q] = err_max
-  let res_extra[q] = extra
-  let res_after[q] = m_sel - m_lf
-  let res_window[q] = m_ir4 - m_lf
-  let res_ok[q] = run_ok
-  let q = q + 1
 end
+
+* Code arrival at the retime pins after the linein fall before it
+meas tran m_lf2  when v(linein)=vhl fall=2
+meas tran m_lf4  when v(linein)=vhl fall=4
+meas tran m_up   when v(code5)=vh rise=1
+meas tran m_down when v(code5)=vh fall=1
 
 * ----------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------
 
-if ok[0] > 0.5 & res_ok[0] > 0.5 & res_ok[1] > 0.5
-  let fine_step_ps    = (d_r[7] - d_r[1]) / 8 * 1e12
-  let carry_step_ps   = (d_r[4] - d_r[1]) * 1e12
-  let window_ps       = res_window[0] * 1e12
-  let after_early_ps  = res_after[0] * 1e12
-  let after_late_ps   = res_after[1] * 1e12
-  let error_early_ps  = res_err[0] * 1e12
-  let error_late_ps   = res_err[1] * 1e12
-  let extra_early     = res_extra[0]
-  let extra_late      = res_extra[1]
-  let pass_early = 0
-  let pass_late = 0
-  if error_early_ps < fine_step_ps & extra_early < 0.5
-    let pass_early = 1
-  end
-  if error_late_ps < fine_step_ps & extra_late < 0.5
-    let pass_late = 1
-  end
-  echo "fine_step_ps = $&fine_step_ps"
-  echo "carry_step_ps = $&carry_step_ps"
-  echo "fine_window_ps = $&window_ps"
-  echo "change_early_after_linein_fall_ps = $&after_early_ps"
-  echo "edge_error_early_ps = $&error_early_ps"
-  echo "extra_edges_early = $&extra_early"
-  echo "code_change_pass_early = $&pass_early"
-  echo "change_late_after_linein_fall_ps = $&after_late_ps"
-  echo "edge_error_late_ps = $&error_late_ps"
-  echo "extra_edges_late = $&extra_late"
-  echo "code_change_pass_late = $&pass_late"
-else
-  echo "line_code bench: a measure failed"
-end
+let early_ps    = (t_early + buf_r)*1e12
+let late_ps     = (t_late + buf_f)*1e12
+let up_ps       = (m_up - m_lf2)*1e12
+let down_ps     = (m_down - m_lf4)*1e12
+let window_ps   = window*1e12
+let fine_up_ps  = settle[0]*1e12
+let sel_up_ps   = settle[1]*1e12
+let fine_dn_ps  = settle[2]*1e12
+let sel_dn_ps   = settle[3]*1e12
+let step_ps     = step*1e12
+let bend_ps     = bend*1e12
+let error_ps    = worst*1e12
+let error_steps = worst/step
+echo "logic_early_ps = $&early_ps"
+echo "logic_late_ps = $&late_ps"
+echo "code_up_after_linein_ps = $&up_ps"
+echo "code_down_after_linein_ps = $&down_ps"
+echo "fine_window_ps = $&window_ps"
+echo "fine_after_linein_up_ps = $&fine_up_ps"
+echo "fine_after_linein_down_ps = $&fine_dn_ps"
+echo "sel_after_linein_up_ps = $&sel_up_ps"
+echo "sel_after_linein_down_ps = $&sel_dn_ps"
+echo "drift_check_ps = $&bend_ps"
+echo "fine_step_ps = $&step_ps"
+echo "edge_error_ps = $&error_ps"
+echo "edge_error_steps = $&error_steps"
+echo "extra_edges = $&extra"
 .endc
 
 .end
