@@ -23,7 +23,6 @@ CK_EDGE        = 50e-12
 CK_SOURCE_OHMS = 50
 CK_START       = 0.2e-9
 DQ_LOAD        = 1e-12
-STEPS_PER_CK   = 200           # maximum time step of the block decks, a CK over this
 
 STAGES         = 32
 FINE_STEPS     = 8
@@ -34,10 +33,13 @@ CODES          = STAGES * FINE_STEPS
 VDLL_DROP      = 0.070
 
 # Source stepping finds the operating point of the block decks, where gmin
-# stepping fails on the line. A deck whose operating point fails from a
-# finished run's is run again from scratch, then with ngspice's defaults.
-SIM_OPTIONS      = "gminsteps=0"
-OP_LADDER        = ((True, SIM_OPTIONS), (False, SIM_OPTIONS), (False, ""))
+# stepping fails on the line, and KLU takes a quarter off its cost. From a
+# finished run's operating point at another temperature Newton needs a few
+# hundred iterations, which still costs less than source stepping. A deck
+# whose operating point fails from a finished run's is run again from
+# scratch, then with ngspice's defaults.
+SIM_OPTIONS      = "gminsteps=0 klu"
+OP_LADDER        = ((True, SIM_OPTIONS + " itl1=400"), (False, SIM_OPTIONS), (False, ""))
 REFERENCE_COARSE = 4           # static code of the reference and drift runs
 TEMP_ENDS        = (-40.0, 105.0)
 SUPPLY_STEP      = 0.020
@@ -50,6 +52,42 @@ IP_CELLS = ("bias", "vreg", "rx", "pi", "line", "retime", "dqdrv", "repdrv", "pd
 
 class SimulationError(RuntimeError):
     pass
+
+
+# ----------------------------------------------------------------------
+# Resolution
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Resolution:
+    """Time steps and code holds of one characterisation, chosen by its bench.
+
+    main_step       maximum step of the main run, s
+    static_steps    maximum step of the reference and drift runs, steps a CK
+    hold            CK edges each fine code is held, the last one read
+    pd_steps        bisection steps of the detector aperture in its 32 ps bracket
+    """
+    main_step: float
+    static_steps: float
+    hold: int
+    pd_steps: int
+
+    def describe(self, period):
+        return (f"main run at a {self.main_step * 1e12:.1f} ps maximum step ({period / self.main_step:.0f} a CK), "
+                f"each fine code read on its edge {self.hold}, reference and drift runs at "
+                f"{self.static_steps:g} steps a CK")
+
+
+# The error of a delay grows as the square of the step, and the stage
+# delays add theirs up along the line: at 16.7 ps the table is 2.5 to 4 ps
+# long at code 0 and up to 23 ps at the top, at 8.3 ps 0.6 to 1.6 ps and
+# up to 9 ps. Interpolator steps stay within 0.35 ps at 16.7 ps. A fine
+# code read on its first edge is up to 1 ps slow at fine 1 to 3. Each
+# drift run is compared with a static run at the corner of the same step,
+# so their coarse step cancels, and the reference run only plans.
+RANGE_RESOLUTION = Resolution(main_step=16.7e-12, static_steps=50, hold=2, pd_steps=7)
+MODEL_RESOLUTION = Resolution(main_step=16.7e-12, static_steps=50, hold=1, pd_steps=6)
+LOOP_RESOLUTION  = Resolution(main_step=8.33e-12, static_steps=50, hold=2, pd_steps=6)
 
 
 def bench_exit(main, name):
@@ -257,17 +295,64 @@ def supply_lines(corner, vdd):
     bias = subckt_ports(text, "bias")
     if bias is None:
         raise SimulationError(f"{corner.netlist}: no bias cell")
-    lines = [f"vdd vdd 0 {vdd:.6g}", instance("xbias", "bias", bias, nets)]
+    vreg = subckt_ports(text, "vreg")
+    regulator = {**nets, "vdll": "vdll_reg"} if vreg else nets
+    lines = [f"vdd vdd 0 {vdd:.6g}", instance("xbias", "bias", bias, regulator)]
     if "pbiasl" not in bias:
         lines.append("vpbiasl pbias pbiasl 0")
-    vreg = subckt_ports(text, "vreg")
     if vreg:
-        lines.append(instance("xvreg", "vreg", vreg, nets))
+        lines += [instance("xvreg", "vreg", vreg, regulator),
+                  "* pi and line draw through this source, which the reference run reads",
+                  "vload vdll_reg vdll 0"]
     else:
         lines += ["* no regulator cell yet: pi and line take a source at vdd - 70 mV",
                   f"vvdll vdll 0 {vdd - VDLL_DROP:.6g}"]
     lines.append(f".nodeset v(nbias)=0.45 v(pbias)={vdd - 0.58:.6g}")
     return lines, bool(vreg)
+
+
+REGULATOR_DROP = (0.02, 0.15)  # vdd - vdll of a regulator that settled where it should, V
+SUPPLY_NODES   = ("vdll", "vdll_reg", "pbias", "nbias", "pbiasl", "xbias.", "xvreg.")
+
+
+def regulator_state(corner, condition, load, start=None):
+    """Node voltages of bias and regulator carrying a DC load, to start a deck in that state.
+
+    From rest the regulator takes about 200 ns to catch up with the load
+    that pi and line draw once the clock runs, and vdll sags by 15 mV in
+    the first 25 ns. A deck that starts its regulator at the running load
+    keeps vdll within about 1 mV instead. The bias nodes come along as a
+    guess for the operating point at the condition's temperature.
+
+    The loaded operating point has a second solution near 0.8 V, which a
+    deck found from scratch at -40 C, so the finished run's supply nodes
+    steer it and vdll is checked.
+    """
+    lines = deck_head(corner, f"regulator at {load * 1e6:.0f} uA, {condition.name}",
+                      condition_header(corner, condition), top=False)
+    supply, regulated = supply_lines(corner, condition.vdd)
+    if not regulated:
+        raise SimulationError("no regulator cell to start loaded")
+    # KLU refuses a nodeset on the resistors' thermal nodes, so this small deck does without.
+    lines += [".options gminsteps=0"] + supply + [f"iload vdll 0 dc {load:.6g}"]
+    lines += state_lines({node: value for node, value in (start or {}).items()
+                          if node == "vdd" or node.startswith(SUPPLY_NODES)}, None, condition.vdd, held={"vdd"})
+    lines += [".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
+    log = run("\n".join(lines) + "\n", corner.folder, f"regulator_{condition.name}")
+    state = {}
+    for match in re.finditer(r"(?m)^\s*(?:v\()?([a-z0-9_.]+)\)?\s*=\s*(\S+)\s*$", log.read_text(errors="replace")):
+        node = match.group(1)
+        if node in ("vdll", "vdll_reg", "pbias", "nbias", "pbiasl") or node.startswith(("xvreg.", "xbias.")):
+            try:
+                state[node] = float(match.group(2))
+            except ValueError:
+                continue
+    if "vdll" not in state or not any(node.startswith("xvreg.") for node in state):
+        raise SimulationError(f"regulator_{condition.name}: no regulator node voltages printed, see {log}")
+    drop = condition.vdd - state["vdll"]
+    if not REGULATOR_DROP[0] < drop < REGULATOR_DROP[1]:
+        raise SimulationError(f"regulator_{condition.name}: vdll settled {drop * 1e3:.0f} mV below vdd, see {log}")
+    return state
 
 
 def top_loads(nets):
@@ -294,6 +379,65 @@ def top_loads(nets):
         if all(node.lower() in known for node in nodes):
             mapped = [known[node.lower()] for node in nodes]
             lines.append(" ".join([f"{tokens[0]}_top"] + mapped + tokens[1 + len(nodes):]))
+    return lines
+
+
+def subckt_bodies(text):
+    """Subcircuits of a netlist as {name: (ports, body lines)}, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)([^\n]*)$(.*?)^\.ends", joined):
+        ports = [port.lower() for port in match.group(2).split() if "=" not in port]
+        found[match.group(1).lower()] = (ports, match.group(3).splitlines())
+    return found
+
+
+def port_loads(text, cell, nets, supplies, prefix):
+    """Gate-only copies of the devices on some ports of a cell, and its own capacitors there.
+
+    nets maps the cell's ports to deck nets, supplies its other ports that
+    the copies may tie to. Every MOS whose gate the ports reach, through
+    any depth of subcircuits, is repeated with drain and source on its own
+    bulk, so the deck net carries the gate load of the real next stage
+    without the circuit behind it.
+    """
+    cells = subckt_bodies(text)
+    if cell not in cells:
+        raise SimulationError(f"no {cell} cell in the netlist")
+    lines = []
+
+    def walk(name, mapping, path):
+        ports, body = cells[name]
+        local = {port: mapping.get(port) for port in ports}
+        for line in body:
+            tokens = line.split("$")[0].split()
+            if not tokens or tokens[0].startswith("*"):
+                continue
+            kind = tokens[0][0].lower()
+            if kind == "c" and len(tokens) >= 4:
+                ends = [local.get(node.lower()) for node in tokens[1:3]]
+                if ends[0] in targets and ends[1] in rails or ends[1] in targets and ends[0] in rails:
+                    lines.append(f"{tokens[0]}_{path} {ends[0]} {ends[1]} {' '.join(tokens[3:])}")
+            if kind != "x":
+                continue
+            plain = [token for token in tokens[1:] if "=" not in token]
+            child, nodes = plain[-1].lower(), [node.lower() for node in plain[:-1]]
+            if child in cells:
+                inner = {port: local.get(node) for port, node in zip(cells[child][0], nodes)}
+                if any(net in targets for net in inner.values()):
+                    walk(child, inner, f"{path}_{tokens[0][1:]}")
+            elif child.startswith("sg13_") and len(nodes) == 4 and local.get(nodes[1]) in targets:
+                bulk = local.get(nodes[3])
+                if bulk not in rails:
+                    raise SimulationError(f"{cell}: {tokens[0]} has its bulk on {nodes[3]}, not on a supply")
+                parameters = " ".join(token for token in tokens[1:] if "=" in token)
+                lines.append(f"{tokens[0]}_{path} {bulk} {local[nodes[1]]} {bulk} {bulk} {plain[-1]} {parameters}")
+
+    targets = set(nets.values())
+    rails = set(supplies.values())
+    walk(cell, {**nets, **supplies}, prefix)
+    if not lines:
+        raise SimulationError(f"{cell}: no gate found on {', '.join(nets)}")
     return lines
 
 
@@ -332,7 +476,7 @@ BLOCK_NETS = ["vdd", "vdll", "pbias", "nbias", "pbiasl", "ckp", "ckn", "rxclk", 
               "dq", "repp", "repn", "fbclk", "fbclk_b", "pdq", "clk_logic"]
 
 
-def path_blocks():
+def path_blocks(corner):
     """The forward path and the replica, each block loaded as in the analog top."""
     sel = " ".join(f"sel{stage}" for stage in range(STAGES))
     fine = " ".join(f"fine{bit}" for bit in range(FINE_STEPS - 1))
@@ -346,9 +490,9 @@ def path_blocks():
              "xpd    rxclk fbclk pdq vdd 0 pd",
              "xdiv   rxclk_b vdd clk_logic vdd 0 div8",
              "xpdload pdq_buf pdq vdd 0 sg13g2_buf_1",
-             "xclkload clk_logic_buf clk_logic vdd 0 sg13g2_buf_1",
-             "* retime's clock input on linein, a kit inverter as in that cell",
-             "xretimeload retime_sample linein vdd 0 sg13g2_inv_4"]
+             "xclkload clk_logic_buf clk_logic vdd 0 sg13g2_buf_1"]
+    lines += port_loads(corner.netlist.read_text(), "retime", {"clk": "linein"}, {"vdd": "vdd", "vss": "0"},
+                        "retime")
     return lines + top_loads(BLOCK_NETS)
 
 
@@ -379,33 +523,53 @@ def operating_point(log):
     return voltages
 
 
-def path_deck(corner, condition, period, codes, sel_times, fine_times, stop, probes, stem,
-              precharge=None, stops=(), tail=0.0, start=None, options=SIM_OPTIONS):
+def held_by_regulator(node):
+    return node in ("vdll", "vdll_reg") or node.startswith("xvreg.")
+
+
+def state_lines(start, state, vdd, held=()):
+    """Nodesets from a finished run's operating point, and the regulator's loaded state.
+
+    The operating point is scaled to this supply. The regulator's nodes
+    start at their loaded voltages, and its deck's bias nodes replace the
+    finished run's as a guess.
+    """
+    state = state or {}
+    guess = {}
+    if start:
+        scale = vdd / start["vdd"]
+        guess = {node: value * scale for node, value in start.items() if not node.endswith("_src")}
+    loaded = {node: value for node, value in state.items() if held_by_regulator(node)}
+    guess.update({node: value for node, value in state.items() if node not in loaded})
+    lines = [f".nodeset v({node})={value:.6g}" for node, value in guess.items()
+             if node not in held and node not in loaded]
+    lines += [f".ic v({node})={value:.6g}" for node, value in loaded.items()]
+    return lines
+
+
+def path_deck(corner, condition, period, codes, sel_times, fine_times, stop, probes, stem, steps,
+              precharge=None, stops=(), tail=0.0, start=None, options=SIM_OPTIONS, state=None, currents=()):
     """One running-clock deck of the forward path and replica.
 
     With stops, the run halts at each ngspice stop condition in turn and
     ends tail after the last; stop is then only the longest it may run.
+    currents are source currents written after the probes.
     """
     vdd = condition.vdd
     lines = deck_head(corner, f"block characterisation, {condition.name}, {stem}",
                       condition_header(corner, condition), top=False)
     lines += [f".options {options}"]
     supply, _ = supply_lines(corner, vdd)
-    lines += supply + running_ck_lines(period, delay=CK_START) + path_blocks()
+    lines += supply + running_ck_lines(period, delay=CK_START) + path_blocks(corner)
     lines += code_pin_lines(codes, sel_times, fine_times, vdd)
-    if start:
-        # A finished run's operating point, scaled to this supply, saves the
-        # source stepping, which took about 1,200 Newton iterations here.
-        held = {"vdd", "vdll", "ckp_src", "ckn_src"} | ({"repp", "repn"} if precharge else set())
-        scale = vdd / start["vdd"]
-        lines += [f".nodeset v({node})={value * scale:.6g}" for node, value in start.items()
-                  if node not in held and not node.endswith("_src")]
+    held = {"vdd", "vdll", "ckp_src", "ckn_src"} | ({"repp", "repn"} if precharge else set())
+    lines += state_lines(start, state, vdd, held)
     if precharge:
         # The replica driver's coupling settles over tens of ns. Its outputs
         # start from the levels that the reference run found, so a short run is settled.
         lines.append(f".ic v(repp)={precharge[0]:.6g} v(repn)={precharge[1]:.6g}")
-    step = period / STEPS_PER_CK
-    lines += [f"* maximum step {STEPS_PER_CK} a CK: {step * 1e12:.2f} ps"] + CONTROL_HEAD
+    step = period / steps
+    lines += [f"* maximum step {steps:.0f} a CK: {step * 1e12:.2f} ps"] + CONTROL_HEAD
     if stops:
         lines += [stops[0], f"tran 1p {stop:.6e} 0 {step:.4e}"]
         for condition_line in stops[1:]:
@@ -414,20 +578,23 @@ def path_deck(corner, condition, period, codes, sel_times, fine_times, stop, pro
                   "stop when time > $&t_end", "resume"]
     else:
         lines.append(f"tran 1p {stop:.6e} 0 {step:.4e}")
-    lines += [f"wrdata {stem}.txt {' '.join(f'v({probe})' for probe in probes)}", ".endc", ".end"]
+    columns = [f"v({probe})" for probe in probes] + [f"i({source})" for source in currents]
+    lines += [f"wrdata {stem}.txt {' '.join(columns)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_path(corner, stem, build, start=None):
-    """Runs a path deck built by build(start, options), stepping down OP_LADDER while its operating point fails."""
-    ladder = [(use, options) for use, options in OP_LADDER if start or not use]
+def run_path(corner, stem, build, start=None, ladder=OP_LADDER):
+    """Runs a path deck built by build(start, options), stepping down a ladder while its operating point fails."""
+    ladder = [(use, options) for use, options in ladder if start or not use]
     for number, (use, options) in enumerate(ladder):
         try:
             return run(build(start if use else None, options), corner.folder, stem)
         except SimulationError as error:
-            text = (corner.folder / f"{stem}.log").read_text(errors="replace")
+            log = corner.folder / f"{stem}.log"
+            text = log.read_text(errors="replace")
             if number == len(ladder) - 1 or "operating point" not in text:
                 raise error
+            log.rename(corner.folder / f"{stem}.failed{number}.log")
 
 
 # ======================================================================
@@ -577,7 +744,8 @@ class StaticRun:
     first edge, for precharging) hold only in a run that went on past the
     falling edge, the replica fields only in a precharged run, with the
     differential offset that their crossing was corrected for, in V. start
-    is the run's operating point.
+    is the run's operating point, and load the mean current that pi and the
+    line drew from a regulator over the first cycle, in A.
     """
     condition: Condition
     t_rx: float
@@ -595,10 +763,19 @@ class StaticRun:
     t_repdrv: float = float("nan")
     t_rxr: float = float("nan")
     replica_offset: float = float("nan")
+    load: float = float("nan")
 
     @property
     def replica(self):
         return ReplicaDelays(self.t_rx, self.t_dqdrv, self.t_repdrv, self.t_rxr)
+
+
+def cycle_mean(wave, start, period):
+    """Mean of a waveform over the period from start."""
+    if wave.time[-1] < start + period:
+        raise MeasureError(f"the run ends {(start + period - wave.time[-1]) * 1e12:.0f} ps short of a whole cycle")
+    grid = np.linspace(start, start + period, 2001)
+    return float(np.mean(np.interp(grid, wave.time, wave.value)))
 
 
 def static_probes(coarse):
@@ -608,17 +785,24 @@ def static_probes(coarse):
 def replica_swing(waves, period, dllclk_edge):
     """Single-ended step of repp at its first rising crossing after a dllclk edge, and its decay time constant."""
     time, value = waves["repp"].time, waves["repp"].value - CK_CM
-    rise = differential_crossings(time, waves["repp"].value, waves["repn"].value, "rising", minimum=0)
-    fall = differential_crossings(time, waves["repp"].value, waves["repn"].value, "falling", minimum=0)
-    rise = rise[rise > dllclk_edge]
+    diff = waves["repp"].value - waves["repn"].value
+    rises = differential_crossings(time, waves["repp"].value, waves["repn"].value, "rising", minimum=0)
+    falls = differential_crossings(time, waves["repp"].value, waves["repn"].value, "falling", minimum=0)
+
+    # From rest the pair sits at the common mode and dithers across it, so
+    # an edge is the last crossing before the difference leaves a band.
+    band = CK_SWING / 4
+    high = time[(time > dllclk_edge) & (diff > band)]
+    rise = rises[(rises > dllclk_edge) & (rises < high[0])] if high.size else rises[:0]
     if rise.size == 0:
         raise MeasureError("the replica outputs do not rise after dllclk")
-    rise = rise[0]
-    fall = fall[fall > rise]
+    rise = rise[-1]
+    low = time[(time > rise) & (diff < -band)]
+    fall = falls[(falls > rise) & (falls < low[0])] if low.size else falls[:0]
     if fall.size == 0:
         raise MeasureError("the replica outputs do not fall after their first rise")
     before = float(np.interp(rise - period / 10, time, value))
-    early, late = rise + period / 8, fall[0] - period / 10
+    early, late = rise + period / 8, fall[-1] - period / 10
     after, end = float(np.interp(early, time, value)), float(np.interp(late, time, value))
     if after * end <= 0 or abs(end) >= abs(after):
         raise MeasureError("the replica outputs do not decay towards the CK common mode")
@@ -631,17 +815,19 @@ def precharge_levels(swing, settle, first_edge):
     return CK_CM - level, CK_CM + level
 
 
-def static_run(corner, condition, period, stem, precharge=None, start=None, falling=True):
+def static_run(corner, condition, period, stem, steps, precharge=None, start=None, falling=True, state=None):
     """A rising CK edge at a static code, and the falling one after it if asked, run until the replica answered."""
     code = REFERENCE_COARSE * FINE_STEPS
     probes = static_probes(REFERENCE_COARSE)
     half = condition.vdd / 2
     node = "fbclk" if precharge else "dq"
     stops = [f"stop when v({node}) > {half:g}"] + ([f"stop when v({node}) < {half:g}"] if falling else [])
+    currents = ["vload"] if supply_lines(corner, condition.vdd)[1] else []
     log = run_path(corner, stem, lambda start, options: path_deck(
-        corner, condition, period, [code], [0.0], [0.0], CK_START + 12 * period, probes, stem,
-        precharge=precharge, stops=stops, tail=period / 4, start=start, options=options), start)
-    names = PATH_PROBES + [f"y{stage}" for stage in range(REFERENCE_COARSE, 0, -1)]
+        corner, condition, period, [code], [0.0], [0.0], CK_START + 12 * period, probes, stem, steps,
+        precharge=precharge, stops=stops, tail=period / 4, start=start, options=options, state=state,
+        currents=currents), start)
+    names = PATH_PROBES + [f"y{stage}" for stage in range(REFERENCE_COARSE, 0, -1)] + currents
     waves = read_probes(corner.folder / f"{stem}.txt", names)
     vdll = float(np.mean(waves["vdll"].value))
     rising = path_edges(waves, condition.vdd, vdll, period, 1, "rising")
@@ -650,6 +836,8 @@ def static_run(corner, condition, period, stem, precharge=None, start=None, fall
                   line=rising.dllclk[0] - rising.linein[0], entry=stages[0] - rising.linein[0],
                   stage=(stages[-2] - stages[0]) / (REFERENCE_COARSE - 2),
                   t_dqdrv=rising.dq[0] - rising.dllclk[0], vdll=vdll)
+    if currents:
+        fields["load"] = cycle_mean(waves["vload"], rising.ck[0], period)
     if falling:
         down = path_edges(waves, condition.vdd, vdll, period, 1, "falling")
         fields.update(t_rx_fall=down.rxclk[0] - down.ck[0], t_pi_fall=down.linein[0] - down.rxclk[0])
@@ -673,12 +861,9 @@ def static_run(corner, condition, period, stem, precharge=None, start=None, fall
 # the line's stages, so its delay also waits for the line to fill.
 #
 #   code 0, two edges          line input to output at code 0, replica
-#   fine 1 to 7, HOLD each     interpolator and code-0 line at each fine code
+#   fine 1 to 7, hold each     interpolator and code-0 line at each fine code
 #   coarse 31, two edges       the second passes every stage: entry, stages, exit
 #   coarse 31 until full       interpolator at fine 0 with every stage switching
-
-HOLD = 2
-
 
 @dataclass(frozen=True)
 class Schedule:
@@ -690,13 +875,13 @@ class Schedule:
     full: int           # coarse 31, fine 0, the line full
 
 
-def main_schedule(period, reference):
+def main_schedule(period, reference, hold):
     top = (STAGES - 1) * FINE_STEPS
-    codes = [0, 0] + [fine for fine in range(1, FINE_STEPS) for _ in range(HOLD)] + [top, top]
+    codes = [0, 0] + [fine for fine in range(1, FINE_STEPS) for _ in range(hold)] + [top, top]
     travel = len(codes) - 1
     line = reference.line + (STAGES - 1 - REFERENCE_COARSE) * reference.stage
     codes += [top] * int(np.ceil(line / period))
-    fine = [1] + [1 + HOLD * step for step in range(1, FINE_STEPS)]
+    fine = [1] + [1 + hold * step for step in range(1, FINE_STEPS)]
     return Schedule(codes, 1, fine, travel, len(codes) - 1)
 
 
@@ -788,8 +973,8 @@ class LineRun:
         return self.line(edge)[:, None] + fine[None, :] + (full - pi[0]) * share[:, None]
 
 
-def main_run(corner, condition, period, reference, precharge, stem="main"):
-    plan = main_schedule(period, reference)
+def main_run(corner, condition, period, reference, precharge, steps, hold, stem="main", state=None):
+    plan = main_schedule(period, reference, hold)
     codes, count = plan.codes, len(plan.codes)
     sel_times, fine_times = change_times(codes, period, reference)
     travel = reference.line + (STAGES - 1 - REFERENCE_COARSE) * reference.stage
@@ -799,8 +984,8 @@ def main_run(corner, condition, period, reference, precharge, stem="main"):
     pins = ["sel0", "sel31", "fine0", "fine6"]
     run_path(corner, stem, lambda start, options: path_deck(
         corner, condition, period, codes, sel_times, fine_times, stop,
-        PATH_PROBES + [f"xline.{node}" for node in stages] + pins, stem, precharge=precharge,
-        start=start, options=options), reference.start)
+        PATH_PROBES + [f"xline.{node}" for node in stages] + pins, stem, steps, precharge=precharge,
+        start=start, options=options, state=state), reference.start)
     waves = read_probes(corner.folder / f"{stem}.txt", PATH_PROBES + stages + pins)
     vdd = condition.vdd
     vdll = float(np.mean(waves["vdll"].value))
@@ -878,13 +1063,14 @@ def main_run(corner, condition, period, reference, precharge, stem="main"):
 # Detector aperture
 # ----------------------------------------------------------------------
 
-PD_STEPS   = 7
+PD_CK_STEPS = 200          # maximum step, steps a CK
 PD_BRACKET = 16e-12
+PD_NARROW  = 4e-12            # half width of the second side's bracket, around the first threshold
 PD_PRESET  = 100e-12
 PD_START   = 0.3e-9
 
 
-def detector_deck(corner, period, stem):
+def detector_deck(corner, period, stem, bisections):
     """pd alone, its inputs from kit inverters, bisecting the skew that flips q."""
     vdd = corner.vdd
     lines = deck_head(corner, f"detector aperture, {stem}", top=False)
@@ -910,20 +1096,33 @@ def detector_deck(corner, period, stem):
     # q high. The pin skew of the last trial sets the threshold at the pins.
     # Results are declared before the first run so that they outlive its plot.
     read = PD_START + 2.4 * period
-    step = period / STEPS_PER_CK
-    lines += [f"* maximum step {STEPS_PER_CK} a CK: {step * 1e12:.2f} ps"] + CONTROL_HEAD[:2]
+    step = period / PD_CK_STEPS
+    lines += [f"* maximum step {PD_CK_STEPS} a CK: {step * 1e12:.2f} ps"] + CONTROL_HEAD[:2]
     lines += [f"let {name} = 0" for name in ("lo", "hi", "mid", "n", "qv", "td", "tc", "pin0", "pin1",
                                              "source0", "source1", "threshold0", "threshold1")]
+    def bisect(low, high, steps):
+        return [f"let lo = {low}", f"let hi = {high}", "let n = 0",
+                f"while n lt {steps}",
+                "  let mid = (lo + hi) / 2", "  set value = \"$&mid\"", "  alterparam skew=$value", "  reset",
+                f"  tran 1p {read:.6e} 0 {step:.4e}",
+                "  let qv = v(pdq)[length(time)-1]",
+                f"  if qv gt {vdd / 2:g}", "    let hi = mid", "  else", "    let lo = mid", "  end",
+                "  let n = n + 1", "end"]
+
+    # The second side searches near the first threshold with two steps
+    # fewer, and again over the whole bracket if it ends at an edge.
+    narrow = bisections - int(round(np.log2(PD_BRACKET / PD_NARROW)))
+    edge = PD_NARROW * (1 - 0.5 ** (narrow - 1))
     for side, preset in enumerate((-PD_PRESET, PD_PRESET)):
-        lines += [f"alterparam pre={preset:.6e}",
-                  f"let lo = {-PD_BRACKET:.6e}", f"let hi = {PD_BRACKET:.6e}", "let n = 0",
-                  f"while n lt {PD_STEPS}",
-                  "  let mid = (lo + hi) / 2", "  set value = \"$&mid\"", "  alterparam skew=$value", "  reset",
-                  f"  tran 1p {read:.6e} 0 {step:.4e}",
-                  "  let qv = v(pdq)[length(time)-1]",
-                  f"  if qv gt {vdd / 2:g}", "    let hi = mid", "  else", "    let lo = mid", "  end",
-                  "  let n = n + 1", "end",
-                  "let td = -1", "let tc = -1",
+        lines.append(f"alterparam pre={preset:.6e}")
+        if side == 0:
+            lines += bisect(f"{-PD_BRACKET:.6e}", f"{PD_BRACKET:.6e}", bisections)
+        else:
+            lines += bisect(f"threshold0 - {PD_NARROW:.6e}", f"threshold0 + {PD_NARROW:.6e}", narrow)
+            lines += [f"if abs((lo + hi) / 2 - threshold0) gt {edge:.6e}"]
+            lines += ["  " + line for line in bisect(f"{-PD_BRACKET:.6e}", f"{PD_BRACKET:.6e}", bisections)]
+            lines += ["end"]
+        lines += ["let td = -1", "let tc = -1",
                   f"meas tran td when v(rxclk)={vdd / 2:g} rise=3",
                   f"meas tran tc when v(fbclk)={vdd / 2:g} rise=3",
                   "if td lt 0", "  echo \"detector: data edge not found\"", "end",
@@ -941,8 +1140,8 @@ class Detector:
     hysteresis: float
 
 
-def detector_run(corner, period, stem="detector"):
-    log = run(detector_deck(corner, period, stem), corner.folder, stem)
+def detector_run(corner, period, bisections, stem="detector"):
+    log = run(detector_deck(corner, period, stem, bisections), corner.folder, stem)
     text = log.read_text(errors="replace")
     if "edge not found" in text:
         raise MeasureError(f"{stem}: a detector edge was not found, see {log}")
@@ -955,10 +1154,203 @@ def detector_run(corner, period, stem="detector"):
             values[f"{name}{side}"] = float(match.group(1))
     pins = []
     for side in (0, 1):
-        if abs(values[f"threshold{side}"]) > PD_BRACKET * (1 - 0.5 ** (PD_STEPS - 1)):
+        if abs(values[f"threshold{side}"]) > PD_BRACKET * (1 - 0.5 ** (bisections - 1)):
             raise MeasureError(f"{stem}: the detector threshold lies outside +-{PD_BRACKET * 1e12:.0f} ps")
         pins.append(values[f"threshold{side}"] + values[f"pin{side}"] - values[f"source{side}"])
     return Detector((pins[0] + pins[1]) / 2, abs(pins[0] - pins[1]))
+
+
+# ----------------------------------------------------------------------
+# Detector, divider and retime timing
+# ----------------------------------------------------------------------
+
+# The code holds TIMING_CODES[0] from the operating point and moves to each
+# next one for the next linein falling edge: a carry, where every fine bit
+# falls and sel moves within its predecode group, then every fine bit rises
+# and sel moves in both groups.
+TIMING_CODES  = (7, 8, 127)
+TIMING_STEPS  = 50             # maximum step, steps a CK; the figures are 0.1 to 0.7 ns
+TIMING_WINDOW = 1.2e-9         # longest retime settle looked for after a sampling edge
+TIMING_PROBES = ["rxclk", "linein", "fbclk", "pdq", "clk_logic", "vdll"] + \
+                [f"fine{bit}" for bit in range(FINE_STEPS - 1)] + [f"sel{stage}" for stage in range(STAGES)]
+TIMING_START  = ("xbias.", "xvreg.", "xrx.", "xrxr.", "pbias", "nbias", "pbiasl", "vdll")
+
+# Without the line, ngspice's own gmin stepping finds this deck's operating
+# point, where source stepping fails on retime's latches.
+TIMING_LADDER = ((True, ""), (False, ""))
+
+
+@dataclass(frozen=True)
+class Timing:
+    """Delays of the detector, divider and retime that the settling run takes, in s.
+
+    t_pd_rise and t_pd_fall run from fbclk rising to q rising and falling,
+    t_div from rxclk falling to the clk_logic rising edge it makes through
+    div8, and retime_fine and retime_coarse from linein falling to the last
+    crossing of fine[6:0] and of sel[31:0], the worst of the code changes.
+    """
+    t_pd_rise: float
+    t_pd_fall: float
+    t_div: float
+    retime_fine: float
+    retime_coarse: float
+
+    @property
+    def t_pd(self):
+        return (self.t_pd_rise + self.t_pd_fall) / 2
+
+    def fit_ps(self):
+        """The figures under the names of the settling run's fit, in ps."""
+        return {"t_pd_ps": self.t_pd * 1e12, "t_div_ps": self.t_div * 1e12,
+                "retime_fine_ps": self.retime_fine * 1e12, "retime_coarse_ps": self.retime_coarse * 1e12}
+
+
+def timing_schedule(period, reference, codes=TIMING_CODES):
+    """Times at which the code bus moves to each code after the first, and the divider's release.
+
+    Each change falls half a period after the linein falling edge that the
+    reference run predicts before it, so retime samples it on the next one.
+    """
+    linein_fall = CK_START + CK_EDGE / 2 + period / 2 + reference.t_rx_fall + reference.t_pi_fall
+    changes = [0.0]
+    for index in range(1, len(codes)):
+        fine = codes[index - 1] % FINE_STEPS
+        changes.append(linein_fall + (index - 1) * period + fine * reference.stage / FINE_STEPS + period / 2)
+    release = CK_START + CK_EDGE / 2 + reference.t_rx + period / 4
+    return changes, release
+
+
+def timing_deck(corner, period, codes, changes, release, stop, stem, start=None, options=SIM_OPTIONS, state=None):
+    """rx, pi, retime, pd and div8 on a running clock, each loaded as in the analog top.
+
+    rx' takes a replica pair that rises an eighth of a period after and then
+    before rxclk, so q toggles on every fbclk edge. The line is present as
+    the gate load of its input and select pins.
+    """
+    vdd = corner.vdd
+    text = corner.netlist.read_text()
+    lines = deck_head(corner, f"detector, divider and retime timing, {stem}", top=False)
+    lines += [f".options {options}"]
+    supply, _ = supply_lines(corner, vdd)
+    lines += supply + running_ck_lines(period, delay=CK_START)
+
+    edges = []
+    for cycle in range(int(np.ceil((stop - CK_START) / period)) + 1):
+        rise = CK_START + cycle * period + (period if cycle % 2 == 0 else -period) / 8
+        edges += [(rise, 1), (rise + period / 2, 0)]
+    positive, negative = ck_points(edges, CK_CM)
+    lines += [f"vrepp repp_src 0 {pwl(positive)}", f"vrepn repn_src 0 {pwl(negative)}",
+              f"rrepp repp_src repp {CK_SOURCE_OHMS}", f"rrepn repn_src repn {CK_SOURCE_OHMS}"]
+
+    fine = " ".join(f"fine{bit}" for bit in range(FINE_STEPS - 1))
+    ports = subckt_ports(text, "retime")
+    if ports is None:
+        raise SimulationError(f"{corner.netlist}: no retime cell")
+    nets = {"clk": "linein", "vdd": "vdd", "vss": "0", **{f"code{bit}": f"code{bit}" for bit in range(8)},
+            **{f"sel{stage}": f"sel{stage}" for stage in range(STAGES)},
+            **{f"fine{bit}": f"fine{bit}" for bit in range(FINE_STEPS - 1)}}
+    lines += ["xrx    ckp ckn rxclk rxclk_b pbias nbias vdd 0 rx",
+              "xrxr   repp repn fbclk fbclk_b pbias nbias vdd 0 rx",
+              f"xpi    rxclk {fine} linein pbiasl nbias vdll 0 pi",
+              instance("xret", "retime", ports, nets),
+              "xpd    rxclk fbclk pdq vdd 0 pd",
+              "xdiv   rxclk_b rstb clk_logic vdd 0 div8",
+              "xpdload pdq_buf pdq vdd 0 sg13g2_buf_1",
+              "xclkload clk_logic_buf clk_logic vdd 0 sg13g2_buf_1",
+              f"vrst rst_src 0 {pwl([(0.0, 0.0), (release, 0.0), (release + DRIVER_EDGE, vdd)])}",
+              "xrstbuf rstb rst_src vdd 0 sg13g2_buf_1"]
+    lines += code_lines(list(zip(changes, codes)), vdd)
+    line_nets = {"in": "linein", **{f"sel{stage}": f"sel{stage}" for stage in range(STAGES)}}
+    lines += port_loads(text, "line", line_nets, {"vdd": "vdll", "vss": "0"}, "line")
+    lines += top_loads(["vdd", "vdll", "pbias", "nbias", "pbiasl", "ckp", "ckn", "rxclk", "rxclk_b", "linein",
+                        "repp", "repn", "fbclk", "fbclk_b", "pdq", "clk_logic"])
+    lines += state_lines({node: value for node, value in (start or {}).items()
+                          if node == "vdd" or node.startswith(TIMING_START)}, state, vdd, held={"vdd"})
+
+    step = period / TIMING_STEPS
+    lines += [f"* maximum step {TIMING_STEPS} a CK: {step * 1e12:.2f} ps"] + CONTROL_HEAD
+    lines += [f"tran 1p {stop:.6e} 0 {step:.4e}",
+              f"wrdata {stem}.txt {' '.join(f'v({probe})' for probe in TIMING_PROBES)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def edge_before(edges, time, span, what):
+    """The last of edges within span before time."""
+    before = edges[(edges < time) & (edges > time - span)]
+    if before.size == 0:
+        raise MeasureError(f"{what}: no edge within {span * 1e12:.0f} ps before {time * 1e9:.3f} ns")
+    return float(before[-1])
+
+
+def settle_time(waves, pins, threshold, edge, window, previous, wanted, what):
+    """Last crossing of any pin within window after edge.
+
+    Every pin must sit at its wanted level at the end of the window, and
+    each one that changes must cross inside it.
+    """
+    last = None
+    for pin, before, level in zip(pins, previous, wanted):
+        wave = waves[pin]
+        found = np.concatenate([crossings(wave.time, wave.value, threshold, polarity, minimum=0)
+                                for polarity in ("rising", "falling")])
+        found = found[(found > edge) & (found < edge + window)]
+        if found.size:
+            last = max(last or 0.0, float(found.max()) - edge)
+        elif before != level:
+            raise MeasureError(f"{what}: {pin} did not move after the sampling edge")
+        if (np.interp(edge + window, wave.time, wave.value) > threshold) != bool(level):
+            raise MeasureError(f"{what}: {pin} is not {'high' if level else 'low'} "
+                               f"{window * 1e12:.0f} ps after the sampling edge")
+    if last is None:
+        raise MeasureError(f"{what}: no pin moved after the sampling edge")
+    return last
+
+
+def timing_figures(waves, vdd, vdll, period, codes, changes):
+    """Timing from the waves of a timing deck, changes[k] being when the code bus moved to codes[k]."""
+    # The first decision starts from whatever state the operating point
+    # left in the latch, which can sit between the rails, so it is skipped.
+    fbclk = crossings(waves["fbclk"].time, waves["fbclk"].value, vdd / 2, "rising", minimum=2)
+    pd = {}
+    for polarity in ("rising", "falling"):
+        found = crossings(waves["pdq"].time, waves["pdq"].value, vdd / 2, polarity, minimum=0)
+        found = found[found > fbclk[1]]
+        if found.size == 0:
+            raise MeasureError(f"pd: q has no {polarity} edge")
+        pd[polarity] = float(np.mean([time - edge_before(fbclk, time, period / 2, f"pd q {polarity}")
+                                      for time in found]))
+
+    rxclk = crossings(waves["rxclk"].time, waves["rxclk"].value, vdd / 2, "falling")
+    logic = crossings(waves["clk_logic"].time, waves["clk_logic"].value, vdd / 2, "rising")
+    t_div = logic[0] - edge_before(rxclk, logic[0], period, "div8 clk_logic rising")
+
+    linein = crossings(waves["linein"].time, waves["linein"].value, vdll / 2, "falling")
+    window = min(0.9 * period, TIMING_WINDOW)
+    fine_pins = [f"fine{bit}" for bit in range(FINE_STEPS - 1)]
+    sel_pins = [f"sel{stage}" for stage in range(STAGES)]
+    fine, coarse = [], []
+    for index in range(1, len(codes)):
+        later = linein[linein > changes[index]]
+        if later.size == 0:
+            raise MeasureError(f"retime: no linein falling edge after the change to code {codes[index]}")
+        what = f"retime, code {codes[index - 1]} to {codes[index]}"
+        fine.append(settle_time(waves, fine_pins, vdd / 2, later[0], window, fine_levels(codes[index - 1]),
+                                fine_levels(codes[index]), what))
+        coarse.append(settle_time(waves, sel_pins, vdd / 2, later[0], window, sel_levels(codes[index - 1]),
+                                  sel_levels(codes[index]), what))
+    return Timing(pd["rising"], pd["falling"], float(t_div), float(max(fine)), float(max(coarse)))
+
+
+def timing_run(corner, period, reference, stem="timing", state=None):
+    changes, release = timing_schedule(period, reference)
+    stop = changes[-1] + period / 2 + reference.stage + min(0.9 * period, TIMING_WINDOW)
+    run_path(corner, stem, lambda start, options: timing_deck(
+        corner, period, TIMING_CODES, changes, release, stop, stem, start=start, options=options, state=state),
+        reference.start, TIMING_LADDER)
+    waves = read_probes(corner.folder / f"{stem}.txt", TIMING_PROBES)
+    vdll = float(np.mean(waves["vdll"].value))
+    return timing_figures(waves, corner.vdd, vdll, period, TIMING_CODES, changes)
+
 
 
 # ======================================================================
@@ -993,6 +1385,8 @@ class Characterisation:
     detector                    aperture offset and hysteresis of pd (Detector)
     drifts                      Drift at -40 and 105 C and at vdd +- 20 mV
     cpu_seconds                 ngspice CPU time of each run, by name
+    timing                      pd, div8 and retime delays (Timing, in s; its fit_ps() in ps), or None
+    resolution                  time steps and holds of the runs (Resolution)
     """
     corner: str
     period: float
@@ -1005,6 +1399,8 @@ class Characterisation:
     detector: Detector
     drifts: tuple
     cpu_seconds: dict
+    timing: Timing = None
+    resolution: Resolution = None
 
     @property
     def replica(self):
@@ -1060,49 +1456,71 @@ def drift_conditions(corner):
                          Condition("vdd_high", corner.temp, corner.vdd + SUPPLY_STEP)]
 
 
-def drift_of(line, reference, static):
-    """Loop table and offset at a drift condition, from its static run against the reference.
+def drift_of(line, base, static):
+    """Loop table and offset at a drift condition, from its static run against the corner's.
 
     The fixed part of the line moves as the static code's path did, and the
-    part above it scales with the stage delay. The replica delays are the
-    condition's own.
+    part above it scales with the stage delay. The replica delays and the
+    offset move by their change between the two static runs, which share
+    their time step.
     """
-    scale = static.stage / reference.stage
+    scale = static.stage / base.stage
     path = line.path()
     fixed = path[REFERENCE_COARSE, 0]
-    shift = (static.t_pi + static.line) - (reference.t_pi + reference.line)
-    loop = (path + shift + (path - fixed) * (scale - 1)).ravel() + static.t_repdrv + static.t_rxr
-    return Drift(static.condition, loop, static.replica.mismatch, static)
+    shift = (static.t_pi + static.line) - (base.t_pi + base.line)
+    replica = line.replica.t_repdrv + line.replica.t_rxr + (static.t_repdrv + static.t_rxr) - (base.t_repdrv + base.t_rxr)
+    loop = (path + shift + (path - fixed) * (scale - 1)).ravel() + replica
+    offset = line.replica.mismatch + static.replica.mismatch - base.replica.mismatch
+    return Drift(static.condition, loop, offset, static)
 
 
-def measure_blocks(corner, period, drifts=True, detector=True):
+def measure_blocks(corner, period, drifts=True, detector=True, timing=False, resolution=LOOP_RESOLUTION):
     """Measure the blocks of this corner at one CK period; returns a Characterisation."""
     cpu = {}
 
     def timed(name, step, *args, **keywords):
-        began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        began = resource.getrusage(resource.RUSAGE_CHILDREN)
         result = step(*args, **keywords)
-        cpu[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu[name] = used.ru_utime + used.ru_stime - began.ru_utime - began.ru_stime
         return result
 
     here = Condition("corner", corner.temp, corner.vdd)
-    reference = timed("reference", static_run, corner, here, period, "reference")
+    reference = timed("reference", static_run, corner, here, period, "reference", resolution.static_steps)
+    regulated = supply_lines(corner, corner.vdd)[1]
+
+    # Later decks start the regulator at the load that the reference run drew.
+    states = {}
+
+    def loaded(condition):
+        if regulated and condition.name not in states:
+            states[condition.name] = timed(f"regulator_{condition.name}", regulator_state, corner, condition,
+                                           reference.load, reference.start)
+        return states.get(condition.name)
 
     # The replica outputs start where the reference run says they settle.
     first = CK_START + CK_EDGE / 2 + reference.t_rx + reference.t_pi
     zero_line = reference.line - REFERENCE_COARSE * reference.stage
-    line = timed("main", main_run, corner, here, period, reference,
-                 precharge_levels(reference.swing, reference.settle, first + zero_line))
-    pd = timed("detector", detector_run, corner, period) if detector else Detector(float("nan"), float("nan"))
+    precharge = precharge_levels(reference.swing, reference.settle, first + zero_line)
+    line = timed("main", main_run, corner, here, period, reference, precharge, period / resolution.main_step,
+                 resolution.hold, state=loaded(here))
+    pd = timed("detector", detector_run, corner, period, resolution.pd_steps) if detector \
+        else Detector(float("nan"), float("nan"))
+    logic = timed("timing", timing_run, corner, period, reference, state=loaded(here)) if timing else None
 
+    # Drift runs compare with a static run at the corner of their own step.
     found = []
-    for condition in drift_conditions(corner) if drifts else []:
-        swing = reference.swing * condition.vdd / corner.vdd
-        static = timed(condition.name, static_run, corner, condition, period, condition.name, start=reference.start,
-                       precharge=precharge_levels(swing, reference.settle, first + reference.line))
-        found.append(drift_of(line, reference, static))
-    return Characterisation(corner.name, period, corner.temp, corner.vdd, supply_lines(corner, corner.vdd)[1],
-                            line.vdll, line, reference, pd, tuple(found), cpu)
+    if drifts:
+        static = {}
+        for condition in [here] + drift_conditions(corner):
+            swing = reference.swing * condition.vdd / corner.vdd
+            name = "static" if condition is here else condition.name
+            static[condition.name] = timed(name, static_run, corner, condition, period, name, resolution.static_steps,
+                                           start=reference.start, state=loaded(condition),
+                                           precharge=precharge_levels(swing, reference.settle, first + reference.line))
+        found = [drift_of(line, static[here.name], static[condition.name]) for condition in drift_conditions(corner)]
+    return Characterisation(corner.name, period, corner.temp, corner.vdd, regulated, line.vdll, line, reference, pd,
+                            tuple(found), cpu, logic, resolution)
 
 
 def lock_code_estimate(characterisation, period):

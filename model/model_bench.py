@@ -82,10 +82,10 @@ def parameter_lines(result, params):
     for temp in params.drift_temp_c:
         name = f"{'m' if temp < 0 else ''}{abs(temp):g}c"
         drift = params.loop_delay_table(temp_c=temp)
-        deck = f"temp_{name}.sp against reference.sp"
+        deck = f"main.sp, moved by temp_{name}.sp against static.sp"
         lines += [(f"loop_code0_ps_{name}", drift[0], deck),
                   (f"loop_code255_ps_{name}", drift[-1], deck),
-                  (f"replica_mismatch_ps_{name}", params.offset_at(temp_c=temp), f"temp_{name}.sp")]
+                  (f"replica_mismatch_ps_{name}", params.offset_at(temp_c=temp), deck)]
     ends = sorted(set(params.drift_temp_c) | {params.temp_ref_c})
     if len(ends) > 1:
         low, high = ends[0], ends[-1]
@@ -110,7 +110,7 @@ def measured(fck_mhz=None):
     if fck_mhz is None and "fck_mhz" not in corner.params:
         raise ValueError("no fck_mhz from signoff")
     period = 1e-6 / float(fck_mhz or corner.params["fck_mhz"])
-    return characterise.measure_blocks(corner, period)
+    return characterise.measure_blocks(corner, period, resolution=characterise.MODEL_RESOLUTION)
 
 
 def main():
@@ -127,6 +127,7 @@ def main():
             params = result.params()
             params.to_json(characterise.corner_from_environment().folder / "model_params.json")
             lines, cpu = parameter_lines(result, params), result.cpu_seconds
+            print(f"resolution: {result.resolution.describe(result.period)}")
         figures = bench_figures(params)
     except (ModelError, ValueError, RuntimeError, characterise.MeasureError) as error:
         print(f"model_bench: {error}", file=sys.stderr)

@@ -63,6 +63,8 @@ def range_figures(result):
                     "replica_mismatch_ps": replica.mismatch * 1e12,
                     "replica_offset_mv": line.replica_offset * 1e3,
                     "vdll_v": result.vdll, "regulated": int(result.regulated)})
+    if result.regulated:
+        figures["vdll_load_ua"] = result.reference.load * 1e6
     figures.update({f"cpu_seconds_{name}": seconds for name, seconds in result.cpu_seconds.items()})
     figures["cpu_seconds"] = sum(result.cpu_seconds.values())
     return figures
@@ -73,7 +75,9 @@ def main():
     if "fck_mhz" not in corner.params:
         raise ch.SimulationError("no fck_mhz from signoff")
     period = 1e-6 / float(corner.params["fck_mhz"])
-    result = ch.measure_blocks(corner, period, drifts=False, detector=False)
+    resolution = ch.RANGE_RESOLUTION
+    result = ch.measure_blocks(corner, period, drifts=False, detector=False, resolution=resolution)
+    print(f"resolution: {resolution.describe(period)}")
     for name, value in range_figures(result).items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

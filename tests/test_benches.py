@@ -185,6 +185,18 @@ def test_replica_swing_and_decay():
     assert tau == pytest.approx(settle, rel=1e-3)
 
 
+def test_replica_swing_ignores_dither_at_rest():
+    grid = np.arange(0, 8e-9, 1 * PS)
+    step, settle, rise, fall = 0.35, 10e-9, 2.0e-9, 2.0e-9 + PERIOD / 2
+    dither = 2e-6 * np.sin(2 * np.pi * grid / 37e-12)
+    value = np.where(grid < rise, dither, step * np.exp(-(grid - rise) / settle))
+    value = np.where(grid < fall, value, value - step)
+    waves = {"repp": measure.Waveform(grid, ch.CK_CM + value), "repn": measure.Waveform(grid, ch.CK_CM - value)}
+    swing, tau = ch.replica_swing(waves, PERIOD, 1.7e-9)
+    assert swing == pytest.approx(step * np.exp(-PERIOD / 8 / settle), rel=1e-3)
+    assert tau == pytest.approx(settle, rel=1e-3)
+
+
 def test_precharge_levels_grow_back_over_the_wait():
     low, high = ch.precharge_levels(0.4, 10e-9, 2e-9)
     assert ch.CK_CM - low == pytest.approx(0.2 * np.exp(0.2))
@@ -270,15 +282,17 @@ def static(condition, stage, line, t_pi, replica=(150, 340, 345, 160)):
 
 
 def test_drift_shifts_the_fixed_part_and_scales_the_stages():
-    line = line_run()
+    line = line_run(replica=(152, 343, 341, 163))
     reference = static(ch.Condition("corner", 27, 1.2), 220 * PS, 1340 * PS, 650 * PS)
     cold = static(ch.Condition("temp_m40c", -40, 1.2), 242 * PS, 1400 * PS, 670 * PS, replica=(140, 330, 338, 150))
     drift = ch.drift_of(line, reference, cold)
     path = line.path()
-    expected = path[10, 3] + 80 * PS + (path[10, 3] - path[4, 0]) * 0.1 + (338 + 150) * PS
+    replica = (341 + 163 + (338 + 150) - (345 + 160)) * PS
+    expected = path[10, 3] + 80 * PS + (path[10, 3] - path[4, 0]) * 0.1 + replica
     assert drift.loop[10 * 8 + 3] == pytest.approx(expected)
-    assert drift.loop[4 * 8] == pytest.approx(path[4, 0] + 80 * PS + (338 + 150) * PS)
-    assert drift.offset == pytest.approx((140 - 150 + 330 - 338) * PS)
+    assert drift.loop[4 * 8] == pytest.approx(path[4, 0] + 80 * PS + replica)
+    corner_offset = (152 - 163 + 343 - 341) * PS
+    assert drift.offset == pytest.approx(corner_offset + (140 - 150 + 330 - 338) * PS - (150 - 160 + 340 - 345) * PS)
 
 
 def test_params_carry_measured_tables():
@@ -343,6 +357,29 @@ def test_top_loads_keep_wiring_on_known_nets(monkeypatch):
     assert len(lines) == 2
 
 
+def test_port_loads_copy_the_gates_behind_a_port():
+    text = (CASES / "port_loads.spice").read_text()
+    lines = ch.port_loads(text, "block", {"in": "linein", "sel": "sel3"}, {"vdd": "vdll", "vss": "0"}, "line")
+    assert "xp_a_line_root vdll linein vdll vdll sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p " \
+           "pd=1.88u ps=1.88u" in lines
+    assert "xn_a_line_root 0 linein 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u" in lines
+    assert any(line.startswith("xp_a_line_pick vdll sel3 ") for line in lines)
+    assert "cw_sel_line sel3 0 2f" in lines
+    assert len(lines) == 5
+
+
+def test_port_loads_without_a_gate_or_a_supply_bulk_fail():
+    text = (CASES / "port_loads.spice").read_text()
+    assert ch.port_loads(text, "block", {"out": "dllclk"}, {"vdd": "vdll", "vss": "0"}, "line") == \
+        ["cw_out_line dllclk 0 3f"]
+    with pytest.raises(ch.SimulationError):
+        ch.port_loads(text, "resistive", {"in": "x"}, {"vdd": "vdd", "vss": "0"}, "r")
+    with pytest.raises(ch.SimulationError):
+        ch.port_loads(text, "floating", {"in": "x"}, {"vdd": "vdd", "vss": "0"}, "f")
+    with pytest.raises(ch.SimulationError):
+        ch.port_loads(text, "nocell", {"in": "x"}, {"vdd": "vdd", "vss": "0"}, "f")
+
+
 def corner_with(tmp_path, netlist):
     (tmp_path / "cells.spice").write_text(netlist)
     (tmp_path / "header.spice").write_text("* tt\n.lib models.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
@@ -357,7 +394,8 @@ def test_supply_lines_follow_the_bias_ports(tmp_path):
     split = corner_with(tmp_path, ".subckt bias vdd vss vdll pbias nbias pbiasl\n.ends\n"
                                   ".subckt vreg vdd vss vdll nbias\n.ends\n")
     lines, regulated = ch.supply_lines(split, 1.2)
-    assert "xbias vdd 0 vdll pbias nbias pbiasl bias" in lines and "xvreg vdd 0 vdll nbias vreg" in lines
+    assert "xbias vdd 0 vdll_reg pbias nbias pbiasl bias" in lines and "xvreg vdd 0 vdll_reg nbias vreg" in lines
+    assert "vload vdll_reg vdll 0" in lines
     assert regulated and not any(line.startswith("vvdll") for line in lines)
 
 
@@ -366,6 +404,64 @@ def test_supply_lines_unknown_port_fails(tmp_path):
         ch.supply_lines(corner_with(tmp_path, ".subckt bias vdd vss iref pbias nbias\n.ends\n"), 1.2)
     with pytest.raises(ch.SimulationError):
         ch.supply_lines(corner_with(tmp_path, ".subckt rx inp inn\n.ends\n"), 1.2)
+
+
+def test_regulator_state_reads_the_loaded_operating_point(monkeypatch, tmp_path):
+    corner = corner_with(tmp_path, ".subckt bias vdd vss vdll pbias nbias pbiasl\n.ends\n"
+                                   ".subckt vreg vdd vss vdll nbias\n.ends\n")
+    log = tmp_path / "regulator.log"
+    decks = []
+
+    def fake_run(deck, folder, stem):
+        decks.append(deck)
+        return log
+
+    monkeypatch.setattr(ch, "kit_cells", lambda corner: tmp_path / "kit.spice")
+    monkeypatch.setattr(ch, "run", fake_run)
+    log.write_text("vdd = 1.200000e+00\nvdll = 1.121268e+00\nxvreg.gate = 8.110704e-01\n"
+                   "v(xvreg.zero) = 8.110754e-01\nvload#branch = 2.53e-04\npbias = 6.1e-01\n")
+    start = {"vdd": 1.2, "vdll": 1.127, "xvreg.gate": 0.9, "xline.y3": 0.5}
+    state = ch.regulator_state(corner, ch.Condition("corner", 27.0, 1.2), 253e-6, start)
+    assert state == {"vdll": 1.121268, "xvreg.gate": 0.8110704, "xvreg.zero": 0.8110754, "pbias": 0.61}
+    assert "iload vdll 0 dc 0.000253" in decks[0]
+    assert ".nodeset v(xvreg.gate)=0.9" in decks[0] and "xline.y3" not in decks[0]
+    lines = ch.state_lines({}, state, 1.2)
+    assert ".ic v(xvreg.gate)=0.81107" in lines and ".nodeset v(pbias)=0.61" in lines
+
+
+def test_regulator_state_without_its_nodes_fails(monkeypatch, tmp_path):
+    corner = corner_with(tmp_path, ".subckt bias vdd vss vdll pbias nbias pbiasl\n.ends\n"
+                                   ".subckt vreg vdd vss vdll nbias\n.ends\n")
+    log = tmp_path / "regulator.log"
+    log.write_text("vdd = 1.200000e+00\npbias = 6.1e-01\n")
+    monkeypatch.setattr(ch, "kit_cells", lambda corner: tmp_path / "kit.spice")
+    monkeypatch.setattr(ch, "run", lambda deck, folder, stem: log)
+    with pytest.raises(ch.SimulationError):
+        ch.regulator_state(corner, ch.Condition("corner", 27.0, 1.2), 253e-6)
+    log.write_text("vdd = 1.200000e+00\nvdll = 7.837863e-01\nxvreg.gate = 7.752732e-01\n")
+    with pytest.raises(ch.SimulationError):
+        ch.regulator_state(corner, ch.Condition("temp_m40c", -40.0, 1.2), 245e-6)
+    plain = corner_with(tmp_path, ".subckt bias vdd vss pbias nbias\n.ends\n")
+    with pytest.raises(ch.SimulationError):
+        ch.regulator_state(plain, ch.Condition("corner", 27.0, 1.2), 253e-6)
+
+
+def test_state_lines_keep_the_loaded_nodes_out_of_the_nodesets():
+    start = {"vdd": 1.2, "vdll": 1.128, "xvreg.gate": 0.9, "xline.y3": 0.5, "ckp_src": 0.4, "xbias.n1": 0.4}
+    lines = ch.state_lines(start, {"vdll": 1.121, "xvreg.gate": 0.81, "xbias.n1": 0.37}, 1.14, held={"vdd"})
+    assert ".nodeset v(xline.y3)=0.475" in lines and ".nodeset v(xbias.n1)=0.37" in lines
+    assert ".ic v(vdll)=1.121" in lines and ".ic v(xvreg.gate)=0.81" in lines
+    assert not any(line.startswith(".nodeset v(vdd)") for line in lines)
+    assert not any(line.startswith(".nodeset v(vdll)") or line.startswith(".nodeset v(xvreg.gate)")
+                   or "ckp_src" in line for line in lines)
+
+
+def test_cycle_mean_over_one_period_and_a_short_run_fails():
+    grid = np.linspace(0, 3e-9, 3001)
+    wave = measure.Waveform(grid, 250e-6 + 100e-6 * np.sin(2 * np.pi * grid / PERIOD))
+    assert ch.cycle_mean(wave, 0.4e-9, PERIOD) == pytest.approx(250e-6, rel=1e-3)
+    with pytest.raises(MeasureError):
+        ch.cycle_mean(wave, 2e-9, PERIOD)
 
 
 def test_condition_header_changes_only_the_temperature(tmp_path):
@@ -393,7 +489,8 @@ def test_run_path_steps_down_on_a_failed_operating_point(monkeypatch, tmp_path, 
     monkeypatch.setattr(ch, "run", fake_run)
     ch.run_path(corner, "deck", lambda start, options: (start is not None, options), start={"vdd": 1.2})
     assert [used for used, _ in tried] == expected
-    assert [options for _, options in tried][-1] == ("" if failures == 2 else ch.SIM_OPTIONS)
+    assert [options for _, options in tried] == [options for _, options in ch.OP_LADDER][:failures + 1]
+    assert "itl1" in tried[0][1] and (failures < 2 or tried[-1][1] == "")
 
 
 def test_run_path_gives_up_on_other_failures(monkeypatch, tmp_path):
@@ -434,9 +531,9 @@ def test_ck_legs_are_complementary_about_the_common_mode():
 def detector_from(monkeypatch, tmp_path, text):
     log = tmp_path / "detector.log"
     log.write_text(text)
-    monkeypatch.setattr(ch, "detector_deck", lambda corner, period, stem: "")
+    monkeypatch.setattr(ch, "detector_deck", lambda corner, period, stem, bisections: "")
     monkeypatch.setattr(ch, "run", lambda deck, folder, stem: log)
-    return ch.detector_run(corner_with(tmp_path, ""), PERIOD)
+    return ch.detector_run(corner_with(tmp_path, ""), PERIOD, 7)
 
 
 def test_detector_offset_at_the_pins(monkeypatch, tmp_path):
@@ -455,6 +552,117 @@ def test_detector_missing_figure_fails(monkeypatch, tmp_path):
     text = (CASES / "detector_log.txt").read_text().replace("pd_pin1", "pd_pn1")
     with pytest.raises(MeasureError):
         detector_from(monkeypatch, tmp_path, text)
+
+
+# ----------------------------------------------------------------------
+# Detector, divider and retime timing
+# ----------------------------------------------------------------------
+
+TIMING_START = 1e-9
+
+
+def timing_waves(t_pd=(90, 110), t_div=250, fine=(120, 100, 110), sel=(480, 500, 490), codes=(7, 8, 7, 128)):
+    """Timing deck waves with the given delays in ps, one per q edge polarity or code change."""
+    fb = TIMING_START + PERIOD * np.arange(4)
+    rx_fall = TIMING_START + 0.3e-9 + PERIOD * np.arange(4)
+    sample = TIMING_START + 0.8e-9 + PERIOD * np.arange(4)
+    waves = {"fbclk": wave(fb, fb + PERIOD / 2),
+             "pdq": wave([fb[0] + 60 * PS, fb[2] + t_pd[0] * PS], [fb[1] + t_pd[1] * PS]),
+             "rxclk": wave(rx_fall - PERIOD / 2, rx_fall),
+             "clk_logic": wave([rx_fall[0] + t_div * PS], []),
+             "linein": wave(sample - PERIOD / 2, sample, high=1.07)}
+    pins = [(f"fine{bit}", ch.fine_levels, bit, fine) for bit in range(7)]
+    pins += [(f"sel{stage}", ch.sel_levels, stage, sel) for stage in range(32)]
+    for pin, levels, index, delays in pins:
+        states = [levels(code)[index] for code in codes]
+        rises = [sample[k] + delays[k - 1] * PS for k in range(1, len(codes)) if states[k] > states[k - 1]]
+        falls = [sample[k] + delays[k - 1] * PS for k in range(1, len(codes)) if states[k] < states[k - 1]]
+        waves[pin] = wave(rises, falls, start_high=bool(states[0]))
+    changes = [0.0] + [sample[k - 1] + PERIOD / 2 for k in range(1, len(codes))]
+    return waves, list(codes), changes
+
+
+def timing_of(waves, codes, changes):
+    return ch.timing_figures(waves, VDD, 1.07, PERIOD, codes, changes)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_timing_known_answer_in_either_order(order):
+    found = timing_of(*timing_waves(fine=(120, 100, 110)[::order], sel=(480, 500, 490)[::order]))
+    assert found.t_pd_rise == pytest.approx(90 * PS, abs=0.01 * PS)
+    assert found.t_pd_fall == pytest.approx(110 * PS, abs=0.01 * PS)
+    assert found.t_pd == pytest.approx(100 * PS, abs=0.01 * PS)
+    assert found.t_div == pytest.approx(250 * PS, abs=0.01 * PS)
+    assert found.retime_fine == pytest.approx(120 * PS, abs=0.01 * PS)
+    assert found.retime_coarse == pytest.approx(500 * PS, abs=0.01 * PS)
+    assert found.fit_ps() == pytest.approx({"t_pd_ps": 100, "t_div_ps": 250, "retime_fine_ps": 120,
+                                            "retime_coarse_ps": 500}, abs=0.01)
+
+
+def test_timing_missing_q_edge_fails():
+    waves, codes, changes = timing_waves()
+    waves["pdq"] = wave([TIMING_START + 90 * PS], [TIMING_START + PERIOD + 110 * PS])
+    with pytest.raises(MeasureError):
+        timing_of(waves, codes, changes)
+
+
+def test_timing_q_before_its_clock_fails():
+    waves, codes, changes = timing_waves()
+    waves["pdq"] = wave([TIMING_START - 90 * PS], [TIMING_START + PERIOD + 110 * PS])
+    with pytest.raises(MeasureError):
+        timing_of(waves, codes, changes)
+    waves["pdq"] = wave([TIMING_START + PERIOD - 90 * PS], [TIMING_START + 2 * PERIOD + 110 * PS])
+    with pytest.raises(MeasureError):
+        timing_of(waves, codes, changes)
+
+
+def test_timing_skips_the_first_decision():
+    waves, codes, changes = timing_waves()
+    waves["pdq"] = wave([TIMING_START + 300 * PS, TIMING_START + 2 * PERIOD + 90 * PS],
+                        [TIMING_START + 150 * PS, TIMING_START + PERIOD + 110 * PS], start_high=True)
+    found = timing_of(waves, codes, changes)
+    assert found.t_pd_rise == pytest.approx(90 * PS, abs=0.01 * PS)
+    assert found.t_pd_fall == pytest.approx(110 * PS, abs=0.01 * PS)
+
+
+def test_timing_divider_without_an_edge_fails():
+    waves, codes, changes = timing_waves()
+    waves["clk_logic"] = wave([], [])
+    with pytest.raises(MeasureError):
+        timing_of(waves, codes, changes)
+
+
+def test_timing_stuck_select_fails():
+    waves, codes, changes = timing_waves()
+    waves["sel1"] = wave([], [])
+    with pytest.raises(MeasureError):
+        timing_of(waves, codes, changes)
+
+
+def test_timing_fine_bit_ahead_of_its_sampling_edge_fails():
+    waves, codes, changes = timing_waves(fine=(-50, 100, 110))
+    with pytest.raises(MeasureError):
+        timing_of(waves, codes, changes)
+
+
+def test_timing_schedule_changes_between_linein_edges():
+    reference = reference_for_windows()
+    changes, release = ch.timing_schedule(PERIOD, reference)
+    assert len(changes) == len(ch.TIMING_CODES)
+    first_fall = ch.CK_START + ch.CK_EDGE / 2 + PERIOD / 2 + (150 + 300) * PS
+    assert changes[1] == pytest.approx(first_fall + 7 * 200 * PS / 8 + PERIOD / 2)
+    assert changes[2] - changes[1] == pytest.approx(PERIOD - 7 * 200 * PS / 8)
+    rx_rise = ch.CK_START + ch.CK_EDGE / 2 + 150 * PS
+    assert rx_rise < release < rx_rise + PERIOD / 2
+
+
+@pytest.mark.parametrize("hold", [1, 2])
+def test_main_schedule_reads_the_last_edge_of_each_fine_code(hold):
+    plan = ch.main_schedule(PERIOD, reference_for_windows(), hold)
+    assert [plan.codes[index] for index in plan.fine] == list(range(8))
+    assert all(plan.codes[index - hold + 1:index + 1] == [fine] * hold for fine, index in enumerate(plan.fine))
+    assert plan.codes[plan.zero] == 0 and plan.codes[plan.travel] == plan.codes[plan.full] == 248
+    assert plan.codes[plan.travel - 1] == 248
 
 
 # ----------------------------------------------------------------------
