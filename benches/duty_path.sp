@@ -3,38 +3,38 @@
 * ======================================================================
 
 * The code is held for the whole run and should be near the lock code of
-* the corner and frequency, given with the run (27 at tt, 600 MHz).
-.param fck_mhz = 600
-.param cm      = 0.6
-.param code    = 27
-.param dvdll   = 0.07
-.param swing   = 0.2
-.param tedge   = 50p
-.param tck     = {1e-6/fck_mhz}
-.param coarse  = {floor(code/8)}
-.param fine    = {code - 8*floor(code/8)}
+* the corner and frequency, given with the run.
+.param fck_mhz   = 600
+.param cm        = 0.6
+.param code      = 27
+.param swing     = 0.2
+.param tedge     = 50p
+.param vdll_load = 0
+.param tck       = {1e-6/fck_mhz}
+.param coarse    = {floor(code/8)}
+.param fine      = {code - 8*floor(code/8)}
 .csparam fck_value  = {fck_mhz}
 .csparam code_value = {code}
 
 * ----------------------------------------------------------------------
-* Supplies and bias
+* Supplies, bias and regulator
 * ----------------------------------------------------------------------
-* vdll is a plain source dvdll below vdd until the regulator cell exists,
-* so the line's load current does not move it in this deck.
 vdd      vdd      0        {vdd}
-vdll     vdll     0        {vdd-dvdll}
 vrstb    rstb     0        {vdd}
-xbias    vdd      0        pbias    nbias    bias
+xbias    vdd      0        vdll     pbias    nbias    pbiasl   bias
+xvreg    vdd      0        vdll_reg nbias    vreg
+vload    vdll_reg vdll     0
 
-* The reference has a zero-current solution as well.
-.nodeset v(nbias)=0.45 v(pbias)={vdd-0.58}
+* The reference has a zero-current solution as well, and the loaded
+* regulator has a second one near 0.8 V.
+.nodeset v(nbias)=0.45 v(pbias)={vdd-0.58} v(vdll)={vdd-0.075}
 
-* The bias cell has no vdll-referenced PMOS bias yet. Its nbias current
-* feeds a copy of the pbias diode on vdll, so the starved PMOS devices of
-* pi and line keep their current on the lower rail.
-xmn_pl   pbiasl   nbias    0        0        sg13_lv_nmos w=2u  l=0.5u  ng=1 ad=0.68p as=0.68p pd=4.68u  ps=4.68u
-xmp_pl   pbiasl   pbiasl   vdll     vdll     sg13_lv_pmos w=5u  l=0.5u  ng=1 ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
-xmp_pld  vdll     pbiasl   vdll     vdll     sg13_lv_pmos w=10u l=10u   ng=1 ad=3.4p  as=3.4p  pd=20.68u ps=20.68u
+* From rest the regulator needs about 200 ns to take up the load of pi and
+* line once the clock runs, and vdll sags meanwhile. iload carries that
+* load through the operating point and hands it over as the first edges
+* run through the line, so vdll starts settled. It is zero from one period
+* after the first CK edge on, long before any edge is read.
+iload    vdll     0        pwl(0 {vdll_load} 0.5n {vdll_load} {0.5n+tck} 0)
 
 * ----------------------------------------------------------------------
 * CK through 50 ohm
@@ -47,8 +47,9 @@ rckn     ckn_src  ckn      50
 * ----------------------------------------------------------------------
 * Static code
 * ----------------------------------------------------------------------
-* The code is held, so retime is left out. Its clock pins load linein
-* about as much as one kit x4 inverter.
+* Sources hold sel and fine, so the line starts clean at the operating
+* point. retime sits on linein as its clock load, fed the same code, and
+* its own outputs only drive their wire.
 vfine0   fine0    0        {fine > 0.5 ? vdd : 0}
 vfine1   fine1    0        {fine > 1.5 ? vdd : 0}
 vfine2   fine2    0        {fine > 2.5 ? vdd : 0}
@@ -88,8 +89,23 @@ vsel28   sel28    0        {abs(coarse-28) < 0.5 ? vdd : 0}
 vsel29   sel29    0        {abs(coarse-29) < 0.5 ? vdd : 0}
 vsel30   sel30    0        {abs(coarse-30) < 0.5 ? vdd : 0}
 vsel31   sel31    0        {abs(coarse-31) < 0.5 ? vdd : 0}
-xretclk  sample   linein   vdd      0        sg13g2_inv_4
-cw_sample sample  0        8f
+
+* retime clock load
+vcode0   code0    0        {vdd*(floor(code/1) - 2*floor(code/2))}
+vcode1   code1    0        {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode2   code2    0        {vdd*(floor(code/4) - 2*floor(code/8))}
+vcode3   code3    0        {vdd*(floor(code/8) - 2*floor(code/16))}
+vcode4   code4    0        {vdd*(floor(code/16) - 2*floor(code/32))}
+vcode5   code5    0        {vdd*(floor(code/32) - 2*floor(code/64))}
+vcode6   code6    0        {vdd*(floor(code/64) - 2*floor(code/128))}
+vcode7   code7    0        {vdd*(floor(code/128) - 2*floor(code/256))}
+xret     linein   code0 code1 code2 code3 code4 code5 code6 code7
++        rsel0  rsel1  rsel2  rsel3  rsel4  rsel5  rsel6  rsel7
++        rsel8  rsel9  rsel10 rsel11 rsel12 rsel13 rsel14 rsel15
++        rsel16 rsel17 rsel18 rsel19 rsel20 rsel21 rsel22 rsel23
++        rsel24 rsel25 rsel26 rsel27 rsel28 rsel29 rsel30 rsel31
++        rfine0 rfine1 rfine2 rfine3 rfine4 rfine5 rfine6
++        vdd      0        retime
 
 * ----------------------------------------------------------------------
 * Receivers, detector and divider
@@ -143,6 +159,33 @@ set num_threads=1
 option method=trap
 
 * ----------------------------------------------------------------------
+* Regulator load
+* ----------------------------------------------------------------------
+* A short run with a coarse step reads what pi and line draw from vdll over
+* one period, above their current at rest, and iload takes that for the
+* main run.
+let tp    = 1e-6/fck_value
+let tm    = 1.2*tp + 0.4n
+let tload = tm + tp
+let tstop = 0.4n + 4.3*tp
+let t1    = tm + tp
+let t2    = tstop - tp
+tran 2p $&tload 0 20p
+let i_rest = i(vload)[0]
+let i_run  = -1
+meas tran i_run avg i(vload) from=$&tm to=$&tload
+if i_run lt 0
+  echo "duty_path: the load measure failed"
+  quit 1
+end
+let load_a  = i_run - i_rest
+let load_ua = load_a*1e6
+set load_v  = "$&load_a"
+set load_uv = "$&load_ua"
+alterparam vdll_load = $load_v
+reset
+
+* ----------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------
 * The step is held at 4 ps for the whole run, so every crossing is
@@ -151,15 +194,39 @@ option method=trap
 * rising edge, since the first one through the path arrives 8 ps off. The
 * run ends when a forward delay of up to 1.8 periods has brought out DQ's
 * falling edge.
-let tp    = 1e-6/fck_value
-let tm    = 1.2*tp + 0.4n
-let tstop = 0.4n + 4.3*tp
 tran 1p $&tstop 0 4p
 
-let vnom  = v(vdd)[0]
-let vlo   = v(vdll)[0]
+* ----------------------------------------------------------------------
+* Regulated supply
+* ----------------------------------------------------------------------
+* Edges on vdll are read at the middle of its mean level over the window.
+* A drop outside 20 to 150 mV means the regulator settled on its wrong
+* solution or lost regulation.
+let vnom       = v(vdd)[0]
+let vdll_mean  = -1
+let vdll_first = -1
+let vdll_last  = -1
+meas tran vdll_mean  avg v(vdll) from=$&tm to=$&tstop
+meas tran vdll_first avg v(vdll) from=$&tm to=$&t1
+meas tran vdll_last  avg v(vdll) from=$&t2 to=$&tstop
+compose vall values $&vdll_mean $&vdll_first $&vdll_last
+if vecmin(vall) lt 0
+  echo "duty_path: a vdll measure failed"
+  quit 1
+end
+let vdll_drop_mv  = (vnom - vdll_mean)*1e3
+let vdll_drift_mv = (vdll_last - vdll_first)*1e3
+if vdll_drop_mv lt 20
+  echo "duty_path: vdll is $&vdll_drop_mv mV below vdd, out of regulation"
+  quit 1
+end
+if vdll_drop_mv gt 150
+  echo "duty_path: vdll is $&vdll_drop_mv mV below vdd, out of regulation"
+  quit 1
+end
+
 let vh    = vnom/2
-let vhl   = vlo/2
+let vhl   = vdll_mean/2
 let dck   = v(ckp) - v(ckn)
 
 * ----------------------------------------------------------------------
@@ -229,6 +296,9 @@ let forward_ps     = (dq_r - ck_r)*1e12
 let period_ps      = tp*1e12
 
 echo "code = $&code_value"
+echo "vdll_load_ua = $load_uv"
+echo "vdll_drop_mv = $&vdll_drop_mv"
+echo "vdll_drift_mv = $&vdll_drift_mv"
 echo "period_ps = $&period_ps"
 echo "forward_ps = $&forward_ps"
 echo "rx_rise_ps = $&rx_rise_ps"

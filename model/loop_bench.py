@@ -1,40 +1,42 @@
 #!/usr/bin/env python3
 # ======================================================================
-# loop_bench.py  transistor loop with the co-simulated logic
+# loop_bench.py  split loop run: settling, transistors, model
 # ======================================================================
 
+import os
 import resource
+import subprocess
 import sys
-import time as clock
+from dataclasses import dataclass, replace
 
 import numpy as np
 
 import characterise as ch
+from controller import CK_PER_LOGIC, Controller
+from dll_model import run_loop
 from measure import MeasureError, average_power, crossings, differential_crossings, skew
-from dll_model import ModelError, restore_settle
+from settling import Fit, center_sequence, phase_errors, settle
 
+REGISTER_PORT = ch.ROOT / "benches" / "register_port.sv"
 COSIM = ch.ROOT / "build" / "cosim" / "dll_ctrl_cosim.so"
 
-CK_PER_LOGIC   = 8
-START_OFFSET   = -5          # fine steps from the lock code
-HELD_CYCLES    = 40          # CK run on after lock rises
-WINDOW_CYCLES  = 32          # skew and power window
-MAX_CYCLES     = 480         # CK cycles before the run counts as no lock
+FCK_MHZ        = 600
+WINDOW_CYCLES  = 32          # skew, duty and power after the first split vote
+HELD_MARGIN    = 2           # CK run on past the window
+SETTLE_LIMIT   = 200         # CK from the restore before the run counts as no lock
 CHUNK_CYCLES   = 40          # progress report interval
 STEPS_PER_CK   = 50
 LOOP_RELTOL    = 3e-3
-FULL_LOOP_CORNERS = ("tt_1p20V_27C",)
+CK_CM          = 0.6
 
-# Controller stand-in. The logic takes no request in its first three
-# cycles after reset (a request standing across reset is not replayed),
-# and a request toggles only after the previous one has been acknowledged.
-RESET_RELEASE  = 5e-9
-WRITE_OVERRIDE = 50e-9
-WRITE_CTRL     = 100e-9
-REG_SETUP      = 5e-9
+# Restore offsets in fine steps from the settling run's lock code, at k = 0.
+# The sign differs between corners so that both correction directions run.
+START_STEPS = {"tt": -2, "ss": 2, "ff": -2}
+
+# Controller stand-in
+DIVIDER_RELEASE = 2e-9
+RESET_RELEASE   = 5e-9
 CTRL_RESTORE_K0 = 0x09       # enable, restore, k = 0
-ADDR_CTRL      = 0
-ADDR_OVERRIDE  = 3
 
 
 # ----------------------------------------------------------------------
@@ -63,48 +65,39 @@ def kit_clock_to_output(corner):
     return (rise + fall) / 2
 
 
-# ----------------------------------------------------------------------
-# Loop deck
-# ----------------------------------------------------------------------
+# ======================================================================
+# Transistor loop
+# ======================================================================
 
-def controller_lines(vdd, writes):
-    """Register port stand-in: toggles reg_req with address and data held."""
-    bits = {"we": [], **{f"a{i}": [] for i in range(3)}, **{f"d{i}": [] for i in range(8)}}
-    request, toggle = [], 0
-    for when, we, address, data in writes:
-        toggle ^= 1
-        request.append((when, toggle))
-        bits["we"].append((when - REG_SETUP, we))
-        for i in range(3):
-            bits[f"a{i}"].append((when - REG_SETUP, (address >> i) & 1))
-        for i in range(8):
-            bits[f"d{i}"].append((when - REG_SETUP, (data >> i) & 1))
-
-    def levels(steps):
-        points, level = [(0.0, 0.0)], 0
-        for when, new in steps:
-            if new != level:
-                points += [(when, level * vdd), (when + 50e-12, new * vdd)]
-                level = new
-        return ch.pwl(points)
-
-    lines = [f"vreq req_src 0 {levels(request)}",
-             f"vrst rst_src 0 {levels([(RESET_RELEASE, 1)])}"]
-    lines += [f"v{name} {name}_src 0 {levels(steps)}" for name, steps in bits.items()]
-    return lines
+PROBES = ["v(ckp)", "v(ckn)", "v(dq)", "v(lock_a)", "v(lol_a)", "v(clk_logic_t)", "i(vdda)"] + \
+         [f"v(code{bit})" for bit in range(8)]
+NAMES = ["ckp", "ckn", "dq", "lock", "lol", "clk_logic", "i_vdda"] + [f"code{bit}" for bit in range(8)]
 
 
-def loop_deck(corner, period, start_code, tcq, tstop):
+def register_port(folder):
+    """Icarus image of the controller stand-in, built in the run folder."""
+    image = folder / "register_port.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(REGISTER_PORT)],
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not image.is_file():
+        raise ch.SimulationError(f"iverilog failed on {REGISTER_PORT.name}: {done.stderr.strip()}")
+    return image
+
+
+def transistor_deck(corner, period, start_code, tcq, tstop, cm=CK_CM):
     vdd = corner.vdd
-    writes = [(WRITE_OVERRIDE, 1, ADDR_OVERRIDE, start_code), (WRITE_CTRL, 1, ADDR_CTRL, CTRL_RESTORE_K0)]
-    codes = " ".join(f"code{i}" for i in range(8))
-    logic_in = "clk_d rst_n pd_d reg_req reg_we reg_a0 reg_a1 reg_a2 " + " ".join(f"reg_d{i}" for i in range(8))
-    sources = "clk_logic_t rst_src pdq_t req_src we_src a0_src a1_src a2_src " + " ".join(f"d{i}_src" for i in range(8))
-    logic_out = " ".join(f"c{i}" for i in range(8)) + " lock lol ack " + " ".join(f"rd{i}" for i in range(8))
-    lines = ch.deck_head(corner, "transistor loop with co-simulated logic")
+    codes = " ".join(f"code{bit}" for bit in range(8))
+    port_out = "rst_n reg_req reg_we reg_a0 reg_a1 reg_a2 " + " ".join(f"reg_d{bit}" for bit in range(8))
+    logic_in = "clk_d rst_n pd_d " + port_out.split(" ", 1)[1]
+    logic_out = " ".join(f"c{bit}" for bit in range(8)) + " lock lol reg_ack " + \
+        " ".join(f"rd{bit}" for bit in range(8))
+    port_args = f'"register_port.vvp" "+release_ps={RESET_RELEASE * 1e12:.0f}" ' \
+                f'"+start_code={start_code}" "+ctrl={CTRL_RESTORE_K0}"'
+
+    lines = ch.deck_head(corner, "transistor loop from a restore")
     lines += [f"vdda vdda 0 {vdd:g}", f"vddl vddl 0 {vdd:g}",
-              f"vrstb rstb 0 {ch.pwl([(0, 0), (2e-9, 0), (2.05e-9, vdd)])}"]
-    lines += ch.running_ck_lines(period)
+              f"vrstb rstb 0 {ch.pwl([(0, 0), (DIVIDER_RELEASE, 0), (DIVIDER_RELEASE + 50e-12, vdd)])}"]
+    lines += ch.running_ck_lines(period, cm)
     lines += [f"xdll ckp ckn dq rstb clk_logic pdq {codes} vdda 0 dll_analog",
               ".nodeset v(xdll.nbias)=0.45 v(xdll.pbias)={vdd-0.58}",
               f"cdq dq 0 {ch.DQ_LOAD:g}"]
@@ -112,31 +105,29 @@ def loop_deck(corner, period, start_code, tcq, tstop):
     # Logic clock tree and detector input
     lines += ["xclkbuf clk_logic_t clk_logic vddl 0 sg13g2_buf_1",
               "xpdbuf pdq_t pdq vddl 0 sg13g2_buf_1",
-              "cw_clk_logic clk_logic_t 0 10f"]
-    lines += controller_lines(vdd, writes)
+              "cw_clk_logic clk_logic_t 0 10f",
+              "ain [clk_logic_t pdq_t] [clk_d pd_d] in_bridge",
+              f".model in_bridge adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p"]
 
-    # Co-simulated logic
-    # The d_cosim delay stands for the logic flops' clock-to-output at this
-    # corner; the clock tree and output buffers are transistors.
-    lines += [f"ain [{sources}] [{logic_in}] in_bridge",
-              f".model in_bridge adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p",
+    # Controller stand-in and co-simulated logic
+    # Each co-simulation needs its own irreversible index. The logic's
+    # d_cosim delay stands for its flops' clock-to-output at this corner.
+    lines += [f"aport [clk_d reg_ack] [{port_out}] port_model",
+              f".model port_model d_cosim simulation=\"ivlng\" delay=1p irreversible=2 sim_args=[{port_args}]",
               f"actrl [{logic_in}] [{logic_out}] ctrl_model",
-              f".model ctrl_model d_cosim simulation=\"{COSIM}\" delay={tcq:.4e}",
-              f"aout [{' '.join(f'c{i}' for i in range(8))} lock lol] "
-              f"[{' '.join(f'code{i}_l' for i in range(8))} lock_a lol_a] out_bridge",
+              f".model ctrl_model d_cosim simulation=\"{COSIM}\" delay={tcq:.4e} irreversible=1",
+              f"aout [{' '.join(f'c{bit}' for bit in range(8))} lock lol] "
+              f"[{' '.join(f'code{bit}_l' for bit in range(8))} lock_a lol_a] out_bridge",
               f".model out_bridge dac_bridge out_low=0 out_high={vdd:g} t_rise=40p t_fall=40p"]
-    for i in range(8):
-        lines += [f"xcodebuf{i} code{i} code{i}_l vddl 0 sg13g2_buf_1", f"cw_code{i} code{i} 0 5f"]
+    for bit in range(8):
+        lines += [f"xcodebuf{bit} code{bit} code{bit}_l vddl 0 sg13g2_buf_1", f"cw_code{bit} code{bit} 0 5f"]
 
-    # Run until lock, then on for the held cycles
-    # The run stops at every chunk to print its progress and waveforms, and
-    # at the rise of lock, after which it goes on for the held cycles.
-    probes = ["v(ckp)", "v(ckn)", "v(dq)", "v(lock_a)", "v(lol_a)", "v(clk_logic_t)", "i(vdda)"]
-    probes += [f"v(code{i})" for i in range(8)]
+    # Run until lock, then on for the window
+    # The run stops at every chunk to report its progress, and at the rise
+    # of lock, after which it goes on for the window and its margin.
     chunk = CHUNK_CYCLES * period
-    # Looser reltol for this run alone: against the default it moved DQ
-    # edges by 3 ps in an 8-cycle comparison and cut the CPU time by a third.
-    lines += [f".option reltol={LOOP_RELTOL:g}"] + ch.CONTROL_HEAD + [
+    held = (WINDOW_CYCLES + HELD_MARGIN) * period
+    lines += [f".option reltol={LOOP_RELTOL:g} klu"] + ch.CONTROL_HEAD + [
               "let done = 0",
               "stop when v(lock_a) > 0.6", f"stop when time > {chunk:.6e}",
               f"tran 5p {tstop:.6e} 0 {period / STEPS_PER_CK:.4e}"]
@@ -145,10 +136,9 @@ def loop_deck(corner, period, start_code, tcq, tstop):
                   "  let t_now = time[length(time)-1]",
                   "  let lock_now = v(lock_a)[length(time)-1]",
                   "  echo progress at $&t_now s, lock $&lock_now",
-                  f"  wrdata loop.txt {' '.join(probes)}",
                   "  delete all",
                   "  if lock_now > 0.6",
-                  f"    let t_end = t_now + {HELD_CYCLES * period:.6e}",
+                  f"    let t_end = t_now + {held:.6e}",
                   "    stop when time > $&t_end",
                   "    resume",
                   "    let done = 1",
@@ -162,136 +152,257 @@ def loop_deck(corner, period, start_code, tcq, tstop):
                   "    end",
                   "  end",
                   "end"]
-    lines += [f"wrdata loop.txt {' '.join(probes)}", ".endc", ".end"]
+    lines += [f"wrdata loop.txt {' '.join(PROBES)}", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-# ----------------------------------------------------------------------
-# Loop figures
-# ----------------------------------------------------------------------
+@dataclass
+class TransistorRun:
+    """Waveform landmarks of the transistor loop. Times in s."""
 
-def code_trace(waves, vdd):
-    time = waves["code0"].time
-    bits = [(waves[f"code{i}"].value > vdd / 2).astype(int) << i for i in range(8)]
-    return time, np.sum(bits, axis=0)
+    period: float
+    end: float
+    ck_rise: np.ndarray
+    ck_fall: np.ndarray
+    dq_rise: np.ndarray
+    dq_fall: np.ndarray
+    logic_edges: np.ndarray
+    codes: np.ndarray            # applied code half a logic cycle after each edge
+    lock_rise: float             # None if lock never rose
+    lock_fell_after: bool
+    lol_seen: bool
+    power_mw: float              # over the window, None without lock
 
 
-def loop_figures(path, vdd, period):
-    names = ["ckp", "ckn", "dq", "lock", "lol", "clk_logic", "i_vdda"] + [f"code{i}" for i in range(8)]
-    waves = ch.read_probes(path, names)
+def read_transistor(path, vdd, period):
+    waves = ch.read_probes(path, NAMES)
     time = waves["dq"].time
-    end = time[-1]
-    figures = {"cycles_simulated": end / period, "lol_seen": float(np.any(waves["lol"].value > vdd / 2))}
-
-    # Code per logic cycle, read half a logic cycle after each logic clock edge
-    clocks = crossings(time, waves["clk_logic"].value, vdd / 2, "rising")
-    code_time, code = code_trace(waves, vdd)
-    samples = clocks + CK_PER_LOGIC * period / 2
-    samples = samples[samples < end]
-    sequence = code[np.searchsorted(code_time, samples)]
-
-    if waves["lock"].value[-1] < vdd / 2:
-        figures["lock_held_cycles"] = 0.0
-        return figures, samples, sequence
-    t_lock = crossings(time, waves["lock"].value, vdd / 2, "rising")[-1]
-    figures["lock_held_cycles"] = (end - t_lock) / period
-    figures["lock_time_ns"] = t_lock * 1e9
-
-    # Skew and power over the last 32 locked CK
-    start = end - WINDOW_CYCLES * period - period / 4
-    ck = differential_crossings(time, waves["ckp"].value, waves["ckn"].value, "rising")
-    dq = crossings(time, waves["dq"].value, vdd / 2, "rising")
-    window = ck[(ck > max(start, t_lock)) & (ck < end - period / 2)]
-    measured = skew(window, dq, window=period / 2, mode="nearest", minimum_pairs=WINDOW_CYCLES - 2)
-    figures["skew_mean_ps"] = measured.mean * 1e12
-    figures["skew_pp_ps"] = float(np.ptp(measured.differences)) * 1e12
-    figures["skew_pairs"] = float(measured.differences.size)
-    figures["analog_mw"] = average_power(time, waves["i_vdda"].value, vdd, window[0], window[-1]) * 1e3
-    return figures, samples, sequence
+    end = float(time[-1])
+    half = vdd / 2
+    logic_edges = crossings(time, waves["clk_logic"].value, half, "rising", minimum=2)
+    samples = logic_edges + CK_PER_LOGIC * period / 2
+    keep = samples < end
+    logic_edges, samples = logic_edges[keep], samples[keep]
+    bits = [(np.interp(samples, time, waves[f"code{bit}"].value) > half).astype(int) << bit for bit in range(8)]
+    lock = waves["lock"].value > half
+    rises = crossings(time, waves["lock"].value, half, "rising") if np.any(lock) else np.array([])
+    lock_rise = float(rises[0]) if rises.size else None
+    fell = bool(lock_rise is not None and np.any(~lock[time > lock_rise + period]))
+    ck_rise = differential_crossings(time, waves["ckp"].value, waves["ckn"].value, "rising")
+    power = None
+    if lock_rise is not None and end - lock_rise > WINDOW_CYCLES * period:
+        power = average_power(time, waves["i_vdda"].value, vdd, lock_rise, lock_rise + WINDOW_CYCLES * period) * 1e3
+    return TransistorRun(period, end, ck_rise,
+                         differential_crossings(time, waves["ckp"].value, waves["ckn"].value, "falling"),
+                         crossings(time, waves["dq"].value, half, "rising"),
+                         crossings(time, waves["dq"].value, half, "falling"),
+                         logic_edges, np.sum(bits, axis=0), lock_rise, fell,
+                         bool(np.any(waves["lol"].value > half)), power)
 
 
-def settle_cycles(samples, sequence, start_code, period):
-    """CK from the first logic cycle on the restored code to the last move of c.
+# ----------------------------------------------------------------------
+# Transistor figures
+# ----------------------------------------------------------------------
 
-    While tracking, the code alternates between c and c + 1. A move up
-    applies c + 2 at once, and a move down repeats c before c - 1 appears,
-    so the move is placed on the repeated code.
-    """
-    restored = np.flatnonzero(sequence == start_code)
-    if restored.size == 0:
+def restore_index(codes, start_code):
+    """First logic cycle that applies the restored code."""
+    found = np.flatnonzero(codes == start_code)
+    if found.size == 0:
         raise MeasureError(f"the restored code {start_code} never appears")
-    times, codes = samples[restored[0]:], sequence[restored[0]:]
-    if codes.size < 4:
-        raise MeasureError("too few logic cycles after restore")
-    center, last = start_code, 0
-    for index in range(1, codes.size):
-        if codes[index] > center + 1:
-            center, last = codes[index] - 1, index
-        elif codes[index] < center:
-            center, last = codes[index], index - 1
-    return (times[last] - times[0]) / period
+    return int(found[0])
 
 
-# ----------------------------------------------------------------------
+def settle_ck(centers):
+    """CK from the first restored logic cycle to the last move of c."""
+    moves = np.flatnonzero(np.diff(centers))
+    return float((moves[-1] + 1) * CK_PER_LOGIC) if moves.size else 0.0
+
+
+def window_figures(run):
+    """Skew, duty and falling-edge skew over the window after lock rises."""
+    period = run.period
+    start, stop = run.lock_rise, run.lock_rise + WINDOW_CYCLES * period
+    ck = run.ck_rise[(run.ck_rise > start) & (run.ck_rise <= stop)]
+    rising = skew(ck, run.dq_rise, window=period / 2, mode="nearest", minimum_pairs=WINDOW_CYCLES - 1)
+    ck_fall = run.ck_fall[(run.ck_fall > start) & (run.ck_fall <= stop)]
+    falling = skew(ck_fall, run.dq_fall, window=period / 2, mode="nearest", minimum_pairs=WINDOW_CYCLES - 1)
+    duty = 50.0 + (falling.mean - rising.mean) / period * 100
+    return {"skew_mean_ps": rising.mean * 1e12, "skew_pp_ps": float(np.ptp(rising.differences)) * 1e12,
+            "skew_fall_mean_ps": falling.mean * 1e12, "dq_duty_pct": duty, "skew_pairs": rising.differences.size}
+
+
+def restore_phase_error(errors):
+    """DQ-CK phase error of the restored code: the median over its first logic cycle.
+
+    The first CK after the restore can still leave with the old code, and
+    the median drops it.
+    """
+    first = np.asarray(errors[:CK_PER_LOGIC], dtype=float)
+    first = first[np.isfinite(first)]
+    if first.size < CK_PER_LOGIC // 2 + 1:
+        raise MeasureError(f"phase error at restore: {first.size} paired CK edges in the first logic cycle")
+    return float(np.median(first))
+
+
+def first_correction(centers):
+    """Sign of the first move of c, or 0 if none."""
+    moves = np.diff(centers)
+    moved = moves[moves != 0]
+    return int(np.sign(moved[0])) if moved.size else 0
+
+
+# ======================================================================
+# Model from the same code
+# ======================================================================
+
+def model_phase_errors(params, start_code, logic_cycles):
+    """Model restored at start_code, k = 0: c and the phase error of every CK."""
+    controller = Controller(update_k=0)
+    controller.restore(start_code)
+    trace = run_loop(params, controller, logic_cycles)
+    return trace.center, np.repeat(trace.skew_ps, CK_PER_LOGIC)
+
+
+def compare_phase(transistor_ps, model_ps, lags=range(0, 4)):
+    """rms and worst difference, CK by CK, at the lag that fits best."""
+    best = None
+    for lag in lags:
+        count = min(transistor_ps.size - lag, model_ps.size)
+        if count < CK_PER_LOGIC:
+            continue
+        difference = transistor_ps[lag:lag + count] - model_ps[:count]
+        difference = difference[np.isfinite(difference)]
+        if difference.size < CK_PER_LOGIC:
+            continue
+        rms = float(np.sqrt(np.mean(difference ** 2)))
+        if best is None or rms < best[0]:
+            best = (rms, float(np.max(np.abs(difference))), lag, difference.size)
+    if best is None:
+        raise MeasureError("too few CK with a phase error to compare with the model")
+    return best
+
+
+# ======================================================================
 # Bench
-# ----------------------------------------------------------------------
+# ======================================================================
 
 def main():
     if not COSIM.is_file():
         raise ch.SimulationError(f"{COSIM} is missing: run make cosim")
     corner = ch.corner_from_environment()
-    fck_mhz = float(corner.params.get("fck_mhz", 600))
+    fck_mhz = float(corner.params.get("fck_mhz", FCK_MHZ))
+    cm = float(os.environ.get("SIGNOFF_CK_CM", CK_CM))
+    process = corner.name.split("_")[0]
+    offset = int(os.environ.get("SIGNOFF_START_STEPS", START_STEPS[process]))
     period = 1e-6 / fck_mhz
-    began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    began = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # Line and model at this corner
-    line = ch.line_summary(corner, period, codes=ch.MODEL_CODES)
-    params = ch.params_from_line(line, period)
-    lock_code = ch.lock_code_estimate(line, period)
-    start_code = lock_code + START_OFFSET
-    print(f"lock_code_estimate = {lock_code}")
-    print(f"start_code = {start_code}")
-    try:
-        model = restore_settle(params, START_OFFSET, update_k=0)
-        model_settle = model.settle_ck_cycles
-        print(f"model_settle_cycles = {model_settle}")
-    except ModelError as error:
-        model_settle = None
-        print(f"model did not settle: {error}", file=sys.stderr)
-
-    # Transistor loop
-    # A 20-cycle slice took 245 CPU s at ss, so a full run would pass the
-    # 30-minute line at ss and ff; there the split run is still to come.
-    if corner.name not in FULL_LOOP_CORNERS:
-        print(f"the transistor loop is not run at {corner.name}: only the typical corner has its full run so far",
-              file=sys.stderr)
-        used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
-        print(f"cpu_seconds = {used:.0f}")
-        return 0
+    # Blocks at this corner
+    blocks = ch.measure_blocks(corner, period, drifts=False, detector=True, timing=True,
+                               resolution=ch.RANGE_RESOLUTION)
+    params = blocks.params()
     tcq = kit_clock_to_output(corner)
     print(f"bridge_tcq_ps = {tcq * 1e12:.1f}")
-    tstop = MAX_CYCLES * period
-    slice_began = clock.time()
-    ch.run(loop_deck(corner, period, start_code, tcq, tstop), corner.folder, "loop", minutes=80)
-    wall = clock.time() - slice_began
-    figures, samples, sequence = loop_figures(corner.folder / "loop.txt", corner.vdd, period)
+    print(f"pd_offset_ps = {blocks.detector.offset * 1e12:.2f}")
+    print(f"replica_mismatch_ps = {blocks.replica.mismatch * 1e12:.2f}")
 
-    print(f"loop_wall_seconds = {wall:.0f}")
+    # Settling run on the fitted blocks
+    # The 400 MHz search runs on the blocks measured at 600 MHz.
+    fit = settling_fit(blocks, tcq)
+    results = settle(fit, corner.folder / "settling", fit_400=replace(fit, period_ps=1e6 / 400))
+    for result in results.values():
+        print(result.report())
+    found = results["reset_600"]
+    if not found.locked:
+        raise MeasureError("the settling run found no lock from reset at 600 MHz")
+    lock_code = found.lock_code
+    start_code = lock_code + offset
+    print(f"settling_lock_code = {lock_code}")
+    print(f"start_code = {start_code}")
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
-    if sequence.size:
-        print("code sequence, one a logic cycle: " + " ".join(str(int(code)) for code in sequence))
-        print(f"final_code_low = {int(np.min(sequence[-4:]))}")
-        transistor_settle = settle_cycles(samples, sequence, start_code, period)
-        print(f"settle_cycles = {transistor_settle:.1f}")
-        if model_settle:
-            error = abs(transistor_settle - model_settle) / model_settle * 100
-            print(f"settle_error_pct = {error:.2f}")
+    # Transistor part
+    register_port(corner.folder)
+    tstop = (SETTLE_LIMIT + 12 * CK_PER_LOGIC) * period
+    ch.run(transistor_deck(corner, period, start_code, tcq, tstop, cm), corner.folder, "loop", minutes=80)
+    run = read_transistor(corner.folder / "loop.txt", corner.vdd, period)
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
-    print(f"cpu_seconds = {used:.0f}")
+    logic_ck = float(np.mean(np.diff(run.logic_edges))) / period
+    print(f"logic_cycle_ck = {logic_ck:.3f}")
+    first = restore_index(run.codes, start_code)
+    centers = center_sequence(run.codes, first)
+    print("code sequence, one a logic cycle: " + " ".join(str(int(code)) for code in run.codes))
+    restore_time = run.logic_edges[first]
+    ck = run.ck_rise[run.ck_rise > restore_time]
+    transistor_errors = phase_errors(ck, run.dq_rise, period) * 1e12
+    print(f"phase_error_at_restore_ps = {restore_phase_error(transistor_errors):.2f}")
+    print(f"first_correction = {first_correction(centers)}")
+    settled = settle_ck(centers)
+    print(f"settle_cycles = {settled:.1f}")
+    print(f"final_code_low = {int(centers[-1])}")
+    print(f"lol_seen = {int(run.lol_seen)}")
+
+    if run.lock_rise is None or run.lock_fell_after or run.end - run.lock_rise < WINDOW_CYCLES * period:
+        held = 0.0 if run.lock_rise is None else (run.end - run.lock_rise) / period
+        print(f"lock_held_cycles = {0.0 if run.lock_fell_after else held:.3f}")
+    else:
+        print(f"lock_held_cycles = {(run.end - run.lock_rise) / period:.3f}")
+        for name, value in window_figures(run).items():
+            print(f"{name} = {value:.3f}")
+        print(f"analog_mw = {run.power_mw:.3f}")
+
+    # Model from the same code
+    logic_cycles = transistor_errors.size // CK_PER_LOGIC
+    model_centers, model_errors = model_phase_errors(params, start_code, logic_cycles)
+    model_settle = settle_ck(model_centers)
+    print(f"model_settle_cycles = {model_settle:.1f}")
+    print(f"model_final_code_low = {int(model_centers[-1])}")
+    rms, worst, lag, count = compare_phase(transistor_errors, model_errors)
+    print(f"phase_rms_difference_ps = {rms:.2f}")
+    print(f"phase_worst_difference_ps = {worst:.2f}")
+    print(f"phase_compare_lag_ck = {lag}")
+    print(f"phase_compared_ck = {count}")
+    if model_settle > 0:
+        print(f"settle_error_pct = {abs(settled - model_settle) / model_settle * 100:.2f}")
+    else:
+        print("the model did not move from the restored code, so settling cannot be compared", file=sys.stderr)
+        return 1
+    print("transistor DQ-CK phase error a CK, ps: " +
+          " ".join("-" if not np.isfinite(error) else f"{error:.1f}" for error in transistor_errors))
+    print("model DQ-CK phase error a CK, ps: " + " ".join(f"{error:.1f}" for error in model_errors))
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_seconds = {used.ru_utime + used.ru_stime - began.ru_utime - began.ru_stime:.0f}")
     return 0
+
+
+def settling_fit(blocks, tcq):
+    """The settling run's behavioural blocks, from this corner's characterisation.
+
+    A falling entry that the characterisation could not read cleanly (its
+    fine code changed while it crossed) takes the rising entry plus the mean
+    rise-to-fall difference of the clean ones; the falling tables only feed
+    the settling run's duty figure.
+    """
+    line, replica = blocks.line, blocks.replica
+
+    def falling(rise, fall):
+        rise, fall = np.asarray(rise) * 1e12, np.asarray(fall) * 1e12
+        clean = np.isfinite(fall)
+        if not np.any(clean):
+            raise MeasureError("no clean falling edge in the characterisation")
+        return tuple(np.where(clean, fall, rise + np.mean(fall[clean] - rise[clean])))
+
+    path_rise = line.path("rise").ravel()
+    return Fit(corner=blocks.corner, vdd_v=blocks.vdd, period_ps=blocks.period * 1e12,
+               path_rise_ps=tuple(path_rise * 1e12),
+               path_fall_ps=falling(path_rise, line.path("fall").ravel()),
+               pi_rise_ps=tuple(np.asarray(line.pi_rise) * 1e12),
+               pi_fall_ps=falling(line.pi_rise, line.pi_fall),
+               t_rx_ps=replica.t_rx * 1e12, t_rxr_ps=replica.t_rxr * 1e12,
+               t_dqdrv_ps=replica.t_dqdrv * 1e12, t_repdrv_ps=replica.t_repdrv * 1e12,
+               pd_offset_ps=blocks.detector.offset * 1e12,
+               t_clock_to_output_ps=tcq * 1e12,
+               **blocks.timing.fit_ps())
 
 
 if __name__ == "__main__":

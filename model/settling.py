@@ -303,6 +303,14 @@ def controller_text(case):
     return "\n".join(lines) + "\n"
 
 
+def ck_text(case):
+    """d_source lines for CK: low until CK_START, then an edge every half period, each from its count."""
+    count = int(np.floor((case.stop - CK_START) / (case.period / 2))) + 1
+    lines = ["0.000000000000e+00 0s"]
+    lines += [f"{CK_START + edge * case.period / 2:.12e} {(edge + 1) % 2}s" for edge in range(count)]
+    return "\n".join(lines) + "\n"
+
+
 def deck_text(case):
     fit = case.fit
     args = " ".join(f'"{arg}"' for arg in ["../plant.vvp", f"+ck_start={CK_START * 1e12:.3f}",
@@ -316,6 +324,7 @@ def deck_text(case):
              f"+ sim_args=[{args}]",
              f".model logic_model d_cosim simulation=\"../logic.so\" delay={fit.t_clock_to_output_ps:.4f}p irreversible=1",
              f".model controller_model d_source input_file=\"{case.name}.controller\"",
+             f".model ck_model d_source input_file=\"{case.name}.ck\"",
              "",
              f".include \"{PLANT_NETLIST}\"",
              "",
@@ -634,6 +643,7 @@ def run_one(case, folder, minutes):
     case_folder.mkdir(exist_ok=True)
     (case_folder / "plant.tables").write_text(case.fit.table_text())
     (case_folder / f"{case.name}.controller").write_text(controller_text(case))
+    (case_folder / f"{case.name}.ck").write_text(ck_text(case))
     deck = case_folder / f"{case.name}.cir"
     deck.write_text(deck_text(case))
     log = case_folder / f"{case.name}.log"

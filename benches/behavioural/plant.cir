@@ -1,7 +1,7 @@
 * ======================================================================
 * plant.cir  Behavioural loop around the co-simulated logic
 * ======================================================================
-* Each case deck defines the models plant_model, logic_model and
+* Each case deck defines the models plant_model, logic_model, ck_model and
 * controller_model and the parameter vdd, then includes this file.
 
 * ======================================================================
@@ -12,13 +12,17 @@
 actl    [div_rstb rst_n reg_req reg_we reg_a0 reg_a1 reg_a2
 +        reg_d0 reg_d1 reg_d2 reg_d3 reg_d4 reg_d5 reg_d6 reg_d7] controller_model
 
+* CK for the record, its edges listed by the case deck at the times that
+* the plant's own CK takes
+ack     [ck] ck_model
+
 * ======================================================================
 * Analog blocks and control logic
 * ======================================================================
 
-* CK, rx, pi, retime, line, dqdrv, repdrv with rx', pd and div8
+* rx, pi, retime, line, dqdrv, repdrv with rx', pd and div8
 aplant  [div_rstb code0 code1 code2 code3 code4 code5 code6 code7]
-+       [ck dq clk_logic pdq] plant_model
++       [dq clk_logic pdq] plant_model
 
 * dll_ctrl; the d_cosim delay is the logic's clock to code at retime
 alogic  [clk_logic rst_n pdq reg_req reg_we reg_a0 reg_a1 reg_a2
@@ -30,7 +34,7 @@ alogic  [clk_logic rst_n pdq reg_req reg_we reg_a0 reg_a1 reg_a2
 * Analog copies
 * ======================================================================
 
-* The plant's outputs drive bridges, so that every edge it sends is also
+* CK and the plant's outputs drive bridges, so that every edge is also
 * an analog time point. Without them ngspice stepped past the Icarus
 * instance, which then ran ahead of it and dropped CK edges.
 acopy   [ck dq clk_logic pdq] [ck_a dq_a clk_logic_a pdq_a] copy_bridge

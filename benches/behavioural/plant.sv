@@ -16,7 +16,6 @@ module plant (
   input  wire code5,
   input  wire code6,
   input  wire code7,
-  output reg  ck,
   output reg  dq,
   output reg  clk_logic,
   output reg  pdq
@@ -29,9 +28,8 @@ module plant (
   // Fit
   // ====================================================================
 
-  // d_cosim delays every output by output_delay, so clk_logic and pdq are
-  // scheduled that much early. ck and dq both keep it, which leaves the
-  // DQ to CK phase unchanged.
+  // d_cosim delays every output by output_delay, so dq, clk_logic and pdq
+  // are scheduled that much early, and the DQ to CK phase is the fit's.
   real period, ck_start, output_delay;
   real t_rx, t_rxr, t_dqdrv, t_repdrv;
   real pd_offset, t_pd, t_div, retime_fine, retime_coarse;
@@ -96,8 +94,13 @@ module plant (
   // ====================================================================
 
   // Edge times are computed from the edge count, so the period does not
-  // accumulate femtosecond rounding.
+  // accumulate femtosecond rounding. CK stays inside: as an output of this
+  // instance it lost edges that fell within a picosecond of a DQ edge,
+  // which is where a locked loop puts them, and as an input it arrived up
+  // to a picosecond late. The deck records CK from a d_source with the
+  // same edge times.
   integer ck_edges;
+  reg     ck;
   reg     rxclk;
 
   initial begin
@@ -172,7 +175,7 @@ module plant (
   end
 
   always @(dllclk) begin
-    dq    <= #(t_dqdrv) dllclk;
+    dq    <= #(t_dqdrv - output_delay) dllclk;
     fbclk <= #(t_repdrv + t_rxr) dllclk;
   end
 
