@@ -196,16 +196,19 @@ xstage1   y2     entry1   y1   pbias nbias vdd vss line_stage
 * stage 0, the output NAND
 * Stage 0 keeps only its x NAND, which drives out directly. Its output has
 * the polarity of in, so no output inverter is needed. The A input loads y1
-* twice as much as an x NAND would, which lengthens the first coarse step;
-* the B input, used at code 0 only, is sized for equal edges there.
+* twice as much as an x NAND would, which lengthens the first coarse step.
+* The A devices must stay small because y1 is a starved node (1 um more
+* NMOS gate on it adds 43 ps to the rising delay at ss). From coarse 1 up
+* entry0 holds B on, so B's width sets the stacked falling edge. At code 0
+* the falling edge leads the rising one by about 18 ps at ss.
 * twice an x NAND input, drives the DQ and replica driver inputs
 xmp_out_a  out     y1      vdd     vdd    sg13_lv_pmos w=1.2u l=0.13u ng=2 ad=0.228p as=0.408p pd=1.96u ps=3.76u
-* narrow, so the rising edge at code 0 matches the falling one
+* code-0 rising edge only
 xmp_out_b  out     entry0  vdd     vdd    sg13_lv_pmos w=1.02u l=0.13u ng=1 ad=0.3468p as=0.3468p pd=2.72u ps=2.72u
 * twice an x NAND input
 xmn_out_a  out     y1      out_stack vss    sg13_lv_nmos w=1u l=0.13u ng=2 ad=0.19p as=0.34p pd=1.76u ps=3.36u
-* narrow, slows the falling edge to the rising one
-xmn_out_b  out_stack entry0  vss     vss    sg13_lv_nmos w=0.82u l=0.13u ng=1 ad=0.2788p as=0.2788p pd=2.32u ps=2.32u
+* held on from coarse 1 up, sized so the stacked fall matches the rise
+xmn_out_b  out_stack entry0  vss     vss    sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 cw_out     out     vss     3f
 
 .ends line

@@ -239,7 +239,9 @@ listed in ``signoff/pending``.
      - high
      - Every model parameter is measured at its corner from short block
        decks: the delay of every code, the replica and detector, the drift
-       at −40 and 105 °C and at vdd ± 20 mV.
+       at −40 and 105 °C and at vdd ± 20 mV. Coarse 0 and coarse 1 are read
+       on edges of their own, since each leaves the line through another
+       output NAND input than the codes above.
      - Model bench prints each parameter beside its source run. Planted
        circuit fault circuit_stage_input moves the ramp rows. It is pending
        while ramp_skew_low misses at ss without the fault.
@@ -250,12 +252,15 @@ listed in ``signoff/pending``.
        a maximum step of a few ps around them or 200 steps a cycle, and says
        which in the deck or its output.
      - Range bench fine steps agree between 400 and 600 MHz within 1 ps at
-       every corner.
+       every corner. The transistor loop deck runs at 200 steps a CK, since
+       at 50 a CK it read DQ 10 ps late at tt.
    * - B7
      - DQ's duty was 52.4 % in the locked tt loop with no mismatch.
      - high
-     - Edge balance at the cause in rx, the interpolator, the line, the
-       vdll-to-vdd crossing and dqdrv.
+     - Edge balance at the cause. The excess sat in the line's output
+       NAND, whose stacked pull-down was limited by its lower device, now
+       1 um wide instead of 0.82 um.
      - Loop bench prints dq_duty_pct and skew_fall_mean_ps at every corner.
-       benches/duty_path.sp at the lock codes. The ten-sample duty bench is
-       pending.
+       benches/duty_path.sp at the lock codes gives 49.83 to 50.45 % at
+       tt, ss and ff at 600 MHz and tt and ss at 400 MHz. Its deck does not
+       converge at ff, 400 MHz. The ten-sample duty bench is pending.

@@ -307,7 +307,11 @@ def supply_lines(corner, vdd):
     else:
         lines += ["* no regulator cell yet: pi and line take a source at vdd - 70 mV",
                   f"vvdll vdll 0 {vdd - VDLL_DROP:.6g}"]
-    lines.append(f".nodeset v(nbias)=0.45 v(pbias)={vdd - 0.58:.6g}")
+    # The bias has a zero-current solution and the loaded regulator a second
+    # one near 0.8 V, and at ff the reference run's operating point found
+    # neither without a guess for vdll as well.
+    guess = f" v(vdll_reg)={vdd - VDLL_DROP:.6g}" if vreg else ""
+    lines.append(f".nodeset v(nbias)=0.45 v(pbias)={vdd - 0.58:.6g}{guess}")
     return lines, bool(vreg)
 
 
@@ -860,29 +864,42 @@ def static_run(corner, condition, period, stem, steps, precharge=None, start=Non
 # fine steps by up to 6 ps at ff. The interpolator shares its bias with
 # the line's stages, so its delay also waits for the line to fill.
 #
-#   code 0, two edges          line input to output at code 0, replica
+#   code 0, two edges          line input to output at code 0, replica at coarse 0
 #   fine 1 to 7, hold each     interpolator and code-0 line at each fine code
+#   coarse 1, hold, at least 2 line at coarse 1, replica at coarse 1 and up
 #   coarse 31, two edges       the second passes every stage: entry, stages, exit
 #   coarse 31 until full       interpolator at fine 0 with every stage switching
+#
+# Coarse 0 and coarse 1 are read on edges of their own. At coarse 0 entry 0
+# drives the output NAND's narrow B input, so dllclk leaves with another
+# edge shape than at every other coarse code, and the DQ and replica
+# drivers answer it about 15 ps later at ss. At coarse 1 the edge enters
+# next to y1, which carries the output NAND's A input, twice an x NAND, so
+# the entry from linein to y1 is slower than the one to y31 that the
+# travelling edge reads.
 
 @dataclass(frozen=True)
 class Schedule:
     """Codes of the main run, one for each CK rising edge, and the edges that are measured."""
     codes: list
-    zero: int           # code 0, replica
+    zero: int           # code 0, replica at coarse 0
     fine: list          # fine codes 0 to 7 at coarse 0
+    one: int            # coarse 1, fine 0, replica at coarse 1 and up
     travel: int         # the edge that passes every stage
     full: int           # coarse 31, fine 0, the line full
 
 
 def main_schedule(period, reference, hold):
     top = (STAGES - 1) * FINE_STEPS
-    codes = [0, 0] + [fine for fine in range(1, FINE_STEPS) for _ in range(hold)] + [top, top]
+    codes = [0, 0] + [fine for fine in range(1, FINE_STEPS) for _ in range(hold)]
+    codes += [FINE_STEPS] * max(hold, 2)
+    one = len(codes) - 1
+    codes += [top, top]
     travel = len(codes) - 1
     line = reference.line + (STAGES - 1 - REFERENCE_COARSE) * reference.stage
     codes += [top] * int(np.ceil(line / period))
     fine = [1] + [1 + hold * step for step in range(1, FINE_STEPS)]
-    return Schedule(codes, 1, fine, travel, len(codes) - 1)
+    return Schedule(codes, 1, fine, one, travel, len(codes) - 1)
 
 
 def change_times(codes, period, reference):
@@ -928,7 +945,10 @@ class LineRun:
     interpolator at code 248 once every stage of the line switches. entry
     runs from linein to y31, stage[i - 1] from y[i + 1] to y[i] for i = 1
     to 30, and exit from y1 to dllclk, all on the edge that entered at
-    stage 31. replica_offset is the differential offset, in V, that the
+    stage 31. one_rise and one_fall run from linein to dllclk at code 8.
+    replica and replica_fall are read at code 0, replica_one and
+    replica_one_fall at code 8, which stands for every code from 8 up.
+    replica_offset is the differential offset, in V, that the code-0
     replica crossing was corrected for. falling_clean counts falling edges
     whose code held while they crossed; the others are NaN.
     """
@@ -944,18 +964,32 @@ class LineRun:
     stage_fall: np.ndarray
     exit_rise: float
     exit_fall: float
+    one_rise: float
+    one_fall: float
     replica: ReplicaDelays
     replica_fall: ReplicaDelays
+    replica_one: ReplicaDelays
+    replica_one_fall: ReplicaDelays
     replica_offset: float
     falling_clean: int
     vdll: float
 
     def line(self, edge="rise"):
-        """linein to dllclk of every coarse code at fine 0, from the code 0 path and the stage delays."""
-        zero, entry, stage, last = ((self.zero_rise, self.entry_rise, self.stage_rise, self.exit_rise) if edge == "rise"
-                                    else (self.zero_fall, self.entry_fall, self.stage_fall, self.exit_fall))
-        below = np.concatenate(([0.0], np.cumsum(stage)))
-        return np.concatenate(([zero[0]], entry + below + last))
+        """linein to dllclk of every coarse code at fine 0.
+
+        Codes 0 and 1 are read on their own edges. From code 2 up the edge
+        enters as at stage 31 and passes stages 1 to coarse - 1, whose
+        delays include the heavy load of y1 once.
+        """
+        zero, one, entry, stage, last = (
+            (self.zero_rise, self.one_rise, self.entry_rise, self.stage_rise, self.exit_rise) if edge == "rise"
+            else (self.zero_fall, self.one_fall, self.entry_fall, self.stage_fall, self.exit_fall))
+        below = np.cumsum(stage)
+        return np.concatenate(([zero[0], one], entry + below + last))
+
+    def replica_at(self, edge="rise"):
+        """Replica delays that stand for coarse 1 and up, where every corner locks."""
+        return self.replica_one if edge == "rise" else self.replica_one_fall
 
     def path(self, edge="rise"):
         """rxclk to dllclk by coarse and fine code, 32 by 8.
@@ -971,6 +1005,20 @@ class LineRun:
         fine = pi + zero - zero[0]
         share = np.arange(STAGES) / (STAGES - 1)
         return self.line(edge)[:, None] + fine[None, :] + (full - pi[0]) * share[:, None]
+
+    def loop_path(self, edge="rise"):
+        """path(), with coarse 0 moved by its replica's own delay against coarse 1 and up.
+
+        Added to replica_at()'s t_repdrv + t_rx', it gives the loop delay of
+        every code, coarse 0 included. The forward path at coarse 0 then
+        takes the replica's change for the DQ driver's, which no corner's
+        lock code uses.
+        """
+        here, there = (self.replica, self.replica_one) if edge == "rise" else (self.replica_fall,
+                                                                                 self.replica_one_fall)
+        path = self.path(edge).copy()
+        path[0] += (here.t_repdrv + here.t_rxr) - (there.t_repdrv + there.t_rxr)
+        return path
 
 
 def main_run(corner, condition, period, reference, precharge, steps, hold, stem="main", state=None):
@@ -1007,8 +1055,9 @@ def main_run(corner, condition, period, reference, precharge, steps, hold, stem=
 
     # Code pins switched inside their windows
     leave = next(index for index in range(1, count) if codes[index] // FINE_STEPS != codes[index - 1] // FINE_STEPS)
+    top = codes.index((STAGES - 1) * FINE_STEPS)
     sel_delay = np.mean([switch_delay(waves, vdd, "sel0", [sel_times[leave]], "falling"),
-                         switch_delay(waves, vdd, "sel31", [sel_times[leave]], "rising")])
+                         switch_delay(waves, vdd, "sel31", [sel_times[top]], "rising")])
     switched = [next(index for index in range(1, count) if fine_levels(codes[index])[bit]
                      and not fine_levels(codes[index - 1])[bit]) for bit in (0, FINE_STEPS - 2)]
     fine_delay = np.mean([switch_delay(waves, vdd, "fine0", [fine_times[switched[0]]], "rising"),
@@ -1037,14 +1086,19 @@ def main_run(corner, condition, period, reference, precharge, steps, hold, stem=
     travel_rise = stage_times(waves, vdll, rising.linein[plan.travel], range(STAGES - 1, 0, -1), period, "rising")
     travel_fall = stage_times(waves, vdll, falling.linein[plan.travel], range(STAGES - 1, 0, -1), period, "falling")
 
-    # Replica on the second code-0 edge
-    duty = (falling.dllclk[plan.zero] - rising.dllclk[plan.zero]) / period
-    rep_rise = replica_edge(waves, vdd, period, rising.dllclk[plan.zero], duty, "rising")
-    rep_fall = replica_edge(waves, vdd, period, falling.dllclk[plan.zero], duty, "falling")
-    replica = ReplicaDelays(rising.rxclk[plan.zero] - rising.ck[plan.zero],
-                            rising.dq[plan.zero] - rising.dllclk[plan.zero], rep_rise[0], rep_rise[1])
-    replica_fall = ReplicaDelays(falling.rxclk[plan.zero] - falling.ck[plan.zero],
-                                 falling.dq[plan.zero] - falling.dllclk[plan.zero], rep_fall[0], rep_fall[1])
+    # Replica on the second code-0 edge and on the last code-8 edge
+    def replicas(index):
+        duty = (falling.dllclk[index] - rising.dllclk[index]) / period
+        rep_rise = replica_edge(waves, vdd, period, rising.dllclk[index], duty, "rising")
+        rep_fall = replica_edge(waves, vdd, period, falling.dllclk[index], duty, "falling")
+        return (ReplicaDelays(rising.rxclk[index] - rising.ck[index],
+                              rising.dq[index] - rising.dllclk[index], rep_rise[0], rep_rise[1]),
+                ReplicaDelays(falling.rxclk[index] - falling.ck[index],
+                              falling.dq[index] - falling.dllclk[index], rep_fall[0], rep_fall[1]),
+                rep_rise[2])
+
+    replica, replica_fall, replica_offset = replicas(plan.zero)
+    replica_one, replica_one_fall, _ = replicas(plan.one)
 
     return LineRun(pi_rise=pi_rise, pi_fall=pi_fall,
                    pi_full=float(linein[plan.full] - rx[plan.full]),
@@ -1055,7 +1109,10 @@ def main_run(corner, condition, period, reference, precharge, steps, hold, stem=
                    stage_rise=np.diff(travel_rise)[::-1], stage_fall=np.diff(travel_fall)[::-1],
                    exit_rise=float(rising.dllclk[plan.travel] - travel_rise[-1]),
                    exit_fall=float(falling.dllclk[plan.travel] - travel_fall[-1]),
-                   replica=replica, replica_fall=replica_fall, replica_offset=rep_rise[2],
+                   one_rise=float(rising.dllclk[plan.one] - rising.linein[plan.one]),
+                   one_fall=falling_or_nan(falling.dllclk - falling.linein, plan.one),
+                   replica=replica, replica_fall=replica_fall, replica_one=replica_one,
+                   replica_one_fall=replica_one_fall, replica_offset=replica_offset,
                    falling_clean=int(np.count_nonzero(clean)), vdll=vdll)
 
 
@@ -1404,17 +1461,17 @@ class Characterisation:
 
     @property
     def replica(self):
-        return self.line.replica
+        """Replica delays at coarse 1 and up, rising edge."""
+        return self.line.replica_at()
 
     def loop_table(self, edge="rise"):
         """D(code), all 256 codes."""
-        replica = self.line.replica if edge == "rise" else self.line.replica_fall
-        return self.line.path(edge).ravel() + replica.t_repdrv + replica.t_rxr
+        replica = self.line.replica_at(edge)
+        return self.line.loop_path(edge).ravel() + replica.t_repdrv + replica.t_rxr
 
     def forward_table(self, edge="rise"):
         """F(code), all 256 codes."""
-        replica = self.line.replica if edge == "rise" else self.line.replica_fall
-        return self.loop_table(edge) + replica.mismatch
+        return self.loop_table(edge) + self.line.replica_at(edge).mismatch
 
     def fine_steps(self, coarse, edge="rise"):
         """The eight steps from code coarse * 8, the last one the carry to the next coarse code."""
@@ -1465,12 +1522,13 @@ def drift_of(line, base, static):
     their time step.
     """
     scale = static.stage / base.stage
-    path = line.path()
+    path = line.loop_path()
     fixed = path[REFERENCE_COARSE, 0]
     shift = (static.t_pi + static.line) - (base.t_pi + base.line)
-    replica = line.replica.t_repdrv + line.replica.t_rxr + (static.t_repdrv + static.t_rxr) - (base.t_repdrv + base.t_rxr)
+    here = line.replica_at()
+    replica = here.t_repdrv + here.t_rxr + (static.t_repdrv + static.t_rxr) - (base.t_repdrv + base.t_rxr)
     loop = (path + shift + (path - fixed) * (scale - 1)).ravel() + replica
-    offset = line.replica.mismatch + static.replica.mismatch - base.replica.mismatch
+    offset = here.mismatch + static.replica.mismatch - base.replica.mismatch
     return Drift(static.condition, loop, offset, static)
 
 

@@ -25,8 +25,11 @@ WINDOW_CYCLES  = 32          # skew, duty and power after the first split vote
 HELD_MARGIN    = 2           # CK run on past the window
 SETTLE_LIMIT   = 200         # CK from the restore before the run counts as no lock
 CHUNK_CYCLES   = 40          # progress report interval
-STEPS_PER_CK   = 50
 LOOP_RELTOL    = 3e-3
+
+# Maximum step, steps a CK. At 50 a CK the DQ edges came out 10 ps late at
+# tt against 200 a CK, at either reltol. reltol 1e-3 moved them by 0.05 ps.
+STEPS_PER_CK   = 200
 CK_CM          = 0.6
 
 # Restore offsets in fine steps from the settling run's lock code, at k = 0.
@@ -293,7 +296,7 @@ def main():
     fck_mhz = float(corner.params.get("fck_mhz", FCK_MHZ))
     cm = float(os.environ.get("SIGNOFF_CK_CM", CK_CM))
     process = corner.name.split("_")[0]
-    offset = int(os.environ.get("SIGNOFF_START_STEPS", START_STEPS[process]))
+    offset = int(round(float(os.environ.get("SIGNOFF_START_STEPS", START_STEPS[process]))))
     period = 1e-6 / fck_mhz
     began = resource.getrusage(resource.RUSAGE_CHILDREN)
 
@@ -392,10 +395,10 @@ def settling_fit(blocks, tcq):
             raise MeasureError("no clean falling edge in the characterisation")
         return tuple(np.where(clean, fall, rise + np.mean(fall[clean] - rise[clean])))
 
-    path_rise = line.path("rise").ravel()
+    path_rise = line.loop_path("rise").ravel()
     return Fit(corner=blocks.corner, vdd_v=blocks.vdd, period_ps=blocks.period * 1e12,
                path_rise_ps=tuple(path_rise * 1e12),
-               path_fall_ps=falling(path_rise, line.path("fall").ravel()),
+               path_fall_ps=falling(path_rise, line.loop_path("fall").ravel()),
                pi_rise_ps=tuple(np.asarray(line.pi_rise) * 1e12),
                pi_fall_ps=falling(line.pi_rise, line.pi_fall),
                t_rx_ps=replica.t_rx * 1e12, t_rxr_ps=replica.t_rxr * 1e12,

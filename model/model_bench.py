@@ -71,12 +71,13 @@ def parameter_lines(result, params):
     steps = np.diff(table)
     lines = [("period_ps", params.period_ps, "the run's fck_mhz"),
              ("loop_code0_ps", table[0], "main.sp, second code-0 edge, replica corrected"),
+             ("loop_code8_ps", table[8], "main.sp, last code-8 edge, replica corrected"),
              ("loop_code255_ps", table[-1], "main.sp, stage delays of the edge that entered at stage 31, "
                                             "fine 7 at coarse 0, interpolator with the line full"),
              ("coarse_step_ps", coarse, "main.sp, mean of the 31 coarse steps"),
              ("fine_step_min_ps", steps.min(), "main.sp, all 255 steps of the table"),
              ("fine_step_max_ps", steps.max(), "main.sp, all 255 steps of the table"),
-             ("replica_mismatch_ps", params.offset_ps, "main.sp, second code-0 edge"),
+             ("replica_mismatch_ps", params.offset_ps, "main.sp, last code-8 edge"),
              ("pd_offset_ps", params.pd_offset_ps, "detector.sp, bisection from q low and q high"),
              ("pd_hysteresis_ps", result.detector.hysteresis * 1e12, "detector.sp")]
     for temp in params.drift_temp_c:

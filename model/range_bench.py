@@ -52,10 +52,14 @@ def range_figures(result):
     figures.update(fine_figures(result.loop_table("fall"), "fall"))
     figures["falling_edges_clean"] = line.falling_clean
 
-    # Stages and the replica
+    # Stages, and the replica at coarse 1 and up against coarse 0
     figures["stage_min_ps"] = line.stage_rise.min() * 1e12
     figures["stage_max_ps"] = line.stage_rise.max() * 1e12
-    replica = line.replica
+    replica = result.replica
+    here = line.replica
+    figures["replica_coarse0_minus_coarse1_ps"] = ((here.t_repdrv + here.t_rxr)
+                                                   - (replica.t_repdrv + replica.t_rxr)) * 1e12
+    figures["line_code8_ps"] = line.one_rise * 1e12
     figures.update({"t_rx_ps": replica.t_rx * 1e12, "t_rxr_ps": replica.t_rxr * 1e12,
                     "t_dqdrv_ps": replica.t_dqdrv * 1e12, "t_repdrv_ps": replica.t_repdrv * 1e12,
                     "rx_minus_rxr_ps": (replica.t_rx - replica.t_rxr) * 1e12,

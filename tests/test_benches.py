@@ -16,20 +16,9 @@ import characterise as ch  # noqa: E402
 import measure  # noqa: E402
 import range_bench as rb  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from waveforms import PERIOD, PS, VDD, square  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-
-PS = 1e-12
-PERIOD = 1 / 600e6
-VDD = 1.2
-
-
-def square(time, period, delay, high=0.5, edge=20e-12, low_level=0.0, high_level=VDD):
-    phase = np.mod(time - delay, period)
-    rise = np.clip(phase / edge, 0, 1)
-    fall = np.clip(1 - (phase - high * period) / edge, 0, 1)
-    shape = np.where(phase < high * period, rise, fall)
-    return low_level + (high_level - low_level) * shape
 
 
 # ----------------------------------------------------------------------
@@ -215,16 +204,19 @@ def test_replica_mismatch_signs():
 # ----------------------------------------------------------------------
 
 def line_run(stage=220 * PS, first=284 * PS, pi=None, replica=(150, 340, 345, 160), full_shift=0.0,
-             input_shift=0.0):
+             input_shift=0.0, replica_zero=None):
     pi = np.array(pi if pi is not None else [640 + 24 * step for step in range(8)]) * PS
     stages = np.full(30, stage)
     stages[0] = first
     delays = ch.ReplicaDelays(*(value * PS for value in replica))
+    zero_delays = ch.ReplicaDelays(*(value * PS for value in replica_zero)) if replica_zero else delays
     zero = 415 * PS + input_shift * np.arange(8) / 7
     return ch.LineRun(pi_rise=pi, pi_fall=pi + 10 * PS, pi_full=pi[0] + full_shift, pi_full_fall=pi[0] + 10 * PS,
                       zero_rise=zero, zero_fall=zero + 5 * PS, entry_rise=446 * PS, entry_fall=440 * PS,
                       stage_rise=stages, stage_fall=stages, exit_rise=171 * PS, exit_fall=175 * PS,
-                      replica=delays, replica_fall=delays, replica_offset=0.0, falling_clean=8, vdll=1.07)
+                      one_rise=681 * PS, one_fall=686 * PS,
+                      replica=zero_delays, replica_fall=zero_delays, replica_one=delays, replica_one_fall=delays,
+                      replica_offset=0.0, falling_clean=8, vdll=1.07)
 
 
 def characterisation(line=None, drifts=(), period=PERIOD):
@@ -238,8 +230,9 @@ def characterisation(line=None, drifts=(), period=PERIOD):
 def test_line_composition_known_answer():
     line = line_run().line()
     assert line[0] == pytest.approx(415 * PS)
-    assert line[1] == pytest.approx((446 + 171) * PS)
+    assert line[1] == pytest.approx(681 * PS)
     assert line[2] == pytest.approx((446 + 284 + 171) * PS)
+    assert line_run().line("fall")[1] == pytest.approx(686 * PS)
     assert line[5] - line[4] == pytest.approx(220 * PS)
     assert line.size == 32
 
@@ -259,6 +252,17 @@ def test_loop_and_forward_tables():
     assert loop[0] == pytest.approx((640 + 415 + 345 + 160) * PS)
     assert loop[3 * 8 + 5] - loop[3 * 8] == pytest.approx(5 * 24 * PS)
     np.testing.assert_allclose(result.forward_table() - loop, (150 - 160 + 340 - 345) * PS)
+
+
+@pytest.mark.parametrize("later", [15, -15])
+def test_coarse_0_takes_its_own_replica_delay(later):
+    plain = characterisation().loop_table()
+    zero = (150, 340, 345 + later, 160)
+    result = characterisation(line_run(replica_zero=zero))
+    loop = result.loop_table()
+    np.testing.assert_allclose(loop[:8] - plain[:8], later * PS, atol=1e-18)
+    np.testing.assert_allclose(loop[8:], plain[8:], atol=1e-18)
+    assert result.replica.t_repdrv == pytest.approx(345 * PS)
 
 
 def test_fine_steps_end_with_the_carry():
@@ -286,7 +290,7 @@ def test_drift_shifts_the_fixed_part_and_scales_the_stages():
     reference = static(ch.Condition("corner", 27, 1.2), 220 * PS, 1340 * PS, 650 * PS)
     cold = static(ch.Condition("temp_m40c", -40, 1.2), 242 * PS, 1400 * PS, 670 * PS, replica=(140, 330, 338, 150))
     drift = ch.drift_of(line, reference, cold)
-    path = line.path()
+    path = line.loop_path()
     replica = (341 + 163 + (338 + 150) - (345 + 160)) * PS
     expected = path[10, 3] + 80 * PS + (path[10, 3] - path[4, 0]) * 0.1 + replica
     assert drift.loop[10 * 8 + 3] == pytest.approx(expected)
@@ -397,6 +401,7 @@ def test_supply_lines_follow_the_bias_ports(tmp_path):
     assert "xbias vdd 0 vdll_reg pbias nbias pbiasl bias" in lines and "xvreg vdd 0 vdll_reg nbias vreg" in lines
     assert "vload vdll_reg vdll 0" in lines
     assert regulated and not any(line.startswith("vvdll") for line in lines)
+    assert ".nodeset v(nbias)=0.45 v(pbias)=0.62 v(vdll_reg)=1.13" in lines
 
 
 def test_supply_lines_unknown_port_fails(tmp_path):
@@ -663,6 +668,7 @@ def test_main_schedule_reads_the_last_edge_of_each_fine_code(hold):
     assert all(plan.codes[index - hold + 1:index + 1] == [fine] * hold for fine, index in enumerate(plan.fine))
     assert plan.codes[plan.zero] == 0 and plan.codes[plan.travel] == plan.codes[plan.full] == 248
     assert plan.codes[plan.travel - 1] == 248
+    assert plan.codes[plan.one - 1] == plan.codes[plan.one] == 8 and plan.codes[plan.one + 1] == 248
 
 
 # ----------------------------------------------------------------------
@@ -684,7 +690,7 @@ def test_worst_fine_step_either_order(order):
     pi = [640, 650, 690, 714, 738, 762, 786, 810] if order == 0 else [640, 680, 690, 714, 738, 762, 786, 810]
     figures = rb.range_figures(characterisation(line_run(pi=pi)))
     assert figures["fine_step_min_ps_rise"] == pytest.approx(10.0)
-    assert figures["fine_step_max_ps_rise"] == pytest.approx(284 - 170, abs=1e-6)
+    assert figures["fine_step_max_ps_rise"] == pytest.approx(681 - 415 - 170, abs=1e-6)
     assert figures["pi_step_1_ps"] == pytest.approx(10.0 if order == 0 else 40.0)
 
 
