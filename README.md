@@ -32,7 +32,7 @@ The figures below come from the CI run of `signoff run signoff/dll.toml` on comm
 | false_lock, 400 / 600 MHz | 0 | 0 / 0 | 0 / 0 | 0 / 0 | model | model |
 | ramp_skew_low, 400 / 600 MHz | ±60 ps | −2.70 / −0.01 | −12.13 / **no lock at −40 °C** | 4.62 / 2.95 | model | model |
 | ramp_skew_high, 400 / 600 MHz | ±60 ps | 18.03 / 20.88 | 18.78 / **no lock at −40 °C** | 18.51 / 16.22 | model | model |
-| logic_bench and logic_reset | 0 failures | 27 cases, 0 failures, 0 unknowns after reset | | | logic | behavioural |
+| logic_bench and logic_reset | 0 failures, 0 unknown outputs after reset | 27 cases, 0 failures, 0 unknown outputs | | | logic | behavioural |
 | duty_cycle (ten mismatch samples) and the flow rows | | not built | | | | |
 
 Power is specified at tt, and the ss and ff figures in parentheses are for information. At ss and 600 MHz the model does not lock at −40 °C before its temperature ramp. The loop delay at code 0 grows from 1182.5 ps at 105 °C to 1291.2 ps at −40 °C (−634 ppm/°C), which leaves 1.90 coarse steps below the period, so the one-period crossing falls in the first scan segment, where the search raises search_fail by design.
