@@ -872,8 +872,8 @@ def static_run(corner, condition, period, stem, steps, precharge=None, start=Non
 #
 # Coarse 0 and coarse 1 are read on edges of their own. At coarse 0 entry 0
 # drives the output NAND's narrow B input, so dllclk leaves with another
-# edge shape than at every other coarse code, and the DQ and replica
-# drivers answer it about 15 ps later at ss. At coarse 1 the edge enters
+# edge shape than at every other coarse code, and at ss the DQ driver
+# answers it about 15 ps and the replica path about 22 ps later. At coarse 1 the edge enters
 # next to y1, which carries the output NAND's A input, twice an x NAND, so
 # the entry from linein to y1 is slower than the one to y31 that the
 # travelling edge reads.
