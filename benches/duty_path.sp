@@ -30,11 +30,16 @@ vload    vdll_reg vdll     0
 .nodeset v(nbias)=0.45 v(pbias)={vdd-0.58} v(vdll)={vdd-0.075}
 
 * From rest the regulator needs about 200 ns to take up the load of pi and
-* line once the clock runs, and vdll sags meanwhile. iload carries that
+* line once the clock runs, and vdll sags meanwhile. bload carries that
 * load through the operating point and hands it over as the first edges
 * run through the line, so vdll starts settled. It is zero from one period
 * after the first CK edge on, long before any edge is read.
-iload    vdll     0        pwl(0 {vdll_load} 0.5n {vdll_load} {0.5n+tck} 0)
+* The load fades out below vdd/2 on vdll, a level no valid run comes near.
+* As an ideal sink it pulled vdll without bound while gmin stepping still
+* had the regulator off, and the loaded operating point failed at
+* ff_1p26V_m40C, 400 MHz.
+vloadset loadset  0        pwl(0 {vdll_load} 0.5n {vdll_load} {0.5n+tck} 0)
+bload    vdll     0        i = v(loadset)*min(1, max(v(vdll), 0)/(0.5*{vdd}))
 
 * ----------------------------------------------------------------------
 * CK through 50 ohm
@@ -162,7 +167,7 @@ option method=trap
 * Regulator load
 * ----------------------------------------------------------------------
 * A short run with a coarse step reads what pi and line draw from vdll over
-* one period, above their current at rest, and iload takes that for the
+* one period, above their current at rest, and bload takes that for the
 * main run.
 let tp    = 1e-6/fck_value
 let tm    = 1.2*tp + 0.4n

@@ -37,8 +37,11 @@ CK_CM          = 0.6
 START_STEPS = {"tt": -2, "ss": 2, "ff": -2}
 
 # Controller stand-in
-DIVIDER_RELEASE = 2e-9
-RESET_RELEASE   = 5e-9
+# It clocks the logic with CK through reset release and the two writes, with
+# the divider held in reset, and releases the divider SETTLE_CK later.
+RESET_RELEASE_CK = 2
+BOOT_CK          = 16        # the writes and the restore are done by then (about 11 CK)
+SETTLE_CK        = 8         # CK on the restored code before the divider runs
 CTRL_RESTORE_K0 = 0x09       # enable, restore, k = 0
 
 
@@ -87,35 +90,64 @@ def register_port(folder):
     return image
 
 
-def transistor_deck(corner, period, start_code, tcq, tstop, cm=CK_CM):
+def start_lines(corner, blocks):
+    """The regulator at its running load, the bias near its point and the replica outputs settled, at t = 0.
+
+    From rest the regulator takes about 200 ns to catch up with the load of
+    a running line, and DQ drifts by 20 ps meanwhile; the replica driver's
+    coupling settles over tens of ns. Both start where the characterisation
+    found them.
+    """
+    reference = blocks.reference
+    here = ch.Condition("corner", corner.temp, corner.vdd)
+    state = ch.regulator_state(corner, here, reference.load, reference.start) if blocks.regulated else {}
+    nodes = {}
+    for node, value in state.items():
+        inner = "vdll" if node in ("vdll", "vdll_reg") else node
+        nodes[f"xdll.{inner}"] = (value, ch.held_by_regulator(node))
+    lines = [f".ic v({node})={value:.6g}" for node, (value, held) in nodes.items() if held]
+    lines += [f".nodeset v({node})={value:.6g}" for node, (value, held) in nodes.items() if not held]
+    if "xdll.nbias" not in nodes:
+        lines.append(".nodeset v(xdll.nbias)=0.45 v(xdll.pbias)={vdd-0.58}")
+    first = ch.CK_EDGE / 2 + reference.t_rx + reference.t_pi + reference.line - ch.REFERENCE_COARSE * reference.stage
+    low, high = ch.precharge_levels(reference.swing, reference.settle, first)
+    lines.append(f".ic v(xdll.repp)={low:.6g} v(xdll.repn)={high:.6g}")
+    return lines
+
+
+def transistor_deck(corner, period, start_code, tcq, tstop, cm=CK_CM, start=()):
     vdd = corner.vdd
     codes = " ".join(f"code{bit}" for bit in range(8))
     port_out = "rst_n reg_req reg_we reg_a0 reg_a1 reg_a2 " + " ".join(f"reg_d{bit}" for bit in range(8))
     logic_in = "clk_d rst_n pd_d " + port_out.split(" ", 1)[1]
     logic_out = " ".join(f"c{bit}" for bit in range(8)) + " lock lol reg_ack " + \
         " ".join(f"rd{bit}" for bit in range(8))
-    port_args = f'"register_port.vvp" "+release_ps={RESET_RELEASE * 1e12:.0f}" ' \
-                f'"+start_code={start_code}" "+ctrl={CTRL_RESTORE_K0}"'
+    port_args = f'"register_port.vvp" "+release_ck={RESET_RELEASE_CK}" ' \
+                f'"+start_code={start_code}" "+ctrl={CTRL_RESTORE_K0}" "+settle_ck={SETTLE_CK}"'
 
     lines = ch.deck_head(corner, "transistor loop from a restore")
-    lines += [f"vdda vdda 0 {vdd:g}", f"vddl vddl 0 {vdd:g}",
-              f"vrstb rstb 0 {ch.pwl([(0, 0), (DIVIDER_RELEASE, 0), (DIVIDER_RELEASE + 50e-12, vdd)])}"]
+    lines += [f"vdda vdda 0 {vdd:g}", f"vddl vddl 0 {vdd:g}"]
     lines += ch.running_ck_lines(period, cm)
     lines += [f"xdll ckp ckn dq rstb clk_logic pdq {codes} vdda 0 dll_analog",
-              ".nodeset v(xdll.nbias)=0.45 v(xdll.pbias)={vdd-0.58}",
-              f"cdq dq 0 {ch.DQ_LOAD:g}"]
+              f"cdq dq 0 {ch.DQ_LOAD:g}", *start]
 
     # Logic clock tree and detector input
     lines += ["xclkbuf clk_logic_t clk_logic vddl 0 sg13g2_buf_1",
               "xpdbuf pdq_t pdq vddl 0 sg13g2_buf_1",
               "cw_clk_logic clk_logic_t 0 10f",
-              "ain [clk_logic_t pdq_t] [clk_d pd_d] in_bridge",
-              f".model in_bridge adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p"]
+              "ain [clk_logic_t pdq_t] [clk_div pd_d] in_bridge",
+              f".model in_bridge adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p",
+              "ack [ckp_src] [ck_d] ck_bridge",
+              f".model ck_bridge adc_bridge in_low={cm:g} in_high={cm:g} rise_delay=1p fall_delay=1p",
+              "aclk [boot_clk clk_div] clk_d clk_or",
+              ".model clk_or d_or rise_delay=1p fall_delay=1p",
+              "arstb [div_rstb] [rstb] rstb_bridge",
+              f".model rstb_bridge dac_bridge out_low=0 out_high={vdd:g} t_rise=50p t_fall=50p"]
 
     # Controller stand-in and co-simulated logic
     # Each co-simulation needs its own irreversible index. The logic's
     # d_cosim delay stands for its flops' clock-to-output at this corner.
-    lines += [f"aport [clk_d reg_ack] [{port_out}] port_model",
+    lines += [f"aport [clk_d reg_ack ck_d] [boot_clk div_rstb {port_out}] port_model",
               f".model port_model d_cosim simulation=\"ivlng\" delay=1p irreversible=2 sim_args=[{port_args}]",
               f"actrl [{logic_in}] [{logic_out}] ctrl_model",
               f".model ctrl_model d_cosim simulation=\"{COSIM}\" delay={tcq:.4e} irreversible=1",
@@ -183,6 +215,13 @@ def read_transistor(path, vdd, period):
     end = float(time[-1])
     half = vdd / 2
     logic_edges = crossings(time, waves["clk_logic"].value, half, "rising", minimum=2)
+    # The restore is applied on the stand-in's clock before the divider runs.
+    # Its logic cycle is taken as the one before the divider's first edge,
+    # over which the line has run on the restored code.
+    if logic_edges[0] - CK_PER_LOGIC * period < time[0]:
+        raise MeasureError(f"the divider's first edge at {logic_edges[0] * 1e9:.2f} ns leaves no logic cycle "
+                           "on the restored code before it")
+    logic_edges = np.concatenate([[logic_edges[0] - CK_PER_LOGIC * period], logic_edges])
     samples = logic_edges + CK_PER_LOGIC * period / 2
     keep = samples < end
     logic_edges, samples = logic_edges[keep], samples[keep]
@@ -304,6 +343,7 @@ def main():
     blocks = ch.measure_blocks(corner, period, drifts=False, detector=True, timing=True,
                                resolution=ch.RANGE_RESOLUTION)
     params = blocks.params()
+    print(ch.shared_line(corner.folder))
     tcq = kit_clock_to_output(corner)
     print(f"bridge_tcq_ps = {tcq * 1e12:.1f}")
     print(f"pd_offset_ps = {blocks.detector.offset * 1e12:.2f}")
@@ -325,11 +365,12 @@ def main():
 
     # Transistor part
     register_port(corner.folder)
-    tstop = (SETTLE_LIMIT + 12 * CK_PER_LOGIC) * period
-    ch.run(transistor_deck(corner, period, start_code, tcq, tstop, cm), corner.folder, "loop", minutes=80)
+    tstop = (BOOT_CK + SETTLE_CK + SETTLE_LIMIT + WINDOW_CYCLES + HELD_MARGIN) * period
+    deck = transistor_deck(corner, period, start_code, tcq, tstop, cm, start_lines(corner, blocks))
+    ch.run(deck, corner.folder, "loop", minutes=80)
     run = read_transistor(corner.folder / "loop.txt", corner.vdd, period)
 
-    logic_ck = float(np.mean(np.diff(run.logic_edges))) / period
+    logic_ck = float(np.mean(np.diff(run.logic_edges[1:]))) / period
     print(f"logic_cycle_ck = {logic_ck:.3f}")
     first = restore_index(run.codes, start_code)
     centers = center_sequence(run.codes, first)

@@ -417,7 +417,7 @@ def test_regulator_state_reads_the_loaded_operating_point(monkeypatch, tmp_path)
     log = tmp_path / "regulator.log"
     decks = []
 
-    def fake_run(deck, folder, stem):
+    def fake_run(deck, folder, stem, shared=False):
         decks.append(deck)
         return log
 
@@ -440,7 +440,7 @@ def test_regulator_state_without_its_nodes_fails(monkeypatch, tmp_path):
     log = tmp_path / "regulator.log"
     log.write_text("vdd = 1.200000e+00\npbias = 6.1e-01\n")
     monkeypatch.setattr(ch, "kit_cells", lambda corner: tmp_path / "kit.spice")
-    monkeypatch.setattr(ch, "run", lambda deck, folder, stem: log)
+    monkeypatch.setattr(ch, "run", lambda deck, folder, stem, shared=False: log)
     with pytest.raises(ch.SimulationError):
         ch.regulator_state(corner, ch.Condition("corner", 27.0, 1.2), 253e-6)
     log.write_text("vdd = 1.200000e+00\nvdll = 7.837863e-01\nxvreg.gate = 7.752732e-01\n")
@@ -484,7 +484,7 @@ def test_run_path_steps_down_on_a_failed_operating_point(monkeypatch, tmp_path, 
     corner = corner_with(tmp_path, "")
     tried = []
 
-    def fake_run(deck, folder, stem):
+    def fake_run(deck, folder, stem, shared=False):
         tried.append(deck)
         if len(tried) <= failures:
             (folder / f"{stem}.log").write_text("Error: The operating point could not be simulated successfully.\n")
@@ -501,7 +501,7 @@ def test_run_path_steps_down_on_a_failed_operating_point(monkeypatch, tmp_path, 
 def test_run_path_gives_up_on_other_failures(monkeypatch, tmp_path):
     corner = corner_with(tmp_path, "")
 
-    def fake_run(deck, folder, stem):
+    def fake_run(deck, folder, stem, shared=False):
         (folder / f"{stem}.log").write_text("Error: unknown subckt\n")
         raise ch.SimulationError("failed")
 
@@ -537,7 +537,7 @@ def detector_from(monkeypatch, tmp_path, text):
     log = tmp_path / "detector.log"
     log.write_text(text)
     monkeypatch.setattr(ch, "detector_deck", lambda corner, period, stem, bisections: "")
-    monkeypatch.setattr(ch, "run", lambda deck, folder, stem: log)
+    monkeypatch.setattr(ch, "run", lambda deck, folder, stem, shared=False: log)
     return ch.detector_run(corner_with(tmp_path, ""), PERIOD, 7)
 
 

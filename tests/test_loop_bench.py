@@ -16,7 +16,8 @@ from measure import MeasureError  # noqa: E402
 from waveforms import PERIOD, PS, VDD, square  # noqa: E402
 
 
-def write_loop(path, skew, lock_at, cycles=120, dq_high=0.5, codes=None, drop_lock=None, current=5e-3):
+def write_loop(path, skew, lock_at, cycles=120, dq_high=0.5, codes=None, drop_lock=None, current=5e-3,
+               divider_from=8 * PERIOD):
     time = np.arange(0, cycles * PERIOD, PERIOD / 400)
     ck = square(time, PERIOD, 0.0, low_level=0.4, high_level=0.8)
     ckn = 1.2 - ck
@@ -25,7 +26,8 @@ def write_loop(path, skew, lock_at, cycles=120, dq_high=0.5, codes=None, drop_lo
     if drop_lock is not None:
         lock = np.where(time > drop_lock, 0.0, lock)
     lol = np.zeros_like(time)
-    clk_logic = square(time, 8 * PERIOD, 0.0)
+    # The divider runs from its release, one logic cycle after the restore
+    clk_logic = np.where(time < divider_from, 0.0, square(time, 8 * PERIOD, 0.0))
     logic_cycle = np.floor(time / (8 * PERIOD)).astype(int)
     codes = codes or [40]
     code = np.array([codes[min(cycle, len(codes) - 1)] for cycle in logic_cycle])
@@ -75,6 +77,12 @@ def test_codes_read_half_a_logic_cycle_after_the_edge(tmp_path):
     run = lb.read_transistor(write_loop(tmp_path / "loop.txt", 0, 20 * PERIOD, codes=[0, 33, 34, 33, 35]),
                              VDD, PERIOD)
     assert list(run.codes[:6]) == [0, 33, 34, 33, 35, 35]
+
+
+def test_divider_inside_the_first_logic_cycle_fails(tmp_path):
+    path = write_loop(tmp_path / "loop.txt", 0, 20 * PERIOD, divider_from=4 * PERIOD)
+    with pytest.raises(MeasureError, match="divider"):
+        lb.read_transistor(path, VDD, PERIOD)
 
 
 def test_missing_file_fails(tmp_path):

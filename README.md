@@ -62,6 +62,8 @@ Every corner runs the split run at 600 MHz. The settling run puts behavioural bl
 
 The logic cycle is 8 CK at every corner. In every run the first move of c goes against the phase error read at the restore, lock rises at the first split vote and holds through the window with no loss of lock, and the code then alternates between the two codes around the one-period point. The transistor deck runs at 200 steps a CK, because at 50 a CK it read DQ 10 ps late at tt.
 
+The transistor deck starts with the regulator at the load that the characterisation measured and the replica driver's outputs at their settled levels, since from rest the regulator needs about 200 ns to take up the running line's load and DQ drifts by 20 ps meanwhile. The register port stand-in releases the logic's reset and writes OVERRIDE and CTRL while the divider is held in reset, clocking the logic with CK itself. The restore is applied about 12 CK after the start, and the divider is released 8 CK later. The restored code's logic cycle is counted as the one before the divider's first edge. Before, the same writes took 80 CK of the whole deck on the divider's clock.
+
 Two more loop runs are make targets outside CI, since each costs about as much as a corner of the CI run. Their last results follow.
 
 | Target | Run | Figures |
@@ -84,7 +86,7 @@ The next table gives supporting figures, from the CI run unless a run is named. 
 | Temperature coefficient of the loop delay at code 0, 600 MHz | −376 / −634 / −236 ppm/°C | tt / ss / ff | model | schematic |
 | Interpolator at fine 0 | 263 / 365 / 191 ps | tt / ss / ff | benches/pi.sp, runs lead-pi-* of this issue | schematic |
 | DQ duty at the static lock code, 600 MHz | 49.83 / 50.12 / 50.45 % | tt / ss / ff | benches/duty_path.sp, this issue | schematic |
-| DQ duty at the static lock code, 400 MHz | 50.05 / 50.22 % / not converged | tt / ss / ff | benches/duty_path.sp, this issue | schematic |
+| DQ duty at the static lock code, 400 MHz | 50.05 / 50.22 / 50.31 % | tt / ss / ff | benches/duty_path.sp, this issue (ff with the bench's loaded operating point repaired) | schematic |
 | Forward path jitter for 20 mV at 10 MHz on vdd, code 19 | 43.85 ps p-p | ss | psij | schematic |
 
 ### 1.3 Behavioural closure
