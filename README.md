@@ -69,7 +69,7 @@ Two more loop runs are make targets outside CI, since each costs about as much a
 | Target | Run | Figures |
 |---|---|---|
 | `make loop-cm`, ss, CK at 0.3 / 0.9 V common mode | loop-cm, this issue, on commit 8b571a7 | Restored at 19, lock held 34.0 CK at both, static skew 6.08 / 10.95 ps, DQ duty 50.52 / 49.79 %, 3.38 / 3.52 mW. The transistors settled to 16/17 and the model, which is characterised at 0.6 V common mode, to 17/18, so the model's settling error reads 57 % at both. |
-| `make loop-full`, tt, restored five fine steps below lock | loop-full, this issue, on commit 8b571a7 | Restored at 38, phase error −80.8 ps, c moved up one step every four logic cycles to 43/44 in 152 CK, as the model did (rms difference 3.52 ps). Lock rose, but the run stopped 29.97 CK later, 2 CK short of the window, because its stop time counts the settling limit from the start of the run (listed in `signoff/pending`). 4092 CPU s. |
+| `make loop-full`, tt, restored five fine steps below lock | loop-full, on commit 9e7c167 | Restored at 38, phase error −84.6 ps, c moved up one step every four logic cycles to 43/44 in 152 CK, as the model did (settling error 0 %, rms phase difference 2.59 ps). Lock held 34.0 CK after the first split vote, static skew 15.88 ps, DQ duty 49.78 %, 4.19 mW. 3082 CPU s. |
 
 ### 1.2 Blocks
 
