@@ -14,13 +14,13 @@ Every analog block is a SPICE subcircuit in `cells/`, on kit transistors and pas
 
 ## 1. Results
 
-The figures below come from the CI run of `signoff run signoff/dll.toml` on commit 8b571a7, at the corners tt (1.2 V, 27 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C), unless a row names another run. "Schematic" means the transistor netlists of `cells/` with estimated wire loads, and "model" means the phase-domain loop model with parameters measured on those transistors at the same corner and frequency. No block is drawn yet, so no figure is from an extracted layout. Rows that miss or were not measured are listed in `signoff/pending` with their reasons.
+The figures below come from the CI run of `signoff run signoff/dll.toml` on commit 2255b1d, at the corners tt (1.2 V, 27 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C), unless a row names another run. "Schematic" means the transistor netlists of `cells/` with estimated wire loads, and "model" means the phase-domain loop model with parameters measured on those transistors at the same corner and frequency. No block is drawn yet, so no figure is from an extracted layout. Rows that miss or were not measured are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
 | lock_typical, CK held after the first split vote | ≥ 32 CK | 34.0 | | | loop | schematic |
 | lock_corners | ≥ 32 CK | 34.0 | 34.0 | 34.0 | loop | schematic |
-| static_skew, mean DQ − CK over the 32 locked CK | ±40 ps | 14.58 | 10.42 | 13.23 | loop | schematic |
+| static_skew, mean DQ − CK over the 32 locked CK | ±40 ps | 16.03 | 13.05 | 13.46 | loop | schematic |
 | model_agreement, settling after a two-step restore | ≤ 20 % | 0.0 | 0.0 | 0.0 | loop | schematic and model |
 | analog_power, 600 MHz into 1 pF | ≤ 8 mW | 4.19 | (3.44) | (5.08) | loop | schematic |
 | line_spare_low, 400 / 600 MHz | ≥ 2 steps | 11.53 / 5.66 | 6.71 / 2.45 | 17.73 / 9.78 | range | schematic |
@@ -35,7 +35,7 @@ The figures below come from the CI run of `signoff run signoff/dll.toml` on comm
 | logic_bench and logic_reset | 0 failures, 0 unknown outputs after reset | 27 cases, 0 failures, 0 unknown outputs | | | logic | behavioural |
 | duty_cycle (ten mismatch samples) and the flow rows | | not built | | | | |
 
-Power is specified at tt, and the ss and ff figures in parentheses are for information. At ss and 600 MHz the model does not lock at −40 °C before its temperature ramp. The loop delay at code 0 grows from 1182.5 ps at 105 °C to 1291.2 ps at −40 °C (−634 ppm/°C), which leaves 1.90 coarse steps below the period, so the one-period crossing falls in the first scan segment, where the search raises search_fail by design.
+Power is specified at tt, and the ss and ff figures in parentheses are for information. At ss and 600 MHz the model does not lock at −40 °C before its temperature ramp. The loop delay at code 16 is 1641.5 ps at 105 °C and 1810.7 ps at −40 °C against a period of 1666.7 ps (−634 ppm/°C at code 0), so the one-period crossing falls in the first scan segment, where the search raises search_fail by design. A bias whose current follows temperature was tried in five variants, and only the one that doubles the bias current locked (see the failure note on the bias temperature coefficient).
 
 ### 1.1 The loop on transistors
 
@@ -46,19 +46,19 @@ Every corner runs the split run at 600 MHz. The settling run puts behavioural bl
 | Settling run, lock code from reset at 600 / 400 MHz | 43 / 90 | 17 / 51 | 76 / 140 |
 | Settling run, CK from reset release to lock at 600 / 400 MHz | 178.5 / 202.2 | 169.7 / 186.3 | 194.4 / 226.1 |
 | Restored code, k = 0 | 41 | 19 | 74 |
-| DQ − CK phase error at the restore | −27.1 ps | +54.0 ps | −18.4 ps |
+| DQ − CK phase error at the restore | −31.3 ps | +49.2 ps | −22.8 ps |
 | First correction of c | +1 | −1 | +1 |
 | Code sequence from the restore, one a logic cycle | 41 42 41 43 42 43 42 44 43 44 … | 19 20 19 19 18 19 18 18 17 18 … | 74 75 74 76 75 76 75 77 76 77 … |
 | CK from the restore to the last move of c | 56 | 56 | 56 |
 | Lower code of the final split | 43 | 17 | 76 |
 | Lock held after the first split vote | 34.0 CK | 34.0 CK | 34.0 CK |
-| Static skew, mean / peak-to-peak | 14.58 / 18.43 ps | 10.42 / 25.45 ps | 13.23 / 14.05 ps |
-| Falling-edge skew, mean | 10.97 ps | 11.66 ps | 19.26 ps |
-| DQ duty over the window | 49.78 % | 50.08 % | 50.36 % |
+| Static skew, mean / peak-to-peak | 16.03 / 18.20 ps | 13.05 / 25.18 ps | 13.46 / 13.84 ps |
+| Falling-edge skew, mean | 12.41 ps | 14.19 ps | 19.51 ps |
+| DQ duty over the window | 49.78 % | 50.07 % | 50.36 % |
 | Analog power over the window | 4.19 mW | 3.44 mW | 5.08 mW |
 | Model from the same code, CK to the last move / final code | 56 / 43 | 56 / 17 | 56 / 76 |
-| Model against transistors, rms / worst phase difference | 2.33 / 3.74 ps | 3.22 / 4.80 ps | 1.49 / 3.07 ps |
-| Bench CPU time, characterisation and settling included | 2841 s | 2745 s | 3059 s |
+| Model against transistors, rms / worst phase difference | 2.09 / 5.65 ps | 1.49 / 2.58 ps | 1.65 / 6.23 ps |
+| Bench CPU time, characterisation and settling included | 1972 s | 2022 s | 2109 s |
 
 The logic cycle is 8 CK at every corner. In every run the first move of c goes against the phase error read at the restore, lock rises at the first split vote and holds through the window with no loss of lock, and the code then alternates between the two codes around the one-period point. The transistor deck runs at 200 steps a CK, because at 50 a CK it read DQ 10 ps late at tt.
 
@@ -68,7 +68,7 @@ Two more loop runs are make targets outside CI, since each costs about as much a
 
 | Target | Run | Figures |
 |---|---|---|
-| `make loop-cm`, ss, CK at 0.3 / 0.9 V common mode | loop-cm, this issue, on commit 8b571a7 | Restored at 19, lock held 34.0 CK at both, static skew 6.08 / 10.95 ps, DQ duty 50.52 / 49.79 %, 3.38 / 3.52 mW. The transistors settled to 16/17 and the model, which is characterised at 0.6 V common mode, to 17/18, so the model's settling error reads 57 % at both. |
+| `make loop-cm`, ss, CK at 0.3 / 0.9 V common mode | loop-cm, on commit 8b571a7 | Restored at 19, lock held 34.0 CK at both, static skew 6.08 / 10.95 ps, DQ duty 50.52 / 49.79 %, 3.38 / 3.52 mW. The transistors settled to 16/17 and the model, which is characterised at 0.6 V common mode, to 17/18, so the model's settling error reads 57 % at both. |
 | `make loop-full`, tt, restored five fine steps below lock | loop-full, on commit 9e7c167 | Restored at 38, phase error −84.6 ps, c moved up one step every four logic cycles to 43/44 in 152 CK, as the model did (settling error 0 %, rms phase difference 2.59 ps). Lock held 34.0 CK after the first split vote, static skew 15.88 ps, DQ duty 49.78 %, 4.19 mW. 3082 CPU s. |
 
 ### 1.2 Blocks
@@ -78,15 +78,15 @@ The next table gives supporting figures, from the CI run unless a run is named. 
 | Figure | Value | Corner | Run | Source |
 |---|---|---|---|---|
 | Coarse step, mean over the line, 400 / 600 MHz | 142.4 / 142.7, 196.9 / 197.8, 105.1 / 105.2 ps | tt, ss, ff | range | schematic |
-| Interpolator step 1, 600 MHz | 18.1 / 24.3 / 12.6 ps | tt / ss / ff | range | schematic |
-| Largest step of the loop table, the first coarse step, 600 MHz | 63.3 / 92.1 / 51.6 ps | tt / ss / ff | range | schematic |
+| Interpolator step 1, 600 MHz, read on the first edge of the code | 18.3 / 24.2 / 12.9 ps | tt / ss / ff | range | schematic |
+| Largest step of the loop table, the first coarse step, 600 MHz | 63.6 / 93.4 / 51.9 ps | tt / ss / ff | range | schematic |
 | Loop delay at code 0, 600 MHz | 859.1 / 1182.5 / 638.6 ps | tt / ss / ff | range | schematic |
-| Replica mismatch t_rx − t_rx' + t_dqdrv − t_repdrv, 600 MHz | 11.0 / 4.7 / 11.3 ps | tt / ss / ff | range | schematic |
+| Replica mismatch t_rx − t_rx' + t_dqdrv − t_repdrv, 600 MHz | 10.3 / 3.2 / 10.6 ps | tt / ss / ff | range | schematic |
 | Detector offset, 600 MHz | 0.11 / 2.43 / −1.09 ps | tt / ss / ff | loop | schematic |
 | Temperature coefficient of the loop delay at code 0, 600 MHz | −376 / −634 / −236 ppm/°C | tt / ss / ff | model | schematic |
-| Interpolator at fine 0 | 263 / 365 / 191 ps | tt / ss / ff | benches/pi.sp, runs lead-pi-* of this issue | schematic |
-| DQ duty at the static lock code, 600 MHz | 49.83 / 50.12 / 50.45 % | tt / ss / ff | benches/duty_path.sp, this issue | schematic |
-| DQ duty at the static lock code, 400 MHz | 50.05 / 50.22 / 50.31 % | tt / ss / ff | benches/duty_path.sp, this issue (ff with the bench's loaded operating point repaired) | schematic |
+| Interpolator at fine 0 | 263 / 365 / 191 ps | tt / ss / ff | benches/pi.sp, on the cells of commit 8fc97e9 | schematic |
+| DQ duty at the static lock code, 600 MHz | 49.83 / 50.12 / 50.45 % | tt / ss / ff | benches/duty_path.sp, on the cells of commit 8b571a7 | schematic |
+| DQ duty at the static lock code, 400 MHz | 50.05 / 50.22 / 50.31 % | tt / ss / ff | benches/duty_path.sp, on the cells of commit 8b571a7 (ff with the bench's loaded operating point repaired) | schematic |
 | Forward path jitter for 20 mV at 10 MHz on vdd, code 19 | 43.85 ps p-p | ss | psij | schematic |
 
 ### 1.3 Behavioural closure
@@ -118,7 +118,7 @@ The tests:
 
 The project needs the `signoff` command, which is installed on the design machines. `signoff run signoff/dll.toml` runs every bench at the three corners and holds each figure to the specification's limits, copied unchanged into `signoff/dll.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason. CI (`.ci/run`) builds everything from source, runs the tests and the whole sign-off, and prints that list.
 
-The CI run of commit 8b571a7 ended in SIGNOFF OPEN after 3950 s on 8 cores and used 230.5 CPU minutes, of which the three loop runs took 144 minutes, the faults 388 s of wall time, and the range, line-code, model and psij benches most of the rest. Both figures are over the 30 minutes and 120 CPU minutes that CI aims at, and a machine with 2 cores would not finish inside its 120-minute stop, so the item is listed in `signoff/pending`.
+The CI run of commit 2255b1d ended in SIGNOFF OPEN after 2735 s on 8 cores and used 172.2 CPU minutes, of which the three loop runs took 102 minutes and the faults 408 s of wall time. The range and model benches share their reference and main runs at each corner and frequency. Both figures are still over the 30 minutes and 120 CPU minutes that CI aims at. A machine with 2 cores would need at least 86 minutes for the same work, which is not measured, so the item is listed in `signoff/pending`.
 
 ## 4. Layout of the tree
 

@@ -9,3 +9,5 @@ The split run now covers every corner, and its transistor part first ran the who
 The 80 CK before the restore carried the register writes, which wait on the divider's clock, and the start of the regulator. A deck that only wrote the restore sooner did not settle: at tt, with the restore applied 12 CK after the start, DQ's phase error at code 41 moved from −17.3 to +1.5 ps over the next 12 CK and was still 20 ps off its settled −27 ps after 30 CK, because the regulator starts from the operating point of a line at rest and needs about 200 ns to take up the running load. The old deck showed the same excursion of about 19 ps at code 0 in its first 100 ns. The deck now starts the regulator at the load that the characterisation measured and the replica driver's outputs at their settled levels, and the register port stand-in clocks the logic with CK while the divider is held in reset. At tt DQ then stayed between −807.1 and −806.1 ps at code 0, and moved from −31.4 to −29.1 ps over the first 12 CK at code 41.
 
 With the restore applied 12 CK after the start and the divider released 8 CK later, the loop benches of this change (runs loop_tt_1p20V_27C, loop_ss_1p14V_105C and loop_ff_1p26V_m40C, schematic) took 1842, 1764 and 1933 CPU s at tt, ss and ff, a third less than before. Their figures moved by less than 3 ps (static skew 16.03, 13.05 and 13.46 ps, against 14.58, 10.42 and 13.23 ps), and the code sequences, the settling time and the model's agreement are unchanged. The remaining cost is the 120 CK from the restore through the two moves, the first split vote and the 32 CK window, at about 13 CPU s a CK, and three such runs stay well over the CPU that CI aims at.
+
+In the CI run of commit 2255b1d the three loop benches took 1972, 2022 and 2109 CPU s with the same figures, and CI as a whole took 2735 s on 8 cores and 172.2 CPU min. The case stays open until a run fits the 30 minutes and the CPU that CI aims at.
