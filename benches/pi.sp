@@ -106,11 +106,11 @@ set num_threads=1
 * Run
 * ----------------------------------------------------------------------
 
-* A 5 ps maximum step gives 333 steps a cycle at 600 MHz, and on this
-* circuit it moved the fine steps of a 2 ps run by under 0.1 ps. Cycle n+1
-* carries fine n, so edge n+2 of in is paired with edge n+2 of linein.
+* A 2 ps maximum step puts every delay and step within 0.01 ps of a 1 ps
+* run at ss, 600 MHz, where a 5 ps step moved them by up to 0.06 ps. Cycle
+* n+1 carries fine n, so edge n+2 of in is paired with edge n+2 of linein.
 let t_stop = 0.3e-9 + 9.5 * t_period
-tran 5p $&t_stop
+tran 2p $&t_stop
 
 let vin_mid = v(vdd)[0] / 2
 let vl_mid  = v(vdll)[0] / 2

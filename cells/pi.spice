@@ -6,19 +6,22 @@
 * Stage copy: starved NAND pair
 * ----------------------------------------------------------------------
 
-* Four copies in parallel drive the eight late units, so each copy carries
-* one more starving finger on each rail than a line stage. The y NAND is
-* skewed (narrower pull-up input, wider pull-down inputs) and mid carries
-* less wire than in the line, so that the blend, not the copy's own output,
-* sees exactly one line stage between the early and late edges, rising and
+* Four copies in parallel drive the eight late units. Each copy has five P
+* and eight N starving fingers against a line stage's three and five, and a
+* y NAND about 1.25 times the line's. Wider starving devices alone made the
+* copy faster at tt and ff than at ss, so the y NAND grows with its load and
+* the fine span tracks a line stage at every corner. The y NAND is skewed
+* (narrower pull-up input, wider pull-down inputs) and mid carries less
+* wire than in the line, so that the blend, not the copy's own output, sees
+* exactly one line stage between the early and late edges, rising and
 * falling. The P units respond later to the copy's slow-starting edge than
 * the N units do, and the skew takes that out.
 
 .subckt pi_copy prev next pbias nbias vdd vss
-* four pbias unit fingers
-xmp_starve rail_p  pbias   vdd     vdd    sg13_lv_pmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
-* six nbias unit fingers
-xmn_starve rail_n  nbias   vss     vss    sg13_lv_nmos w=12u l=0.5u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+* five pbias unit fingers, for the wider late units
+xmp_starve rail_p  pbias   vdd     vdd    sg13_lv_pmos w=25u l=0.5u ng=5 ad=5.5p as=5.5p pd=32.2u ps=32.2u
+* eight nbias unit fingers, for the wider late units
+xmn_starve rail_n  nbias   vss     vss    sg13_lv_nmos w=16u l=0.5u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
 * as the line's x NAND
 xmp_xa     mid     prev    rail_p  vdd    sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 * as the line's x NAND, entry input held high
@@ -27,14 +30,14 @@ xmp_xb     mid     vdd     rail_p  vdd    sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.
 xmn_xa     mid     prev    x_stack vss    sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * as the line's x NAND, entry input held high
 xmn_xb     x_stack vdd     rail_n  vss    sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* skewed, see above
-xmp_ya     next    mid     rail_p  vdd    sg13_lv_pmos w=0.54u l=0.13u ng=1 ad=0.1836p as=0.1836p pd=1.76u ps=1.76u
-* always off, as in the line
-xmp_yb     next    vdd     rail_p  vdd    sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-* skewed, see above
-xmn_ya     next    mid     y_stack vss    sg13_lv_nmos w=0.59u l=0.13u ng=1 ad=0.2006p as=0.2006p pd=1.86u ps=1.86u
-* skewed, see above
-xmn_yb     y_stack vdd     rail_n  vss    sg13_lv_nmos w=0.59u l=0.13u ng=1 ad=0.2006p as=0.2006p pd=1.86u ps=1.86u
+* skewed, sets the fall steps
+xmp_ya     next    mid     rail_p  vdd    sg13_lv_pmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+* always off, 1.25 times the line's
+xmp_yb     next    vdd     rail_p  vdd    sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+* skewed, sets the rise steps
+xmn_ya     next    mid     y_stack vss    sg13_lv_nmos w=0.73u l=0.13u ng=1 ad=0.2482p as=0.2482p pd=2.14u ps=2.14u
+* as xmn_ya
+xmn_yb     y_stack vdd     rail_n  vss    sg13_lv_nmos w=0.73u l=0.13u ng=1 ad=0.2482p as=0.2482p pd=2.14u ps=2.14u
 cw_mid     mid     vss     0.75f
 cw_next    next    vss     1f
 cw_rail_p  rail_p  vss     0.5f
@@ -42,27 +45,30 @@ cw_rail_n  rail_n  vss     0.5f
 .ends pi_copy
 
 * ----------------------------------------------------------------------
-* Head: starved NAND, eight times a y NAND
+* Head: starved NAND with the inputs of eight y NANDs
 * ----------------------------------------------------------------------
 
 * One node feeds the stage copies and the early units, so the late edge
-* trails the early one by the copy alone. Its load is eight x NAND inputs'
-* worth. It carries more starving current than eight stages would, which
-* shortens the delay at fine 0, and the copy's trim covers the sharper edge.
+* trails the early one by the copy alone. The input devices are those of
+* eight y NANDs, so the load on rxclk is unchanged. The rest is sized for
+* the delay at fine 0. The starving devices carry far more current than
+* eight stages would, the always-off PMOS is small to keep its drain off
+* early, and the inner NMOS is twice the input. The copy's trim covers the
+* sharper edge.
 
 .subckt pi_head in early pbias nbias vdd vss
-* 32 pbias unit fingers
-xmp_starve rail_p  pbias   vdd     vdd    sg13_lv_pmos w=160u l=0.5u ng=32 ad=30.4p as=31.9p pd=172.16u ps=182.76u
-* 48 nbias unit fingers
-xmn_starve rail_n  nbias   vss     vss    sg13_lv_nmos w=96u l=0.5u ng=48 ad=18.24p as=18.84p pd=114.24u ps=118.84u
+* 64 pbias unit fingers, early's pull-up is the slower edge
+xmp_starve rail_p  pbias   vdd     vdd    sg13_lv_pmos w=320u l=0.5u ng=64 ad=60.8p as=62.3p pd=344.32u ps=354.92u
+* 72 nbias unit fingers
+xmn_starve rail_n  nbias   vss     vss    sg13_lv_nmos w=144u l=0.5u ng=72 ad=27.36p as=27.96p pd=171.36u ps=175.96u
 * eight y NAND inputs
 xmp_a      early   in      rail_p  vdd    sg13_lv_pmos w=4.8u l=0.13u ng=8 ad=0.912p as=1.092p pd=7.84u ps=9.64u
-* always off, keeps the output load of eight y NANDs
-xmp_b      early   vdd     rail_p  vdd    sg13_lv_pmos w=4.8u l=0.13u ng=8 ad=0.912p as=1.092p pd=7.84u ps=9.64u
+* always off, small to keep early light
+xmp_b      early   vdd     rail_p  vdd    sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * eight y NAND inputs
 xmn_a      early   in      stack   vss    sg13_lv_nmos w=4u l=0.13u ng=8 ad=0.76p as=0.91p pd=7.04u ps=8.64u
-* eight y NAND inputs
-xmn_b      stack   vdd     rail_n  vss    sg13_lv_nmos w=4u l=0.13u ng=8 ad=0.76p as=0.91p pd=7.04u ps=8.64u
+* twice the input, not on rxclk
+xmn_b      stack   vdd     rail_n  vss    sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u
 cw_rail_p  rail_p  vss     4f
 cw_rail_n  rail_n  vss     4f
 .ends pi_head
@@ -76,158 +82,161 @@ cw_rail_n  rail_n  vss     4f
 * (P) and 0.67 to 1.79 (N) of a nominal unit, because the blend current
 * does not add linearly: the weights set every fine step equal, rising and
 * falling, with the same values at every corner. The enable pair sits next
-* to the blend node, so an idle unit adds only its enable drains there.
+* to the blend node, so an idle unit adds only its enable drains there. The
+* nominal unit (0.71 um P, 0.41 um N) is wide enough that the eight units
+* charge the blend node and the sharp inverter's gate within the fine-0
+* delay budget at ss.
 
 .subckt pi_bit0 early late fine fine_b blend vdd vss
-* P weight 0.84 of 0.57 um, gate load on early and late
-xmp_early  p_early early   vdd     vdd    sg13_lv_pmos w=0.48u l=0.13u ng=1 ad=0.1632p as=0.1632p pd=1.64u ps=1.64u
+* P weight 0.84 of 0.71 um, gate load on early and late
+xmp_early  p_early early   vdd     vdd    sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 * one and a half times the input
-xmp_en_e   blend   fine    p_early vdd    sg13_lv_pmos w=0.72u l=0.13u ng=1 ad=0.2448p as=0.2448p pd=2.12u ps=2.12u
-* N weight 0.94 of 0.33 um, one and a half times the input
-xmn_en_e   blend   fine_b  n_early vss    sg13_lv_nmos w=0.47u l=0.13u ng=1 ad=0.1598p as=0.1598p pd=1.62u ps=1.62u
+xmp_en_e   blend   fine    p_early vdd    sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+* N weight 0.94 of 0.41 um, one and a half times the input
+xmn_en_e   blend   fine_b  n_early vss    sg13_lv_nmos w=0.59u l=0.13u ng=1 ad=0.2006p as=0.2006p pd=1.86u ps=1.86u
 * N weight 0.94
-xmn_early  n_early early   vss     vss    sg13_lv_nmos w=0.31u l=0.13u ng=1 ad=0.1054p as=0.1054p pd=1.3u ps=1.3u
+xmn_early  n_early early   vss     vss    sg13_lv_nmos w=0.39u l=0.13u ng=1 ad=0.1326p as=0.1326p pd=1.46u ps=1.46u
 * same as the early unit
-xmp_late   p_late  late    vdd     vdd    sg13_lv_pmos w=0.48u l=0.13u ng=1 ad=0.1632p as=0.1632p pd=1.64u ps=1.64u
+xmp_late   p_late  late    vdd     vdd    sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 * same as the early unit
-xmp_en_l   blend   fine_b  p_late  vdd    sg13_lv_pmos w=0.72u l=0.13u ng=1 ad=0.2448p as=0.2448p pd=2.12u ps=2.12u
+xmp_en_l   blend   fine_b  p_late  vdd    sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 * same as the early unit
-xmn_en_l   blend   fine    n_late  vss    sg13_lv_nmos w=0.47u l=0.13u ng=1 ad=0.1598p as=0.1598p pd=1.62u ps=1.62u
+xmn_en_l   blend   fine    n_late  vss    sg13_lv_nmos w=0.59u l=0.13u ng=1 ad=0.2006p as=0.2006p pd=1.86u ps=1.86u
 * same as the early unit
-xmn_late   n_late  late    vss     vss    sg13_lv_nmos w=0.31u l=0.13u ng=1 ad=0.1054p as=0.1054p pd=1.3u ps=1.3u
+xmn_late   n_late  late    vss     vss    sg13_lv_nmos w=0.39u l=0.13u ng=1 ad=0.1326p as=0.1326p pd=1.46u ps=1.46u
 .ends pi_bit0
 
 .subckt pi_bit1 early late fine fine_b blend vdd vss
 * P weight 0.86
-xmp_early  p_early early   vdd     vdd    sg13_lv_pmos w=0.49u l=0.13u ng=1 ad=0.1666p as=0.1666p pd=1.66u ps=1.66u
+xmp_early  p_early early   vdd     vdd    sg13_lv_pmos w=0.61u l=0.13u ng=1 ad=0.2074p as=0.2074p pd=1.9u ps=1.9u
 * one and a half times the input
-xmp_en_e   blend   fine    p_early vdd    sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+xmp_en_e   blend   fine    p_early vdd    sg13_lv_pmos w=0.94u l=0.13u ng=1 ad=0.3196p as=0.3196p pd=2.56u ps=2.56u
 * N weight 0.76, one and a half times the input
-xmn_en_e   blend   fine_b  n_early vss    sg13_lv_nmos w=0.38u l=0.13u ng=1 ad=0.1292p as=0.1292p pd=1.44u ps=1.44u
+xmn_en_e   blend   fine_b  n_early vss    sg13_lv_nmos w=0.47u l=0.13u ng=1 ad=0.1598p as=0.1598p pd=1.62u ps=1.62u
 * N weight 0.76
-xmn_early  n_early early   vss     vss    sg13_lv_nmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+xmn_early  n_early early   vss     vss    sg13_lv_nmos w=0.31u l=0.13u ng=1 ad=0.1054p as=0.1054p pd=1.3u ps=1.3u
 * same as the early unit
-xmp_late   p_late  late    vdd     vdd    sg13_lv_pmos w=0.49u l=0.13u ng=1 ad=0.1666p as=0.1666p pd=1.66u ps=1.66u
+xmp_late   p_late  late    vdd     vdd    sg13_lv_pmos w=0.61u l=0.13u ng=1 ad=0.2074p as=0.2074p pd=1.9u ps=1.9u
 * same as the early unit
-xmp_en_l   blend   fine_b  p_late  vdd    sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+xmp_en_l   blend   fine_b  p_late  vdd    sg13_lv_pmos w=0.94u l=0.13u ng=1 ad=0.3196p as=0.3196p pd=2.56u ps=2.56u
 * same as the early unit
-xmn_en_l   blend   fine    n_late  vss    sg13_lv_nmos w=0.38u l=0.13u ng=1 ad=0.1292p as=0.1292p pd=1.44u ps=1.44u
+xmn_en_l   blend   fine    n_late  vss    sg13_lv_nmos w=0.47u l=0.13u ng=1 ad=0.1598p as=0.1598p pd=1.62u ps=1.62u
 * same as the early unit
-xmn_late   n_late  late    vss     vss    sg13_lv_nmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+xmn_late   n_late  late    vss     vss    sg13_lv_nmos w=0.31u l=0.13u ng=1 ad=0.1054p as=0.1054p pd=1.3u ps=1.3u
 .ends pi_bit1
 
 .subckt pi_bit2 early late fine fine_b blend vdd vss
 * P weight 0.88
-xmp_early  p_early early   vdd     vdd    sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmp_early  p_early early   vdd     vdd    sg13_lv_pmos w=0.62u l=0.13u ng=1 ad=0.2108p as=0.2108p pd=1.92u ps=1.92u
 * one and a half times the input
-xmp_en_e   blend   fine    p_early vdd    sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+xmp_en_e   blend   fine    p_early vdd    sg13_lv_pmos w=0.94u l=0.13u ng=1 ad=0.3196p as=0.3196p pd=2.56u ps=2.56u
 * N weight 0.67, one and a half times the input
-xmn_en_e   blend   fine_b  n_early vss    sg13_lv_nmos w=0.34u l=0.13u ng=1 ad=0.1156p as=0.1156p pd=1.36u ps=1.36u
-* N weight 0.67
-xmn_early  n_early early   vss     vss    sg13_lv_nmos w=0.22u l=0.13u ng=1 ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
-* same as the early unit
-xmp_late   p_late  late    vdd     vdd    sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* same as the early unit
-xmp_en_l   blend   fine_b  p_late  vdd    sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
-* same as the early unit
-xmn_en_l   blend   fine    n_late  vss    sg13_lv_nmos w=0.34u l=0.13u ng=1 ad=0.1156p as=0.1156p pd=1.36u ps=1.36u
-* same as the early unit
-xmn_late   n_late  late    vss     vss    sg13_lv_nmos w=0.22u l=0.13u ng=1 ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
-.ends pi_bit2
-
-.subckt pi_bit3 early late fine fine_b blend vdd vss
-* P weight 0.91
-xmp_early  p_early early   vdd     vdd    sg13_lv_pmos w=0.52u l=0.13u ng=1 ad=0.1768p as=0.1768p pd=1.72u ps=1.72u
-* one and a half times the input
-xmp_en_e   blend   fine    p_early vdd    sg13_lv_pmos w=0.78u l=0.13u ng=1 ad=0.2652p as=0.2652p pd=2.24u ps=2.24u
-* N weight 0.76, one and a half times the input
-xmn_en_e   blend   fine_b  n_early vss    sg13_lv_nmos w=0.38u l=0.13u ng=1 ad=0.1292p as=0.1292p pd=1.44u ps=1.44u
-* N weight 0.76
-xmn_early  n_early early   vss     vss    sg13_lv_nmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
-* same as the early unit
-xmp_late   p_late  late    vdd     vdd    sg13_lv_pmos w=0.52u l=0.13u ng=1 ad=0.1768p as=0.1768p pd=1.72u ps=1.72u
-* same as the early unit
-xmp_en_l   blend   fine_b  p_late  vdd    sg13_lv_pmos w=0.78u l=0.13u ng=1 ad=0.2652p as=0.2652p pd=2.24u ps=2.24u
-* same as the early unit
-xmn_en_l   blend   fine    n_late  vss    sg13_lv_nmos w=0.38u l=0.13u ng=1 ad=0.1292p as=0.1292p pd=1.44u ps=1.44u
-* same as the early unit
-xmn_late   n_late  late    vss     vss    sg13_lv_nmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
-.ends pi_bit3
-
-.subckt pi_bit4 early late fine fine_b blend vdd vss
-* P weight 0.98
-xmp_early  p_early early   vdd     vdd    sg13_lv_pmos w=0.56u l=0.13u ng=1 ad=0.1904p as=0.1904p pd=1.8u ps=1.8u
-* one and a half times the input
-xmp_en_e   blend   fine    p_early vdd    sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-* N weight 0.85, one and a half times the input
 xmn_en_e   blend   fine_b  n_early vss    sg13_lv_nmos w=0.43u l=0.13u ng=1 ad=0.1462p as=0.1462p pd=1.54u ps=1.54u
-* N weight 0.85
+* N weight 0.67
 xmn_early  n_early early   vss     vss    sg13_lv_nmos w=0.28u l=0.13u ng=1 ad=0.0952p as=0.0952p pd=1.24u ps=1.24u
 * same as the early unit
-xmp_late   p_late  late    vdd     vdd    sg13_lv_pmos w=0.56u l=0.13u ng=1 ad=0.1904p as=0.1904p pd=1.8u ps=1.8u
+xmp_late   p_late  late    vdd     vdd    sg13_lv_pmos w=0.62u l=0.13u ng=1 ad=0.2108p as=0.2108p pd=1.92u ps=1.92u
 * same as the early unit
-xmp_en_l   blend   fine_b  p_late  vdd    sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+xmp_en_l   blend   fine_b  p_late  vdd    sg13_lv_pmos w=0.94u l=0.13u ng=1 ad=0.3196p as=0.3196p pd=2.56u ps=2.56u
 * same as the early unit
 xmn_en_l   blend   fine    n_late  vss    sg13_lv_nmos w=0.43u l=0.13u ng=1 ad=0.1462p as=0.1462p pd=1.54u ps=1.54u
 * same as the early unit
 xmn_late   n_late  late    vss     vss    sg13_lv_nmos w=0.28u l=0.13u ng=1 ad=0.0952p as=0.0952p pd=1.24u ps=1.24u
+.ends pi_bit2
+
+.subckt pi_bit3 early late fine fine_b blend vdd vss
+* P weight 0.91
+xmp_early  p_early early   vdd     vdd    sg13_lv_pmos w=0.65u l=0.13u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u
+* one and a half times the input
+xmp_en_e   blend   fine    p_early vdd    sg13_lv_pmos w=0.98u l=0.13u ng=1 ad=0.3332p as=0.3332p pd=2.64u ps=2.64u
+* N weight 0.76, one and a half times the input
+xmn_en_e   blend   fine_b  n_early vss    sg13_lv_nmos w=0.47u l=0.13u ng=1 ad=0.1598p as=0.1598p pd=1.62u ps=1.62u
+* N weight 0.76
+xmn_early  n_early early   vss     vss    sg13_lv_nmos w=0.31u l=0.13u ng=1 ad=0.1054p as=0.1054p pd=1.3u ps=1.3u
+* same as the early unit
+xmp_late   p_late  late    vdd     vdd    sg13_lv_pmos w=0.65u l=0.13u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u
+* same as the early unit
+xmp_en_l   blend   fine_b  p_late  vdd    sg13_lv_pmos w=0.98u l=0.13u ng=1 ad=0.3332p as=0.3332p pd=2.64u ps=2.64u
+* same as the early unit
+xmn_en_l   blend   fine    n_late  vss    sg13_lv_nmos w=0.47u l=0.13u ng=1 ad=0.1598p as=0.1598p pd=1.62u ps=1.62u
+* same as the early unit
+xmn_late   n_late  late    vss     vss    sg13_lv_nmos w=0.31u l=0.13u ng=1 ad=0.1054p as=0.1054p pd=1.3u ps=1.3u
+.ends pi_bit3
+
+.subckt pi_bit4 early late fine fine_b blend vdd vss
+* P weight 0.98
+xmp_early  p_early early   vdd     vdd    sg13_lv_pmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+* one and a half times the input
+xmp_en_e   blend   fine    p_early vdd    sg13_lv_pmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u
+* N weight 0.85, one and a half times the input
+xmn_en_e   blend   fine_b  n_early vss    sg13_lv_nmos w=0.54u l=0.13u ng=1 ad=0.1836p as=0.1836p pd=1.76u ps=1.76u
+* N weight 0.85
+xmn_early  n_early early   vss     vss    sg13_lv_nmos w=0.35u l=0.13u ng=1 ad=0.119p as=0.119p pd=1.38u ps=1.38u
+* same as the early unit
+xmp_late   p_late  late    vdd     vdd    sg13_lv_pmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+* same as the early unit
+xmp_en_l   blend   fine_b  p_late  vdd    sg13_lv_pmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u
+* same as the early unit
+xmn_en_l   blend   fine    n_late  vss    sg13_lv_nmos w=0.54u l=0.13u ng=1 ad=0.1836p as=0.1836p pd=1.76u ps=1.76u
+* same as the early unit
+xmn_late   n_late  late    vss     vss    sg13_lv_nmos w=0.35u l=0.13u ng=1 ad=0.119p as=0.119p pd=1.38u ps=1.38u
 .ends pi_bit4
 
 .subckt pi_bit5 early late fine fine_b blend vdd vss
 * P weight 1.09
-xmp_early  p_early early   vdd     vdd    sg13_lv_pmos w=0.62u l=0.13u ng=1 ad=0.2108p as=0.2108p pd=1.92u ps=1.92u
+xmp_early  p_early early   vdd     vdd    sg13_lv_pmos w=0.78u l=0.13u ng=1 ad=0.2652p as=0.2652p pd=2.24u ps=2.24u
 * one and a half times the input
-xmp_en_e   blend   fine    p_early vdd    sg13_lv_pmos w=0.93u l=0.13u ng=1 ad=0.3162p as=0.3162p pd=2.54u ps=2.54u
+xmp_en_e   blend   fine    p_early vdd    sg13_lv_pmos w=1.16u l=0.13u ng=1 ad=0.3944p as=0.3944p pd=3u ps=3u
 * N weight 1.00, one and a half times the input
-xmn_en_e   blend   fine_b  n_early vss    sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmn_en_e   blend   fine_b  n_early vss    sg13_lv_nmos w=0.62u l=0.13u ng=1 ad=0.2108p as=0.2108p pd=1.92u ps=1.92u
 * N weight 1.00
-xmn_early  n_early early   vss     vss    sg13_lv_nmos w=0.33u l=0.13u ng=1 ad=0.1122p as=0.1122p pd=1.34u ps=1.34u
+xmn_early  n_early early   vss     vss    sg13_lv_nmos w=0.41u l=0.13u ng=1 ad=0.1394p as=0.1394p pd=1.5u ps=1.5u
 * same as the early unit
-xmp_late   p_late  late    vdd     vdd    sg13_lv_pmos w=0.62u l=0.13u ng=1 ad=0.2108p as=0.2108p pd=1.92u ps=1.92u
+xmp_late   p_late  late    vdd     vdd    sg13_lv_pmos w=0.78u l=0.13u ng=1 ad=0.2652p as=0.2652p pd=2.24u ps=2.24u
 * same as the early unit
-xmp_en_l   blend   fine_b  p_late  vdd    sg13_lv_pmos w=0.93u l=0.13u ng=1 ad=0.3162p as=0.3162p pd=2.54u ps=2.54u
+xmp_en_l   blend   fine_b  p_late  vdd    sg13_lv_pmos w=1.16u l=0.13u ng=1 ad=0.3944p as=0.3944p pd=3u ps=3u
 * same as the early unit
-xmn_en_l   blend   fine    n_late  vss    sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmn_en_l   blend   fine    n_late  vss    sg13_lv_nmos w=0.62u l=0.13u ng=1 ad=0.2108p as=0.2108p pd=1.92u ps=1.92u
 * same as the early unit
-xmn_late   n_late  late    vss     vss    sg13_lv_nmos w=0.33u l=0.13u ng=1 ad=0.1122p as=0.1122p pd=1.34u ps=1.34u
+xmn_late   n_late  late    vss     vss    sg13_lv_nmos w=0.41u l=0.13u ng=1 ad=0.1394p as=0.1394p pd=1.5u ps=1.5u
 .ends pi_bit5
 
 .subckt pi_bit6 early late fine fine_b blend vdd vss
 * P weight 1.21
-xmp_early  p_early early   vdd     vdd    sg13_lv_pmos w=0.69u l=0.13u ng=1 ad=0.2346p as=0.2346p pd=2.06u ps=2.06u
+xmp_early  p_early early   vdd     vdd    sg13_lv_pmos w=0.86u l=0.13u ng=1 ad=0.2924p as=0.2924p pd=2.4u ps=2.4u
 * one and a half times the input
-xmp_en_e   blend   fine    p_early vdd    sg13_lv_pmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u
+xmp_en_e   blend   fine    p_early vdd    sg13_lv_pmos w=1.31u l=0.13u ng=1 ad=0.4454p as=0.4454p pd=3.3u ps=3.3u
 * N weight 1.21, one and a half times the input
-xmn_en_e   blend   fine_b  n_early vss    sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmn_en_e   blend   fine_b  n_early vss    sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
 * N weight 1.21
-xmn_early  n_early early   vss     vss    sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xmn_early  n_early early   vss     vss    sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * same as the early unit
-xmp_late   p_late  late    vdd     vdd    sg13_lv_pmos w=0.69u l=0.13u ng=1 ad=0.2346p as=0.2346p pd=2.06u ps=2.06u
+xmp_late   p_late  late    vdd     vdd    sg13_lv_pmos w=0.86u l=0.13u ng=1 ad=0.2924p as=0.2924p pd=2.4u ps=2.4u
 * same as the early unit
-xmp_en_l   blend   fine_b  p_late  vdd    sg13_lv_pmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u
+xmp_en_l   blend   fine_b  p_late  vdd    sg13_lv_pmos w=1.31u l=0.13u ng=1 ad=0.4454p as=0.4454p pd=3.3u ps=3.3u
 * same as the early unit
-xmn_en_l   blend   fine    n_late  vss    sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmn_en_l   blend   fine    n_late  vss    sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
 * same as the early unit
-xmn_late   n_late  late    vss     vss    sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xmn_late   n_late  late    vss     vss    sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends pi_bit6
 
 .subckt pi_bit7 early late fine fine_b blend vdd vss
 * P weight 1.23
-xmp_early  p_early early   vdd     vdd    sg13_lv_pmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+xmp_early  p_early early   vdd     vdd    sg13_lv_pmos w=0.88u l=0.13u ng=1 ad=0.2992p as=0.2992p pd=2.44u ps=2.44u
 * one and a half times the input
-xmp_en_e   blend   fine    p_early vdd    sg13_lv_pmos w=1.06u l=0.13u ng=1 ad=0.3604p as=0.3604p pd=2.8u ps=2.8u
+xmp_en_e   blend   fine    p_early vdd    sg13_lv_pmos w=1.33u l=0.13u ng=1 ad=0.4522p as=0.4522p pd=3.34u ps=3.34u
 * N weight 1.79, one and a half times the input
-xmn_en_e   blend   fine_b  n_early vss    sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+xmn_en_e   blend   fine_b  n_early vss    sg13_lv_nmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u
 * N weight 1.79
-xmn_early  n_early early   vss     vss    sg13_lv_nmos w=0.59u l=0.13u ng=1 ad=0.2006p as=0.2006p pd=1.86u ps=1.86u
+xmn_early  n_early early   vss     vss    sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
 * same as the early unit
-xmp_late   p_late  late    vdd     vdd    sg13_lv_pmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+xmp_late   p_late  late    vdd     vdd    sg13_lv_pmos w=0.88u l=0.13u ng=1 ad=0.2992p as=0.2992p pd=2.44u ps=2.44u
 * same as the early unit
-xmp_en_l   blend   fine_b  p_late  vdd    sg13_lv_pmos w=1.06u l=0.13u ng=1 ad=0.3604p as=0.3604p pd=2.8u ps=2.8u
+xmp_en_l   blend   fine_b  p_late  vdd    sg13_lv_pmos w=1.33u l=0.13u ng=1 ad=0.4522p as=0.4522p pd=3.34u ps=3.34u
 * same as the early unit
-xmn_en_l   blend   fine    n_late  vss    sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+xmn_en_l   blend   fine    n_late  vss    sg13_lv_nmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u
 * same as the early unit
-xmn_late   n_late  late    vss     vss    sg13_lv_nmos w=0.59u l=0.13u ng=1 ad=0.2006p as=0.2006p pd=1.86u ps=1.86u
+xmn_late   n_late  late    vss     vss    sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
 .ends pi_bit7
 
 * ----------------------------------------------------------------------
@@ -299,11 +308,14 @@ cw_blend   blend   vss     3f
 
 * output buffer
 * The blend ramp is slow by design, so the first inverter is large enough
-* to switch at the crossing, and it sets part of the blend capacitance.
-* P twice the N, switching threshold at mid-rail
-xmp_sharp  sharp   blend   vdd     vdd    sg13_lv_pmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u
-* half the P
-xmn_sharp  sharp   blend   vss     vss    sg13_lv_nmos w=3.5u l=0.13u ng=2 ad=0.665p as=1.19p pd=4.26u ps=8.36u
+* to switch at the crossing, and it sets part of the blend capacitance. Its
+* threshold sits above mid-rail so that it switches earlier on a falling
+* blend, which makes up for the head's slower pull-up and evens the rise
+* and fall delays.
+* P 2.4 times the N, evens rise and fall
+xmp_sharp  sharp   blend   vdd     vdd    sg13_lv_pmos w=7.7u l=0.13u ng=4 ad=1.463p as=2.0405p pd=9.22u ps=13.67u
+* narrow, raises the threshold
+xmn_sharp  sharp   blend   vss     vss    sg13_lv_nmos w=3.15u l=0.13u ng=2 ad=0.5985p as=1.071p pd=3.91u ps=7.66u
 cw_sharp   sharp   vss     1f
 * drives 32 entry NANDs, their wire and the retime clock, about 70 fF
 xmp_out    out     sharp   vdd     vdd    sg13_lv_pmos w=17u l=0.13u ng=10 ad=3.23p as=3.74p pd=20.8u ps=24.8u
