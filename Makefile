@@ -11,6 +11,7 @@ all: cosim
 
 include mk/logic.mk
 include mk/tb.mk
+include mk/layout.mk
 
 # ----------------------------------------------------------------------
 # Tests

@@ -10,16 +10,22 @@
 .csparam t_period = {tck}
 
 * ----------------------------------------------------------------------
-* Supplies, bias and regulator
+* Supplies and bias
 * ----------------------------------------------------------------------
 
-vdd       vdd       0         {vdd}
-xbias     vdd       0         vdll      pbias     nbias     pbiasl    bias
-xvreg     vdd       0         vdll      nbias     vreg
+* vdll, pbias and nbias are sources at the levels that the loop's
+* characterisation finds for vreg and bias at each corner, with the line
+* and interpolator running at the lock code at 600 MHz. Bias and vreg are
+* not drawn, and a deck that holds them is not a layout figure. A supply
+* not in the table gives vdll = 0, so every measure fails.
+.param vdll_v   = {abs(vdd-1.14) < 1e-3 ? 1.06941 : abs(vdd-1.20) < 1e-3 ? 1.12121 : abs(vdd-1.26) < 1e-3 ? 1.17373 : 0}
+.param pbiasl_v = {abs(vdd-1.14) < 1e-3 ? 0.44366 : abs(vdd-1.20) < 1e-3 ? 0.54010 : abs(vdd-1.26) < 1e-3 ? 0.64277 : 0}
+.param nbias_v  = {abs(vdd-1.14) < 1e-3 ? 0.50549 : abs(vdd-1.20) < 1e-3 ? 0.45531 : abs(vdd-1.26) < 1e-3 ? 0.41490 : 0}
 
-* The reference has a zero-current solution, and the cold corner's operating
-* point does not converge from zero without a hint.
-.nodeset v(nbias)=0.45 v(pbias)={vdd-0.58}
+vdd       vdd       0         {vdd}
+vdll      vdll      0         {vdll_v}
+vpbiasl   pbiasl    0         {pbiasl_v}
+vnbias    nbias     0         {nbias_v}
 
 * ----------------------------------------------------------------------
 * Clock: 50 ohm source and a receiver-sized buffer
@@ -71,18 +77,23 @@ xpi       in        fine0 fine1 fine2 fine3 fine4 fine5 fine6
 cw_linein linein    0         6f
 
 * ----------------------------------------------------------------------
-* Loads: line at code 0 and the retime clock pins
+* Loads: line entries at code 0 and the retime clock pins
 * ----------------------------------------------------------------------
 
+* The line's 32 entry NANDs hang on linein, as in the line cell: entry 0
+* selected and driving the output NAND's input, the other 31 idle with
+* sel low, and the line's wire on linein.
 vsel0     sel0      0         {vdd}
-vsel_off  sel_off   0         0
-xline     linein
-+         sel0    sel_off sel_off sel_off sel_off sel_off sel_off sel_off
-+         sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off
-+         sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off
-+         sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off
-+         dllclk    pbiasl    nbias     vdll      0         line
-cw_dllclk dllclk    0         10f
+xmp_e0c   entry0    linein    vdll      vdll      sg13_lv_pmos w=1.8u l=0.13u ng=3 ad=0.432p as=0.432p pd=3.84u ps=3.84u
+xmp_e0s   entry0    sel0      vdll      vdll      sg13_lv_pmos w=1.8u l=0.13u ng=3 ad=0.432p as=0.432p pd=3.84u ps=3.84u
+xmn_e0c   entry0    linein    e0_stack  0         sg13_lv_nmos w=1.5u l=0.13u ng=3 ad=0.36p as=0.36p pd=3.44u ps=3.44u
+xmn_e0s   e0_stack  sel0      0         0         sg13_lv_nmos w=1.5u l=0.13u ng=3 ad=0.36p as=0.36p pd=3.44u ps=3.44u
+cw_entry0 entry0    0         3f
+xmp_eic   idle      linein    vdll      vdll      sg13_lv_pmos w=0.3u l=0.13u ng=1 m=31 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_eis   idle      0         vdll      vdll      sg13_lv_pmos w=0.3u l=0.13u ng=1 m=31 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_eic   idle      linein    idle_stk  0         sg13_lv_nmos w=0.25u l=0.13u ng=1 m=31 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+xmn_eis   idle_stk  0         0         0         sg13_lv_nmos w=0.25u l=0.13u ng=1 m=31 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+cw_line   linein    0         30f
 
 * Retime's clock pins: its two local clock inverters with their wire, and
 * the gates of the seven fine pass PMOS.
@@ -93,11 +104,6 @@ xmp_rs    ret_s     linein    vdd       vdd       sg13_lv_pmos w=3u l=0.13u ng=2
 xmn_rs    ret_s     linein    0         0         sg13_lv_nmos w=1.8u l=0.13u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
 cw_rs     ret_s     0         40f
 xmp_rpass vdd       linein    vdd       vdd       sg13_lv_pmos w=5.6u l=0.13u ng=7 ad=1.064p as=1.388p pd=8.28u ps=10.68u
-
-* DQ and replica driver first stages on dllclk
-xmp_dq    dq_1      dllclk    vdd       vdd       sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
-xmn_dq    dq_1      dllclk    0         0         sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
-cw_dq     dq_1      0         20f
 
 .control
 set num_threads=1
@@ -114,7 +120,6 @@ tran 2p $&t_stop
 
 let vin_mid = v(vdd)[0] / 2
 let vl_mid  = v(vdll)[0] / 2
-let vdll_drop_mv = (v(vdd)[0] - v(vdll)[0]) * 1000
 
 let t_rise = vector(8)
 let t_fall = vector(8)
@@ -207,7 +212,6 @@ if ok > 0.5
   let mean_step_ps = (mean_r + mean_f) / 2 * 1e12
   let low_phase_ps = m_lo * 1e12
   let fine_window_ps = (m_lo - t_fall[7]) * 1e12
-  echo "vdll_drop_mv = $&vdll_drop_mv"
   echo "pi_rise_fine0_ps = $&pi_rise_fine0_ps"
   echo "pi_fall_fine0_ps = $&pi_fall_fine0_ps"
   echo "pi_rise_fine7_ps = $&pi_rise_fine7_ps"
