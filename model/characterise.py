@@ -903,10 +903,10 @@ def replica_swing(waves, period, dllclk_edge):
     return after - before, (late - early) / np.log(after / end)
 
 
-def precharge_levels(swing, settle, first_edge):
-    """repp and repn at t = 0 such that they sit at their settled levels when dllclk first rises."""
+def precharge_levels(swing, settle, first_edge, cm=CK_CM):
+    """repp and repn at t = 0, about CK's common mode, such that they sit at their settled levels when dllclk first rises."""
     level = swing / 2 * np.exp(first_edge / settle)
-    return CK_CM - level, CK_CM + level
+    return cm - level, cm + level
 
 
 def static_run(corner, condition, period, stem, steps, precharge=None, start=None, falling=True, state=None):

@@ -90,13 +90,13 @@ def register_port(folder):
     return image
 
 
-def start_lines(corner, blocks):
+def start_lines(corner, blocks, cm=CK_CM):
     """The regulator at its running load, the bias near its point and the replica outputs settled, at t = 0.
 
     From rest the regulator takes about 200 ns to catch up with the load of
     a running line, and DQ drifts by 20 ps meanwhile; the replica driver's
     coupling settles over tens of ns. Both start where the characterisation
-    found them.
+    found them, the replica outputs about the deck's own CK common mode.
     """
     reference = blocks.reference
     here = ch.Condition("corner", corner.temp, corner.vdd)
@@ -110,7 +110,7 @@ def start_lines(corner, blocks):
     if "xdll.nbias" not in nodes:
         lines.append(".nodeset v(xdll.nbias)=0.45 v(xdll.pbias)={vdd-0.58}")
     first = ch.CK_EDGE / 2 + reference.t_rx + reference.t_pi + reference.line - ch.REFERENCE_COARSE * reference.stage
-    low, high = ch.precharge_levels(reference.swing, reference.settle, first)
+    low, high = ch.precharge_levels(reference.swing, reference.settle, first, cm)
     lines.append(f".ic v(xdll.repp)={low:.6g} v(xdll.repn)={high:.6g}")
     return lines
 
@@ -366,7 +366,7 @@ def main():
     # Transistor part
     register_port(corner.folder)
     tstop = (BOOT_CK + SETTLE_CK + SETTLE_LIMIT + WINDOW_CYCLES + HELD_MARGIN) * period
-    deck = transistor_deck(corner, period, start_code, tcq, tstop, cm, start_lines(corner, blocks))
+    deck = transistor_deck(corner, period, start_code, tcq, tstop, cm, start_lines(corner, blocks, cm))
     ch.run(deck, corner.folder, "loop", minutes=80)
     run = read_transistor(corner.folder / "loop.txt", corner.vdd, period)
 

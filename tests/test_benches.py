@@ -192,6 +192,14 @@ def test_precharge_levels_grow_back_over_the_wait():
     assert high - ch.CK_CM == pytest.approx(0.2 * np.exp(0.2))
 
 
+def test_precharge_levels_follow_the_common_mode():
+    low, high = ch.precharge_levels(0.4, 10e-9, 2e-9, cm=0.3)
+    assert (low + high) / 2 == pytest.approx(0.3)
+    assert high - low == pytest.approx(0.4 * np.exp(0.2))
+    low, high = ch.precharge_levels(0.4, 10e-9, 2e-9, cm=0.9)
+    assert (low + high) / 2 == pytest.approx(0.9)
+
+
 def test_replica_mismatch_signs():
     late_forward = ch.ReplicaDelays(t_rx=160 * PS, t_dqdrv=210 * PS, t_repdrv=200 * PS, t_rxr=150 * PS)
     assert late_forward.mismatch == pytest.approx(20 * PS)

@@ -10,7 +10,7 @@ An all-digital delay-locked loop for a DDR3 DRAM die, designed on IHP SG13G2 thi
                └─rxclk──────────────────────────────────────► pd (samples rxclk on fbclk) ◄────┘
 ```
 
-Every analog block is a SPICE subcircuit in `cells/`, on kit transistors and passives with estimated wire loads, and `cells/dll_analog.spice` connects them. The control logic is synthesisable SystemVerilog in `rtl/`. It runs with the transistors in ngspice through d_cosim and Verilator.
+Every analog block is a SPICE subcircuit in `cells/`, on kit transistors and passives, and `cells/dll_analog.spice` connects them. The interpolator is also drawn, by the klayout.db script `layout/pi_layout.py` on the kit's PCells, and every bench simulates the netlist extracted from its layout. The other blocks carry estimated wire loads. The control logic is synthesisable SystemVerilog in `rtl/`. It runs with the transistors in ngspice through d_cosim and Verilator.
 
 ## 1. Results
 
