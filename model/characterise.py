@@ -428,7 +428,11 @@ def regulator_state(corner, condition, load, start=None):
     if not regulated:
         raise SimulationError("no regulator cell to start loaded")
     # KLU refuses a nodeset on the resistors' thermal nodes, so this small deck does without.
-    lines += [".options gminsteps=0"] + supply + [f"iload vdll 0 dc {load:.6g}"]
+    # The load fades out 0.25 V below vdd, far under any regulated level. As a
+    # constant sink it gave the operating point a second solution with vdll
+    # near 0.64 V at ss, -40 C and 289 uA, which the solver found.
+    fade = f"0.5 * (1 + tanh((v(vdll) - {condition.vdd - 0.25:.6g}) / 0.02))"
+    lines += [".options gminsteps=0"] + supply + [f"bload vdll 0 i = {load:.6g} * {fade}"]
     lines += state_lines({node: value for node, value in (start or {}).items()
                           if node == "vdd" or node.startswith(SUPPLY_NODES)}, None, condition.vdd, held={"vdd"})
     lines += [".control", "set num_threads=1", "op", "print all", ".endc", ".end"]

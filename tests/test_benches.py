@@ -436,7 +436,7 @@ def test_regulator_state_reads_the_loaded_operating_point(monkeypatch, tmp_path)
     start = {"vdd": 1.2, "vdll": 1.127, "xvreg.gate": 0.9, "xline.y3": 0.5}
     state = ch.regulator_state(corner, ch.Condition("corner", 27.0, 1.2), 253e-6, start)
     assert state == {"vdll": 1.121268, "xvreg.gate": 0.8110704, "xvreg.zero": 0.8110754, "pbias": 0.61}
-    assert "iload vdll 0 dc 0.000253" in decks[0]
+    assert "bload vdll 0 i = 0.000253 * 0.5 * (1 + tanh((v(vdll) - 0.95) / 0.02))" in decks[0]
     assert ".nodeset v(xvreg.gate)=0.9" in decks[0] and "xline.y3" not in decks[0]
     lines = ch.state_lines({}, state, 1.2)
     assert ".ic v(xvreg.gate)=0.81107" in lines and ".nodeset v(pbias)=0.61" in lines
