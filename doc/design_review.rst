@@ -111,7 +111,8 @@ in ``signoff/pending`` until it exists.
        averaging pair and centres rx' input on it.
      - Receiver and driver bench (benches/rxdrv.sp) at 0.3, 0.6 and 0.9 V
        common mode at every corner. The loop's static skew is run at 0.6 V
-       only, and the other levels are pending.
+       in CI and at 0.3 and 0.9 V at ss by ``make loop-cm`` (static skew 21.72 and 28.13 ps against
+       0.59 ps at 0.6 V, on the extracted interpolator).
    * - S3
      - At k = 0 a pair's second vote is decided after the next pair has
        started with the old c, so each correction is made twice and c cycles
@@ -126,9 +127,14 @@ in ``signoff/pending`` until it exists.
        step from fine 7 to the next coarse code after extraction would not be
        seen.
      - medium
-     - The loop bench is to run with the interpolator extracted from its
-       generated layout, and fail when that netlist is missing.
-     - Pending until the drawn interpolator exists.
+     - The interpolator is drawn (layout/pi_layout.py), and
+       signoff/dll.toml gives the pi cell its layout, so every bench of the
+       loop simulates the netlist extracted from it. A run without the GDS
+       fails on every row.
+     - Closed by the CI run of commit b56e604: static skew 7.84, 0.59 and
+       16.18 ps at tt, ss and ff on the extracted interpolator, whose own
+       configuration (signoff/pi.toml) meets fine_step_dnl at every corner
+       (−0.189 to −0.167 LSB).
 
 2. Findings from the first transistor runs
 ------------------------------------------
@@ -153,11 +159,11 @@ the plan did not. The second revision of the architecture answers all three.
        refuses.
      - high
      - Interpolator with one head node, four stage copies and weighted
-       tri-state blend units, on vdll. The same path takes 605 ps at ss.
-       The interpolator alone is 365 ps at fine 0 against 350 ps, which is
-       listed as open.
-     - benches/pi.sp and benches/line.sp at every corner. Range bench row
-       line_spare_low (2.45 coarse steps at ss, 600 MHz).
+       tri-state blend units, on vdll. The same path took 605 ps at ss on
+       the schematic. The drawn interpolator takes 345.4 ps (rise) and
+       347.7 ps (fall) at fine 0 at ss, within its 350 ps.
+     - benches/pi.sp at every corner on the extracted netlist. Range bench
+       row line_spare_low (2.55 coarse steps at ss, 600 MHz).
    * - T2
      - At ss, 600 MHz the next rising edge reaches the interpolator 109 ps
        after linein falls, while retime settles 652 ps after it. A carry
