@@ -2,12 +2,9 @@
 # characterise.py  block decks and the measured loop parameters
 # ======================================================================
 
-import fcntl
-import hashlib
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -89,7 +86,7 @@ class Resolution:
 # drift run is compared with a static run at the corner of the same step,
 # so their coarse step cancels, and the reference run only plans. The
 # loop bench reads its fine codes on their second edge; the range bench
-# takes the model bench's resolution, so that the two share their runs.
+# takes the model bench's resolution, so that the two print one table.
 RANGE_RESOLUTION = Resolution(main_step=16.7e-12, static_steps=50, hold=2, pd_steps=7)
 MODEL_RESOLUTION = Resolution(main_step=16.7e-12, static_steps=50, hold=1, pd_steps=6)
 LOOP_RESOLUTION  = Resolution(main_step=8.33e-12, static_steps=50, hold=2, pd_steps=6)
@@ -233,54 +230,12 @@ def read_probes(path, names):
     return dict(zip(names, waves.values()))
 
 
-def run(deck_text, folder, stem, minutes=30, shared=False):
-    """Runs a deck in folder; returns its log.
-
-    A shared deck, one that reads no file but its .include lines, is run
-    once for every bench of a CI run: its outputs are kept under
-    build/spice-runs by the hash of the deck and of what it includes, and
-    a bench that needs the same deck waits for them and copies them. The
-    range and model benches at a corner and frequency share their
-    reference and main runs this way.
-    """
+def run(deck_text, folder, stem, minutes=30):
+    """Runs a deck in folder; returns its log."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{stem}.sp"
     deck.write_text(deck_text)
-    if not shared:
-        return ngspice(deck, folder, stem, minutes)
-    key = deck_key(deck_text, stem)
-    store = SHARED_RUNS / key
-    SHARED_RUNS.mkdir(parents=True, exist_ok=True)
-    with open(SHARED_RUNS / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not (store / "done").is_file():
-            work = SHARED_RUNS / f"{key}.{os.getpid()}"
-            shutil.rmtree(work, ignore_errors=True)
-            work.mkdir()
-            (work / deck.name).write_text(deck_text)
-            try:
-                ngspice(work / deck.name, work, stem, minutes)
-            except SimulationError:
-                shutil.copy(work / f"{stem}.log", folder / f"{stem}.log")
-                shutil.rmtree(work, ignore_errors=True)
-                raise
-            (work / "done").write_text(f"{folder}\n")
-            shutil.rmtree(store, ignore_errors=True)
-            work.rename(store)
-        else:
-            source = (store / "done").read_text().strip()
-            if source != str(folder):
-                (folder / f"{stem}.shared").write_text(f"outputs of the same deck run for {source}, key {key}\n")
-    for path in store.iterdir():
-        if path.name not in (deck.name, "done"):
-            shutil.copy(path, folder / path.name)
-    return folder / f"{stem}.log"
-
-
-def shared_line(folder):
-    """The bench's report line of the runs it took from another bench."""
-    shared = sorted(path.stem for path in folder.glob("*.shared"))
-    return f"runs shared with another bench: {' '.join(shared) if shared else 'none'}"
+    return ngspice(deck, folder, stem, minutes)
 
 
 def ngspice(deck, folder, stem, minutes):
@@ -298,44 +253,6 @@ def ngspice(deck, folder, stem, minutes):
     if done.returncode != 0 or bad:
         raise SimulationError(f"{deck.name}: ngspice failed ({bad[0] if bad else 'exit ' + str(done.returncode)}), see {log}")
     return log
-
-
-SHARED_RUNS = ROOT / "build" / "spice-runs"
-
-
-def deck_key(deck_text, stem):
-    """Hash of a deck, its stem, the files it includes without their comment lines, and ngspice's start-up file.
-
-    Comment lines are left out because signoff names the bench in the first
-    line of its netlist copy. The kit's model files, which an included
-    header names, count by their paths. A deck that names any other file (an
-    .include of the project's inside an included file, a co-simulation, a
-    data file) cannot be shared.
-    """
-    digest = hashlib.sha256()
-    digest.update(stem.encode() + b"\0")
-    for line in deck_text.splitlines():
-        match = re.match(r"(?i)^\.include\s+\"?([^\"]+)\"?\s*$", line)
-        if match:
-            if not Path(match.group(1)).is_absolute():
-                raise SimulationError(f"{stem}: the deck includes {match.group(1)} by a relative path, so it cannot be shared")
-            text = Path(match.group(1)).read_text()
-            kept = [row for row in text.splitlines() if not row.lstrip().startswith("*")]
-            kit = os.environ.get("PDK_ROOT", "/nonexistent")
-            for row in kept:
-                inner = re.match(r"(?i)^\s*\.(?:include|lib)\s+\"?([^\"\s]+)", row)
-                if inner and not inner.group(1).startswith(kit):
-                    raise SimulationError(f"{match.group(1)}: it includes {inner.group(1)}, outside the kit, "
-                                          "so the deck cannot be shared")
-            digest.update("\n".join(kept).encode())
-        elif re.search(r"(?i)d_cosim|\bfile\s*=|input_file", line):
-            raise SimulationError(f"{stem}: the deck reads another file, so it cannot be shared")
-        else:
-            digest.update(line.encode())
-        digest.update(b"\n")
-    init = Path(os.environ.get("SPICE_USERINIT_DIR", ".")) / ".spiceinit"
-    digest.update(init.read_bytes() if init.is_file() else b"no start-up file")
-    return digest.hexdigest()[:32]
 
 
 # ======================================================================
@@ -436,7 +353,7 @@ def regulator_state(corner, condition, load, start=None):
     lines += state_lines({node: value for node, value in (start or {}).items()
                           if node == "vdd" or node.startswith(SUPPLY_NODES)}, None, condition.vdd, held={"vdd"})
     lines += [".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
-    log = run("\n".join(lines) + "\n", corner.folder, f"regulator_{condition.name}", shared=True)
+    log = run("\n".join(lines) + "\n", corner.folder, f"regulator_{condition.name}")
     state = {}
     for match in re.finditer(r"(?m)^\s*(?:v\()?([a-z0-9_.]+)\)?\s*=\s*(\S+)\s*$", log.read_text(errors="replace")):
         node = match.group(1)
@@ -686,7 +603,7 @@ def run_path(corner, stem, build, start=None, ladder=OP_LADDER):
     ladder = [(use, options) for use, options in ladder if start or not use]
     for number, (use, options) in enumerate(ladder):
         try:
-            return run(build(start if use else None, options), corner.folder, stem, shared=True)
+            return run(build(start if use else None, options), corner.folder, stem)
         except SimulationError as error:
             log = corner.folder / f"{stem}.log"
             text = log.read_text(errors="replace")

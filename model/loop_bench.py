@@ -343,7 +343,6 @@ def main():
     blocks = ch.measure_blocks(corner, period, drifts=False, detector=True, timing=True,
                                resolution=ch.RANGE_RESOLUTION)
     params = blocks.params()
-    print(ch.shared_line(corner.folder))
     tcq = kit_clock_to_output(corner)
     print(f"bridge_tcq_ps = {tcq * 1e12:.1f}")
     print(f"pd_offset_ps = {blocks.detector.offset * 1e12:.2f}")

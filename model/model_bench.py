@@ -129,7 +129,6 @@ def main():
             params.to_json(characterise.corner_from_environment().folder / "model_params.json")
             lines, cpu = parameter_lines(result, params), result.cpu_seconds
             print(f"resolution: {result.resolution.describe(result.period)}")
-            print(characterise.shared_line(characterise.corner_from_environment().folder))
         figures = bench_figures(params)
     except (ModelError, ValueError, RuntimeError, characterise.MeasureError) as error:
         print(f"model_bench: {error}", file=sys.stderr)

@@ -79,12 +79,9 @@ def main():
     if "fck_mhz" not in corner.params:
         raise ch.SimulationError("no fck_mhz from signoff")
     period = 1e-6 / float(corner.params["fck_mhz"])
-    # The model bench's resolution, so that both benches share the reference
-    # and main runs at this corner and frequency.
     resolution = ch.MODEL_RESOLUTION
     result = ch.measure_blocks(corner, period, drifts=False, detector=False, resolution=resolution)
     print(f"resolution: {resolution.describe(period)}")
-    print(ch.shared_line(corner.folder))
     for name, value in range_figures(result).items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

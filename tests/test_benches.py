@@ -425,7 +425,7 @@ def test_regulator_state_reads_the_loaded_operating_point(monkeypatch, tmp_path)
     log = tmp_path / "regulator.log"
     decks = []
 
-    def fake_run(deck, folder, stem, shared=False):
+    def fake_run(deck, folder, stem):
         decks.append(deck)
         return log
 
@@ -492,7 +492,7 @@ def test_run_path_steps_down_on_a_failed_operating_point(monkeypatch, tmp_path, 
     corner = corner_with(tmp_path, "")
     tried = []
 
-    def fake_run(deck, folder, stem, shared=False):
+    def fake_run(deck, folder, stem):
         tried.append(deck)
         if len(tried) <= failures:
             (folder / f"{stem}.log").write_text("Error: The operating point could not be simulated successfully.\n")
@@ -509,7 +509,7 @@ def test_run_path_steps_down_on_a_failed_operating_point(monkeypatch, tmp_path, 
 def test_run_path_gives_up_on_other_failures(monkeypatch, tmp_path):
     corner = corner_with(tmp_path, "")
 
-    def fake_run(deck, folder, stem, shared=False):
+    def fake_run(deck, folder, stem):
         (folder / f"{stem}.log").write_text("Error: unknown subckt\n")
         raise ch.SimulationError("failed")
 
