@@ -2,29 +2,44 @@
 # Makefile  DDR3 DLL build, tests and sign-off
 # ======================================================================
 
-PYTHON ?= python3
-CORNER ?= tt_1p20V_27C
+PYTHON          ?= python3
+CORNER          ?= tt_1p20V_27C
+PYTHON_PACKAGES := numpy pytest
 
-.PHONY: all test loop loop-cm loop-full range psij model signoff clean
+.PHONY: all setup python-packages test loop loop-cm loop-full range psij model line-code signoff clean
 
-all: cosim
+all: setup
 
 include mk/logic.mk
 include mk/tb.mk
 include mk/layout.mk
+include mk/flow.mk
+
+# ----------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------
+
+# Everything a bench of signoff/dll.toml needs on a fresh machine: the
+# Python packages that the project imports, the Verilated logic and the
+# interpolator's GDS, whose extracted netlist every analog bench simulates.
+setup: python-packages cosim layout
+
+python-packages:
+	@$(PYTHON) -c "import numpy, pytest" 2> /dev/null || \
+	    $(PYTHON) -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)
 
 # ----------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------
 
-test: cosim
+test: python-packages cosim
 	$(PYTHON) -m pytest -q tests
 
 # ----------------------------------------------------------------------
 # Benches at one corner
 # ----------------------------------------------------------------------
 
-loop: cosim
+loop: setup
 	signoff sim signoff/dll.toml loop --corner $(CORNER)
 
 # ----------------------------------------------------------------------
@@ -32,30 +47,34 @@ loop: cosim
 # ----------------------------------------------------------------------
 
 # Static skew with CK at the ends of its common-mode range, slow corner
-loop-cm: cosim
+loop-cm: setup
 	signoff sim signoff/dll.toml loop --corner ss_1p14V_105C --at ck_cm=0.3,0.9 \
 	    --out build/signoff/loop-cm
 
 # The transistor loop restored five fine steps below its lock code
-loop-full: cosim
+loop-full: setup
 	signoff sim signoff/dll.toml loop --corner tt_1p20V_27C --at start_steps=-5 \
 	    --out build/signoff/loop-full
 
-range:
+range: setup
 	signoff sim signoff/dll.toml range --corner $(CORNER)
 
-psij:
+psij: setup
 	signoff sim signoff/dll.toml psij --corner ss_1p14V_105C
 
-model:
+model: setup
 	signoff sim signoff/dll.toml model --corner $(CORNER)
+
+line-code: setup
+	signoff sim signoff/dll.toml line_code --corner $(CORNER)
 
 # ----------------------------------------------------------------------
 # Sign-off
 # ----------------------------------------------------------------------
 
-signoff: cosim
+signoff: setup
 	signoff run signoff/dll.toml
+	signoff run signoff/pi.toml
 
 clean:
 	rm -rf build

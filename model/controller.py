@@ -21,8 +21,8 @@ CK_PER_LOGIC      = 8
 RESET_SYNC_CYCLES = 2
 STARTUP_CYCLES    = 8
 DECISION_CYCLES   = 2
-LOL_RUN           = 8
-LOL_INVERTED      = 4
+LOL_SLEW          = 24
+LOL_INVERTED      = 12
 
 
 # ======================================================================
@@ -66,6 +66,7 @@ class Controller:
         self.phase = 0
         self.lock_pending = False
         self.inverted = 0
+        self.slewing = False
 
     # ------------------------------------------------------------------
     # Register actions
@@ -86,7 +87,10 @@ class Controller:
         self.cycle += 1
 
         if self.state == State.TRACK:
-            self._track(vote)
+            if self.slewing:
+                self._slew(vote)
+            else:
+                self._track(vote)
         elif self.state == State.SAR:
             self._sar(vote)
         elif self.state == State.SCAN:
@@ -169,6 +173,12 @@ class Controller:
             self.code = self.result + self.bit
             self.timer = DECISION_CYCLES
             return
+
+        # A lock whose c + 1 lies in the top guard band would trip loss of
+        # lock on its first pair, so the search fails instead.
+        if self.result + 1 >= GUARD_HIGH:
+            self._fail()
+            return
         self.lock_code = self.result
         self._start_tracking(self.result)
         self._assert_lock()
@@ -186,18 +196,29 @@ class Controller:
         self.vote_low = 0
         self.stale = True
         self.interval = 0
-        self.run = 0
-        self.run_up = False
+        self.agree = False
+        self.agree_up = False
         self.inverted = 0
+        self.slewing = False
+        self.slew_up = False
+        self.slew_blank = False
+        self.slew_moves = 0
 
     def _assert_lock(self):
         self.lock = True
         if self.lock_cycle is None:
             self.lock_cycle = self.cycle
 
+    def _in_guard_band(self):
+        return self.center < GUARD_LOW or self.center + 1 >= GUARD_HIGH
+
+    def _at_end(self, up):
+        return self.center == (C_MAX if up else 0)
+
     def _track(self, vote):
         # A pair is c, then c + 1, and it is judged when the result of
-        # c + 1 arrives. Only the last pair of each 2^k is counted.
+        # c + 1 arrives. Every pair is read, and a single move is counted
+        # on the last pair of each 2^k.
         if self.phase:
             self.vote_low = vote
             self.phase = 0
@@ -208,44 +229,98 @@ class Controller:
         self.code = self.center + 1
         if self.stale:
             self.stale = False
-        elif self.interval:
-            self.interval -= 1
-        else:
-            self.interval = (1 << self.update_k) - 1
-            if self.vote_low and vote and self.center != 0:
-                self.inverted = 0
-                self._move(-1)
-            elif not self.vote_low and not vote and self.center != C_MAX:
-                self.inverted = 0
-                self._move(1)
-            elif not self.vote_low and vote:
-                self.run = 0
-                self.inverted = 0
-                if self.lock_pending:
-                    self.lock_pending = False
-                    self._assert_lock()
-            elif self.vote_low and not vote:
-                # c late and c + 1 early is a half-period point. No move is
-                # safe there, and a restore that has not locked is flagged too.
-                self.run = 0
-                self.inverted += 1
-                if self.inverted == LOL_INVERTED:
-                    self.inverted = 0
-                    self._lose_lock()
-            else:
-                self.inverted = 0
+            return
+        counted = self.interval == 0
+        self.interval = (1 << self.update_k) - 1 if counted else self.interval - 1
 
-    def _move(self, step):
-        up = step > 0
-        self.run = self.run + 1 if (self.run and up == self.run_up) else 1
-        self.run_up = up
-        self.center += step
+        if self.vote_low == vote:
+            up = not vote
+            self.inverted = 0
+            if self._at_end(up):
+                self.agree = False
+                self._end_of_range()
+            elif self.agree and self.agree_up == up:
+                self._start_slew(up)
+            else:
+                self.agree = True
+                self.agree_up = up
+                if counted:
+                    self._move(up)
+        elif vote:
+            self.agree = False
+            self.inverted = 0
+            if self.lock_pending and not self._in_guard_band():
+                self.lock_pending = False
+                self._assert_lock()
+        else:
+            # c late and c + 1 early is a half-period point. No move is
+            # safe there, and a restore that has not locked is flagged too.
+            self.agree = False
+            self.inverted += 1
+            if self.inverted == LOL_INVERTED:
+                self.inverted = 0
+                if self.lock or self.lock_pending:
+                    self._lose_lock()
+
+    def _move(self, up):
+        self.center += 1 if up else -1
         self.code = self.center + 1
         # The next pair was applied partly before the move, so it is dropped.
         self.stale = True
-        if self.lock and (self.run >= LOL_RUN or self.center < GUARD_LOW
-                          or self.center >= GUARD_HIGH):
+        if self.lock and self._in_guard_band():
             self._lose_lock()
+
+    def _end_of_range(self):
+        if self.lock:
+            self._lose_lock()
+
+    # ------------------------------------------------------------------
+    # Slew
+    # ------------------------------------------------------------------
+
+    def _start_slew(self, up):
+        # The pair has judged c and c + 1 already, so the first probe is
+        # the next code out and c takes its first step at once.
+        self.agree = False
+        self.slewing = True
+        self.slew_up = up
+        self.slew_blank = True
+        self.slew_moves = 1
+        self.center += 1 if up else -1
+        self.code = self.center + 1 if up else self.center
+        if self.lock and self._in_guard_band():
+            self._lose_lock()
+
+    def _slew(self, vote):
+        # The vote of the first cycle is that of c from before the slew, so
+        # it is skipped while the probe goes on one code. Every cycle of the
+        # slew steps the applied code and counts towards its limit.
+        up = self.slew_up
+        if self.slew_blank:
+            self.slew_blank = False
+            self.slew_moves += 1
+            self.code = min(self.code + 1, CODES - 1) if up else max(self.code - 1, 0)
+            return
+
+        # Each vote judges c + 1 going up and c going down
+        if vote == up:
+            self._stop_slew()
+            return
+        if self._at_end(up):
+            self._stop_slew()
+            self._end_of_range()
+            return
+        self.center += 1 if up else -1
+        self.code = min(self.center + 2, CODES - 1) if up else max(self.center - 1, 0)
+        self.slew_moves = min(self.slew_moves + 1, LOL_SLEW)
+        if self.lock and (self.slew_moves == LOL_SLEW or self._in_guard_band()):
+            self._lose_lock()
+
+    def _stop_slew(self):
+        self.slewing = False
+        self.code = self.center
+        self.phase = 0
+        self.stale = True
 
     def _lose_lock(self):
         self.lol = True

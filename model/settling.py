@@ -528,17 +528,58 @@ class CaseResult:
 
 
 def center_sequence(codes, start):
-    """c for every logic cycle from start, where tracking applies c then c + 1.
+    """c for every logic cycle from start, the cycle that applies a restored c.
 
-    A move of c applies the new c + 1 at once, so the phase of the
-    alternation never slips and c is the code less the phase.
+    Tracking applies c, then c + 1. A single move applies the new c + 1 at
+    once. A slew steps the applied code one a cycle, one below c going
+    down and two above it going up after a first cycle one nearer, and
+    resumes with c. An up move and the start of an up slew apply the same
+    code, and the next cycle tells them apart.
     """
-    steps = np.arange(codes.size - start)
-    centers = codes[start:] - steps % 2
-    jumps = np.flatnonzero(np.abs(np.diff(centers)) > 1)
-    if jumps.size:
-        raise MeasureError(f"the code leaves the c, c + 1 alternation at logic cycle {start + jumps[0] + 1}")
-    return centers
+    codes = [int(code) for code in codes[start:]]
+    if not codes:
+        raise MeasureError("no logic cycle to follow")
+    center = codes[0]
+    centers = [center]
+    mode, high, blank = "track", True, False
+    for index, code in enumerate(codes[1:], 1):
+        following = codes[index + 1] if index + 1 < len(codes) else None
+        if mode == "track" and not high:
+            ok = code == center
+            high = True
+        elif mode == "track":
+            high = False
+            if code == center + 1:
+                ok = True
+            elif code == center:
+                ok, center = True, center - 1
+            elif code == center - 1:
+                ok, center, mode, blank = True, center - 1, "down", True
+            elif code == center + 2:
+                ok = True
+                center += 1
+                if following is not None and following > center:
+                    mode, blank = "up", True
+            else:
+                ok = False
+        elif mode == "down":
+            if blank:
+                ok, blank = code == max(center - 1, 0), False
+            elif code == max(center - 2, 0) and center > 0:
+                ok, center = True, center - 1
+            else:
+                ok, mode, high = code == center, "track", True
+        else:
+            if blank:
+                ok, blank = code == min(center + 2, 255), False
+            elif code == min(center + 3, 255):
+                ok, center = True, center + 1
+            else:
+                ok, mode, high = code == center, "track", True
+        if not ok:
+            raise MeasureError(f"the code leaves the tracking pattern at logic cycle {start + index}")
+        centers.append(center)
+    return np.array(centers)
 
 
 def read_case(case, path):

@@ -9,7 +9,7 @@
 //   1    auto_relock  0      loss of lock restarts the search
 //   2    override     0      code held open-loop at OVERRIDE
 //   3    restore      0      strobe, reads 0; tracking starts at OVERRIDE
-//   6:4  k            3      votes counted once every 2^k pairs
+//   6:4  k            3      single moves once every 2^k pairs
 //   7    reserved     0
 //
 // STATUS register (address 1)
@@ -60,8 +60,8 @@ module dll_ctrl (
   localparam logic [7:0] GUARD_LOW     = 8'd16;   // two coarse steps
   localparam logic [7:0] GUARD_HIGH    = 8'd240;
   localparam logic [7:0] C_MAX         = 8'd254;  // c + 1 must fit in 8 bits
-  localparam logic [3:0] RUN_LIMIT     = 4'd8;
-  localparam logic [1:0] INVERTED_LAST = 2'd3;    // four inverted splits
+  localparam logic [4:0] SLEW_LIMIT    = 5'd24;
+  localparam logic [3:0] INVERTED_LAST = 4'd11;   // twelve inverted splits
 
   // ====================================================================
   // Reset release
@@ -173,30 +173,50 @@ module dll_ctrl (
   logic       vote_low;      // tracking vote of code c
   logic       stale;         // next vote pair predates the last move
   logic [6:0] interval;      // vote pairs left before the next count
-  logic [3:0] run;           // moves in a row in one direction
-  logic       run_up;
-  logic [1:0] inverted;      // inverted split votes in a row
+  logic       agree;         // the last pair agreed
+  logic       agree_up;
+  logic       slewing;       // c steps every cycle on the pipelined vote
+  logic       slew_up;
+  logic       slew_blank;    // first slew cycle, its vote predates the slew
+  logic [4:0] slew_moves;
+  logic [3:0] inverted;      // inverted split votes in a row
   logic       lock_pending;  // restore waits for its first lock split
 
   logic [4:0] bound_index;
-  logic [7:0] sar_trial;
-  logic [7:0] c_up, c_down;
-  logic       both_late, both_early;
+  logic [7:0] sar_trial, sar_result;
+  logic [7:0] c_up, c_down, c_next;
+  logic       agreeing, vote_up, at_end;
   logic       split_lock, split_inverted;
+  logic       counted;
 
   assign bound_index = step - 5'd1;
   assign sar_trial   = c | (8'd1 << step[1:0]);
+  assign sar_result  = pd_sync ? c : sar_trial;
   assign c_up        = c + 8'd1;
   assign c_down      = c - 8'd1;
-  assign both_late   = vote_low && pd_sync;
-  assign both_early  = !vote_low && !pd_sync;
+  assign counted     = (interval == 7'd0);
+
+  // A pair agrees when both codes read alike, and its move goes up when
+  // both read early. In a slew the vote judges c + 1 going up and c going
+  // down, so the same decode serves.
+  assign agreeing = (vote_low == pd_sync);
+  assign vote_up  = slewing ? slew_up : !pd_sync;
+  assign at_end   = vote_up ? (c == C_MAX) : (c == 8'd0);
+  assign c_next   = vote_up ? c_up : c_down;
 
   // pd = 1 means the feedback edge is late. Only c early with c + 1 late
   // is the one-period point, and the inverted split sits at 0.5 T or 1.5 T.
   assign split_lock     = !vote_low &&  pd_sync;
   assign split_inverted =  vote_low && !pd_sync;
 
-  always_ff @(posedge clk_logic or negedge rst_sync)
+  function automatic logic in_guard(input logic [7:0] center);
+    return center < GUARD_LOW || center >= GUARD_HIGH - 8'd1;
+  endfunction
+
+  always_ff @(posedge clk_logic or negedge rst_sync) begin : sequencer
+    logic drop;
+    drop = 1'b0;
+
     if (!rst_sync) begin
       state        <= ST_WAIT;
       step         <= 5'd0;
@@ -208,9 +228,13 @@ module dll_ctrl (
       vote_low     <= 1'b0;
       stale        <= 1'b0;
       interval     <= 7'd0;
-      run          <= 4'd0;
-      run_up       <= 1'b0;
-      inverted     <= 2'd0;
+      agree        <= 1'b0;
+      agree_up     <= 1'b0;
+      slewing      <= 1'b0;
+      slew_up      <= 1'b0;
+      slew_blank   <= 1'b0;
+      slew_moves   <= 5'd0;
+      inverted     <= 4'd0;
       lock_q       <= 1'b0;
       lock_pending <= 1'b0;
       lock_code    <= 8'd0;
@@ -241,8 +265,11 @@ module dll_ctrl (
         phase        <= 1'b0;
         stale        <= 1'b1;
         interval     <= 7'd0;
-        run          <= 4'd0;
-        inverted     <= 2'd0;
+        agree        <= 1'b0;
+        slewing      <= 1'b0;
+        slew_blank   <= 1'b0;
+        slew_moves   <= 5'd0;
+        inverted     <= 4'd0;
         lock_q       <= 1'b0;
         lock_pending <= 1'b1;
       end else begin
@@ -273,7 +300,7 @@ module dll_ctrl (
           ST_SCAN: begin
             step <= step + 5'd1;
             // The top bound is the last code, so a crossing between 224
-            // and 240 is still a lock, outside the guard band.
+            // and 240 is still found. The SAR refuses the top of that segment.
             if (step < SCAN_TOP) code <= {step[3:0] + 4'd1, 4'b0000};
             else if (step == SCAN_TOP) code <= 8'd255;
             if (step != 5'd0) begin
@@ -301,98 +328,130 @@ module dll_ctrl (
             settle <= !settle;
             if (!settle) begin
               if (step == 5'd0) begin
-                state        <= ST_TRACK;
-                c            <= pd_sync ? c : sar_trial;
-                code         <= pd_sync ? c : sar_trial;
-                lock_code    <= pd_sync ? c : sar_trial;
-                lock_q       <= 1'b1;
-                lock_pending <= 1'b0;
-                phase        <= 1'b0;
-                stale        <= 1'b1;
-                interval     <= 7'd0;
-                run          <= 4'd0;
-                inverted     <= 2'd0;
+                // A lock with c + 1 in the top guard band would trip loss
+                // of lock on its first pair, so the search fails instead.
+                if (sar_result >= GUARD_HIGH - 8'd1) begin
+                  state  <= ST_STOP;
+                  fail_q <= 1'b1;
+                end else begin
+                  state        <= ST_TRACK;
+                  c            <= sar_result;
+                  code         <= sar_result;
+                  lock_code    <= sar_result;
+                  lock_q       <= 1'b1;
+                  lock_pending <= 1'b0;
+                  phase        <= 1'b0;
+                  stale        <= 1'b1;
+                  interval     <= 7'd0;
+                  agree        <= 1'b0;
+                  slewing      <= 1'b0;
+                  slew_blank   <= 1'b0;
+                  slew_moves   <= 5'd0;
+                  inverted     <= 4'd0;
+                end
               end else begin
                 if (!pd_sync) c <= sar_trial;
-                code <= (pd_sync ? c : sar_trial) | (8'd1 << (step[1:0] - 2'd1));
+                code <= sar_result | (8'd1 << (step[1:0] - 2'd1));
                 step <= step - 5'd1;
               end
             end
           end
 
-          // Tracking: c and c + 1 alternate, a vote pair ends on phase 0
+          // Slew: the probe runs one code ahead of c going down and two
+          // going up, and c follows each vote that keeps the direction.
           ST_TRACK: begin
-            phase <= !phase;
-            if (phase) begin
-              vote_low <= pd_sync;
-              code     <= c;
-            end else begin
-              code <= c_up;
-              // The first pair after a move holds a vote of the old code,
-              // and at k = 0 it would repeat the correction.
-              if (stale) begin
-                stale <= 1'b0;
-              end else if (interval != 7'd0) begin
-                interval <= interval - 7'd1;
+            if (slewing) begin
+              if (slew_blank) begin
+                slew_blank <= 1'b0;
+                slew_moves <= slew_moves + 5'd1;
+                if (slew_up) code <= (code == 8'd255) ? code : code + 8'd1;
+                else         code <= (code == 8'd0)   ? code : code - 8'd1;
+              end else if (pd_sync == slew_up || at_end) begin
+                slewing <= 1'b0;
+                code    <= c;
+                phase   <= 1'b0;
+                stale   <= 1'b1;
+                drop     = at_end && pd_sync != slew_up && lock_q;
               end else begin
-                interval <= 7'((8'd1 << ctrl_k) - 8'd1);
-                if (both_late && c != 8'd0) begin
-                  c        <= c_down;
-                  code     <= c;
-                  stale    <= 1'b1;
-                  run      <= (!run_up && run != RUN_LIMIT) ? run + 4'd1 : 4'd1;
-                  run_up   <= 1'b0;
-                  inverted <= 2'd0;
-                  if (lock_q && ((!run_up && run == RUN_LIMIT - 4'd1) || c_down < GUARD_LOW)) begin
-                    lock_q  <= 1'b0;
-                    lol_q   <= 1'b1;
-                    if (ctrl_auto_relock) begin
-                      state <= ST_WAIT;
-                      step  <= 5'd0;
-                    end
-                  end
-                end else if (both_early && c != C_MAX) begin
-                  c        <= c_up;
-                  code     <= c_up + 8'd1;
-                  stale    <= 1'b1;
-                  run      <= (run_up && run != RUN_LIMIT) ? run + 4'd1 : 4'd1;
-                  run_up   <= 1'b1;
-                  inverted <= 2'd0;
-                  if (lock_q && ((run_up && run == RUN_LIMIT - 4'd1) || c_up >= GUARD_HIGH)) begin
-                    lock_q  <= 1'b0;
-                    lol_q   <= 1'b1;
-                    if (ctrl_auto_relock) begin
-                      state <= ST_WAIT;
-                      step  <= 5'd0;
-                    end
-                  end
-                end else if (split_lock) begin
-                  run      <= 4'd0;
-                  inverted <= 2'd0;
-                  if (lock_pending) begin
-                    lock_q       <= 1'b1;
-                    lock_pending <= 1'b0;
-                  end
-                end else if (split_inverted) begin
-                  // No move is safe here, since down from 0.5 T runs to the
-                  // end of the line and up from 1.5 T reaches 2 T. This also
-                  // flags a restore that has not asserted lock yet.
-                  run <= 4'd0;
-                  if (inverted == INVERTED_LAST) begin
-                    inverted     <= 2'd0;
-                    lock_q       <= 1'b0;
-                    lock_pending <= 1'b0;
-                    lol_q        <= 1'b1;
-                    if (ctrl_auto_relock) begin
-                      state <= ST_WAIT;
-                      step  <= 5'd0;
-                    end
-                  end else begin
-                    inverted <= inverted + 2'd1;
-                  end
+                c <= c_next;
+                if (slew_up) code <= (c >= 8'd253) ? 8'd255 : c + 8'd3;
+                else         code <= (c <= 8'd1)   ? 8'd0   : c - 8'd2;
+                if (slew_moves != SLEW_LIMIT) slew_moves <= slew_moves + 5'd1;
+                drop = lock_q && (slew_moves >= SLEW_LIMIT - 5'd1 || in_guard(c_next));
+              end
+
+            // Tracking: c and c + 1 alternate, a vote pair ends on phase 0
+            end else begin
+              phase <= !phase;
+              if (phase) begin
+                vote_low <= pd_sync;
+                code     <= c;
+              end else begin
+                code <= c_up;
+                // The first pair after a move holds a vote of the old code,
+                // and at k = 0 it would repeat the correction.
+                if (stale) begin
+                  stale <= 1'b0;
                 end else begin
-                  inverted <= 2'd0;
+                  interval <= counted ? 7'((8'd1 << ctrl_k) - 8'd1) : interval - 7'd1;
+                  if (agreeing) begin
+                    inverted <= 4'd0;
+                    if (at_end) begin
+                      agree <= 1'b0;
+                      drop   = lock_q;
+                    end else if (agree && agree_up == vote_up) begin
+                      // Second agreeing pair in a row: the pair has judged
+                      // c and c + 1, so c steps at once and the probe starts
+                      // at the next code out.
+                      agree      <= 1'b0;
+                      slewing    <= 1'b1;
+                      slew_up    <= vote_up;
+                      slew_blank <= 1'b1;
+                      slew_moves <= 5'd1;
+                      c          <= c_next;
+                      code       <= vote_up ? c + 8'd2 : c_down;
+                      drop        = lock_q && in_guard(c_next);
+                    end else begin
+                      agree    <= 1'b1;
+                      agree_up <= vote_up;
+                      if (counted) begin
+                        c     <= c_next;
+                        code  <= vote_up ? c + 8'd2 : c;
+                        stale <= 1'b1;
+                        drop   = lock_q && in_guard(c_next);
+                      end
+                    end
+                  end else if (split_lock) begin
+                    agree    <= 1'b0;
+                    inverted <= 4'd0;
+                    if (lock_pending && !in_guard(c)) begin
+                      lock_q       <= 1'b1;
+                      lock_pending <= 1'b0;
+                    end
+                  end else if (split_inverted) begin
+                    // No move is safe here, since down from 0.5 T runs to the
+                    // end of the line and up from 1.5 T reaches 2 T. This also
+                    // flags a restore that has not asserted lock yet.
+                    agree <= 1'b0;
+                    if (inverted == INVERTED_LAST) begin
+                      inverted <= 4'd0;
+                      drop      = lock_q || lock_pending;
+                    end else begin
+                      inverted <= inverted + 4'd1;
+                    end
+                  end
                 end
+              end
+            end
+
+            // Loss of lock
+            if (drop) begin
+              lock_q       <= 1'b0;
+              lock_pending <= 1'b0;
+              lol_q        <= 1'b1;
+              if (ctrl_auto_relock) begin
+                state <= ST_WAIT;
+                step  <= 5'd0;
               end
             end
           end
@@ -405,6 +464,7 @@ module dll_ctrl (
         endcase
       end
     end
+  end
 
   assign lock = lock_q;
   assign lol  = lol_q;

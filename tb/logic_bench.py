@@ -12,13 +12,15 @@ unparsed line ends the bench with a non-zero exit.
 import argparse
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from plant import (PlantError, corner_plant, crossing_plant, inverted_codes, line_params, lock_code,
-                   model_lock_ck, write_plants)
+from plant import (CK_PER_LOGIC, PlantError, Ramp, Switch, corner_plant, crossing_plant, first_rise,
+                   inverted_codes, inverted_trip_per_pair, line_plant, lock_code, model_lock_ck,
+                   run_schedule, skew_settle_ck, write_plants)
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "dll_ctrl.sv"
@@ -27,6 +29,19 @@ RESET_TB = ROOT / "tb" / "reset_tb.sv"
 
 CASE_SECONDS = 60
 LOCK_LIMIT_CK = 512
+
+# Tracking targets
+LOL_LIMIT_CK    = 256
+RELOCK_LIMIT_CK = 512
+SKEW_LIMIT_PS   = 40.0
+SKEW_SETTLE_CK  = 512
+SKEW_WINDOW     = 96          # logic cycles judged after each ramp
+TRIP_LIMIT      = 1e-12       # inverted-split trips a pair under noise
+
+# A -60 mV step in 200 ns at tt moves the loop delay by 185 ps at 600 MHz,
+# and by as much of the loop delay at 400 MHz.
+SUPPLY_STEP_PS = 185.0
+SUPPLY_STEP_NS = 200.0
 
 # Register map
 CTRL, STATUS, CODE, OVERRIDE, LOCKCODE, CLEAR = range(6)
@@ -66,8 +81,8 @@ class Case:
         self.plants = list(plants)
         self.lines = []
 
-    def add(self, word, a=0, b=0, c=0):
-        self.lines.append(f"{word} {int(a)} {int(b)} {int(c)}")
+    def add(self, word, a=0, b=0, c=0, d=0):
+        self.lines.append(f"{word} {int(a)} {int(b)} {int(c)} {int(d)}")
         return self
 
     def reset(self, running=True):
@@ -79,8 +94,23 @@ class Case:
     def mark(self):
         return self.add("mark")
 
-    def plant(self, index):
-        return self.add("plant", index)
+    def at(self, cycle):
+        return self.add("at", cycle)
+
+    def switch(self, index):
+        return self.add("switch", index)
+
+    def ramp(self, shift_fs, cycles):
+        return self.add("ramp", shift_fs, cycles)
+
+    def skew(self, limit_ps, cycles, limit_ck, model_ck=-1):
+        return self.add("skew", round(limit_ps * 1000), cycles, limit_ck, model_ck)
+
+    def relock(self, limit_ck, model_ck=-1):
+        return self.add("relock", limit_ck, model_ck)
+
+    def force_lock(self):
+        return self.add("force_lock")
 
     def noise(self, sigma_ps, seed):
         return self.add("noise", round(sigma_ps * 1000), seed)
@@ -103,8 +133,8 @@ class Case:
     def lock(self, limit_ck, model_ck=-1, lock_level=2):
         return self.add("lock", limit_ck, model_ck, lock_level)
 
-    def lol(self, limit_ck, lock_level=2):
-        return self.add("lol", limit_ck, -1, lock_level)
+    def lol(self, limit_ck, lock_level=2, model_ck=-1):
+        return self.add("lol", limit_ck, model_ck, lock_level)
 
     def hold(self, cycles, lol_level=0):
         return self.add("hold", cycles, lol_level)
@@ -119,24 +149,38 @@ class Case:
         return self.add("flips", code, least)
 
 
-def checked_lock_code(params):
-    code = lock_code(params)
+def checked_lock_code(plant):
+    code = lock_code(plant)
     if code is None:
         raise PlantError("plant has no one-period point")
     return code
 
 
+def model_rise_ck(levels, start, what):
+    tick = first_rise(levels, start)
+    if tick is None:
+        raise PlantError(f"the model shows no {what} after cycle {start}")
+    return tick
+
+
+def locked_start(case, plant, update_k, flags=()):
+    """Reset, CTRL written during the start-up wait, and lock from the search."""
+    case.reset().run(4).write(CTRL, ctrl(update_k, *flags))
+    case.lock(LOCK_LIMIT_CK, model_lock_ck(plant, update_k), 0)
+    return model_lock_ck(plant, update_k) // CK_PER_LOGIC
+
+
 # ======================================================================
-# Cases
+# Cases: search and lock
 # ======================================================================
 
 def lock_from_reset_cases():
     for corner in ("tt", "ss", "ff"):
         for fck in (400, 600):
-            params = corner_plant(corner, fck)
-            code = checked_lock_code(params)
-            case = Case(f"lock_{corner}_{fck}", params).reset()
-            case.lock(LOCK_LIMIT_CK, model_lock_ck(params), 0)
+            plant = corner_plant(corner, fck)
+            code = checked_lock_code(plant)
+            case = Case(f"lock_{corner}_{fck}", plant).reset()
+            case.lock(LOCK_LIMIT_CK, model_lock_ck(plant), 0)
             case.read(STATUS, status(TRACK, LOCK)).range(LOCKCODE, code - 1, code + 1)
             case.hold(64).read(CTRL, CTRL_RESET)
             yield case
@@ -144,34 +188,43 @@ def lock_from_reset_cases():
 
 def crossing_cases():
     for code, corner, fck in ((27, "ss", 600), (224, "ff", 400), (235, "ff", 400)):
-        params = crossing_plant(code, corner, fck)
-        if checked_lock_code(params) != code:
+        plant = crossing_plant(code, corner, fck)
+        if checked_lock_code(plant) != code:
             raise PlantError(f"crossing plant for code {code} crosses elsewhere")
-        case = Case(f"crossing_{code}", params).reset()
-        case.lock(LOCK_LIMIT_CK, model_lock_ck(params), 0)
+        case = Case(f"crossing_{code}", plant).reset()
+        case.lock(LOCK_LIMIT_CK, model_lock_ck(plant), 0)
         case.range(LOCKCODE, code - 1, code + 1).hold(32)
         yield case
 
 
 def failed_search_cases():
-    short_line = line_params(400, 400.0, 60.0, 1.0, 27.0, 1.20)
+    short_line = line_plant(400, 400.0, 60.0, 1.0, 27.0, 1.20)
     if lock_code(short_line) is not None:
         raise PlantError("the short line has a one-period point")
     first_segment = crossing_plant(8, "ss", 600)
-    for name, params in (("no_crossing", short_line), ("first_segment", first_segment)):
-        case = Case(name, params).reset()
+    for name, plant in (("no_crossing", short_line), ("first_segment", first_segment)):
+        case = Case(name, plant).reset()
         case.levels(64, 0, 0).read(STATUS, status(STOP, SEARCH_FAIL))
         case.write(CLEAR, 0).read(STATUS, status(STOP))
         case.levels(32, 0, 0).read(STATUS, status(STOP))
         yield case
 
+    # A crossing between 239 and 240 is found by the scan, and its lock
+    # would have c + 1 in the top guard band
+    top = crossing_plant(239, "ff", 400)
+    if checked_lock_code(top) != 239:
+        raise PlantError("the top crossing plant crosses elsewhere")
+    case = Case("crossing_239", top).reset()
+    case.levels(64, 0, 0).read(STATUS, status(STOP, SEARCH_FAIL)).levels(32, 0, 0)
+    yield case
+
 
 def reset_access_cases():
-    params = corner_plant("tt", 600)
-    model_ck = model_lock_ck(params)
+    plant = corner_plant("tt", 600)
+    model_ck = model_lock_ck(plant)
 
     # Three accesses, the last a write, leave reg_req high across the reset
-    case = Case("reset_odd_accesses", params).reset()
+    case = Case("reset_odd_accesses", plant).reset()
     case.lock(LOCK_LIMIT_CK, model_ck, 0)
     case.write(OVERRIDE, 0x55).read(OVERRIDE, 0x55).write(CTRL, ctrl(5, AUTO_RELOCK))
     case.reset().run(4).ack()
@@ -180,7 +233,7 @@ def reset_access_cases():
     yield case
 
     # A write of enable = 0 is still waiting for its acknowledge
-    case = Case("reset_posted_write", params).reset()
+    case = Case("reset_posted_write", plant).reset()
     case.write(OVERRIDE, 0x55).read(OVERRIDE, 0x55).post(CTRL, 0)
     case.reset(running=False).run(4).ack()
     case.lock(LOCK_LIMIT_CK, model_ck, 0)
@@ -188,35 +241,181 @@ def reset_access_cases():
     yield case
 
 
+# ======================================================================
+# Cases: restores
+# ======================================================================
+
 def settling_cases():
-    params = corner_plant("tt", 600)
-    code = checked_lock_code(params)
+    plant = corner_plant("tt", 600)
+    code = checked_lock_code(plant)
     for name, start in (("settle_below", code - 5), ("settle_above", code + 5)):
-        case = Case(name, params).reset().lock(LOCK_LIMIT_CK)
+        case = Case(name, plant).reset().lock(LOCK_LIMIT_CK)
         case.write(OVERRIDE, start).write(CTRL, ctrl(0, RESTORE)).mark()
         case.lock(LOCK_LIMIT_CK, -1, 0).hold(64).range(CODE, code, code)
         yield case
 
 
+def restore_guard_cases():
+    # A split vote inside the guard band never asserts lock. The band ends
+    # at c = 16 below and at c + 1 = 240 above.
+    for code, corner, fck, locks in ((8, "tt", 600, False), (15, "tt", 600, False), (16, "tt", 600, True),
+                                     (238, "ff", 400, True), (239, "ff", 400, False),
+                                     (244, "ff", 400, False)):
+        plant = crossing_plant(code, corner, fck)
+        if checked_lock_code(plant) != code:
+            raise PlantError(f"crossing plant for code {code} crosses elsewhere")
+        case = Case(f"restore_{code}", plant).reset().run(64).write(CLEAR, 0)
+        case.write(OVERRIDE, code).write(CTRL, ctrl(3, RESTORE)).mark()
+        if locks:
+            case.lock(LOCK_LIMIT_CK, -1, 0).range(CODE, code, code).read(STATUS, status(TRACK, LOCK))
+        else:
+            case.levels(256, 0, 0).range(CODE, code, code).read(STATUS, status(TRACK))
+        yield case
+
+    # From inside the guard band the loop slews out and locks at one period
+    plant = corner_plant("tt", 600)
+    code = checked_lock_code(plant)
+    case = Case("restore_8_outside", plant).reset().lock(LOCK_LIMIT_CK)
+    case.write(OVERRIDE, 8).write(CTRL, ctrl(3, RESTORE)).mark()
+    case.lock(1024, -1, 0).range(CODE, code, code).hold(32)
+    yield case
+
+
 def half_period_cases():
-    params = corner_plant("tt", 400)
-    half = inverted_codes(params)[0]
-    code = checked_lock_code(params)
+    plant = corner_plant("tt", 400)
+    half = inverted_codes(plant)[0]
+    code = checked_lock_code(plant)
     if half >= code:
         raise PlantError("the 0.5 T point is not below the one-period point")
     for relock in (False, True):
         flags = (RESTORE, AUTO_RELOCK) if relock else (RESTORE,)
-        case = Case("half_period_relock" if relock else "half_period", params).reset()
+        case = Case("half_period_relock" if relock else "half_period", plant).reset()
         case.lock(LOCK_LIMIT_CK)
         case.write(OVERRIDE, half).write(CTRL, ctrl(3, *flags)).mark()
-        case.lol(1024, 0)
+        case.lol(LOL_LIMIT_CK, 0)
         if relock:
-            case.mark().lock(LOCK_LIMIT_CK, -1, 0).range(LOCKCODE, code - 1, code + 1)
+            case.relock(RELOCK_LIMIT_CK).range(LOCKCODE, code - 1, code + 1)
             case.read(STATUS, status(TRACK, LOCK, LOL)).hold(32, 1)
         else:
             case.range(CODE, half, half).read(STATUS, status(TRACK, LOL))
             case.levels(128, 0, 1).range(CODE, half, half)
         yield case
+
+
+def override_cases():
+    plant = corner_plant("tt", 600)
+    code = checked_lock_code(plant)
+
+    case = Case("override_restore", plant).reset().lock(LOCK_LIMIT_CK)
+    case.write(OVERRIDE, code + 3).write(CTRL, ctrl(3, OVERRIDE_ON)).run(2)
+    case.code(code + 3, 32).read(STATUS, status(HOLD)).levels(16, 0, 0)
+    case.write(CTRL, ctrl(3, RESTORE)).mark()
+    case.lock(1024, -1, 0).range(CODE, code, code).hold(32)
+    yield case
+
+    case = Case("override_search", plant).reset().lock(LOCK_LIMIT_CK)
+    case.write(OVERRIDE, 200).write(CTRL, ctrl(3, OVERRIDE_ON)).run(2)
+    case.code(200, 16).write(CTRL, ctrl(3)).mark()
+    case.lock(LOCK_LIMIT_CK, -1, 0).range(LOCKCODE, code - 1, code + 1).hold(32)
+    yield case
+
+
+# ======================================================================
+# Cases: steps of the plant while locked
+# ======================================================================
+
+# The plant changes this many logic cycles after lock, and each case takes
+# the phase of its first PHASES cycles that the model finds slowest.
+SETTLE_CYCLES = 16
+PHASES        = 16
+
+
+def worst_switch(plants, update_k, relock, lock_tick, cycles, holds=None):
+    """(switch tick, trace) of the model's latest loss of lock over the phases.
+
+    With holds given, only phases whose loss of lock finds c still at that
+    code are taken.
+    """
+    worst = None
+    for offset in range(PHASES):
+        tick = lock_tick + SETTLE_CYCLES + offset
+        trace = run_schedule(plants, tick + cycles, update_k, relock, [Switch(tick, 1)])
+        lol = model_rise_ck(trace.lol, tick, "loss of lock")
+        if holds is not None and trace.center[lol - 1] != holds:
+            continue
+        if worst is None or lol - tick > worst[0]:
+            worst = (lol - tick, tick, trace)
+    if worst is None:
+        raise PlantError(f"no phase of the change holds c at {holds}")
+    return worst[1], worst[2]
+
+
+def resting_code(trace, plant):
+    """Where the model's tracker rests after the change without relock.
+
+    It can rest only at a split of the new plant, a lock split or an
+    inverted one, and which it reaches depends on the pairs that straddle
+    the change.
+    """
+    code = trace.center[-1]
+    reads = plant.reads()
+    if any(center != code for center in trace.center[-32:]) or reads[code] == reads[code + 1]:
+        raise PlantError(f"the model's tracker does not rest at a split, c = {code}")
+    return code
+
+
+def clock_change_cases():
+    for corner in ("tt", "ss"):
+        for low_to_high in (True, False):
+            first, second = (400, 600) if low_to_high else (600, 400)
+            for duty in (0.488, 0.512):
+                for update_k in (0, 3, 7):
+                    for relock in (False, True):
+                        yield clock_change_case(corner, first, second, duty, update_k, relock)
+
+
+def clock_change_case(corner, first, second, duty, update_k, relock):
+    old, new = corner_plant(corner, first, duty=duty), corner_plant(corner, second, duty=duty)
+    name = f"clock_{corner}_{first}_{second}_duty{round(duty * 1000)}_k{update_k}" + ("_relock" if relock else "")
+    case = Case(name, old, new)
+    flags = (AUTO_RELOCK,) if relock else ()
+    lock_tick = locked_start(case, old, update_k, flags)
+    tick, trace = worst_switch([old, new], update_k, relock, lock_tick, 160)
+    lol = model_rise_ck(trace.lol, tick, "loss of lock")
+    case.at(tick).switch(1).lol(LOL_LIMIT_CK, 1, (lol - tick) * CK_PER_LOGIC)
+    if relock:
+        relocked = model_rise_ck(trace.lock, lol, "relock")
+        target = checked_lock_code(new)
+        case.relock(RELOCK_LIMIT_CK, (relocked - lol) * CK_PER_LOGIC)
+        case.range(LOCKCODE, target - 1, target + 1).read(STATUS, status(TRACK, LOCK, LOL)).hold(32, 1)
+    else:
+        final = resting_code(trace, new)
+        case.run(96).range(CODE, final, final).read(STATUS, status(TRACK, LOL)).levels(64, 0, 1)
+    return case
+
+
+def supply_step_cases():
+    for fck in (600, 400):
+        for update_k in (0, 3, 7):
+            yield supply_step_case(fck, update_k)
+
+
+def supply_step_case(fck, update_k):
+    """The loop delay ramps by the supply step and back, each over 200 ns."""
+    plant = corner_plant("tt", fck)
+    case = Case(f"supply_step_{fck}_k{update_k}", plant)
+    lock_tick = locked_start(case, plant, update_k)
+    step_fs = round(SUPPLY_STEP_PS * 1000 * plant.period_fs / 1666667)
+    cycles = round(SUPPLY_STEP_NS * 1000 / (plant.period_fs / 1000 * CK_PER_LOGIC))
+    up = lock_tick + SETTLE_CYCLES + 5
+    down = up + SKEW_WINDOW + 8
+    trace = run_schedule([plant], down + SKEW_WINDOW + 1, update_k,
+                         events=[Ramp(up, step_fs, cycles), Ramp(down, 0, cycles)])
+    for start, shift in ((up, step_fs), (down, 0)):
+        settle = skew_settle_ck(trace.skew_fs[start:start + SKEW_WINDOW], SKEW_LIMIT_PS * 1000)
+        case.at(start).ramp(shift, cycles).skew(SKEW_LIMIT_PS, SKEW_WINDOW, SKEW_SETTLE_CK, settle)
+    case.read(STATUS, status(TRACK, LOCK))
+    return case
 
 
 def one_and_half_period_cases():
@@ -226,96 +425,123 @@ def one_and_half_period_cases():
     if code not in inverted_codes(fast):
         raise PlantError("the 400 MHz lock code is not a 1.5 T point at 600 MHz")
     fast_code = checked_lock_code(fast)
-    for relock in (False, True):
-        case = Case("one_and_half_relock" if relock else "one_and_half", slow, fast).reset()
-        case.lock(LOCK_LIMIT_CK, model_lock_ck(slow), 0)
-        if relock:
-            case.write(CTRL, ctrl(3, AUTO_RELOCK))
-        case.plant(1).mark().lol(1024)
-        if relock:
-            case.mark().lock(LOCK_LIMIT_CK, -1, 0).range(LOCKCODE, fast_code - 1, fast_code + 1)
-            case.read(STATUS, status(TRACK, LOCK, LOL)).hold(32, 1)
-        else:
-            case.range(CODE, code, code).read(STATUS, status(TRACK, LOL))
-            case.levels(128, 0, 1).range(CODE, code, code)
-        yield case
+
+    # At most phases a pair that straddles the change moves c off the
+    # 1.5 T point and the slew runs on. Held, c stays there and the
+    # inverted splits drop lock.
+    for held in (False, True):
+        for relock in (False, True):
+            name = "one_and_half" + ("_held" if held else "") + ("_relock" if relock else "")
+            case = Case(name, slow, fast)
+            flags = (AUTO_RELOCK,) if relock else ()
+            lock_tick = locked_start(case, slow, 3, flags)
+            tick, trace = worst_switch([slow, fast], 3, relock, lock_tick, 160, code if held else None)
+            lol = model_rise_ck(trace.lol, tick, "loss of lock")
+            case.at(tick).switch(1).lol(LOL_LIMIT_CK, 1, (lol - tick) * CK_PER_LOGIC)
+            if relock:
+                relocked = model_rise_ck(trace.lock, lol, "relock")
+                case.relock(RELOCK_LIMIT_CK, (relocked - lol) * CK_PER_LOGIC)
+                case.range(LOCKCODE, fast_code - 1, fast_code + 1)
+                case.read(STATUS, status(TRACK, LOCK, LOL)).hold(32, 1)
+            else:
+                final = resting_code(trace, fast)
+                if held and final != code:
+                    raise PlantError(f"the held 1.5 T case rests at {final}, not {code}")
+                case.run(96).range(CODE, final, final).read(STATUS, status(TRACK, LOL))
+                case.levels(128, 0, 1).range(CODE, final, final)
+            yield case
 
 
-def noise_case():
-    # Lock point midway between c and c + 1, so that both votes flip
-    params = crossing_plant(60, "tt", 600)
-    code = checked_lock_code(params)
-    fine_ps = params.coarse_ps[0] / 8
-    case = Case("noisy_votes", params).reset()
-    case.lock(LOCK_LIMIT_CK, model_lock_ck(params), 0).write(CTRL, ctrl(0))
-    case.noise(fine_ps / 2, 1).mark().levels(4096, 1, 0)
-    case.flips(code, 100).flips(code + 1, 100)
-    case.range(CODE, code - 1, code + 1).read(STATUS, status(TRACK, LOCK))
-    yield case
-
-
-def override_cases():
-    params = corner_plant("tt", 600)
-    code = checked_lock_code(params)
-
-    case = Case("override_restore", params).reset().lock(LOCK_LIMIT_CK)
-    case.write(OVERRIDE, code + 3).write(CTRL, ctrl(3, OVERRIDE_ON)).run(2)
-    case.code(code + 3, 32).read(STATUS, status(HOLD)).levels(16, 0, 0)
-    case.write(CTRL, ctrl(3, RESTORE)).mark()
-    case.lock(1024, -1, 0).range(CODE, code, code).hold(32)
-    yield case
-
-    case = Case("override_search", params).reset().lock(LOCK_LIMIT_CK)
-    case.write(OVERRIDE, 200).write(CTRL, ctrl(3, OVERRIDE_ON)).run(2)
-    case.code(200, 16).write(CTRL, ctrl(3)).mark()
-    case.lock(LOCK_LIMIT_CK, -1, 0).range(LOCKCODE, code - 1, code + 1).hold(32)
-    yield case
-
-
-def loss_of_lock_cases():
-    # A base delay step of 12 fine steps makes a run of moves down
-    params = corner_plant("tt", 600)
-    fine_ps = params.coarse_ps[0] / 8
-    drifted = corner_plant("tt", 600, base_shift_ps=12 * fine_ps)
-    code = checked_lock_code(params)
+def slew_limit_cases():
+    # A delay step of 40 fine steps is longer than any supply step
+    plant = corner_plant("tt", 600)
+    drifted = corner_plant("tt", 600, base_shift_ps=40 * plant.fine_ps)
     drifted_code = checked_lock_code(drifted)
     for relock in (False, True):
-        case = Case("run_of_eight_relock" if relock else "run_of_eight", params, drifted).reset()
-        case.lock(LOCK_LIMIT_CK, model_lock_ck(params), 0)
+        case = Case("slew_limit_relock" if relock else "slew_limit", plant, drifted)
+        flags = (AUTO_RELOCK,) if relock else ()
+        lock_tick = locked_start(case, plant, 3, flags)
+        tick, trace = worst_switch([plant, drifted], 3, relock, lock_tick, 160)
+        lol = model_rise_ck(trace.lol, tick, "loss of lock")
+        case.at(tick).switch(1).lol(LOL_LIMIT_CK, 1, (lol - tick) * CK_PER_LOGIC)
         if relock:
-            case.write(CTRL, ctrl(3, AUTO_RELOCK))
-        case.plant(1).mark().lol(2048).range(CODE, code - 8, code - 8)
-        if relock:
-            case.mark().lock(LOCK_LIMIT_CK, -1, 0)
+            relocked = model_rise_ck(trace.lock, lol, "relock")
+            case.relock(RELOCK_LIMIT_CK, (relocked - lol) * CK_PER_LOGIC)
             case.range(LOCKCODE, drifted_code - 1, drifted_code + 1).hold(32, 1)
         else:
-            case.run(256).range(CODE, drifted_code - 1, drifted_code + 1).levels(64, 0, 1)
+            case.run(64).range(CODE, drifted_code, drifted_code).levels(64, 0, 1)
         yield case
 
-    # From code 20 the loop enters the guard band below 16 within five moves
-    params = crossing_plant(20, "tt", 600)
-    drifted = crossing_plant(12, "tt", 600)
-    for relock in (False, True):
-        case = Case("guard_band_relock" if relock else "guard_band", params, drifted).reset()
-        case.lock(LOCK_LIMIT_CK, model_lock_ck(params), 0)
-        if relock:
-            case.write(CTRL, ctrl(3, AUTO_RELOCK))
-        case.plant(1).mark().lol(2048).range(CODE, 15, 15)
-        if relock:
-            case.run(64).read(STATUS, status(STOP, LOL, SEARCH_FAIL)).levels(32, 0, 1)
-        else:
-            case.run(256).range(CODE, 11, 13).read(STATUS, status(TRACK, LOL)).levels(64, 0, 1)
+
+def guard_band_cases():
+    # A step of eight fine steps from code 20 down, or from 235 up, crosses
+    # into the guard band
+    for name, corner, fck, start, end in (("guard_band", "tt", 600, 20, 12),
+                                          ("guard_band_top", "ff", 400, 235, 243)):
+        plant, drifted = crossing_plant(start, corner, fck), crossing_plant(end, corner, fck)
+        for relock in (False, True):
+            case = Case(name + ("_relock" if relock else ""), plant, drifted)
+            flags = (AUTO_RELOCK,) if relock else ()
+            lock_tick = locked_start(case, plant, 3, flags)
+            tick, trace = worst_switch([plant, drifted], 3, relock, lock_tick, 160)
+            lol = model_rise_ck(trace.lol, tick, "loss of lock")
+            case.at(tick).switch(1).lol(LOL_LIMIT_CK, 1, (lol - tick) * CK_PER_LOGIC)
+            if relock:
+                case.run(64).read(STATUS, status(STOP, LOL, SEARCH_FAIL)).levels(32, 0, 1)
+            else:
+                case.run(64).range(CODE, end, end).read(STATUS, status(TRACK, LOL)).levels(64, 0, 1)
+            yield case
+
+
+def end_of_range_cases():
+    # Every code read late, or every code read early
+    held_late = line_plant(400, 100.0, 10.0, 1.0, 27.0, 1.20)
+    held_early = line_plant(400, 1300.0, 5.0, 1.0, 27.0, 1.20)
+    if set(held_late.reads()) != {1} or set(held_early.reads()) != {0}:
+        raise PlantError("the held plants do not read one way")
+
+    for name, plant, end in (("end_low", crossing_plant(20, "tt", 600), 0),
+                             ("end_high", crossing_plant(235, "ff", 400), 254)):
+        held = held_late if end == 0 else held_early
+        case = Case(name, plant, held)
+        lock_tick = locked_start(case, plant, 3)
+        tick, trace = worst_switch([plant, held], 3, False, lock_tick, 160)
+        lol = model_rise_ck(trace.lol, tick, "loss of lock")
+        case.at(tick).switch(1).lol(LOL_LIMIT_CK, 1, (lol - tick) * CK_PER_LOGIC)
+        case.run(96).range(CODE, end, end).read(STATUS, status(TRACK, LOL)).levels(64, 0, 1)
+        yield case
+
+    # The guard band drops lock before either end, so lock is forced there
+    for name, held, end in (("end_low_forced", held_late, 0), ("end_high_forced", held_early, 254)):
+        case = Case(name, held).reset()
+        case.levels(64, 0, 0).read(STATUS, status(STOP, SEARCH_FAIL)).write(CLEAR, 0)
+        case.write(OVERRIDE, end).write(CTRL, ctrl(3, RESTORE))
+        case.levels(64, 0, 0).range(CODE, end, end).read(STATUS, status(TRACK))
+        case.force_lock().mark().lol(4 * CK_PER_LOGIC, 2).range(CODE, end, end).levels(32, 0, 1)
+        yield case
+
+
+def noise_cases():
+    # Lock point midway between c and c + 1, so that both votes flip
+    plant = crossing_plant(60, "tt", 600)
+    code = checked_lock_code(plant)
+    for update_k in (0, 3, 7):
+        case = Case(f"noisy_votes_k{update_k}", plant)
+        locked_start(case, plant, update_k)
+        case.noise(plant.fine_ps / 2, 1 + update_k).mark().levels(4096, 1, 0)
+        case.flips(code, 100).flips(code + 1, 100)
+        case.range(CODE, code - 1, code + 1).read(STATUS, status(TRACK, LOCK))
         yield case
 
 
 def register_case():
-    params = corner_plant("tt", 600)
-    code = checked_lock_code(params)
-    case = Case("registers", params).reset().run(4)
+    plant = corner_plant("tt", 600)
+    code = checked_lock_code(plant)
+    case = Case("registers", plant).reset().run(4)
     case.read(CTRL, CTRL_RESET).read(STATUS, 0, 0xC7).read(CODE, 0).read(OVERRIDE, 0)
     case.read(LOCKCODE, 0).read(CLEAR, 0).read(6, 0).read(7, 0)
     case.write(OVERRIDE, 0xA5).read(OVERRIDE, 0xA5).write(OVERRIDE, 0x5A).read(OVERRIDE, 0x5A)
-    case.lock(LOCK_LIMIT_CK, model_lock_ck(params), 0)
+    case.lock(LOCK_LIMIT_CK, model_lock_ck(plant), 0)
     case.read(STATUS, status(TRACK, LOCK)).range(LOCKCODE, code, code).range(CODE, code - 1, code + 1)
 
     # Read-only registers ignore writes
@@ -334,9 +560,16 @@ def register_case():
 
 def all_cases():
     groups = (lock_from_reset_cases, crossing_cases, failed_search_cases, reset_access_cases,
-              settling_cases, half_period_cases, one_and_half_period_cases, noise_case,
-              override_cases, loss_of_lock_cases, register_case)
+              settling_cases, restore_guard_cases, half_period_cases, one_and_half_period_cases,
+              clock_change_cases, supply_step_cases, slew_limit_cases, guard_band_cases,
+              end_of_range_cases, noise_cases, override_cases, register_case)
     return [case for group in groups for case in group()]
+
+
+def noise_trip_rate():
+    """Inverted-split trips a pair for the noise cases' plant and noise."""
+    plant = crossing_plant(60, "tt", 600)
+    return inverted_trip_per_pair(plant.fine_ps / 2, plant.fine_ps)
 
 
 # ======================================================================
@@ -416,6 +649,12 @@ def run_reset_test(image, out):
     return unknowns
 
 
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 # ======================================================================
 # Main
 # ======================================================================
@@ -443,9 +682,17 @@ def main(argv=None):
         for case in cases:
             notes, fails = run_case(images["logic_tb"], out, case)
             failed += bool(fails)
-            report.append(f"{case.name:22s} {'fail' if fails else 'pass'}  {'; '.join(notes)}")
+            report.append(f"{case.name:28s} {'fail' if fails else 'pass'}  {'; '.join(notes)}")
             for line in fails:
-                report.append(f"{'':22s} {line}")
+                report.append(f"{'':28s} {line}")
+
+        # The noise cases run some thousand pairs, so the trip rate of the
+        # inverted-split rule is judged from its pair probabilities.
+        trip_rate = noise_trip_rate()
+        trip_ok = trip_rate < TRIP_LIMIT
+        failed += not trip_ok
+        report.append(f"{'inverted_trip_rate':28s} {'pass' if trip_ok else 'fail'}  "
+                      f"{trip_rate:.3g} a pair against {TRIP_LIMIT:g}")
         unknowns = run_reset_test(images["reset_tb"], out)
     except (BenchError, PlantError, OSError, subprocess.SubprocessError) as error:
         print(f"logic_bench: {error}", file=sys.stderr)
@@ -454,8 +701,10 @@ def main(argv=None):
     (out / "logic_bench.txt").write_text("\n".join(report) + "\n")
     print("\n".join(report), file=sys.stderr)
     print(f"failures = {failed}")
-    print(f"cases = {len(cases)}")
+    print(f"cases = {len(cases) + 1}")
     print(f"reset_unknowns = {unknowns}")
+    print(f"inverted_trip_per_pair = {trip_rate:.3g}")
+    print(f"cpu_seconds = {cpu_seconds():.1f}")
     return 0
 
 

@@ -55,9 +55,10 @@ module logic_tb;
     if (clock_run || clk_logic) clk_logic = !clk_logic;
   end
 
-  // Logic cycles since the last mark, and the rises of lock and lol
-  // after it. The rises are taken 1 ns after the clock edge, clear of
-  // the commands, which act on the falling edge.
+  // Logic cycles since reset release and since the last mark, and the
+  // rises of lock and lol after the mark. The rises are taken 1 ns after
+  // the clock edge, clear of the commands, which act on the falling edge.
+  int   cycle     = 0;
   int   ticks     = 0;
   int   lock_rise = -1;
   int   lol_rise  = -1;
@@ -65,6 +66,7 @@ module logic_tb;
   logic lol_last  = 1'b0;
 
   always @(posedge clk_logic) begin
+    cycle = cycle + 1;
     ticks = ticks + 1;
     #1;
     if (lock === 1'b1 && lock_last !== 1'b1 && lock_rise < 0) lock_rise = ticks;
@@ -87,39 +89,64 @@ module logic_tb;
   int delay_fs  [0:PLANTS*CODES-1];
   int period_fs [0:PLANTS-1];
   int offset_fs [0:PLANTS-1];
+  int high_fs   [0:PLANTS-1];
   int plants    = 0;
   int plant     = 0;
   int sigma_fs  = 0;
   int seed      = 0;
   int flips     [0:CODES-1];
 
-  function automatic logic detect(input int delay, input int period, input int offset);
+  // Delay shift, a straight ramp from ramp_from_fs to ramp_to_fs over
+  // ramp_cycles logic cycles from cycle ramp_start
+  int ramp_from_fs = 0;
+  int ramp_to_fs   = 0;
+  int ramp_start   = 0;
+  int ramp_cycles  = 1;
+
+  // q = 1 while the feedback edge falls in rxclk's high phase
+  function automatic logic detect(input int delay, input int period, input int offset, input int high);
     int phase;
     phase = (delay - offset) % period;
     if (phase < 0) phase += period;
-    return 2 * phase < period;
+    return phase < high;
+  endfunction
+
+  function automatic int shift_fs(input int at_cycle);
+    longint done, step;
+    done = at_cycle - ramp_start;
+    if (done < 0) done = 0;
+    if (done > ramp_cycles) done = ramp_cycles;
+    step = (ramp_to_fs - ramp_from_fs) * done / ramp_cycles;
+    return ramp_from_fs + int'(step);
+  endfunction
+
+  function automatic int skew_fs;
+    return delay_fs[plant * CODES + code] + shift_fs(cycle) - period_fs[plant];
   endfunction
 
   // The detector output of a logic cycle reflects the code applied at
-  // its start, as in the loop model.
+  // its start, as in the loop model. It is read 1 ns after the falling
+  // edge, so that a command given at that edge already acts on it.
   always @(negedge clk_logic) begin : detector
     int   delay;
     logic clean, noisy;
+    #1;
     if (^code === 1'bx) begin
       pd <= 1'b0;
     end else begin
-      delay = delay_fs[plant * CODES + code];
-      clean = detect(delay, period_fs[plant], offset_fs[plant]);
+      delay = delay_fs[plant * CODES + code] + shift_fs(cycle);
+      clean = detect(delay, period_fs[plant], offset_fs[plant], high_fs[plant]);
       noisy = clean;
       if (sigma_fs != 0)
-        noisy = detect(delay + $dist_normal(seed, 0, sigma_fs), period_fs[plant], offset_fs[plant]);
+        noisy = detect(delay + $dist_normal(seed, 0, sigma_fs), period_fs[plant], offset_fs[plant],
+                       high_fs[plant]);
       if (noisy != clean) flips[code] = flips[code] + 1;
       pd <= noisy;
     end
   end
 
   task automatic load_plants(input string path);
-    int fd, count, period, offset, delay, expected, mismatches;
+    int fd, count, period, offset, high, delay, expected, mismatches;
     fd = $fopen(path, "r");
     if (fd == 0) begin
       $display("error cannot open plant file %0s", path);
@@ -132,13 +159,14 @@ module logic_tb;
     end
     mismatches = 0;
     for (int p = 0; p < plants; p++) begin
-      count = $fscanf(fd, "%d %d\n", period, offset);
-      if (count != 2 || period <= 0) begin
+      count = $fscanf(fd, "%d %d %d\n", period, offset, high);
+      if (count != 3 || period <= 0 || high <= 0 || high >= period) begin
         $display("error plant %0d has a bad period line", p);
         $finish(0);
       end
       period_fs[p] = period;
       offset_fs[p] = offset;
+      high_fs[p]   = high;
       for (int c = 0; c < CODES; c++) begin
         count = $fscanf(fd, "%d %d\n", delay, expected);
         if (count != 2) begin
@@ -146,7 +174,7 @@ module logic_tb;
           $finish(0);
         end
         delay_fs[p * CODES + c] = delay;
-        if (detect(delay, period_fs[p], offset_fs[p]) !== expected[0])
+        if (detect(delay, period_fs[p], offset_fs[p], high_fs[p]) !== expected[0])
           mismatches++;
       end
     end
@@ -209,6 +237,7 @@ module logic_tb;
     #(2 * HALF_NS * cycles + HALF_NS / 2);
     rst_n = 1'b1;
     restart_count();
+    cycle = 0;
     if (!running) begin
       #(HALF_NS);
       clock_run = 1'b1;
@@ -280,6 +309,62 @@ module logic_tb;
     if (errors != 0) fail($sformatf("code left %0d for %0d cycles", value, errors));
   endtask
 
+  task automatic do_at(input int target);
+    if (cycle > target) begin
+      $display("error case line %0d waits for cycle %0d at cycle %0d", line, target, cycle);
+      $finish(0);
+    end
+    while (cycle < target) tick();
+  endtask
+
+  task automatic do_ramp(input int to_fs, input int cycles);
+    if (cycles < 1) begin
+      $display("error case line %0d ramps over %0d cycles", line, cycles);
+      $finish(0);
+    end
+    ramp_from_fs = shift_fs(cycle);
+    ramp_to_fs   = to_fs;
+    ramp_start   = cycle;
+    ramp_cycles  = cycles;
+  endtask
+
+  // Skew of the applied code against its limit, with lock held and no
+  // loss of lock. The settling time runs to the end of the last logic
+  // cycle whose skew lies outside the limit, in CK from the mark.
+  task automatic do_skew(input int limit_fs, input int cycles, input int limit_ck, input int model_ck);
+    int last, errors, settle;
+    last   = 0;
+    errors = 0;
+    repeat (cycles) begin
+      tick();
+      if (skew_fs() > limit_fs || skew_fs() < -limit_fs) last = ticks;
+      if (lock !== 1'b1 || lol !== 1'b0) errors++;
+    end
+    settle = last == 0 ? 0 : (last + 1) * CK_PER_TICK;
+    $display("note skew within %0d ps after %0d CK", limit_fs / 1000, settle);
+    if (settle > limit_ck) fail($sformatf("skew outside %0d ps until %0d CK", limit_fs / 1000, settle));
+    if (model_ck >= 0 && settle != model_ck)
+      fail($sformatf("skew settles at %0d CK, the model at %0d CK", settle, model_ck));
+    if (errors != 0) fail($sformatf("lock low or lol high for %0d cycles", errors));
+  endtask
+
+  // Lock rise after the loss of lock, both after the mark
+  task automatic do_relock(input int limit_ck, input int model_ck);
+    int after;
+    while (lock_rise < 0 && ticks * CK_PER_TICK <= lol_rise * CK_PER_TICK + limit_ck) tick();
+    if (lol_rise < 0) begin
+      fail("relock without a loss of lock");
+    end else if (lock_rise < 0 || lock_rise < lol_rise) begin
+      fail($sformatf("no relock within %0d CK of the loss of lock", limit_ck));
+    end else begin
+      after = (lock_rise - lol_rise) * CK_PER_TICK;
+      $display("note relock %0d CK after lol", after);
+      if (after > limit_ck) fail($sformatf("relock %0d CK after lol", after));
+      if (model_ck >= 0 && after != model_ck)
+        fail($sformatf("relock %0d CK after lol, the model at %0d CK", after, model_ck));
+    end
+  endtask
+
   // ====================================================================
   // Interpreter
   // ====================================================================
@@ -287,7 +372,7 @@ module logic_tb;
   initial begin : interpreter
     string         plant_path, case_path;
     reg [8*16-1:0] word;
-    int            fd, count, a, b, c, value;
+    int            fd, count, a, b, c, d, value;
 
     if (!$value$plusargs("plant=%s", plant_path) || !$value$plusargs("case=%s", case_path)) begin
       $display("error +plant= and +case= are required");
@@ -303,12 +388,12 @@ module logic_tb;
     end
 
     while (!$feof(fd)) begin
-      count = $fscanf(fd, "%s %d %d %d\n", word, a, b, c);
+      count = $fscanf(fd, "%s %d %d %d %d\n", word, a, b, c, d);
       if (count <= 0) break;
       line++;
       action = $sformatf("%0s", word);
-      if (count != 4) begin
-        $display("error case line %0d is not a command and three numbers", line);
+      if (count != 5) begin
+        $display("error case line %0d is not a command and four numbers", line);
         $finish(0);
       end
 
@@ -319,13 +404,26 @@ module logic_tb;
       end else if (word == "mark") begin
         tick();
         restart_count();
-      end else if (word == "plant") begin
+      end else if (word == "at") begin
+        do_at(a);
+      end else if (word == "switch") begin
         if (a < 0 || a >= plants) begin
           $display("error case line %0d names plant %0d of %0d", line, a, plants);
           $finish(0);
         end
-        tick();
         plant = a;
+        restart_count();
+      end else if (word == "ramp") begin
+        do_ramp(a, b);
+        restart_count();
+      end else if (word == "skew") begin
+        do_skew(a, b, c, d);
+      end else if (word == "relock") begin
+        do_relock(a, b);
+      end else if (word == "force_lock") begin
+        // White-box: lock is set where the rules never assert it, so that
+        // the end-of-range rule can be reached.
+        dut.lock_q = 1'b1;
       end else if (word == "noise") begin
         sigma_fs = a;
         seed     = b;

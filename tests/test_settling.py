@@ -228,9 +228,33 @@ def test_center_sequence_places_moves_both_ways():
     assert list(center_sequence(codes, 1)) == [65, 65, 65, 66, 66, 66, 66, 65, 65, 65, 65]
 
 
+# Code sequences of the model's controller restored at k = 7 against a
+# detector that reads every code above a fixed one late
+def test_center_sequence_follows_slews_both_ways():
+    codes = np.array([70, 71, 70, 70, 69, 70, 69, 68, 67, 66, 65, 64, 63, 64, 65, 64, 65])
+    centers = [70, 70, 70, 69, 69, 69, 69, 68, 68, 67, 66, 65, 64, 64, 64, 64, 64]
+    assert list(center_sequence(codes, 0)) == centers
+    codes = np.array([70, 71, 70, 72, 71, 72, 71, 73, 74, 75, 76, 77, 75, 76, 75, 76, 75])
+    centers = [70, 70, 70, 71, 71, 71, 71, 72, 72, 73, 74, 75, 75, 75, 75, 75, 75]
+    assert list(center_sequence(codes, 0)) == centers
+
+
+def test_center_sequence_holds_c_at_the_ends():
+    codes = np.array([4, 5, 4, 4, 3, 4, 3, 2, 1, 0, 0, 0, 1, 0, 1, 0, 1])
+    centers = [4, 4, 4, 3, 3, 3, 3, 2, 2, 1, 0, 0, 0, 0, 0, 0, 0]
+    assert list(center_sequence(codes, 0)) == centers
+    codes = np.array([250, 251, 250, 252, 251, 252, 251, 253, 254, 255, 255, 254, 255, 254, 255, 254, 255])
+    centers = [250, 250, 250, 251, 251, 251, 251, 252, 252, 253, 254, 254, 254, 254, 254, 254, 254]
+    assert list(center_sequence(codes, 0)) == centers
+
+
 def test_center_sequence_refuses_a_broken_alternation():
     with pytest.raises(MeasureError):
         center_sequence(np.array([70, 71, 70, 75, 70]), 0)
+    with pytest.raises(MeasureError):
+        center_sequence(np.array([70, 71, 70, 69, 68, 64]), 0)
+    with pytest.raises(MeasureError):
+        center_sequence(np.array([]), 0)
 
 
 # ----------------------------------------------------------------------
@@ -265,7 +289,9 @@ def test_restores_settle_without_limit_cycle(locked_runs, name, start):
     assert result.final_code in (70, 71)
     assert result.locked and not result.lol
     assert result.quiet_cycles >= 16
-    assert 5 * 32 - 16 <= result.settle_ck <= 5 * 32 + 16
+    # A counted move, a dropped pair, a second agreeing pair that starts the
+    # slew, its blank cycle, then a move every logic cycle: 11 logic cycles
+    assert 11 * 8 - 8 <= result.settle_ck <= 11 * 8 + 8
     assert result.centers[0] == start
     assert np.all(np.abs(np.diff(result.centers)) <= 1)
 
