@@ -37,9 +37,12 @@ VDLL_DROP      = 0.070
 # finished run's operating point at another temperature Newton needs a few
 # hundred iterations, which still costs less than source stepping. A deck
 # whose operating point fails from a finished run's is run again from
-# scratch, then with ngspice's defaults.
+# scratch, then with ngspice's defaults. At -40 C KLU's source stepping
+# fails on the replica driver's resistors (a singular matrix at their
+# thermal node), so a deck that failed from a finished run's operating
+# point steps its sources without KLU.
 SIM_OPTIONS      = "gminsteps=0 klu"
-OP_LADDER        = ((True, SIM_OPTIONS + " itl1=400"), (False, SIM_OPTIONS), (False, ""))
+OP_LADDER        = ((True, SIM_OPTIONS + " itl1=400"), (False, SIM_OPTIONS), (False, "gminsteps=0"), (False, ""))
 REFERENCE_COARSE = 4           # static code of the reference and drift runs
 TEMP_ENDS        = (-40.0, 105.0)
 SUPPLY_STEP      = 0.020
@@ -600,7 +603,10 @@ def path_deck(corner, condition, period, codes, sel_times, fine_times, stop, pro
 
 def run_path(corner, stem, build, start=None, ladder=OP_LADDER):
     """Runs a path deck built by build(start, options), stepping down a ladder while its operating point fails."""
-    ladder = [(use, options) for use, options in ladder if start or not use]
+    if start:
+        ladder = [(use, options) for use, options in ladder if use or "klu" not in options]
+    else:
+        ladder = [(use, options) for use, options in ladder if not use]
     for number, (use, options) in enumerate(ladder):
         try:
             return run(build(start if use else None, options), corner.folder, stem)

@@ -2,6 +2,7 @@
 # dll_model.py  sampled phase-domain model of the DLL loop
 # ======================================================================
 
+import bisect
 import json
 import math
 from dataclasses import asdict, dataclass, field, replace
@@ -145,7 +146,7 @@ class Params:
         temps = self._line["temps"]
         if len(temps) == 1:
             return 0, 0.0
-        index = min(max(int(np.searchsorted(temps, temp_c)) - 1, 0), len(temps) - 2)
+        index = min(max(bisect.bisect_left(temps, temp_c) - 1, 0), len(temps) - 2)
         return index, (temp_c - temps[index]) / (temps[index + 1] - temps[index])
 
     def _supply(self, vdd_v):
@@ -281,12 +282,20 @@ class LockResult:
 
 @dataclass(frozen=True)
 class RampResult:
+    start_c: float
+    stop_c: float
+    update_k: int
+    start_locked: bool
+    start_search_fail: bool
+    losses: int
+    loss_temps_c: tuple
+    windows: int
     skew_low_ps: float
     skew_high_ps: float
-    loss_of_lock: bool
     ck_cycles: int
     code_low: int
     code_high: int
+    trace: Trace = field(default=None, repr=False)
 
 
 @dataclass(frozen=True)
@@ -307,12 +316,17 @@ def classify_lock(params, lock_code, temp_c=None):
     return harmonic, end_of_line
 
 
+def search_from_reset(params, controller, temp_c=None):
+    """Runs a fresh controller from reset release until lock or search_fail, at a fixed temperature."""
+    limit = RESET_SYNC_CYCLES + STARTUP_CYCLES + 4 * BOUNDS + 4 * DECISION_CYCLES + 16
+    run_loop(params, controller, limit, temp_start_c=temp_c, stop_at_lock=True)
+    return controller.lock
+
+
 def lock_from_reset(params, update_k=3, preset_code=0, preset_sync=0, temp_c=None):
     """Reset release to lock, counted in CK cycles, range search included."""
     controller = Controller(update_k=update_k, preset_code=preset_code, preset_sync=preset_sync)
-    limit = RESET_SYNC_CYCLES + STARTUP_CYCLES + 4 * BOUNDS + 4 * DECISION_CYCLES + 16
-    run_loop(params, controller, limit, temp_start_c=temp_c, stop_at_lock=True)
-    if not controller.lock:
+    if not search_from_reset(params, controller, temp_c):
         return LockResult(False, controller.search_fail, -1, -1, False, False)
     harmonic, end_of_line = classify_lock(params, controller.lock_code, temp_c)
     return LockResult(True, False, controller.lock_cycle * CK_PER_LOGIC,
@@ -343,31 +357,73 @@ def random_starts(params, count=64, seed=1):
     return false_locks, search_fails
 
 
+def locked_window_means(skew_ps, lock, window_cycles):
+    """Mean skew of every window of window_cycles logic cycles with lock high in each of them.
+
+    Returns the means and the first cycle of each window, one window per
+    logic edge.
+    """
+    skew = np.asarray(skew_ps, dtype=float)
+    held = np.asarray(lock)
+    if skew.ndim != 1 or held.shape != skew.shape:
+        raise ModelError("skew and lock traces must be one-dimensional and of equal length")
+    if held.dtype != bool:
+        raise ModelError("the lock trace must be boolean")
+    if window_cycles < 1:
+        raise ModelError(f"a window needs at least one logic cycle, got {window_cycles}")
+    if skew.size < window_cycles:
+        return np.empty(0), np.empty(0, dtype=int)
+    means = np.convolve(skew, np.ones(window_cycles) / window_cycles, mode="valid")
+    starts = np.flatnonzero(np.convolve(held.astype(int), np.ones(window_cycles, dtype=int),
+                                        mode="valid") == window_cycles)
+    if not np.all(np.isfinite(means[starts])):
+        raise ModelError("skew is not finite in a locked window")
+    return means[starts], starts
+
+
+def lock_falls(lock):
+    """Indices i at which lock is high in cycle i and low in cycle i + 1."""
+    held = np.asarray(lock)
+    if held.ndim != 1 or held.dtype != bool:
+        raise ModelError("the lock trace must be a one-dimensional boolean array")
+    return np.flatnonzero(held[:-1] & ~held[1:])
+
+
 def temperature_ramp(params, start_c=-40.0, stop_c=105.0, rate_c_per_ms=20.0, update_k=7,
                      window_ck=32):
-    """Skew extremes through a temperature ramp, after a lock at start_c.
+    """Skew extremes and losses of lock through a temperature ramp.
 
-    Skew is F(code) - T, the forward delay with the replica mismatch of the
-    ramp's temperature, averaged over every window of window_ck CK cycles
-    that starts on a logic edge.
+    The loop first locks from reset at start_c. Skew is F(code) - T, the
+    forward delay with the replica mismatch of the ramp's temperature,
+    averaged over every window of window_ck CK cycles that starts on a
+    logic edge and has lock high throughout. A failed lock at start_c
+    counts as one loss and gives no window.
     """
+    if start_c == stop_c or rate_c_per_ms <= 0:
+        raise ModelError("a ramp needs two different end temperatures and a positive rate")
+    if window_ck <= 0 or window_ck % CK_PER_LOGIC:
+        raise ModelError(f"the skew window must be a whole number of logic cycles, got {window_ck} CK")
     logic_period_ms = CK_PER_LOGIC * params.period_ps * 1e-9
     ramp_cycles = int(math.ceil(abs(stop_c - start_c) / rate_c_per_ms / logic_period_ms))
     rate_per_cycle = math.copysign(rate_c_per_ms * logic_period_ms, stop_c - start_c)
 
     controller = Controller(update_k=update_k)
-    run_loop(params, controller, 256, temp_start_c=start_c, stop_at_lock=True)
-    if not controller.lock:
-        raise ModelError(f"no lock at {start_c} C before the ramp")
+    if not search_from_reset(params, controller, start_c):
+        return RampResult(start_c, stop_c, update_k, False, controller.search_fail, 1, (start_c,), 0,
+                          None, None, 0, None, None)
+
     ramp = run_loop(params, controller, ramp_cycles, temp_start_c=start_c,
                     temp_rate_c_per_cycle=rate_per_cycle)
 
-    window = window_ck // CK_PER_LOGIC
-    means = np.convolve(ramp.skew_ps, np.ones(window) / window, mode="valid")
-    if means.size == 0 or not np.all(np.isfinite(means)):
-        raise ModelError("ramp produced no skew windows")
-    return RampResult(float(means.min()), float(means.max()), controller.lol,
-                      ramp_cycles * CK_PER_LOGIC, int(ramp.center.min()), int(ramp.center.max()))
+    # The state after the last edge closes the trace, so a loss there counts
+    lock = np.append(ramp.lock, controller.lock)
+    falls = lock_falls(lock)
+    means, _ = locked_window_means(ramp.skew_ps, ramp.lock, window_ck // CK_PER_LOGIC)
+    low, high = (float(means.min()), float(means.max())) if means.size else (None, None)
+    return RampResult(start_c, stop_c, update_k, True, False, int(falls.size),
+                      tuple(float(start_c + rate_per_cycle * (fall + 1)) for fall in falls),
+                      int(means.size), low, high, ramp_cycles * CK_PER_LOGIC,
+                      int(ramp.center.min()), int(ramp.center.max()), ramp)
 
 
 def restore_settle(params, offset_steps, update_k=0, hold_cycles=64):

@@ -6,6 +6,7 @@
 import argparse
 import math
 import sys
+import time
 
 import numpy as np
 
@@ -15,15 +16,20 @@ from dll_model import (ModelError, Params, lock_from_reset, random_starts,
 RANDOM_STARTS   = 64
 RANDOM_SEED     = 1
 RAMP_INTERVALS  = (3, 7)
-RAMP_ENDS_C     = (-40.0, 105.0)
+RAMPS           = (("up", -40.0, 105.0), ("down", 105.0, -40.0))
+RESET_TEMPS_C   = (-40.0, 27.0, 105.0)
 SETTLE_STEPS    = 5
+
+
+def temp_name(temp_c):
+    return f"{'m' if temp_c < 0 else ''}{abs(temp_c):g}c"
 
 
 def bench_figures(params):
     """Figures of the model rows for one set of measured parameters at one frequency.
 
-    A loop that does not lock gives no lock, ramp or settling figure, so
-    its rows fail; the reason goes to stderr.
+    A loop that does not lock gives no lock, ramp skew or settling figure,
+    so its rows fail; the reason goes to stderr.
     """
     figures = {}
     lock = lock_from_reset(params)
@@ -35,19 +41,8 @@ def bench_figures(params):
         print(f"model_bench: no lock from reset ({'search_fail' if lock.search_fail else 'time-out'}), "
               f"crossing at code {params.crossing_code()}", file=sys.stderr)
     figures["false_locks"], figures["search_fails"] = random_starts(params, RANDOM_STARTS, RANDOM_SEED)
-
-    lows, highs, losses = [], [], 0
-    for update_k in RAMP_INTERVALS:
-        try:
-            ramp = temperature_ramp(params, *RAMP_ENDS_C, update_k=update_k)
-        except ModelError as error:
-            print(f"model_bench: ramp at k = {update_k}: {error}", file=sys.stderr)
-            continue
-        lows.append(ramp.skew_low_ps)
-        highs.append(ramp.skew_high_ps)
-        losses += int(ramp.loss_of_lock)
-    if len(lows) == len(RAMP_INTERVALS):
-        figures.update(ramp_skew_low_ps=min(lows), ramp_skew_high_ps=max(highs), ramp_loss_of_lock=losses)
+    figures.update(reset_figures(params))
+    figures.update(ramp_figures(params))
 
     for name, steps in (("settle_from_below_cycles", -SETTLE_STEPS), ("settle_from_above_cycles", SETTLE_STEPS)):
         try:
@@ -57,6 +52,89 @@ def bench_figures(params):
     for name, value in figures.items():
         if not math.isfinite(value):
             raise ModelError(f"{name} is not finite")
+    return figures
+
+
+# ----------------------------------------------------------------------
+# Lock from reset across temperature
+# ----------------------------------------------------------------------
+
+def reset_figures(params):
+    """Lock code and CK cycles to lock from reset at each temperature, or search_fail."""
+    figures = {}
+    for temp in RESET_TEMPS_C:
+        name = f"reset_{temp_name(temp)}"
+        result = lock_from_reset(params, temp_c=temp)
+        crossing = params.crossing_code(temp_c=temp)
+        figures[f"{name}_search_fail"] = int(result.search_fail)
+        if result.locked:
+            figures[f"{name}_lock_code"] = result.lock_code
+            figures[f"{name}_lock_cycles"] = result.lock_ck_cycles
+        else:
+            print(f"model_bench: no lock from reset at {temp:g} C "
+                  f"({'search_fail' if result.search_fail else 'time-out'}), crossing at code {crossing}",
+                  file=sys.stderr)
+        if crossing is not None:
+            figures[f"{name}_crossing_code"] = crossing
+    return figures
+
+
+# ----------------------------------------------------------------------
+# Temperature ramps
+# ----------------------------------------------------------------------
+
+def ramp_figures(params):
+    """Losses of lock and locked skew extremes over both ramps at every update interval.
+
+    Each ramp also gets its own figures. The skew rows get a figure only
+    when every ramp has at least one locked window.
+    """
+    figures = {}
+    losses, lows, highs = 0, [], []
+    complete = True
+    for direction, start, stop in RAMPS:
+        for update_k in RAMP_INTERVALS:
+            name = f"ramp_{direction}_k{update_k}"
+            where = f"model_bench: ramp {start:g} to {stop:g} C at k = {update_k}"
+            try:
+                ramp = temperature_ramp(params, start, stop, update_k=update_k)
+            except ModelError as error:
+                print(f"{where}: {error}", file=sys.stderr)
+                complete = False
+                losses = None
+                continue
+            if losses is not None:
+                losses += ramp.losses
+            figures[f"{name}_losses"] = ramp.losses
+            if ramp.loss_temps_c:
+                figures[f"{name}_first_loss_c"] = ramp.loss_temps_c[0]
+            if not ramp.start_locked:
+                reason = "search_fail" if ramp.start_search_fail else "time-out"
+                print(f"{where}: no lock from reset at {start:g} C ({reason}), counted as one loss and no skew",
+                      file=sys.stderr)
+                complete = False
+                continue
+            figures[f"{name}_code_low"] = ramp.code_low
+            figures[f"{name}_code_high"] = ramp.code_high
+            if not ramp.windows:
+                reason = (f"lock lost at {ramp.loss_temps_c[0]:.1f} C before a 32-CK window was complete"
+                          if ramp.loss_temps_c else "no 32-CK window with lock high")
+                print(f"{where}: {reason}, so no skew", file=sys.stderr)
+                complete = False
+                continue
+            figures[f"{name}_skew_low_ps"] = ramp.skew_low_ps
+            figures[f"{name}_skew_high_ps"] = ramp.skew_high_ps
+            lows.append(ramp.skew_low_ps)
+            highs.append(ramp.skew_high_ps)
+            if ramp.losses:
+                print(f"{where}: lock lost at {ramp.loss_temps_c[0]:.1f} C, skew taken from the "
+                      f"{ramp.windows} windows with lock high", file=sys.stderr)
+
+    if losses is not None:
+        figures["ramp_lock_losses"] = losses
+    if complete:
+        figures["ramp_skew_low_ps"] = min(lows)
+        figures["ramp_skew_high_ps"] = max(highs)
     return figures
 
 
@@ -81,7 +159,7 @@ def parameter_lines(result, params):
              ("pd_offset_ps", params.pd_offset_ps, "detector.sp, bisection from q low and q high"),
              ("pd_hysteresis_ps", result.detector.hysteresis * 1e12, "detector.sp")]
     for temp in params.drift_temp_c:
-        name = f"{'m' if temp < 0 else ''}{abs(temp):g}c"
+        name = temp_name(temp)
         drift = params.loop_delay_table(temp_c=temp)
         deck = f"main.sp, moved by temp_{name}.sp against static.sp"
         lines += [(f"loop_code0_ps_{name}", drift[0], deck),
@@ -122,14 +200,16 @@ def main():
     import characterise
     try:
         if arguments.params:
-            params, lines, cpu = Params.from_json(arguments.params), [], None
+            params, lines, cpu = Params.from_json(arguments.params), [], {}
         else:
             result = measured()
             params = result.params()
             params.to_json(characterise.corner_from_environment().folder / "model_params.json")
-            lines, cpu = parameter_lines(result, params), result.cpu_seconds
+            lines, cpu = parameter_lines(result, params), dict(result.cpu_seconds)
             print(f"resolution: {result.resolution.describe(result.period)}")
+        start = time.process_time()
         figures = bench_figures(params)
+        cpu["model"] = time.process_time() - start
     except (ModelError, ValueError, RuntimeError, characterise.MeasureError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
@@ -138,10 +218,9 @@ def main():
         print(f"{name} = {value:.6g}    {deck}")
     for name, value in figures.items():
         print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
-    if cpu is not None:
-        for name, seconds in cpu.items():
-            print(f"cpu_seconds_{name} = {seconds:.1f}")
-        print(f"cpu_seconds = {sum(cpu.values()):.0f}")
+    for name, seconds in cpu.items():
+        print(f"cpu_seconds_{name} = {seconds:.1f}")
+    print(f"cpu_seconds = {sum(cpu.values()):.0f}")
     return 0
 
 

@@ -487,6 +487,9 @@ def test_condition_header_changes_only_the_temperature(tmp_path):
         ch.condition_header(corner, ch.Condition("temp_m40c", -40.0, 1.2))
 
 
+SIM_START = ch.SIM_OPTIONS + " itl1=400"
+
+
 @pytest.mark.parametrize("failures, expected", [(0, [True]), (1, [True, False]), (2, [True, False, False])])
 def test_run_path_steps_down_on_a_failed_operating_point(monkeypatch, tmp_path, failures, expected):
     corner = corner_with(tmp_path, "")
@@ -502,8 +505,23 @@ def test_run_path_steps_down_on_a_failed_operating_point(monkeypatch, tmp_path, 
     monkeypatch.setattr(ch, "run", fake_run)
     ch.run_path(corner, "deck", lambda start, options: (start is not None, options), start={"vdd": 1.2})
     assert [used for used, _ in tried] == expected
-    assert [options for _, options in tried] == [options for _, options in ch.OP_LADDER][:failures + 1]
-    assert "itl1" in tried[0][1] and (failures < 2 or tried[-1][1] == "")
+    assert [options for _, options in tried] == [SIM_START, "gminsteps=0", ""][:failures + 1]
+
+
+def test_run_path_from_scratch_keeps_klu_first(monkeypatch, tmp_path):
+    corner = corner_with(tmp_path, "")
+    tried = []
+
+    def fake_run(deck, folder, stem):
+        tried.append(deck)
+        if len(tried) == 1:
+            (folder / f"{stem}.log").write_text("Error: The operating point could not be simulated successfully.\n")
+            raise ch.SimulationError("failed")
+        return folder / f"{stem}.log"
+
+    monkeypatch.setattr(ch, "run", fake_run)
+    ch.run_path(corner, "deck", lambda start, options: (start is not None, options))
+    assert tried == [(False, ch.SIM_OPTIONS), (False, "gminsteps=0")]
 
 
 def test_run_path_gives_up_on_other_failures(monkeypatch, tmp_path):

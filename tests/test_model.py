@@ -17,9 +17,9 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import dll_model  # noqa: E402
 import model_bench  # noqa: E402
-from controller import CK_PER_LOGIC, GUARD_LOW, LOL_RUN, Controller, State  # noqa: E402
-from dll_model import (Params, lock_from_reset, random_starts, restore_settle, run_loop,  # noqa: E402
-                       temperature_ramp)
+from controller import CK_PER_LOGIC, GUARD_LOW, Controller, State  # noqa: E402
+from dll_model import (ModelError, Params, lock_falls, lock_from_reset, locked_window_means,  # noqa: E402
+                       random_starts, restore_settle, run_loop, temperature_ramp)
 
 # Test lines: replica plus entry delay, coarse step, reference temperature
 # and supply. The drift is a uniform relative coefficient, applied as whole
@@ -245,9 +245,10 @@ def test_crossing_in_first_segment_fails():
     assert not result.locked and result.search_fail
 
 
-def test_crossing_above_last_bound_fails():
-    params = plant_with_crossing(245)
-    assert params.crossing_code() == 245
+@pytest.mark.parametrize("code", [239, 245])
+def test_crossing_in_the_top_guard_band_fails(code):
+    params = plant_with_crossing(code)
+    assert params.crossing_code() == code
     assert lock_from_reset(params).search_fail
 
 
@@ -255,7 +256,7 @@ def test_no_crossing_fails():
     assert lock_from_reset(plant("tt", 200)).search_fail
 
 
-@pytest.mark.parametrize("code", [27, 223, 224, 239])
+@pytest.mark.parametrize("code", [27, 223, 224, 238])
 def test_crossings_near_the_ends_lock(code):
     result = lock_from_reset(plant_with_crossing(code))
     assert result.locked and result.lock_code == code
@@ -275,9 +276,10 @@ def test_restore_settles_without_cycling(corner, offset):
     assert result.final_code == lock_code
     assert np.all(steps * np.sign(-offset) >= 0)
     assert np.count_nonzero(steps) == abs(offset)
-    # First pair judged 3 cycles after restore, then a dropped pair and a
-    # fresh pair, 4 cycles, for every further move.
-    assert result.settle_ck_cycles == CK_PER_LOGIC * (4 * abs(offset) - 1)
+    # First pair judged 3 cycles after restore and c moved once. The next
+    # pair is dropped, the one after agrees again and starts a slew, whose
+    # first cycle carries the vote from before it.
+    assert result.settle_ck_cycles == CK_PER_LOGIC * (abs(offset) + 6)
     assert result.lock_ck_cycles > result.settle_ck_cycles
 
 
@@ -300,34 +302,39 @@ def test_alternation_holds_each_code_16_of_32():
 
 
 @pytest.mark.parametrize("update_k", [0, 3, 7])
-def test_update_interval_sets_move_rate(update_k):
+def test_slew_follows_a_step_at_one_code_a_cycle_whatever_k(update_k):
     params = plant("tt", 600)
     controller = Controller(update_k=update_k)
-    controller.restore(params.crossing_code() - 3)
-    pairs = 1 << update_k
-    trace = run_loop(params, controller, 3 + 3 * 2 * (pairs + 1) + 2 * pairs)
+    controller.restore(params.crossing_code() - 8)
+    trace = run_loop(params, controller, 40)
     moves = np.flatnonzero(np.diff(trace.center)) + 1
-    assert moves.size == 3
-    assert moves[0] == 3
-    np.testing.assert_array_equal(np.diff(moves), 2 * (pairs + 1))
+    np.testing.assert_array_equal(moves, [3, 7] + list(range(9, 15)))
+    assert trace.center[-1] == params.crossing_code()
 
 
-def test_large_drift_raises_loss_of_lock():
+# A delay step of 37.5 % moves the crossing 30 codes down at tt and
+# 600 MHz, past the slew limit of 24 moves and clear of the guard band.
+STEP_TEMP_C = 250.0
+
+
+def test_large_step_raises_loss_of_lock():
     params = plant("tt", 600)
+    assert params.crossing_code() - params.crossing_code(temp_c=params.temp_ref_c + STEP_TEMP_C) == 30
     controller = locked_controller(params, update_k=0)
-    run_loop(params, controller, 200, temp_start_c=params.temp_ref_c + 78)
+    run_loop(params, controller, 200, temp_start_c=params.temp_ref_c + STEP_TEMP_C)
     assert controller.lol and not controller.lock
     assert controller.state == State.TRACK
+    assert controller.center > GUARD_LOW
 
 
 def test_loss_of_lock_with_auto_relock_searches_again():
     params = plant("tt", 600)
     controller = locked_controller(params, update_k=0)
     controller.auto_relock = True
-    run_loop(params, controller, 200, temp_start_c=params.temp_ref_c + 78)
+    run_loop(params, controller, 200, temp_start_c=params.temp_ref_c + STEP_TEMP_C)
     assert controller.lol
     assert controller.lock
-    assert controller.center == params.crossing_code(temp_c=params.temp_ref_c + 78)
+    assert controller.center == params.crossing_code(temp_c=params.temp_ref_c + STEP_TEMP_C)
 
 
 def test_guard_band_raises_loss_of_lock():
@@ -341,24 +348,111 @@ def test_guard_band_raises_loss_of_lock():
     first = int(np.argmax(trace.lol))
     assert trace.lol[first]
     assert trace.center[first] == GUARD_LOW - 1
-    assert np.count_nonzero(np.diff(trace.center[:first + 1])) < LOL_RUN
 
 
 # ----------------------------------------------------------------------
 # Temperature ramp
 # ----------------------------------------------------------------------
 
+def runaway_plant(mirror=False):
+    """Slow line at 600 MHz whose crossing falls from code 27 at 105 C to code 1 at -40 C.
+
+    The loop delay grows by 18 % from 105 to 60 C and by 58 % at -40 C, so
+    the crossing enters the guard band at about 57 C and lies in the first
+    scan segment at -40 C. The replica mismatch grows from 0 at 60 C to
+    200 ps at -40 C, so any skew taken after the loss is far outside
+    +-60 ps. Mirrored, the same line is laid over 65 - t.
+    """
+    base = plant("ss", 600, coeff=0.0)
+    table = np.array(base.table_ps)
+    temps = (105.0, 60.0, -40.0)
+    if mirror:
+        temps = tuple(65.0 - temp for temp in temps)
+    return replace(base, temp_ref_c=temps[0], drift_temp_c=temps[1:],
+                   drift_table_ps=(tuple(table * 1.18), tuple(table * 1.58)), drift_offset_ps=(0.0, 200.0))
+
+
+def dip_plant():
+    """Slow line at 400 MHz locked near code 62 at both ends, out of reach near room temperature.
+
+    The loop delay is 1.8 times its end value from 40 down to 14 C, which
+    puts the crossing at code 15, and the replica mismatch peaks at 200 ps
+    at 27 C, after the loss of lock in either direction.
+    """
+    base = plant("ss", 400, coeff=0.0)
+    table = np.array(base.table_ps)
+    slow = tuple(table * 1.8)
+    return replace(base, drift_temp_c=(40.0, 27.0, 14.0, -40.0),
+                   drift_table_ps=(slow, slow, slow, tuple(table)), drift_offset_ps=(0.0, 200.0, 0.0, 0.0))
+
+
+def test_locked_windows_known_means():
+    skew = [0.0, 0.0, 0.0, 0.0, 8.0, 8.0, 8.0, 8.0]
+    means, starts = locked_window_means(skew, [True] * 8, 4)
+    np.testing.assert_allclose(means, [0.0, 2.0, 4.0, 6.0, 8.0])
+    np.testing.assert_array_equal(starts, [0, 1, 2, 3, 4])
+
+
+def test_locked_windows_straddling_a_loss_are_excluded():
+    skew = [1.0, 2.0, 3.0, 4.0, 5.0, 90.0, 90.0, 90.0, 90.0, 90.0]
+    lock = [True] * 5 + [False] * 5
+    means, starts = locked_window_means(skew, lock, 4)
+    np.testing.assert_allclose(means, [2.5, 3.5])
+    np.testing.assert_array_equal(starts, [0, 1])
+
+
+def test_locked_windows_need_lock_in_every_cycle():
+    skew = np.arange(10.0)
+    lock = np.array([False, True, True, True, True, False, True, True, True, True])
+    means, starts = locked_window_means(skew, lock, 4)
+    np.testing.assert_allclose(means, [2.5, 7.5])
+    np.testing.assert_array_equal(starts, [1, 6])
+    assert locked_window_means(skew, np.zeros(10, dtype=bool), 4)[0].size == 0
+    assert locked_window_means(skew[:3], lock[:3], 4)[0].size == 0
+
+
+@pytest.mark.parametrize("skew, lock, window", [
+    ([1.0, 2.0, 3.0], [True, True], 2),
+    ([[1.0, 2.0]], [[True, True]], 1),
+    ([1.0, 2.0, 3.0], [1, 1, 1], 2),
+    ([1.0, 2.0, 3.0], [True, True, True], 0),
+    ([1.0, float("nan"), 3.0], [True, True, True], 2),
+])
+def test_locked_windows_refuse_garbled_traces(skew, lock, window):
+    with pytest.raises(ModelError):
+        locked_window_means(skew, lock, window)
+
+
+def test_unlocked_nan_is_not_read():
+    means, _ = locked_window_means([1.0, 3.0, float("nan")], [True, True, False], 2)
+    np.testing.assert_allclose(means, [2.0])
+
+
+def test_lock_falls_counts_falls_not_rises():
+    np.testing.assert_array_equal(lock_falls(np.array([True, False, False, True, True, False])), [0, 4])
+    np.testing.assert_array_equal(lock_falls(np.array([False, True, True])), [])
+    with pytest.raises(ModelError):
+        lock_falls(np.array([1, 0]))
+
+
 def test_ramp_skew_inside_limit_at_slow_corner():
     result = temperature_ramp(plant("ss", 600))
-    assert not result.loss_of_lock
+    assert result.start_locked and result.losses == 0 and result.loss_temps_c == ()
+    assert result.windows == result.ck_cycles // CK_PER_LOGIC - 3
     assert -60 < result.skew_low_ps < 0 < result.skew_high_ps < 60
     assert result.code_high - result.code_low > 10
 
 
-def test_ramp_without_drift_holds_its_code():
-    params = plant("tt", 600, coeff=0.0)
-    result = temperature_ramp(params, -40, 105)
-    assert result.code_high - result.code_low <= 1
+@pytest.mark.parametrize("start, stop", [(-40.0, 105.0), (105.0, -40.0)])
+def test_ramp_without_drift_gives_the_dither_mean(start, stop):
+    params = plant("tt", 600, coeff=0.0, offset_ps=9.0)
+    code = params.crossing_code()
+    result = temperature_ramp(params, start, stop, rate_c_per_ms=400.0)
+    table = params.forward_delay_table()
+    expected = (table[code] + table[code + 1]) / 2 - params.period_ps
+    assert result.losses == 0 and result.code_low == result.code_high == code
+    assert result.skew_low_ps == pytest.approx(expected)
+    assert result.skew_high_ps == pytest.approx(expected)
 
 
 def test_ramp_skew_carries_offset_sign():
@@ -367,6 +461,52 @@ def test_ramp_skew_carries_offset_sign():
     lowest, highest = 30 * (1 + TEMP_COEFF * (-40 - 27)), 30 * (1 + TEMP_COEFF * (-20 - 27))
     for shift in (late.skew_low_ps - plain.skew_low_ps, late.skew_high_ps - plain.skew_high_ps):
         assert lowest - 0.01 <= shift <= highest + 0.01
+
+
+@pytest.mark.parametrize("update_k", [3, 7])
+def test_ramp_loses_lock_and_takes_no_skew_after_it(update_k):
+    result = temperature_ramp(runaway_plant(), 105.0, -40.0, rate_c_per_ms=200.0, update_k=update_k)
+    trace = result.trace
+    assert result.start_locked
+    assert result.losses == 1
+    assert 50.0 < result.loss_temps_c[0] < 58.0
+    fall = int(lock_falls(np.append(trace.lock, trace.controller.lock))[0])
+    assert trace.center[fall + 1] == GUARD_LOW - 1
+
+    means, starts = locked_window_means(trace.skew_ps, trace.lock, 4)
+    assert result.windows == means.size == fall - 2
+    assert starts[-1] + 4 == fall + 1
+    assert -30.0 < result.skew_low_ps < 0.0 < result.skew_high_ps < 30.0
+    every = np.convolve(trace.skew_ps, np.ones(4) / 4, mode="valid")
+    assert every.max() > 150.0
+
+
+def test_ramp_directions_mirror():
+    down = temperature_ramp(runaway_plant(), 105.0, -40.0, rate_c_per_ms=200.0, update_k=3)
+    up = temperature_ramp(runaway_plant(mirror=True), -40.0, 105.0, rate_c_per_ms=200.0, update_k=3)
+    assert up.losses == down.losses == 1
+    assert up.loss_temps_c[0] == pytest.approx(65.0 - down.loss_temps_c[0])
+    assert up.loss_temps_c[0] > 7.0
+    assert up.windows == down.windows
+    assert up.skew_low_ps == pytest.approx(down.skew_low_ps)
+    assert up.skew_high_ps == pytest.approx(down.skew_high_ps)
+
+
+@pytest.mark.parametrize("mirror, start, stop", [(False, -40.0, 105.0), (True, 105.0, -40.0)])
+def test_failed_first_lock_counts_one_loss(mirror, start, stop):
+    params = runaway_plant(mirror)
+    assert params.crossing_code(temp_c=start) < GUARD_LOW
+    result = temperature_ramp(params, start, stop, rate_c_per_ms=200.0)
+    assert not result.start_locked and result.start_search_fail
+    assert result.losses == 1 and result.loss_temps_c == (start,)
+    assert result.windows == 0 and result.skew_low_ps is None and result.skew_high_ps is None
+
+
+@pytest.mark.parametrize("changes", [dict(stop_c=-40.0), dict(rate_c_per_ms=0.0), dict(window_ck=12)])
+def test_ramp_refuses_bad_settings(changes):
+    settings = dict(start_c=-40.0, stop_c=105.0) | changes
+    with pytest.raises(ModelError):
+        temperature_ramp(plant("tt", 600), **settings)
 
 
 # ----------------------------------------------------------------------
@@ -378,28 +518,102 @@ class Fake:
         self.__dict__.update(fields)
 
 
+def fake_ramp_result(low, high, losses):
+    return Fake(start_locked=True, start_search_fail=False, losses=losses, loss_temps_c=(20.0,) * losses,
+                windows=100, skew_low_ps=low, skew_high_ps=high, code_low=30, code_high=60)
+
+
 @pytest.mark.parametrize("order", [0, 1])
 def test_bench_picks_worst_in_either_order(monkeypatch, order):
-    lows = [-20.0, -35.0] if order == 0 else [-35.0, -20.0]
-    highs = [25.0, 15.0] if order == 0 else [15.0, 25.0]
-    ramps = iter(range(2))
+    ramps = {(-40.0, 3): (-20.0, 25.0, 0), (-40.0, 7): (-35.0, 15.0, 1),
+             (105.0, 3): (-12.0, 31.0, 0), (105.0, 7): (-5.0, 10.0, 2)}
+    if order:
+        ramps = {(105.0 if start < 0 else -40.0, update_k): value for (start, update_k), value in ramps.items()}
+    calls = []
 
     def fake_ramp(params, start, stop, update_k):
-        index = next(ramps)
-        return Fake(skew_low_ps=lows[index], skew_high_ps=highs[index], loss_of_lock=False)
+        calls.append((start, stop, update_k))
+        return fake_ramp_result(*ramps[start, update_k])
 
     monkeypatch.setattr(model_bench, "lock_from_reset",
-                        lambda params: Fake(locked=True, lock_ck_cycles=300, lock_code=40, search_fail=False))
+                        lambda params, temp_c=None: Fake(locked=True, lock_ck_cycles=300, lock_code=40,
+                                                         search_fail=False))
     monkeypatch.setattr(model_bench, "random_starts", lambda params, count, seed: (order, 0))
     monkeypatch.setattr(model_bench, "temperature_ramp", fake_ramp)
     monkeypatch.setattr(model_bench, "restore_settle",
                         lambda params, steps, update_k: Fake(settle_ck_cycles=96 if steps < 0 else 128))
     figures = model_bench.bench_figures(plant("tt", 600))
+    assert sorted(calls) == [(-40.0, 105.0, 3), (-40.0, 105.0, 7), (105.0, -40.0, 3), (105.0, -40.0, 7)]
     assert figures["lock_cycles"] == 300
     assert figures["false_locks"] == order
     assert figures["ramp_skew_low_ps"] == -35.0
-    assert figures["ramp_skew_high_ps"] == 25.0
+    assert figures["ramp_skew_high_ps"] == 31.0
+    assert figures["ramp_lock_losses"] == 3
+    up, down = ("up", "down") if order == 0 else ("down", "up")
+    assert figures[f"ramp_{up}_k7_skew_low_ps"] == -35.0
+    assert figures[f"ramp_{down}_k3_skew_high_ps"] == 31.0
+    assert figures[f"ramp_{down}_k7_losses"] == 2
     assert figures["settle_from_above_cycles"] == 128
+
+
+def test_bench_counts_a_ramp_that_loses_lock():
+    params = dip_plant()
+    assert params.crossing_code(temp_c=27.0) < GUARD_LOW
+    figures = model_bench.ramp_figures(params)
+    assert figures["ramp_lock_losses"] == 4
+    for name in ("ramp_up_k3", "ramp_up_k7", "ramp_down_k3", "ramp_down_k7"):
+        assert figures[f"{name}_losses"] == 1
+        assert 12.0 < figures[f"{name}_first_loss_c"] < 42.0
+        assert figures[f"{name}_code_low"] < GUARD_LOW
+    assert figures["ramp_up_k3_first_loss_c"] < 27.0 < figures["ramp_down_k3_first_loss_c"]
+
+    # The mismatch peaks at 200 ps after the loss, so skew read from an
+    # unlocked window would show
+    assert -60.0 < figures["ramp_skew_low_ps"] < 0.0 < figures["ramp_skew_high_ps"] < 60.0
+
+
+def test_bench_counts_failed_first_locks(monkeypatch):
+    monkeypatch.setattr(model_bench, "temperature_ramp",
+                        lambda *arguments, **settings: temperature_ramp(*arguments, rate_c_per_ms=200.0, **settings))
+    figures = model_bench.ramp_figures(runaway_plant())
+    assert figures["ramp_lock_losses"] == 4
+    assert figures["ramp_up_k3_losses"] == figures["ramp_up_k7_losses"] == 1
+    assert figures["ramp_up_k3_first_loss_c"] == -40.0
+    assert "ramp_up_k3_skew_low_ps" not in figures and "ramp_up_k3_code_low" not in figures
+    assert figures["ramp_down_k3_losses"] == 1 and figures["ramp_down_k3_skew_high_ps"] < 30.0
+    assert "ramp_skew_low_ps" not in figures and "ramp_skew_high_ps" not in figures
+
+
+def test_bench_without_ramp_figures_when_a_ramp_raises(monkeypatch):
+    def broken(params, start, stop, update_k):
+        if start > 0 and update_k == 7:
+            raise dll_model.ModelError("skew is not finite in a locked window")
+        return fake_ramp_result(-10.0, 10.0, 0)
+
+    monkeypatch.setattr(model_bench, "temperature_ramp", broken)
+    figures = model_bench.ramp_figures(plant("tt", 600))
+    assert "ramp_lock_losses" not in figures and "ramp_skew_low_ps" not in figures
+    assert figures["ramp_up_k7_losses"] == 0
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_bench_prints_lock_from_reset_at_each_temperature(corner):
+    params = plant(corner, 600)
+    figures = model_bench.reset_figures(params)
+    for temp, name in ((-40.0, "m40c"), (27.0, "27c"), (105.0, "105c")):
+        result = lock_from_reset(params, temp_c=temp)
+        assert figures[f"reset_{name}_search_fail"] == 0
+        assert figures[f"reset_{name}_lock_code"] == result.lock_code == params.crossing_code(temp_c=temp)
+        assert figures[f"reset_{name}_lock_cycles"] == result.lock_ck_cycles
+    assert figures["reset_m40c_lock_code"] > figures["reset_27c_lock_code"] > figures["reset_105c_lock_code"]
+
+
+def test_bench_prints_search_fail_when_cold():
+    figures = model_bench.reset_figures(runaway_plant())
+    assert figures["reset_m40c_search_fail"] == 1
+    assert "reset_m40c_lock_code" not in figures and "reset_m40c_lock_cycles" not in figures
+    assert figures["reset_m40c_crossing_code"] == 1
+    assert figures["reset_105c_search_fail"] == 0 and figures["reset_105c_lock_code"] == 27
 
 
 def test_bench_without_lock_prints_no_lock_figures():
@@ -409,6 +623,7 @@ def test_bench_without_lock_prints_no_lock_figures():
     assert figures["locked"] == 0
     assert "lock_cycles" not in figures and "ramp_skew_low_ps" not in figures
     assert figures["false_locks"] == 64
+    assert figures["ramp_lock_losses"] == 4
 
 
 def run_bench(*arguments, environment=None):
@@ -427,7 +642,11 @@ def test_bench_command_prints_figures(tmp_path):
     assert int(figures["lock_cycles"]) == CK_PER_LOGIC * (2 + 8 + segment + 2 + 4 * 2)
     assert int(figures["false_locks"]) == 0
     assert float(figures["ramp_skew_low_ps"]) < 0 < float(figures["ramp_skew_high_ps"])
-    assert int(figures["settle_from_below_cycles"]) == 152
+    assert int(figures["ramp_lock_losses"]) == 0
+    assert int(figures["reset_m40c_lock_code"]) == params.crossing_code(temp_c=-40.0)
+    assert int(figures["reset_105c_search_fail"]) == 0
+    assert int(figures["settle_from_below_cycles"]) == restore_settle(params, -5, update_k=0).settle_ck_cycles
+    assert float(figures["cpu_seconds"]) > 0
 
 
 def test_bench_without_signoff_or_params_fails():
