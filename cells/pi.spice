@@ -7,23 +7,33 @@
 * ----------------------------------------------------------------------
 
 * Four copies in parallel drive the eight late units and the drawn late
-* wire, about 24 fF. Each copy has fifteen P and 24 N starving fingers
-* against a line stage's three and five, an x NAND about 1.25 times the
-* line's and a y NAND 2.5 (P) and 3.6 (N) times the line's. More starving
-* fingers and a wider y NAND alone left the fine step 20 % long, since mid
-* then waited on the x NAND, so the x NAND grows as well. Its early inputs
-* grow least, because they load early, and its always-off PMOS is small to
-* keep mid light. The fine span then tracks a line stage at every corner.
-* The y NAND is skewed (wider pull-down inputs), so that the blend, not the
-* copy's own output, sees exactly one line stage between the early and late
-* edges, rising and falling. The P units respond later to the copy's
-* slow-starting edge than the N units do, and the skew takes that out.
+* wire, about 24 fF. Each copy has starving devices five times as wide as
+* a line stage's (75 um P and 48 um N against 15 and 10 um), an x NAND
+* about 1.25 times the line's and a y NAND 2.5 (P) and 3.6 (N) times the
+* line's. Wider starving devices and a wider y NAND alone left the fine
+* step 20 % long, since mid then waited on the x NAND, so the x NAND grows
+* as well. Its early inputs grow least, because they load early, and its
+* always-off PMOS is small to keep mid light. The fine span then tracks a
+* line stage at every corner. The y NAND is skewed (wider pull-down
+* inputs), so that the blend, not the copy's own output, sees exactly one
+* line stage between the early and late edges, rising and falling. The P
+* units respond later to the copy's slow-starting edge than the N units
+* do, and the skew takes that out.
+
+* The starving devices are drawn in fewer, wider fingers than the line's
+* 5 um P and 2 um N unit fingers, which keeps the extracted netlist small.
+* At the bias point the kit's PMOS carries the unit finger's current per um
+* within about 3 % up to 12 um and 4 to 6 % less at 15 um, but far less
+* beyond 16 um, so no P finger is wider than 15 um. The NMOS carries more
+* per um in wider fingers (1.25 to 1.33 times at 8 um and 1.6 to 1.8 times
+* at 24 um), which shortens the copy and the fine step, so no N finger is
+* wider than 8 um.
 
 .subckt pi_copy prev next pbias nbias vdd vss
-* fifteen pbias unit fingers, for the drawn late load
-xmp_starve rail_p  pbias   vdd     vdd    sg13_lv_pmos w=75u l=0.5u ng=15 ad=15p as=15p pd=86u ps=86u
-* 24 nbias unit fingers, for the drawn late load
-xmn_starve rail_n  nbias   vss     vss    sg13_lv_nmos w=48u l=0.5u ng=24 ad=9.12p as=9.72p pd=57.12u ps=61.72u
+* five 15 um pbias fingers, for the drawn late load
+xmp_starve rail_p  pbias   vdd     vdd    sg13_lv_pmos w=75u l=0.5u ng=5 ad=16.5p as=16.5p pd=92.2u ps=92.2u
+* six 8 um nbias fingers, for the drawn late load
+xmn_starve rail_n  nbias   vss     vss    sg13_lv_nmos w=48u l=0.5u ng=6 ad=9.12p as=11.52p pd=50.28u ps=66.88u
 * 1.25 times the line's, on early
 xmp_xa     mid     prev    rail_p  vdd    sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
 * entry input held high, small to keep mid light
@@ -55,10 +65,10 @@ xmn_yb     y_stack vdd     rail_n  vss    sg13_lv_nmos w=1.8u l=0.13u ng=1 ad=0.
 * covers the sharper edge.
 
 .subckt pi_head in early pbias nbias vdd vss
-* 96 pbias unit fingers, early's pull-up is the slower edge
-xmp_starve rail_p  pbias   vdd     vdd    sg13_lv_pmos w=480u l=0.5u ng=96 ad=91.2p as=92.7p pd=516.48u ps=527.08u
-* 72 nbias unit fingers
-xmn_starve rail_n  nbias   vss     vss    sg13_lv_nmos w=144u l=0.5u ng=72 ad=27.36p as=27.96p pd=171.36u ps=175.96u
+* 32 pbias fingers of 15 um, early's pull-up is the slower edge
+xmp_starve rail_p  pbias   vdd     vdd    sg13_lv_pmos w=480u l=0.5u ng=32 ad=91.2p as=95.7p pd=492.16u ps=522.76u
+* 18 nbias fingers of 8 um
+xmn_starve rail_n  nbias   vss     vss    sg13_lv_nmos w=144u l=0.5u ng=18 ad=27.36p as=29.76p pd=150.84u ps=167.44u
 * eight y NAND inputs
 xmp_a      early   in      rail_p  vdd    sg13_lv_pmos w=4.8u l=0.13u ng=8 ad=0.912p as=1.092p pd=7.84u ps=9.64u
 * always off, small to keep early light
@@ -66,7 +76,7 @@ xmp_b      early   vdd     rail_p  vdd    sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.
 * eight y NAND inputs
 xmn_a      early   in      stack   vss    sg13_lv_nmos w=4u l=0.13u ng=8 ad=0.76p as=0.91p pd=7.04u ps=8.64u
 * three times the input, not on rxclk
-xmn_b      stack   vdd     rail_n  vss    sg13_lv_nmos w=12u l=0.13u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u
+xmn_b      stack   vdd     rail_n  vss    sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
 .ends pi_head
 
 * ----------------------------------------------------------------------

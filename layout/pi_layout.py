@@ -20,10 +20,12 @@ import klayout.db as db
 # Every device of cells/pi.spice by subcircuit and name: total w (um), ng
 # and l (um). A resize is an edit here and a rerun. A finger under 0.3 um
 # must stay on the 10 nm grid, since the PCell leaves it without contacts
-# otherwise. Wider fingers need only the 5 nm grid.
+# otherwise. Wider fingers need only the 5 nm grid. The starving devices
+# have few wide fingers, at most 15 um (P) and 8 um (N) for the reasons
+# given in cells/pi.spice.
 SIZES = {
-    "pi_copy.xmp_starve":   (75,    15, 0.5),
-    "pi_copy.xmn_starve":   (48,    24, 0.5),
+    "pi_copy.xmp_starve":   (75,    5,  0.5),
+    "pi_copy.xmn_starve":   (48,    6,  0.5),
     "pi_copy.xmp_xa":       (0.75,  1,  0.13),
     "pi_copy.xmp_xb":       (0.3,   1,  0.13),
     "pi_copy.xmn_xa":       (0.6,   1,  0.13),
@@ -33,12 +35,12 @@ SIZES = {
     "pi_copy.xmn_ya":       (1.8,   1,  0.13),
     "pi_copy.xmn_yb":       (1.8,   1,  0.13),
 
-    "pi_head.xmp_starve":   (480,   96, 0.5),
-    "pi_head.xmn_starve":   (144,   72, 0.5),
+    "pi_head.xmp_starve":   (480,   32, 0.5),
+    "pi_head.xmn_starve":   (144,   18, 0.5),
     "pi_head.xmp_a":        (4.8,   8,  0.13),
     "pi_head.xmp_b":        (0.3,   1,  0.13),
     "pi_head.xmn_a":        (4,     8,  0.13),
-    "pi_head.xmn_b":        (12,    12, 0.13),
+    "pi_head.xmn_b":        (12,    4,  0.13),
 
     "pi_bit0.xmp_early":    (0.96,  1,  0.13),
     "pi_bit0.xmp_en_e":     (1.44,  1,  0.13),
@@ -144,13 +146,20 @@ SIZES = {
 # enable devices are equal and share their blend drain.
 
 # Starving devices of the head and the copies, left of the early and late
-# span. Their rails reach the NAND devices on far-side lines.
+# span. Their rails reach the NAND devices on far-side lines. The PMOS
+# fingers are far taller than the rest of the row, so the far-side lines and
+# the vdd rail cross them on Metal2. Columns of well and substrate ties (TIE)
+# on both sides of the head's and after the copies' keep every finger within
+# the latch-up distance of a tie.
+TIE = None
 STARVERS = [
+    TIE,
     (("pi_head.xmp_starve", "vdd", "pbias", "head_p"), ("pi_head.xmn_starve", "vss", "nbias", "head_n"), False),
+    TIE,
 ] + [
     (("pi_copy.xmp_starve", "vdd", "pbias", f"copy{k}_p"), ("pi_copy.xmn_starve", "vss", "nbias", f"copy{k}_n"), False)
     for k in range(4)
-]
+] + [TIE]
 RAILS = {"head_p": "xhead.rail_p", "head_n": "xhead.rail_n"}
 RAILS.update({f"copy{k}_{row}": f"xcopy{k}.rail_{row}" for k in range(4) for row in "pn"})
 
@@ -249,6 +258,9 @@ BLEND_LINE   = 0.29
 TAP_ROOM     = 0.56          # blend tap, left of the sharp inverter
 RAIL         = 1.6
 TAP_GAP      = 1.0           # over NBL.f
+TIE_WIDTH    = 1.0           # NBL.a
+TIE_SPACE    = 1.0
+CROSSING     = 10.0          # taller starving devices cross their rail
 MIN_SPACE    = 0.21          # Metal2 to Metal5
 
 LAYERS = {
@@ -395,7 +407,16 @@ def place(drawing, device, x, row, rows, net_of, pins):
                "right": x + column.right}
         local = net.split(".")[-1]
         if net == ("vdd" if row == "p" else "vss"):
-            drawing.box("m1", x + column.left, far + toward * 0.1, x + column.right, rows[net + "_rail"])
+            rail = rows[net + "_rail"]
+            under = min(near, far) < rail - 0.8 and rail + 0.8 < max(near, far)
+            if not under:
+                drawing.box("m1", x + column.left, far + toward * 0.1, x + column.right, rail)
+            if device.key.endswith("_starve"):
+                # The rail is bare Metal2 over the starving devices, and
+                # meets each source column in three vias.
+                drawing.box("m1", cx - PAD / 2, rail - 0.65, cx + PAD / 2, rail + 0.65)
+                for offset in (-0.5, 0.0, 0.5):
+                    drawing.square("via1", cx, rail + offset, VIA)
         elif local in FAR_STRAPS:
             pins.append(pin | {"kind": "strap"})
         elif local in FAR_LINES:
@@ -418,24 +439,32 @@ def block_net(group, ports, local):
     return local if local in BLOCK_NETS else f"{group}.{local}"
 
 
+def crosses(device):
+    """A starving device tall enough to run under the far-side lines and its rail."""
+    return device.key.endswith("_starve") and device.top - device.bottom > CROSSING
+
+
 def far_levels(rows, groups):
     """Far-side line heights by (row, net), with their widths."""
-    height = lambda device: device.top - device.bottom
-    tallest = lambda pairs, index: max(height(pair[index]) for pair in pairs)
     far_y, widths = {}, {}
     for index, row in enumerate("pn"):
         sign = 1 if row == "p" else -1
         nets = set()
         for name, pairs, ports in GROUPS:
             for pair in pairs:
+                if pair is TIE:
+                    continue
                 _, first, _, second = pair[index]
                 nets |= {block_net(name, ports, local) for local in (first, second)}
         nets = sorted(net for net in nets if net.split(".")[-1] in FAR_LINES)
 
-        # Rails and stacks overlap, so each has a level of its own.
-        # The head's rails carry its 96 + 72 starving fingers, about 20 uA
-        # each at the bias point, and are 3 um wide.
-        near = rows[row] + sign * (max(tallest(pairs, index) for _, pairs, _ in groups) + 0.75)
+        # Rails and stacks overlap, so each has a level of its own. The
+        # head's rails carry the current of its 480 um P and 144 um N
+        # starving devices and are 3 um wide. The lines clear every device
+        # but the tall starving ones, which they cross.
+        devices = [pair[index] for _, pairs, _ in groups for pair in pairs if pair is not TIE]
+        tallest = max(device.top - device.bottom for device in devices if not crosses(device))
+        near = rows[row] + sign * (tallest + 0.75)
         for net in nets:
             widths[net] = HEAD_RAIL if net.startswith("xhead.rail") else LINE
             far_y[row, net] = near + sign * widths[net] / 2
@@ -448,7 +477,8 @@ def build(path):
     layout.dbu = 0.001
     top = layout.create_cell("pi")
     drawing = Drawing(layout, top)
-    groups = [(name, [(Device(layout, *p), Device(layout, *n), shared) for p, n, shared in pairs], ports)
+    groups = [(name, [pair if pair is TIE else (Device(layout, *pair[0]), Device(layout, *pair[1]), pair[2])
+                      for pair in pairs], ports)
               for name, pairs, ports in GROUPS]
     fixed = {name for name, _, _ in TRACKS if name not in OWN_TRACKS}
     track_width = {name: width for name, width, _ in TRACKS}
@@ -469,13 +499,21 @@ def build(path):
     ntap_y, ptap_y = snap(reach_p + 0.6), snap(reach_n - 1.9)
     rows["vdd_rail"], rows["vss_rail"] = ntap_y + 0.5, ptap_y + 0.5
 
+    # A tall starving device must end, with its gate bar, beyond its rail.
+    for _, pairs, _ in groups:
+        for pair in (pair for pair in pairs if pair is not TIE):
+            for device, row, supply in ((pair[0], "p", "vdd"), (pair[1], "n", "vss")):
+                clear = abs(rows[supply + "_rail"] - rows[row]) + RAIL / 2 + 1.0
+                if crosses(device) and device.top - device.bottom < clear:
+                    sys.exit(f"{device.key}: too short to cross its rail")
+
     # ------------------------------------------------------------------
     # Groups
     # ------------------------------------------------------------------
 
     bit_width = max(sum(max(p.width, n.width) + PAIR_SPACE for p, n, _ in pairs)
                     for name, pairs, _ in groups if name.startswith("xbit"))
-    extents, risers, straps, bias, blend_xs = {}, {}, {}, [], []
+    extents, risers, straps, bias, blend_xs, ties = {}, {}, {}, [], [], []
     blend_y = (track_y["middle0"] + track_y["middle1"]) / 2
     x = 1.0
     for name, pairs, ports in groups:
@@ -484,7 +522,12 @@ def build(path):
 
         # Devices
         pins, cursor, previous = [], x, None
-        for p_device, n_device, shared in pairs:
+        for pair in pairs:
+            if pair is TIE:
+                ties.append(cursor - PAIR_SPACE + TIE_SPACE)
+                cursor = ties[-1] + TIE_WIDTH + TIE_SPACE
+                continue
+            p_device, n_device, shared = pair
             left = cursor
             if p_device.nets[1] == BLEND:
                 left += TAP_ROOM
@@ -501,6 +544,10 @@ def build(path):
             previous = (left, left + shift, p_device, n_device)
             cursor = left + max(p_device.width, n_device.width + shift) + PAIR_SPACE
         right = cursor - PAIR_SPACE
+        if name == "starvers":
+            tall_right = right
+            tall_p = rows["p"] + max(pair[0].top - pair[0].bottom for pair in pairs if pair is not TIE)
+            tall_n = rows["n"] - max(pair[1].top - pair[1].bottom for pair in pairs if pair is not TIE)
         if name.startswith("xbit"):
             right = max(right, x + bit_width - PAIR_SPACE)
 
@@ -653,21 +700,37 @@ def build(path):
 
     # The supply rails are 1.6 um of Metal1 and Metal2 with a via every
     # 0.6 um. The head's starving devices draw the largest current from them,
-    # about 1.9 mA (vdd) and 1.4 mA (vss) while an edge passes.
+    # about 1.9 mA (vdd) and 1.4 mA (vss) while an edge passes. Over the
+    # starving devices they are Metal2 alone, without a tap.
+    bare = snap(tall_right + 2.0)
     for rail_y, net, tap in ((rows["vdd_rail"], "vdd", "ntap1"), (rows["vss_rail"], "vss", "ptap1")):
-        tap_cell = layout.create_cell(tap, "SG13_dev", {"w": f"{right_edge - 1.0:g}u", "l": "1u"})
-        top.insert(db.DCellInstArray(tap_cell.cell_index(), db.DTrans(db.DVector(0.5, rail_y - 0.5))))
-        drawing.box("m1", 0.0, rail_y - RAIL / 2, right_edge, rail_y + RAIL / 2)
+        tap_cell = layout.create_cell(tap, "SG13_dev", {"w": f"{right_edge - 0.5 - bare:g}u", "l": "1u"})
+        top.insert(db.DCellInstArray(tap_cell.cell_index(), db.DTrans(db.DVector(bare, rail_y - 0.5))))
+        drawing.box("m1", bare - 0.5, rail_y - RAIL / 2, right_edge, rail_y + RAIL / 2)
         drawing.box("m2", 0.0, rail_y - RAIL / 2, right_edge, rail_y + RAIL / 2)
-        via_x = 0.4
+        via_x = bare - 0.1
         while via_x < right_edge - 0.3:
             for dy in (-0.5, 0.0, 0.5):
                 drawing.square("via1", via_x, rail_y + dy, VIA)
             via_x += 0.6
         drawing.label("m2_text", net, 0.3, rail_y)
 
+    # Ties beside the starving devices, from the row to the far one of the
+    # device's end and its rail
+    top_p = max(tall_p, rows["vdd_rail"] + RAIL / 2)
+    bottom_n = min(tall_n, rows["vss_rail"] - RAIL / 2)
+    for tie_x in ties:
+        for tap, bottom, height, rail_y in (("ntap1", rows["p"], top_p - rows["p"], rows["vdd_rail"]),
+                                            ("ptap1", bottom_n, rows["n"] - bottom_n, rows["vss_rail"])):
+            tap_cell = layout.create_cell(tap, "SG13_dev", {"w": f"{TIE_WIDTH:g}u", "l": f"{height:g}u"})
+            top.insert(db.DCellInstArray(tap_cell.cell_index(), db.DTrans(db.DVector(tie_x, bottom))))
+            for dy in (-0.5, 0.0, 0.5):
+                drawing.square("via1", tie_x + TIE_WIDTH / 2, rail_y + dy, VIA)
+
     drawing.box("nwell", 0.0, rows["p"] - 0.4, right_edge, ntap_y + 1.5)
-    drawing.box("boundary", 0.0, rows["vss_rail"] - RAIL / 2, right_edge, rows["vdd_rail"] + RAIL / 2)
+    drawing.box("nwell", 0.0, rows["p"] - 0.4, tall_right + 0.5, top_p + 1.0)
+    extent = top.dbbox()
+    drawing.box("boundary", 0.0, extent.bottom, right_edge, extent.top)
     check_crossings(drawing)
     layout.write(path)
 
