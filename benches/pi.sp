@@ -259,6 +259,9 @@ if ok > 0.5
 else
   echo "pi bench: a measure failed"
 end
+
+* ngspice reports wall time only, so the run's CPU time comes from its process
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 
 .end

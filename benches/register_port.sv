@@ -5,12 +5,13 @@
 
 // The stand-in releases the logic's reset and writes OVERRIDE and CTRL
 // (restore at k = 0) while the divider is held in reset. During those
-// writes it clocks the logic with CK itself (boot_clk, which the bench ORs
-// with the divider's output), so the ten logic cycles of reset release and
-// handshake take ten CK instead of 80. One more boot edge applies the
-// restore; boot_clk then stays low, and div_rstb releases the divider
-// settle_ck CK later, once the line has run on the restored code. From
-// then on the logic runs on the divider alone.
+// writes it clocks the logic with a boot clock four times as fast as CK
+// (boot_clk, which the bench ORs with the divider's output), so the ten
+// logic cycles of reset release and handshake take under three CK instead
+// of 80. One more boot edge applies the restore; boot_clk then stays low,
+// and div_rstb releases the divider settle_ck CK later, once the line has
+// run on the restored code. From then on the logic runs on the divider
+// alone.
 //
 // The module has no delays of its own: every output follows an input edge,
 // since the co-simulation cannot step back from an event that it raised
@@ -25,6 +26,7 @@ module register_port (
   input  wire clk_logic,
   input  wire reg_ack,
   input  wire ck,
+  input  wire boot_ck,
   output wire boot_clk,
   output reg  div_rstb,
   output reg  rst_n,
@@ -54,7 +56,7 @@ module register_port (
   integer edges;
   reg     booting;
 
-  assign boot_clk = booting & ck;
+  assign boot_clk = booting & boot_ck;
 
   task put(input integer address, input integer data);
     begin
@@ -101,9 +103,10 @@ module register_port (
     write(ADDR_CTRL, ctrl_value);
     reg_we = 1'b0;
 
-    // The edge that applies the restore, then the divider alone
+    // The edge that applies the restore, then the divider alone. The boot
+    // clock stops on its next falling edge, before it can clock the logic again.
     @(posedge clk_logic);
-    @(negedge ck);
+    @(negedge boot_ck);
     booting = 1'b0;
     $display("register_port: restore applied at %0t ps", $time);
     for (edges = 0; edges < settle_ck; edges = edges + 1)

@@ -270,3 +270,156 @@ listed in ``signoff/pending``.
        benches/duty_path.sp at the lock codes gives 49.83 to 50.45 % at
        tt, ss and ff at 600 MHz and tt and ss at 400 MHz. Its deck does not
        converge at ff, 400 MHz. The ten-sample duty bench is pending.
+
+4. Findings of the third review round
+-------------------------------------
+
+The third round ran the landed model on cases that the benches did not run,
+measured the slow-corner loop delay block by block at −40 and 105 °C and read
+every netlist and the logic, after the loop had run on transistors at tt, ss
+and ff with the drawn interpolator. One reviewer then read the revised plan
+against the specification. A finding marked open is listed in
+``signoff/pending`` with what remains.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - At ss, 1.14 V and 600 MHz the loop locks at 105 °C one code above
+       the guard band, loses lock at 62.5 °C on the way down, and from reset
+       at −40 °C the crossing lies near code 11, so the search raises
+       search_fail. Code 16 grows from 1625 to 1780 ps against 1666.7 ps.
+     - high
+     - Open. The slow corner is to be repaired at its cause, with the
+       one-period code at least two codes above the guard band at both
+       temperature ends.
+     - Model bench ramps both ways and lock from reset at −40, 27 and
+       105 °C at every corner. At ss, 600 MHz ramp_lock reads 4 losses and
+       the reset lock gives search_fail at −40 and 27 °C (code 17 at
+       105 °C).
+   * - C2
+     - Tracking and loss of lock slowed down with k. A −60 mV supply step
+       at k = 3 left skew beyond ±40 ps for about 1030 CK and tripped loss
+       of lock, and after a clock change lock stayed high for 464 to
+       1088 CK.
+     - medium
+     - Two agreeing pairs in a row, read on every pair whatever k, start a
+       slew of one fine step a logic cycle. Loss of lock counts on every
+       pair.
+     - Logic-bench cases at k = 0, 3 and 7 (supply step at 400 and
+       600 MHz, clock changes both ways at 48.8 and 51.2 % rxclk duty, with
+       and without auto-relock), and the same cases on the model's
+       controller in tests/test_tracking.py.
+   * - C3
+     - The ramp rows passed while lock was lost, since skew was taken over
+       cycles after the loss and no row judged loss of lock.
+     - medium
+     - The ramp runs both ways from lock at its first temperature, skew
+       counts only over 32-CK windows with lock high throughout, and the
+       losses are a figure.
+     - Rows ramp_lock, ramp_skew_low and ramp_skew_high. Model test of a
+       line whose drift drives the crossing into the guard band.
+   * - C4
+     - The replica receiver carries one y-NAND input of dummy load on
+       fbclk, where the interpolator head puts eight on rxclk.
+     - medium
+     - Open. rx' is to carry the head's whole input pair, and the replica
+       driver's trim is to be redone.
+     - Range bench replica mismatch at three CK common modes and make
+       loop-cm at ss, after the fix.
+   * - C5
+     - The characterisation may read the replica before its inputs settle
+       (20 to 25 mV of offset at the fourth CK edge, 5 to 10 ps of t_rx').
+     - medium
+     - Open. The replica is to be read only once settled, or started at
+       its settled level.
+     - Replica delay against a 22-CK static run within 1 ps at every
+       corner, and row model_agreement.
+   * - C6
+     - A divider reset released while rxclk_b is high, or just before it
+       falls, gives an early or runt clk_logic edge.
+     - low
+     - Open. Reset is to hold every stage precharged, or be released only
+       while the clock is low.
+     - div8 bench with the release swept over one clock period at tt, ss
+       and ff.
+   * - C7
+     - A restore inside the guard band was granted lock, an agreeing vote
+       at either end of the code range left lock high, and the top guard
+       was compared on c.
+     - low
+     - Lock after a restore only outside the guard band, an agreeing vote
+       at either end drops lock, and the top limit is compared on c + 1.
+     - Logic-bench restores to 8, 15, 16, 238, 239 and 244, votes held one
+       way at both ends, and the same in tests/test_tracking.py.
+   * - C8
+     - The range and model benches shared runs through a store keyed on a
+       hash of the deck, which a fault's patched run could read, and CI
+       took 238.5 CPU minutes.
+     - medium
+     - No shared runs or store: every bench runs its own decks in its own
+       folder and prints its own CPU seconds, and .ci/run prints wall and
+       CPU time.
+     - The CI run named in the README, with each bench's CPU seconds.
+   * - C9
+     - The regulator's four 2000 by 4 µm NMOS capacitors give about 400 pF,
+       twice the comment and its ripple reasoning.
+     - low
+     - Open. Size and comment are to agree, with the area counted.
+     - vreg bench ripple ratio at 10 MHz at ss, and the area in the
+       datasheet.
+   * - C10
+     - No run limit met both the supply step and a clock change in 256 CK,
+       since at k = 0 a move took four logic cycles.
+     - high
+     - The slew moves c every logic cycle on the pipelined vote, with an
+       overshoot of at most two codes, and loss of lock after 24 slew
+       cycles.
+     - As C2. Loss of lock comes 208 to 248 CK after a clock change, and
+       the longest slew of the supply step counts 20 cycles.
+   * - C11
+     - At k = 7 the first move after a supply step waited for a judged
+       pair, up to 2048 CK.
+     - medium
+     - The slew starts on two agreeing pairs read on every pair.
+     - As C2, at k = 7.
+   * - C12
+     - Four inverted splits counted on every pair trip on detector noise
+       of half a fine step rms about five times a second.
+     - high
+     - Twelve inverted splits in a row drop lock.
+     - Logic-bench noise cases at k = 0, 3 and 7 with no loss of lock, and
+       the computed trip rate of 6.3e-20 a pair at the worst placement of
+       the lock point (figure logic.inverted_trip_per_pair).
+   * - C13
+     - The slow-corner budget did not close: with four codes of margin,
+       code 16 is 225 ps too long at −40 °C and 70 ps at 105 °C, and the
+       cold-vdll and guard-band levers were overvalued.
+     - high
+     - Open, with C1. Two codes of margin at both temperature ends, each
+       lever valued with its cost.
+     - As C1, and line_spare_low at the slow-and-cold crossing.
+   * - C14
+     - CI could not fit 120 CPU minutes once every bench characterised for
+       itself.
+     - medium
+     - The transistor part of each loop run restores one fine step off
+       lock, boots the logic on a clock four times CK, and stops at the end
+       of its window. The interpolator's starving devices are drawn in
+       fewer, wider fingers (246 extracted devices against 484).
+     - .ci/run's printed CPU time and each bench's CPU seconds, in the
+       README.
+   * - —
+     - With the top guard compared on c + 1, a crossing between codes 239
+       and 240 passes the search and then trips loss of lock at once, and
+       auto-relock repeats it.
+     - low
+     - A SAR that ends with c + 1 in the top guard band raises search_fail.
+     - Logic-bench crossing case between 239 and 240, and the same in
+       tests/test_tracking.py.

@@ -5,8 +5,11 @@
 import os
 import re
 import resource
+import signal
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -93,6 +96,13 @@ class Resolution:
 RANGE_RESOLUTION = Resolution(main_step=16.7e-12, static_steps=50, hold=2, pd_steps=7)
 MODEL_RESOLUTION = Resolution(main_step=16.7e-12, static_steps=50, hold=1, pd_steps=6)
 LOOP_RESOLUTION  = Resolution(main_step=8.33e-12, static_steps=50, hold=2, pd_steps=6)
+
+
+def process_cpu_seconds():
+    """User and system time of this process and the runs it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def bench_exit(main, name):
@@ -241,20 +251,35 @@ def run(deck_text, folder, stem, minutes=30):
     return ngspice(deck, folder, stem, minutes)
 
 
+# CPU seconds of the ngspice runs of the step that this thread is timing
+_ledger = threading.local()
+
+
 def ngspice(deck, folder, stem, minutes):
     log = folder / f"{stem}.log"
     with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        # The run is reaped by wait4, which gives its own CPU time even while
+        # other threads of the bench run decks of their own.
+        timer = threading.Timer(minutes * 60, process.kill)
+        timer.start()
         try:
-            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
-                                  stderr=subprocess.STDOUT, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{deck.name}: ngspice ran past {minutes} minutes")
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if hasattr(_ledger, "seconds"):
+        _ledger.seconds += usage.ru_utime + usage.ru_stime
+    if process.returncode == -signal.SIGKILL:
+        raise SimulationError(f"{deck.name}: ngspice ran past {minutes} minutes")
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
            or "simulation(s) aborted" in line.lower()]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"{deck.name}: ngspice failed ({bad[0] if bad else 'exit ' + str(done.returncode)}), see {log}")
+    if process.returncode != 0 or bad:
+        raise SimulationError(f"{deck.name}: ngspice failed ({bad[0] if bad else 'exit ' + str(process.returncode)}), "
+                              f"see {log}")
     return log
 
 
@@ -1549,16 +1574,20 @@ def drift_of(line, base, static):
     return Drift(static.condition, loop, offset, static)
 
 
-def measure_blocks(corner, period, drifts=True, detector=True, timing=False, resolution=LOOP_RESOLUTION):
-    """Measure the blocks of this corner at one CK period; returns a Characterisation."""
+def measure_blocks(corner, period, drifts=True, detector=True, timing=False, resolution=LOOP_RESOLUTION, jobs=1):
+    """Measure the blocks of this corner at one CK period; returns a Characterisation.
+
+    After the reference run, up to jobs decks run at a time.
+    """
     cpu = {}
 
     def timed(name, step, *args, **keywords):
-        began = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = step(*args, **keywords)
-        used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu[name] = used.ru_utime + used.ru_stime - began.ru_utime - began.ru_stime
-        return result
+        _ledger.seconds = 0.0
+        try:
+            return step(*args, **keywords)
+        finally:
+            cpu[name] = _ledger.seconds
+            del _ledger.seconds
 
     here = Condition("corner", corner.temp, corner.vdd)
     reference = timed("reference", static_run, corner, here, period, "reference", resolution.static_steps)
@@ -1577,23 +1606,32 @@ def measure_blocks(corner, period, drifts=True, detector=True, timing=False, res
     first = CK_START + CK_EDGE / 2 + reference.t_rx + reference.t_pi
     zero_line = reference.line - REFERENCE_COARSE * reference.stage
     precharge = precharge_levels(reference.swing, reference.settle, first + zero_line)
-    line = timed("main", main_run, corner, here, period, reference, precharge, period / resolution.main_step,
-                 resolution.hold, state=loaded(here))
-    pd = timed("detector", detector_run, corner, period, resolution.pd_steps) if detector \
-        else Detector(float("nan"), float("nan"))
-    logic = timed("timing", timing_run, corner, period, reference, state=loaded(here)) if timing else None
+    conditions = [here] + (drift_conditions(corner) if drifts else [])
+    for condition in conditions:
+        loaded(condition)
 
-    # Drift runs compare with a static run at the corner of their own step.
-    found = []
-    if drifts:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        line = pool.submit(timed, "main", main_run, corner, here, period, reference, precharge,
+                           period / resolution.main_step, resolution.hold, state=loaded(here))
+        pd = pool.submit(timed, "detector", detector_run, corner, period, resolution.pd_steps) if detector else None
+        logic = pool.submit(timed, "timing", timing_run, corner, period, reference, state=loaded(here)) \
+            if timing else None
+
+        # Drift runs compare with a static run at the corner of their own step.
         static = {}
-        for condition in [here] + drift_conditions(corner):
+        for condition in conditions if drifts else []:
             swing = reference.swing * condition.vdd / corner.vdd
             name = "static" if condition is here else condition.name
-            static[condition.name] = timed(name, static_run, corner, condition, period, name, resolution.static_steps,
-                                           start=reference.start, state=loaded(condition),
-                                           precharge=precharge_levels(swing, reference.settle, first + reference.line))
-        found = [drift_of(line, static[here.name], static[condition.name]) for condition in drift_conditions(corner)]
+            static[condition.name] = pool.submit(
+                timed, name, static_run, corner, condition, period, name, resolution.static_steps,
+                start=reference.start, state=loaded(condition),
+                precharge=precharge_levels(swing, reference.settle, first + reference.line))
+        line = line.result()
+        pd = pd.result() if pd else Detector(float("nan"), float("nan"))
+        logic = logic.result() if logic else None
+        static = {name: future.result() for name, future in static.items()}
+
+    found = [drift_of(line, static[here.name], static[condition.name]) for condition in conditions[1:]]
     return Characterisation(corner.name, period, corner.temp, corner.vdd, regulated, line.vdll, line, reference, pd,
                             tuple(found), cpu, logic, resolution)
 

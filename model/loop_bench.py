@@ -4,7 +4,6 @@
 # ======================================================================
 
 import os
-import resource
 import subprocess
 import sys
 from dataclasses import dataclass, replace
@@ -28,19 +27,27 @@ CHUNK_CYCLES   = 40          # progress report interval
 LOOP_RELTOL    = 3e-3
 
 # Maximum step, steps a CK. At 50 a CK the DQ edges came out 10 ps late at
-# tt against 200 a CK, at either reltol. reltol 1e-3 moved them by 0.05 ps.
-STEPS_PER_CK   = 200
+# tt against 200 a CK, at either reltol, and at 150 a CK 0.8 ps late, for a
+# sixth less CPU time. reltol 1e-3 moved them by 0.05 ps.
+STEPS_PER_CK   = 150
 CK_CM          = 0.6
+
+CHARACTERISATION_JOBS = 3
 
 # Restore offsets in fine steps from the settling run's lock code, at k = 0.
 # The sign differs between corners so that both correction directions run.
-START_STEPS = {"tt": -2, "ss": 2, "ff": -2}
+# One step settles with a single move and a split (lock 56 CK after the
+# restore), where two steps start a slew that overshoots and returns (96 CK).
+START_STEPS = {"tt": -1, "ss": 1, "ff": -1}
 
 # Controller stand-in
-# It clocks the logic with CK through reset release and the two writes, with
-# the divider held in reset, and releases the divider SETTLE_CK later.
+# It clocks the logic four times a CK through reset release and the two
+# writes, with the divider held in reset, and releases the divider
+# SETTLE_CK after the restore. The boot clock stops after BOOT_CK, since
+# each of its edges is a breakpoint that restarts the time step.
 RESET_RELEASE_CK = 2
-BOOT_CK          = 16        # the writes and the restore are done by then (about 11 CK)
+BOOT_PER_CK      = 4
+BOOT_CK          = 6         # the boot clock's length; the restore comes after about 4 CK
 SETTLE_CK        = 8         # CK on the restored code before the divider runs
 CTRL_RESTORE_K0 = 0x09       # enable, restore, k = 0
 
@@ -139,6 +146,10 @@ def transistor_deck(corner, period, start_code, tcq, tstop, cm=CK_CM, start=()):
               f".model in_bridge adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p",
               "ack [ckp_src] [ck_d] ck_bridge",
               f".model ck_bridge adc_bridge in_low={cm:g} in_high={cm:g} rise_delay=1p fall_delay=1p",
+              f"vboot boot_src 0 pulse(0 {vdd:g} 0 10p 10p {period / BOOT_PER_CK / 2 - 10e-12:.6e} "
+              f"{period / BOOT_PER_CK:.6e} {BOOT_PER_CK * BOOT_CK})",
+              "aboot [boot_src] [boot_ck] boot_bridge",
+              f".model boot_bridge adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p",
               "aclk [boot_clk clk_div] clk_d clk_or",
               ".model clk_or d_or rise_delay=1p fall_delay=1p",
               "arstb [div_rstb] [rstb] rstb_bridge",
@@ -147,7 +158,7 @@ def transistor_deck(corner, period, start_code, tcq, tstop, cm=CK_CM, start=()):
     # Controller stand-in and co-simulated logic
     # Each co-simulation needs its own irreversible index. The logic's
     # d_cosim delay stands for its flops' clock-to-output at this corner.
-    lines += [f"aport [clk_d reg_ack ck_d] [boot_clk div_rstb {port_out}] port_model",
+    lines += [f"aport [clk_d reg_ack ck_d boot_ck] [boot_clk div_rstb {port_out}] port_model",
               f".model port_model d_cosim simulation=\"ivlng\" delay=1p irreversible=2 sim_args=[{port_args}]",
               f"actrl [{logic_in}] [{logic_out}] ctrl_model",
               f".model ctrl_model d_cosim simulation=\"{COSIM}\" delay={tcq:.4e} irreversible=1",
@@ -337,11 +348,12 @@ def main():
     process = corner.name.split("_")[0]
     offset = int(round(float(os.environ.get("SIGNOFF_START_STEPS", START_STEPS[process]))))
     period = 1e-6 / fck_mhz
-    began = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # Blocks at this corner
+    # The characterisation lies on the path to the transistor run, the
+    # longest of CI, so its decks run side by side.
     blocks = ch.measure_blocks(corner, period, drifts=False, detector=True, timing=True,
-                               resolution=ch.RANGE_RESOLUTION)
+                               resolution=ch.RANGE_RESOLUTION, jobs=CHARACTERISATION_JOBS)
     params = blocks.params()
     tcq = kit_clock_to_output(corner)
     print(f"bridge_tcq_ps = {tcq * 1e12:.1f}")
@@ -413,8 +425,7 @@ def main():
           " ".join("-" if not np.isfinite(error) else f"{error:.1f}" for error in transistor_errors))
     print("model DQ-CK phase error a CK, ps: " + " ".join(f"{error:.1f}" for error in model_errors))
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_seconds = {used.ru_utime + used.ru_stime - began.ru_utime - began.ru_stime:.0f}")
+    print(f"cpu_seconds = {ch.process_cpu_seconds():.0f}")
     return 0
 
 

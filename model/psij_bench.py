@@ -3,8 +3,6 @@
 # psij_bench.py  forward-path jitter from supply ripple
 # ======================================================================
 
-import resource
-
 import numpy as np
 
 import characterise as ch
@@ -170,8 +168,7 @@ def main():
     print(f"edges = {measured.differences.size}")
     print(f"skew_mean_ps = {measured.mean * 1e12:.2f}")
     print(f"jitter_pp_ps = {np.ptp(measured.differences) * 1e12:.2f}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_seconds = {used.ru_utime + used.ru_stime:.0f}")
+    print(f"cpu_seconds = {ch.process_cpu_seconds():.0f}")
     return 0
 
 

@@ -70,7 +70,7 @@ def range_figures(result):
     if result.regulated:
         figures["vdll_load_ua"] = result.reference.load * 1e6
     figures.update({f"cpu_seconds_{name}": seconds for name, seconds in result.cpu_seconds.items()})
-    figures["cpu_seconds"] = sum(result.cpu_seconds.values())
+    figures["cpu_seconds"] = ch.process_cpu_seconds()
     return figures
 
 

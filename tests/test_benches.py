@@ -729,3 +729,39 @@ def test_fine_figures_skip_unmeasured_falling_codes():
     assert figures["fine_steps_fall"] == 32 * 4
     with pytest.raises(MeasureError):
         rb.fine_figures(np.full(256, np.nan), "fall")
+
+
+# ----------------------------------------------------------------------
+# ngspice runs and their CPU time
+# ----------------------------------------------------------------------
+
+RC_DECK = """* rc
+v1 a 0 pulse(0 1 0 1n 1n 5n 10n)
+r1 a b 1k
+c1 b 0 1p
+.control
+tran {step} {stop}
+.endc
+.end
+"""
+
+
+def test_ngspice_run_counts_its_own_cpu_time(tmp_path):
+    ch._ledger.seconds = 0.0
+    try:
+        log = ch.run(RC_DECK.format(step="0.2n", stop="40u"), tmp_path, "rc")
+        spent = ch._ledger.seconds
+    finally:
+        del ch._ledger.seconds
+    assert log.is_file() and "rc" in log.read_text()
+    assert 0.05 < spent < 30
+
+
+def test_ngspice_past_its_time_limit_fails(tmp_path):
+    with pytest.raises(ch.SimulationError, match="ran past"):
+        ch.run(RC_DECK.format(step="0.1p", stop="100u"), tmp_path, "slow", minutes=0.01)
+
+
+def test_ngspice_error_fails(tmp_path):
+    with pytest.raises(ch.SimulationError, match="ngspice failed"):
+        ch.run("* broken\nx1 a b nosuchcell\n.control\ntran 1n 10n\n.endc\n.end\n", tmp_path, "broken")

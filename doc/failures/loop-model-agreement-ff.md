@@ -11,3 +11,5 @@ The same happened at tt on the schematic with the third fine-0 sizes, before the
 ## Fix
 
 Not fixed, and no attempt has been made yet. Where the 1.6 ps between the model and the transistor deck comes from has not been traced. The row stays in the pending list with these figures.
+
+After the interpolator's starving devices were redrawn in fewer, wider fingers, the settling run at ff found code 77, and the transistor loop restored at 76 settled on 77/78 as the model did (0 %). The same error then showed at tt and ss instead (see the failure note on the redraw).
