@@ -11,3 +11,5 @@ The 80 CK before the restore carried the register writes, which wait on the divi
 With the restore applied 12 CK after the start and the divider released 8 CK later, the loop benches of this change (runs loop_tt_1p20V_27C, loop_ss_1p14V_105C and loop_ff_1p26V_m40C, schematic) took 1842, 1764 and 1933 CPU s at tt, ss and ff, a third less than before. Their figures moved by less than 3 ps (static skew 16.03, 13.05 and 13.46 ps, against 14.58, 10.42 and 13.23 ps), and the code sequences, the settling time and the model's agreement are unchanged. The remaining cost is the 120 CK from the restore through the two moves, the first split vote and the 32 CK window, at about 13 CPU s a CK, and three such runs stay well over the CPU that CI aims at.
 
 In the CI run of commit 2255b1d the three loop benches took 1972, 2022 and 2109 CPU s with the same figures, and CI as a whole took 2735 s on 8 cores and 172.2 CPU min. The case stays open until a run fits the 30 minutes and the CPU that CI aims at.
+
+The transistor part now restores one fine step off the settling run's code, where the slewing tracker settles with a single move and a split (lock 56 CK after the restore, against 96 CK from two steps, whose slew overshoots and returns). The register port stand-in boots the logic on a clock four times CK that stops after 6 CK, since each of its edges is a breakpoint that restarts the time step (with the clock left running the tt run took 27,180 time points for 95 CK, 286 a CK). The deck runs at 150 steps a CK, the characterisation's main, detector and timing decks run side by side, and the interpolator's extracted netlist has 246 devices instead of 484. In the CI run of commit bf64c43 the loop benches took 1536, 806 and 1257 CPU s at tt, ss and ff, and CI as a whole 1635 s on 8 cores and 135.8 CPU min. The ss run is short because its restore met a split at once (see the failure note on the redraw), and the tt run longer because it slewed past the model's code.

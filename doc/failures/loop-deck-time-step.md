@@ -12,3 +12,5 @@ The same deck was cut at 200 ns, about four logic cycles after the restore, and 
 | 8.3 ps | 1e-3 | −26.6 ps | −7.2 ps | +9.4 ps | 1785 s |
 
 The maximum step sets the error and reltol does not, once the step is 8.3 ps. The transistor deck now runs at 200 steps a CK with reltol 3e-3, which costs about 40 % more CPU time in its transistor part, and it then agrees with the model within 1.3 ps at all three codes.
+
+To fit CI's budget the deck now runs at 150 steps a CK (11.1 ps at 600 MHz). At tt, restored to code 42 on the redrawn interpolator, the same codes read 0.8 to 1.0 ps later than at 200 steps a CK (code 43 at −3.3 against −4.1 ps, code 44 at +15.0 against +14.2 ps, static skew 23.04 against 22.21 ps), with the same code sequence, and the transient took 1498 against 1779 CPU s (runs loop150_tt and loop3_tt_1p20V_27C).
