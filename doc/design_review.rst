@@ -215,9 +215,9 @@ listed in ``signoff/pending``.
      - The split run's transistor part started in lock, so nothing settled
        on transistors and model_agreement was unmeasured at ss and ff.
      - high
-     - The transistor part starts from a restore two fine steps off the
-       settling run's code at k = 0 at every corner, and the model starts
-       from the same code.
+     - The transistor part starts from a restore one fine step off the
+       settling run's code at k = 0 at every corner (two before the
+       slewing tracker), and the model starts from the same code.
      - Loop bench at tt, ss and ff: code sequence, phase errors CK by CK from
        both, settle_error_pct. Rows lock_corners, static_skew and
        model_agreement.
@@ -258,8 +258,9 @@ listed in ``signoff/pending``.
        a maximum step of a few ps around them or 200 steps a cycle, and says
        which in the deck or its output.
      - Range bench fine steps agree between 400 and 600 MHz within 1 ps at
-       every corner. The transistor loop deck runs at 200 steps a CK, since
-       at 50 a CK it read DQ 10 ps late at tt.
+       every corner. The transistor loop deck runs at 150 steps a CK, since
+       at 50 a CK it read DQ 10 ps late at tt and at 150 0.8 ps late
+       against 200.
    * - B7
      - DQ's duty was 52.4 % in the locked tt loop with no mismatch.
      - high
