@@ -220,7 +220,7 @@ def main():
         print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
     for name, seconds in cpu.items():
         print(f"cpu_seconds_{name} = {seconds:.1f}")
-    print(f"cpu_seconds = {sum(cpu.values()):.0f}")
+    print(f"cpu_seconds = {characterise.process_cpu_seconds():.0f}")
     return 0
 
 
