@@ -14,7 +14,7 @@ Every analog block is a SPICE subcircuit in `cells/`, on kit transistors and pas
 
 ## 1. Results
 
-The figures below come from the CI run of `signoff run signoff/dll.toml` on commit bf64c43, at the corners tt (1.2 V, 27 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C), unless a row names another run. "Pi extracted" means the transistor netlists of `cells/` with estimated wire loads and the interpolator's netlist extracted from its layout (capacitance only), which every analog bench of `signoff/dll.toml` simulates. "Model" means the phase-domain loop model with parameters measured on the pi-extracted transistors at the same corner and frequency, "behavioural" the logic on the model's plant, and "routed" the control logic after the OpenROAD flow. Rows that miss or were not measured are listed in `signoff/pending` with their reasons, and bold figures miss their limit.
+The figures below come from the CI run of `signoff run signoff/dll.toml` on commit 969af66, at the corners tt (1.2 V, 27 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C), unless a row names another run. "Pi extracted" means the transistor netlists of `cells/` with estimated wire loads and the interpolator's netlist extracted from its layout (capacitance only), which every analog bench of `signoff/dll.toml` simulates. "Model" means the phase-domain loop model with parameters measured on the pi-extracted transistors at the same corner and frequency, "behavioural" the logic on the model's plant, and "routed" the control logic after the OpenROAD flow. Rows that miss or were not measured are listed in `signoff/pending` with their reasons, and bold figures miss their limit.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -175,18 +175,18 @@ The core is sparse because detailed routing spent most of its time reaching Meta
 
 ### 1.8 CPU time
 
-Every bench prints its own CPU seconds (user and system, with the runs it starts), and `.ci/run` prints the wall and CPU time of the whole run. The CI run of commit bf64c43 took 1635 s on 8 cores and 135.8 CPU minutes, within the 30 minutes and 150 CPU minutes budgeted and over the 120 aimed at. The next table gives each bench's share.
+Every bench prints its own CPU seconds (user and system, with the runs it starts), and `.ci/run` prints the wall and CPU time of the whole run. The CI run of commit 969af66 took 1639 s on 8 cores and 130.9 CPU minutes, within the 30 minutes and 150 CPU minutes budgeted and over the 120 aimed at. The typical loop run is the longest of CI and sets its wall time, so `.ci/run` gives the tests and the interpolator's sign-off a core each and the DLL's sign-off the rest. Run with every core shared among them, the same tree took 1855 s and 142.6 CPU minutes (commit d01f325), and its tt loop 1751 CPU s. The next table gives each bench's share in the run of 969af66.
 
 | Bench | Runs | CPU seconds |
 |---|---|---|
-| loop | tt, ss, ff at 600 MHz | 1536, 806, 1257 |
-| model | three corners at 400 and 600 MHz | 208 / 204, 209 / 213, 185 / 176 |
-| range | three corners at 400 and 600 MHz | 135 / 110, 154 / 126, 163 / 139 |
-| line_code | three corners at 400 and 600 MHz | 143 / 122, 257 / 222, 174 / 114 |
-| psij | ss, 600 MHz | 479 |
+| loop | tt, ss, ff at 600 MHz | 1549, 742, 1317 |
+| model | three corners at 400 and 600 MHz | 195 / 191, 204 / 191, 189 / 185 |
+| range | three corners at 400 and 600 MHz | 116 / 85, 126 / 105, 134 / 117 |
+| line_code | three corners at 400 and 600 MHz | 154 / 127, 278 / 235, 158 / 132 |
+| psij | ss, 600 MHz | 460 |
 | flow | once | 334 |
-| logic | once, and again under its fault | 5 |
-| pi, in `signoff/pi.toml` | tt, ss, ff at 600 MHz, and again under its fault | 85, 89, 79 |
+| logic | once, and again under its fault | 6 |
+| pi, in `signoff/pi.toml` | tt, ss, ff at 600 MHz, and again under its fault | 65, 67, 56 |
 
 The circuit fault circuit_stage_input would run the model bench at every corner and frequency again, about 1,200 CPU s, while it can catch nothing (see `signoff/pending`), so it is planted only at a release.
 
@@ -206,7 +206,7 @@ Each does its own set-up on a fresh machine. `make setup`, which every bench tar
 
 The project needs the `signoff` command, which is installed on the design machines. `signoff run signoff/dll.toml` runs every bench at the three corners and holds each figure to the specification's limits, copied unchanged into `signoff/dll.limits.toml`. `signoff run signoff/pi.toml` checks the drawn interpolator (DRC, LVS, extraction, the row fine_step_dnl at three corners on its extracted netlist, and its layout fault) against `signoff/pi.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason. CI (`.ci/run`) installs what it uses, builds `make loop`'s prerequisites from a clean tree, runs the tests and both sign-offs, prints that list and its own wall and CPU time.
 
-The CI run of commit bf64c43, in a clean clone with an empty HOME, exited 0 with SIGNOFF OPEN for `signoff/dll.toml` and SIGNOFF PASS for `signoff/pi.toml`, after 1635 s on 8 cores and 135.8 CPU minutes (user and system). A 2-core machine was not measured. The planted faults judged in it are logic_inverted_polarity (caught by logic_bench) and pi_layout_probe_route (caught by fine_step_dnl at every corner). The circuit fault circuit_stage_input is planted only with `--release`, as `signoff/pending` says.
+The CI run of commit 969af66, in a clean clone with an empty HOME, exited 0 with SIGNOFF OPEN for `signoff/dll.toml` and SIGNOFF PASS for `signoff/pi.toml`, after 1639 s on 8 cores and 130.9 CPU minutes (user and system). Its row figures equal those of the run of commit bf64c43. A 2-core machine was not measured. The planted faults judged in it are logic_inverted_polarity (caught by logic_bench) and pi_layout_probe_route (caught by fine_step_dnl at every corner). The circuit fault circuit_stage_input is planted only with `--release`, as `signoff/pending` says.
 
 ## 4. Layout of the tree
 

@@ -13,3 +13,5 @@ With the restore applied 12 CK after the start and the divider released 8 CK lat
 In the CI run of commit 2255b1d the three loop benches took 1972, 2022 and 2109 CPU s with the same figures, and CI as a whole took 2735 s on 8 cores and 172.2 CPU min. The case stays open until a run fits the 30 minutes and the CPU that CI aims at.
 
 The transistor part now restores one fine step off the settling run's code, where the slewing tracker settles with a single move and a split (lock 56 CK after the restore, against 96 CK from two steps, whose slew overshoots and returns). The register port stand-in boots the logic on a clock four times CK that stops after 6 CK, since each of its edges is a breakpoint that restarts the time step (with the clock left running the tt run took 27,180 time points for 95 CK, 286 a CK). The deck runs at 150 steps a CK, the characterisation's main, detector and timing decks run side by side, and the interpolator's extracted netlist has 246 devices instead of 484. In the CI run of commit bf64c43 the loop benches took 1536, 806 and 1257 CPU s at tt, ss and ff, and CI as a whole 1635 s on 8 cores and 135.8 CPU min. The ss run is short because its restore met a split at once (see the failure note on the redraw), and the tt run longer because it slewed past the model's code.
+
+The next CI run of the same tree (commit d01f325) took 1855 s and 142.6 CPU min, with the tt loop run at 1751 CPU s and the same figures, because the tests and the interpolator's sign-off ran beside a DLL sign-off that used every core, and the oversubscribed cores slowed the tt run that sets CI's wall time. .ci/run now gives the tests and the interpolator's sign-off a core each and the DLL's sign-off the rest (at least two), and the run of commit 969af66 took 1639 s and 130.9 CPU min.
