@@ -13,8 +13,10 @@ FINE_STEPS        = 8
 CODES             = STAGES * FINE_STEPS
 SEGMENT           = 16
 BOUNDS            = CODES // SEGMENT
-GUARD_LOW         = 16
+GUARD_LOW         = 8
 GUARD_HIGH        = CODES - 16
+LOCK_LOW          = GUARD_LOW + 2
+LOCK_HIGH         = GUARD_HIGH - 3
 C_MAX             = CODES - 2
 CK_PER_LOGIC      = 8
 
@@ -128,9 +130,10 @@ class Controller:
             index = len(self.readings)
             self.readings.append(vote)
             if index >= 1 and self.readings[index - 1] == 0 and vote == 1:
-                # Crossings between bounds 0 and 16 or above bound 240
-                # are refused as end of line.
-                if index == 1 or index == BOUNDS:
+                # A crossing above bound 240 is refused as end of line. The
+                # SAR refuses the ends of the first and the top segments
+                # that lie outside the lock range.
+                if index == BOUNDS:
                     self._fail()
                 else:
                     self._start_sar(SEGMENT * (index - 1))
@@ -174,9 +177,9 @@ class Controller:
             self.timer = DECISION_CYCLES
             return
 
-        # A lock whose c + 1 lies in the top guard band would trip loss of
-        # lock on its first pair, so the search fails instead.
-        if self.result + 1 >= GUARD_HIGH:
+        # Lock is taken two codes clear of either guard band, so that a
+        # noisy pair at the lock point cannot carry c into the band.
+        if not self._in_lock_range(self.result):
             self._fail()
             return
         self.lock_code = self.result
@@ -211,6 +214,10 @@ class Controller:
 
     def _in_guard_band(self):
         return self.center < GUARD_LOW or self.center + 1 >= GUARD_HIGH
+
+    @staticmethod
+    def _in_lock_range(code):
+        return LOCK_LOW <= code and code + 1 <= LOCK_HIGH
 
     def _at_end(self, up):
         return self.center == (C_MAX if up else 0)
@@ -249,9 +256,14 @@ class Controller:
         elif vote:
             self.agree = False
             self.inverted = 0
-            if self.lock_pending and not self._in_guard_band():
-                self.lock_pending = False
-                self._assert_lock()
+            # A restore whose lock point lies outside the lock range would
+            # wait there for good, so it is flagged.
+            if self.lock_pending:
+                if self._in_lock_range(self.center):
+                    self.lock_pending = False
+                    self._assert_lock()
+                else:
+                    self._lose_lock()
         else:
             # c late and c + 1 early is a half-period point. No move is
             # safe there, and a restore that has not locked is flagged too.
@@ -271,7 +283,7 @@ class Controller:
             self._lose_lock()
 
     def _end_of_range(self):
-        if self.lock:
+        if self.lock or self.lock_pending:
             self._lose_lock()
 
     # ------------------------------------------------------------------

@@ -10,8 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from controller import (BOUNDS, C_MAX, CK_PER_LOGIC, CODES, DECISION_CYCLES, FINE_STEPS, GUARD_HIGH, GUARD_LOW,
-                        RESET_SYNC_CYCLES, STAGES, STARTUP_CYCLES, Controller)
+from controller import (BOUNDS, C_MAX, CK_PER_LOGIC, CODES, DECISION_CYCLES, FINE_STEPS, RESET_SYNC_CYCLES,
+                        STAGES, STARTUP_CYCLES, Controller)
+
+# A lock closer than this many mean coarse steps to either end of the line
+# counts as end of line, as the range rows require of the period.
+LINE_SPARE_STEPS = 2
 
 
 class ModelError(RuntimeError):
@@ -178,6 +182,14 @@ class Params:
         table = self.loop_delay_table(temp_c, vdd_v)
         return (table[CODES - FINE_STEPS] - table[0]) / (STAGES - 1)
 
+    def line_spare_steps(self, temp_c=None, vdd_v=None):
+        """(low, high) mean coarse steps from code 0's loop delay up to the period and from it to code 255's."""
+        table = self.loop_delay_table(temp_c, vdd_v)
+        coarse = self.coarse_step_ps(temp_c, vdd_v)
+        if coarse <= 0:
+            raise ModelError("the line has no mean coarse step to count the spare in")
+        return (self.period_ps - table[0]) / coarse, (table[-1] - self.period_ps) / coarse
+
     def delay_stepper(self, temp_start_c, temp_step_c, vdd_v=None):
         """A function of (cycle, code) giving (loop delay, forward delay), for long runs."""
         line = self._line
@@ -309,10 +321,19 @@ class SettleResult:
 
 
 def classify_lock(params, lock_code, temp_c=None):
-    """(harmonic, end_of_line) for a lock code c."""
-    delay = params.loop_delay_table(temp_c)[lock_code]
-    harmonic = bool(abs(delay - params.period_ps) > params.coarse_step_ps(temp_c))
-    end_of_line = lock_code < GUARD_LOW or lock_code >= GUARD_HIGH
+    """(harmonic, end_of_line) for a lock code c.
+
+    End of line is judged by delay, not by the logic's guard bands: c lies
+    less than LINE_SPARE_STEPS mean coarse steps above code 0, or c + 1
+    as far below code 255.
+    """
+    table = params.loop_delay_table(temp_c)
+    coarse = params.coarse_step_ps(temp_c)
+    delay = table[lock_code]
+    upper = table[min(lock_code + 1, CODES - 1)]
+    harmonic = bool(abs(delay - params.period_ps) > coarse)
+    spare = LINE_SPARE_STEPS * coarse
+    end_of_line = bool(delay - table[0] < spare or table[-1] - upper < spare)
     return harmonic, end_of_line
 
 

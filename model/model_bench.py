@@ -60,16 +60,31 @@ def bench_figures(params):
 # ----------------------------------------------------------------------
 
 def reset_figures(params):
-    """Lock code and CK cycles to lock from reset at each temperature, or search_fail."""
+    """Lock code and CK cycles to lock from reset at each temperature, or search_fail.
+
+    The line's spare in mean coarse steps at each end, and whether the lock
+    lies within two of them, go with each temperature.
+    """
     figures = {}
     for temp in RESET_TEMPS_C:
         name = f"reset_{temp_name(temp)}"
         result = lock_from_reset(params, temp_c=temp)
         crossing = params.crossing_code(temp_c=temp)
+        if params.coarse_step_ps(temp_c=temp) > 0:
+            spare_low, spare_high = params.line_spare_steps(temp_c=temp)
+            figures[f"{name}_spare_low_steps"] = float(spare_low)
+            figures[f"{name}_spare_high_steps"] = float(spare_high)
+        else:
+            print(f"model_bench: the line has no coarse step at {temp:g} C, so no spare", file=sys.stderr)
         figures[f"{name}_search_fail"] = int(result.search_fail)
         if result.locked:
             figures[f"{name}_lock_code"] = result.lock_code
             figures[f"{name}_lock_cycles"] = result.lock_ck_cycles
+            figures[f"{name}_end_of_line"] = int(result.end_of_line)
+            if result.end_of_line:
+                print(f"model_bench: lock from reset at {temp:g} C on code {result.lock_code} lies within "
+                      f"two coarse steps of the end of the line (spare {spare_low:.2f} / {spare_high:.2f})",
+                      file=sys.stderr)
         else:
             print(f"model_bench: no lock from reset at {temp:g} C "
                   f"({'search_fail' if result.search_fail else 'time-out'}), crossing at code {crossing}",

@@ -57,8 +57,10 @@ module dll_ctrl (
   localparam logic [2:0] WAIT_LAST     = 3'd7;    // 8 logic cycles
   localparam logic [4:0] SCAN_TOP      = 5'd15;   // bounds 0, 16, ..., 240, then 255
   localparam logic [4:0] SCAN_LAST     = 5'd16;
-  localparam logic [7:0] GUARD_LOW     = 8'd16;   // two coarse steps
+  localparam logic [7:0] GUARD_LOW     = 8'd8;    // one coarse step
   localparam logic [7:0] GUARD_HIGH    = 8'd240;
+  localparam logic [7:0] LOCK_LOW      = 8'd10;   // GUARD_LOW + 2
+  localparam logic [7:0] LOCK_HIGH     = 8'd237;  // GUARD_HIGH - 3, highest c + 1 at lock
   localparam logic [7:0] C_MAX         = 8'd254;  // c + 1 must fit in 8 bits
   localparam logic [4:0] SLEW_LIMIT    = 5'd24;
   localparam logic [3:0] INVERTED_LAST = 4'd11;   // twelve inverted splits
@@ -213,6 +215,10 @@ module dll_ctrl (
     return center < GUARD_LOW || center >= GUARD_HIGH - 8'd1;
   endfunction
 
+  function automatic logic in_lock_range(input logic [7:0] center);
+    return center >= LOCK_LOW && center < LOCK_HIGH;
+  endfunction
+
   always_ff @(posedge clk_logic or negedge rst_sync) begin : sequencer
     logic drop;
     drop = 1'b0;
@@ -300,13 +306,14 @@ module dll_ctrl (
           ST_SCAN: begin
             step <= step + 5'd1;
             // The top bound is the last code, so a crossing between 224
-            // and 240 is still found. The SAR refuses the top of that segment.
+            // and 240 is still found. The SAR refuses the ends of that
+            // segment and of the first that lie outside the lock range.
             if (step < SCAN_TOP) code <= {step[3:0] + 4'd1, 4'b0000};
             else if (step == SCAN_TOP) code <= 8'd255;
             if (step != 5'd0) begin
               prev_late <= pd_sync;
               if (pd_sync && !prev_late) begin
-                if (bound_index == 5'd1 || bound_index == SCAN_LAST) begin
+                if (bound_index == SCAN_LAST) begin
                   state    <= ST_STOP;
                   fail_q   <= 1'b1;
                 end else begin
@@ -328,9 +335,9 @@ module dll_ctrl (
             settle <= !settle;
             if (!settle) begin
               if (step == 5'd0) begin
-                // A lock with c + 1 in the top guard band would trip loss
-                // of lock on its first pair, so the search fails instead.
-                if (sar_result >= GUARD_HIGH - 8'd1) begin
+                // Lock is taken two codes clear of either guard band, so
+                // that a noisy pair at the lock point cannot carry c into it.
+                if (!in_lock_range(sar_result)) begin
                   state  <= ST_STOP;
                   fail_q <= 1'b1;
                 end else begin
@@ -371,7 +378,7 @@ module dll_ctrl (
                 code    <= c;
                 phase   <= 1'b0;
                 stale   <= 1'b1;
-                drop     = at_end && pd_sync != slew_up && lock_q;
+                drop     = at_end && pd_sync != slew_up && (lock_q || lock_pending);
               end else begin
                 c <= c_next;
                 if (slew_up) code <= (c >= 8'd253) ? 8'd255 : c + 8'd3;
@@ -398,7 +405,7 @@ module dll_ctrl (
                     inverted <= 4'd0;
                     if (at_end) begin
                       agree <= 1'b0;
-                      drop   = lock_q;
+                      drop   = lock_q || lock_pending;
                     end else if (agree && agree_up == vote_up) begin
                       // Second agreeing pair in a row: the pair has judged
                       // c and c + 1, so c steps at once and the probe starts
@@ -422,11 +429,15 @@ module dll_ctrl (
                       end
                     end
                   end else if (split_lock) begin
+                    // A restore whose lock point lies outside the lock range
+                    // would wait there for good, so it is flagged.
                     agree    <= 1'b0;
                     inverted <= 4'd0;
-                    if (lock_pending && !in_guard(c)) begin
+                    if (lock_pending && in_lock_range(c)) begin
                       lock_q       <= 1'b1;
                       lock_pending <= 1'b0;
+                    end else if (lock_pending) begin
+                      drop = 1'b1;
                     end
                   end else if (split_inverted) begin
                     // No move is safe here, since down from 0.5 T runs to the

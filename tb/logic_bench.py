@@ -36,6 +36,8 @@ RELOCK_LIMIT_CK = 512
 SKEW_LIMIT_PS   = 40.0
 SKEW_SETTLE_CK  = 512
 SKEW_WINDOW     = 96          # logic cycles judged after each ramp
+RAMP_CYCLES     = 4096        # temperature ramp of the slow line
+NOISY_CYCLES    = 20000       # search and tracking under noise near the lock floor
 TRIP_LIMIT      = 1e-12       # inverted-split trips a pair under noise
 
 # A -60 mV step in 200 ns at tt moves the loop delay by 185 ps at 600 MHz,
@@ -80,6 +82,7 @@ class Case:
         self.name = name
         self.plants = list(plants)
         self.lines = []
+        self.status_choices = []
 
     def add(self, word, a=0, b=0, c=0, d=0):
         self.lines.append(f"{word} {int(a)} {int(b)} {int(c)} {int(d)}")
@@ -148,6 +151,11 @@ class Case:
     def flips(self, code, least):
         return self.add("flips", code, least)
 
+    def status_in(self, *values):
+        """STATUS must read one of values, judged by the bench from the read's note."""
+        self.status_choices.append(values)
+        return self.range(STATUS, 0, 0xFF)
+
 
 def checked_lock_code(plant):
     code = lock_code(plant)
@@ -175,23 +183,30 @@ def locked_start(case, plant, update_k, flags=()):
 # ======================================================================
 
 def lock_from_reset_cases():
-    for corner in ("tt", "ss", "ff"):
-        for fck in (400, 600):
-            plant = corner_plant(corner, fck)
-            code = checked_lock_code(plant)
-            case = Case(f"lock_{corner}_{fck}", plant).reset()
-            case.lock(LOCK_LIMIT_CK, model_lock_ck(plant), 0)
-            case.read(STATUS, status(TRACK, LOCK)).range(LOCKCODE, code - 1, code + 1)
-            case.hold(64).read(CTRL, CTRL_RESET)
-            yield case
+    for corner, fck in (("tt", 400), ("tt", 600), ("ss", 400), ("ss", 600), ("ff", 400), ("ff", 600),
+                        ("ss_cold", 600)):
+        plant = corner_plant(corner, fck)
+        code = checked_lock_code(plant)
+        case = Case(f"lock_{corner}_{fck}", plant).reset()
+        case.lock(LOCK_LIMIT_CK, model_lock_ck(plant), 0)
+        case.read(STATUS, status(TRACK, LOCK)).range(LOCKCODE, code - 1, code + 1)
+        case.hold(64).read(CTRL, CTRL_RESET)
+        yield case
 
 
 def crossing_cases():
-    for code, corner, fck in ((27, "ss", 600), (224, "ff", 400), (235, "ff", 400)):
+    # The lock range runs from c = 10 to c + 1 = 237. Codes 10 to 15 lie in
+    # the first scan segment, above the long step from code 7 to 8 on the
+    # cold line.
+    for name, code, corner, fck in (("crossing_27", 27, "ss", 600), ("crossing_224", 224, "ff", 400),
+                                    ("crossing_235", 235, "ff", 400), ("crossing_236", 236, "ff", 400),
+                                    ("crossing_10", 10, "ss", 600), ("crossing_12", 12, "ss", 600),
+                                    ("crossing_15", 15, "ss", 600), ("crossing_cold_10", 10, "ss_cold", 600),
+                                    ("crossing_cold_13", 13, "ss_cold", 600)):
         plant = crossing_plant(code, corner, fck)
         if checked_lock_code(plant) != code:
             raise PlantError(f"crossing plant for code {code} crosses elsewhere")
-        case = Case(f"crossing_{code}", plant).reset()
+        case = Case(name, plant).reset()
         case.lock(LOCK_LIMIT_CK, model_lock_ck(plant), 0)
         case.range(LOCKCODE, code - 1, code + 1).hold(32)
         yield case
@@ -201,22 +216,28 @@ def failed_search_cases():
     short_line = line_plant(400, 400.0, 60.0, 1.0, 27.0, 1.20)
     if lock_code(short_line) is not None:
         raise PlantError("the short line has a one-period point")
-    first_segment = crossing_plant(8, "ss", 600)
-    for name, plant in (("no_crossing", short_line), ("first_segment", first_segment)):
+    # Crossings in the first segment below the lock range, first_segment_cold_7
+    # on the long step from code 7 to 8
+    below = [(name, crossing_plant(code, corner, 600)) for name, code, corner
+             in (("first_segment", 5, "ss"), ("first_segment_0", 0, "ss"), ("first_segment_7", 7, "ss"),
+                 ("first_segment_cold_7", 7, "ss_cold"), ("crossing_8", 8, "ss"), ("crossing_9", 9, "ss"),
+                 ("crossing_cold_8", 8, "ss_cold"), ("crossing_cold_9", 9, "ss_cold"))]
+    for name, plant in [("no_crossing", short_line)] + below:
         case = Case(name, plant).reset()
         case.levels(64, 0, 0).read(STATUS, status(STOP, SEARCH_FAIL))
         case.write(CLEAR, 0).read(STATUS, status(STOP))
         case.levels(32, 0, 0).read(STATUS, status(STOP))
         yield case
 
-    # A crossing between 239 and 240 is found by the scan, and its lock
-    # would have c + 1 in the top guard band
-    top = crossing_plant(239, "ff", 400)
-    if checked_lock_code(top) != 239:
-        raise PlantError("the top crossing plant crosses elsewhere")
-    case = Case("crossing_239", top).reset()
-    case.levels(64, 0, 0).read(STATUS, status(STOP, SEARCH_FAIL)).levels(32, 0, 0)
-    yield case
+    # Crossings from 237 up are found by the scan, and their c + 1 lies
+    # above the lock range
+    for code in (237, 238, 239):
+        top = crossing_plant(code, "ff", 400)
+        if checked_lock_code(top) != code:
+            raise PlantError(f"the top crossing plant for code {code} crosses elsewhere")
+        case = Case(f"crossing_{code}", top).reset()
+        case.levels(64, 0, 0).read(STATUS, status(STOP, SEARCH_FAIL)).levels(32, 0, 0)
+        yield case
 
 
 def reset_access_cases():
@@ -256,29 +277,67 @@ def settling_cases():
 
 
 def restore_guard_cases():
-    # A split vote inside the guard band never asserts lock. The band ends
-    # at c = 16 below and at c + 1 = 240 above.
-    for code, corner, fck, locks in ((8, "tt", 600, False), (15, "tt", 600, False), (16, "tt", 600, True),
-                                     (238, "ff", 400, True), (239, "ff", 400, False),
-                                     (244, "ff", 400, False)):
+    # A restore locks at its first lock split with c from 10 to 236, and a
+    # lock split outside that range raises loss of lock instead.
+    for name, code, corner, fck, locks in (("restore_0", 0, "tt", 600, False), ("restore_7", 7, "tt", 600, False),
+                                           ("restore_8", 8, "tt", 600, False), ("restore_9", 9, "tt", 600, False),
+                                           ("restore_10", 10, "tt", 600, True), ("restore_15", 15, "tt", 600, True),
+                                           ("restore_16", 16, "tt", 600, True),
+                                           ("restore_cold_7", 7, "ss_cold", 600, False),
+                                           ("restore_cold_8", 8, "ss_cold", 600, False),
+                                           ("restore_cold_10", 10, "ss_cold", 600, True),
+                                           ("restore_236", 236, "ff", 400, True),
+                                           ("restore_237", 237, "ff", 400, False),
+                                           ("restore_238", 238, "ff", 400, False),
+                                           ("restore_239", 239, "ff", 400, False),
+                                           ("restore_244", 244, "ff", 400, False)):
         plant = crossing_plant(code, corner, fck)
         if checked_lock_code(plant) != code:
             raise PlantError(f"crossing plant for code {code} crosses elsewhere")
-        case = Case(f"restore_{code}", plant).reset().run(64).write(CLEAR, 0)
+        case = Case(name, plant).reset().run(64).write(CLEAR, 0)
         case.write(OVERRIDE, code).write(CTRL, ctrl(3, RESTORE)).mark()
         if locks:
             case.lock(LOCK_LIMIT_CK, -1, 0).range(CODE, code, code).read(STATUS, status(TRACK, LOCK))
         else:
-            case.levels(256, 0, 0).range(CODE, code, code).read(STATUS, status(TRACK))
+            case.lol(LOL_LIMIT_CK, 0).range(CODE, code, code).read(STATUS, status(TRACK, LOL))
+            case.levels(64, 0, 1).range(CODE, code, code)
         yield case
 
-    # From inside the guard band the loop slews out and locks at one period
+    # From far below, inside the guard band or not, the loop slews up and
+    # locks at one period
     plant = corner_plant("tt", 600)
     code = checked_lock_code(plant)
-    case = Case("restore_8_outside", plant).reset().lock(LOCK_LIMIT_CK)
-    case.write(OVERRIDE, 8).write(CTRL, ctrl(3, RESTORE)).mark()
-    case.lock(1024, -1, 0).range(CODE, code, code).hold(32)
-    yield case
+    for start in (8, 7):
+        case = Case(f"restore_{start}_outside", plant).reset().lock(LOCK_LIMIT_CK)
+        case.write(OVERRIDE, start).write(CTRL, ctrl(3, RESTORE)).mark()
+        case.lock(1024, -1, 0).range(CODE, code, code).hold(32)
+        yield case
+
+
+def stranded_restore_cases():
+    # Restores that can never reach a lock split: on the ff line at 600 MHz
+    # codes 0 to 39 lie below the 0.5 T point, so c runs down to code 0, and
+    # with the point on the cold line's long step c settles at 7. Both raise
+    # loss of lock, and auto-relock starts a search.
+    fast = corner_plant("ff", 600)
+    gap = crossing_plant(7, "ss_cold", 600)
+    if inverted_codes(fast)[0] <= 10 or checked_lock_code(gap) != 7:
+        raise PlantError("the stranded restore plants do not strand the restore")
+    for name, plant, start, rest in (("restore_ff_10", fast, 10, 0), ("restore_cold_gap_9", gap, 9, 7)):
+        for relock in (False, True):
+            flags = (RESTORE, AUTO_RELOCK) if relock else (RESTORE,)
+            case = Case(name + ("_relock" if relock else ""), plant).reset().run(64).write(CLEAR, 0)
+            case.write(OVERRIDE, start).write(CTRL, ctrl(3, *flags)).mark()
+            case.lol(LOL_LIMIT_CK, 0)
+            if not relock:
+                case.range(CODE, rest, rest).read(STATUS, status(TRACK, LOL)).levels(64, 0, 1)
+            elif plant is fast:
+                code = checked_lock_code(fast)
+                case.relock(RELOCK_LIMIT_CK).range(LOCKCODE, code - 1, code + 1)
+                case.read(STATUS, status(TRACK, LOCK, LOL)).hold(32, 1)
+            else:
+                case.levels(64, 0, 1).read(STATUS, status(STOP, LOL, SEARCH_FAIL))
+            yield case
 
 
 def half_period_cases():
@@ -399,11 +458,17 @@ def supply_step_cases():
         for update_k in (0, 3, 7):
             yield supply_step_case(fck, update_k)
 
+    # The step is specified at tt. At ss and 600 MHz it moves c from 21 to
+    # 13, which stays clear of the guard band.
+    for update_k in (0, 3, 7):
+        yield supply_step_case(600, update_k, "ss")
 
-def supply_step_case(fck, update_k):
+
+def supply_step_case(fck, update_k, corner="tt"):
     """The loop delay ramps by the supply step and back, each over 200 ns."""
-    plant = corner_plant("tt", fck)
-    case = Case(f"supply_step_{fck}_k{update_k}", plant)
+    plant = corner_plant(corner, fck)
+    name = f"supply_step_{fck}_k{update_k}" if corner == "tt" else f"supply_step_{corner}_{fck}_k{update_k}"
+    case = Case(name, plant)
     lock_tick = locked_start(case, plant, update_k)
     step_fs = round(SUPPLY_STEP_PS * 1000 * plant.period_fs / 1666667)
     cycles = round(SUPPLY_STEP_NS * 1000 / (plant.period_fs / 1000 * CK_PER_LOGIC))
@@ -474,9 +539,10 @@ def slew_limit_cases():
 
 
 def guard_band_cases():
-    # A step of eight fine steps from code 20 down, or from 235 up, crosses
-    # into the guard band
-    for name, corner, fck, start, end in (("guard_band", "tt", 600, 20, 12),
+    # A step from code 20 down to 4, from 12 down across the long step to 5,
+    # or from 235 up to 243 crosses into the guard band
+    for name, corner, fck, start, end in (("guard_band", "tt", 600, 20, 4),
+                                          ("guard_band_cold", "ss_cold", 600, 12, 5),
                                           ("guard_band_top", "ff", 400, 235, 243)):
         plant, drifted = crossing_plant(start, corner, fck), crossing_plant(end, corner, fck)
         for relock in (False, True):
@@ -491,6 +557,26 @@ def guard_band_cases():
             else:
                 case.run(64).range(CODE, end, end).read(STATUS, status(TRACK, LOL)).levels(64, 0, 1)
             yield case
+
+
+def cold_ramp_cases():
+    # The slow line from 105 C, code 17, to -40 C, code 12, and back. The
+    # delay ramps by the same amount at every code, about 130 times as fast
+    # as 20 C/ms, which still asks c for one move in some 800 cycles.
+    cold = corner_plant("ss_cold", 600)
+    hot = crossing_plant(17, "ss_cold", 600)
+    shift_fs = cold.delays_fs[0] - hot.delays_fs[0]
+    hot_code = checked_lock_code(hot)
+    cold_code = lock_code(hot, shift_fs)
+    if cold_code != checked_lock_code(cold):
+        raise PlantError(f"the ramped line crosses at {cold_code}, the cold line elsewhere")
+    for update_k in (3, 7):
+        case = Case(f"ramp_cold_k{update_k}", hot)
+        lock_tick = locked_start(case, hot, update_k)
+        case.at(lock_tick + SETTLE_CYCLES).ramp(shift_fs, RAMP_CYCLES).levels(RAMP_CYCLES + 64, 1, 0)
+        case.range(CODE, cold_code, cold_code).ramp(0, RAMP_CYCLES).levels(RAMP_CYCLES + 64, 1, 0)
+        case.range(CODE, hot_code, hot_code).read(STATUS, status(TRACK, LOCK))
+        yield case
 
 
 def end_of_range_cases():
@@ -511,11 +597,13 @@ def end_of_range_cases():
         case.run(96).range(CODE, end, end).read(STATUS, status(TRACK, LOL)).levels(64, 0, 1)
         yield case
 
-    # The guard band drops lock before either end, so lock is forced there
+    # A restore that reaches either end raises loss of lock once. The guard
+    # band drops lock before either end, so lock is then forced there.
     for name, held, end in (("end_low_forced", held_late, 0), ("end_high_forced", held_early, 254)):
         case = Case(name, held).reset()
         case.levels(64, 0, 0).read(STATUS, status(STOP, SEARCH_FAIL)).write(CLEAR, 0)
-        case.write(OVERRIDE, end).write(CTRL, ctrl(3, RESTORE))
+        case.write(OVERRIDE, end).write(CTRL, ctrl(3, RESTORE)).mark()
+        case.lol(LOL_LIMIT_CK, 0).range(CODE, end, end).read(STATUS, status(TRACK, LOL)).write(CLEAR, 0)
         case.levels(64, 0, 0).range(CODE, end, end).read(STATUS, status(TRACK))
         case.force_lock().mark().lol(4 * CK_PER_LOGIC, 2).range(CODE, end, end).levels(32, 0, 1)
         yield case
@@ -532,6 +620,24 @@ def noise_cases():
         case.flips(code, 100).flips(code + 1, 100)
         case.range(CODE, code - 1, code + 1).read(STATUS, status(TRACK, LOCK))
         yield case
+
+
+def noisy_floor_cases():
+    # The one-period point midway between codes 8 and 9, 9 and 10, or 10 and
+    # 11 on the cold line, noisy from reset with auto-relock. A search there
+    # may end in search_fail or in lock, but lock must not rise and fall
+    # over and over: the run ends stopped without lock, or locked with no
+    # loss of lock at all.
+    for code in (8, 9, 10):
+        plant = crossing_plant(code, "ss_cold", 600)
+        if checked_lock_code(plant) != code:
+            raise PlantError(f"crossing plant for code {code} crosses elsewhere")
+        for update_k in (0, 3):
+            case = Case(f"noisy_crossing_{code}_k{update_k}", plant).reset()
+            case.noise(plant.fine_ps / 2, code).run(4).write(CTRL, ctrl(update_k, AUTO_RELOCK))
+            case.levels(NOISY_CYCLES, 2, 2)
+            case.status_in(status(STOP, SEARCH_FAIL), status(STOP, LOL, SEARCH_FAIL), status(TRACK, LOCK))
+            yield case
 
 
 def register_case():
@@ -560,9 +666,10 @@ def register_case():
 
 def all_cases():
     groups = (lock_from_reset_cases, crossing_cases, failed_search_cases, reset_access_cases,
-              settling_cases, restore_guard_cases, half_period_cases, one_and_half_period_cases,
-              clock_change_cases, supply_step_cases, slew_limit_cases, guard_band_cases,
-              end_of_range_cases, noise_cases, override_cases, register_case)
+              settling_cases, restore_guard_cases, stranded_restore_cases, half_period_cases,
+              one_and_half_period_cases, clock_change_cases, supply_step_cases, slew_limit_cases,
+              guard_band_cases, cold_ramp_cases, end_of_range_cases, noise_cases, noisy_floor_cases,
+              override_cases, register_case)
     return [case for group in groups for case in group()]
 
 
@@ -633,7 +740,19 @@ def run_case(image, out, case):
     (count,), notes, fails = parse_done(case.name, lines)
     if count != len(fails):
         raise BenchError(f"{case.name}: {count} failures counted, {len(fails)} printed")
-    return notes, fails
+    return notes, fails + judge_status(case, notes)
+
+
+def judge_status(case, notes):
+    """Fail lines for STATUS reads of status_in() that gave none of their values."""
+    if not case.status_choices:
+        return []
+    reads = [int(match.group(1)) for note in notes
+             if (match := re.fullmatch(rf"address {STATUS} reads (\d+)", note))]
+    if len(reads) != len(case.status_choices):
+        raise BenchError(f"{case.name}: {len(reads)} STATUS reads for {len(case.status_choices)} judgements")
+    return [f"STATUS reads 0x{value:02x}, expected one of {', '.join(f'0x{choice:02x}' for choice in choices)}"
+            for value, choices in zip(reads, case.status_choices) if value not in choices]
 
 
 def run_reset_test(image, out):

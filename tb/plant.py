@@ -3,6 +3,8 @@
 # ======================================================================
 
 import math
+import random
+import statistics
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,14 +18,18 @@ from dll_model import Params  # noqa: E402
 # Line figures per corner. The ss base delay is the revision B target of
 # replica (0.52 ns) plus interpolator and line entry (0.65 ns), and tt and
 # ff scale it with their coarse step. Detector offsets are the first-cut
-# pd testbench figures.
+# pd testbench figures. ss_cold is the ss line at -40 C as the range bench
+# reads it on transistors, whose step from code 7 to 8 (entry 0 driving
+# the output NAND directly) is about four fine steps long.
 #
-#          base_ps  coarse_ps  pd_offset_ps  temp_c  vdd_v
+#               base_ps  coarse_ps  pd_offset_ps  temp_c  vdd_v
 LINES = {
-    "tt": (  739.0,    120.0,        1.0,     27.0,  1.20),
-    "ss": ( 1170.0,    190.0,        3.6,    105.0,  1.14),
-    "ff": (  462.0,     75.0,       -0.7,    -40.0,  1.26),
+    "tt":      (  739.0,    120.0,        1.0,     27.0,  1.20),
+    "ss":      ( 1170.0,    190.0,        3.6,    105.0,  1.14),
+    "ff":      (  462.0,     75.0,       -0.7,    -40.0,  1.26),
+    "ss_cold": ( 1250.0,    225.0,        3.6,    -40.0,  1.14),
 }
+FIRST_STEPS_PS = {"ss_cold": 103.5}
 
 
 class PlantError(RuntimeError):
@@ -51,56 +57,73 @@ class Plant:
         self.offset_fs = round(params.pd_offset_ps * 1000)
         self.high_fs = round(duty * self.period_fs)
         self.delays_fs = [round(delay * 1000) for delay in params.loop_delay_table()]
-        self.fine_ps = params.coarse_ps[0] / FINE_STEPS
+        if params.coarse_ps:
+            self.fine_ps = params.coarse_ps[0] / FINE_STEPS
+        else:
+            self.fine_ps = statistics.median(after - before for before, after
+                                             in zip(self.delays_fs, self.delays_fs[1:])) / 1000
 
     def read(self, code, shift_fs=0):
         phase = (self.delays_fs[code] + shift_fs - self.offset_fs) % self.period_fs
         return int(phase < self.high_fs)
 
-    def reads(self):
-        return [self.read(code) for code in range(CODES)]
+    def reads(self, shift_fs=0):
+        return [self.read(code, shift_fs) for code in range(CODES)]
 
     def skew_fs(self, code, shift_fs=0):
         """Forward delay minus the period. The plants carry no replica mismatch."""
         return self.delays_fs[code] + shift_fs - self.period_fs
 
 
-def line_params(fck_mhz, base_ps, coarse_ps, pd_offset_ps, temp_c, vdd_v):
+def delay_above_base(position, coarse_ps, first_step_ps=None):
+    """Loop delay at a code, or a fraction of the way to the next, less that of code 0."""
+    fine_ps = coarse_ps / FINE_STEPS
+    if first_step_ps is None or position <= FINE_STEPS - 1:
+        return position * fine_ps
+    if position >= FINE_STEPS:
+        return position * fine_ps + first_step_ps - fine_ps
+    return (FINE_STEPS - 1) * fine_ps + (position - FINE_STEPS + 1) * first_step_ps
+
+
+def line_params(fck_mhz, base_ps, coarse_ps, pd_offset_ps, temp_c, vdd_v, first_step_ps=None):
     """The one place where the bench builds the model's Params."""
-    return Params(period_ps=1e6 / fck_mhz,
-                  d0_ps=base_ps,
+    common = dict(period_ps=1e6 / fck_mhz, offset_ps=0.0, pd_offset_ps=pd_offset_ps, temp_ref_c=temp_c,
+                  vdd_ref_v=vdd_v)
+    if first_step_ps is not None:
+        table = tuple(base_ps + delay_above_base(code, coarse_ps, first_step_ps) for code in range(CODES))
+        return Params(table_ps=table, **common)
+    return Params(d0_ps=base_ps,
                   coarse_ps=(coarse_ps,) * STAGES,
                   fine_fraction=tuple(step / FINE_STEPS for step in range(FINE_STEPS)),
-                  offset_ps=0.0,
-                  pd_offset_ps=pd_offset_ps,
-                  temp_ref_c=temp_c,
-                  vdd_ref_v=vdd_v)
+                  **common)
 
 
-def line_plant(fck_mhz, base_ps, coarse_ps, pd_offset_ps, temp_c, vdd_v, duty=0.5):
-    return Plant(line_params(fck_mhz, base_ps, coarse_ps, pd_offset_ps, temp_c, vdd_v), duty)
+def line_plant(fck_mhz, base_ps, coarse_ps, pd_offset_ps, temp_c, vdd_v, duty=0.5, first_step_ps=None):
+    return Plant(line_params(fck_mhz, base_ps, coarse_ps, pd_offset_ps, temp_c, vdd_v, first_step_ps), duty)
 
 
 def corner_plant(corner, fck_mhz, base_shift_ps=0.0, duty=0.5):
     base_ps, coarse_ps, pd_offset_ps, temp_c, vdd_v = LINES[corner]
-    return line_plant(fck_mhz, base_ps + base_shift_ps, coarse_ps, pd_offset_ps, temp_c, vdd_v, duty)
+    return line_plant(fck_mhz, base_ps + base_shift_ps, coarse_ps, pd_offset_ps, temp_c, vdd_v, duty,
+                      FIRST_STEPS_PS.get(corner))
 
 
 def crossing_plant(code, corner, fck_mhz, base_shift_ps=0.0, duty=0.5, fraction=0.5):
-    """A corner's line with the one-period point a fraction of a fine step above code."""
+    """A corner's line with the one-period point a fraction of the step above code."""
     base_ps, coarse_ps, pd_offset_ps, temp_c, vdd_v = LINES[corner]
-    fine_ps = coarse_ps / FINE_STEPS
-    base_ps = 1e6 / fck_mhz + pd_offset_ps - (code + fraction) * fine_ps
-    return line_plant(fck_mhz, base_ps + base_shift_ps, coarse_ps, pd_offset_ps, temp_c, vdd_v, duty)
+    first_step_ps = FIRST_STEPS_PS.get(corner)
+    base_ps = 1e6 / fck_mhz + pd_offset_ps - delay_above_base(code + fraction, coarse_ps, first_step_ps)
+    return line_plant(fck_mhz, base_ps + base_shift_ps, coarse_ps, pd_offset_ps, temp_c, vdd_v, duty,
+                      first_step_ps)
 
 
 # ======================================================================
 # Detector reads
 # ======================================================================
 
-def lock_code(plant):
+def lock_code(plant, shift_fs=0):
     """Lowest c read early with c + 1 read late, the one-period point."""
-    reads = plant.reads()
+    reads = plant.reads(shift_fs)
     for code in range(CODES - 1):
         if reads[code] == 0 and reads[code + 1] == 1:
             return code
@@ -150,13 +173,18 @@ def ramp_shift(start_fs, stop_fs, elapsed, cycles):
     return start_fs + (step if stop_fs >= start_fs else -step)
 
 
-def run_schedule(plants, cycles, update_k=3, auto_relock=False, events=()):
+def run_schedule(plants, cycles, update_k=3, auto_relock=False, events=(), sigma_fs=0, seed=0):
     """The model's controller from reset release on a schedule of plants and ramps.
 
     Tick t is the logic cycle after the t-th edge from reset release. An
     event at tick t acts on the detector reads of that cycle onwards, as
-    the commands of logic_tb.sv do at its falling clock edge.
+    the commands of logic_tb.sv do at its falling clock edge. With sigma_fs
+    given, every read sees Gaussian delay noise from its own seeded source,
+    not the testbench's.
     """
+    if sigma_fs < 0 or not math.isfinite(sigma_fs):
+        raise PlantError(f"noise must be a finite number of fs, at least 0, got {sigma_fs}")
+    noise = random.Random(seed)
     controller = Controller(update_k=update_k, auto_relock=auto_relock)
     schedule = sorted(events, key=lambda event: event.tick)
     plant = plants[0]
@@ -177,7 +205,8 @@ def run_schedule(plants, cycles, update_k=3, auto_relock=False, events=()):
             trace.skew_fs.append(plant.skew_fs(controller.code, shift))
         if tick == cycles:
             break
-        controller.edge(plant.read(controller.code, shift))
+        jitter = round(noise.gauss(0.0, sigma_fs)) if sigma_fs else 0
+        controller.edge(plant.read(controller.code, shift + jitter))
         trace.code.append(controller.code)
         trace.center.append(controller.center)
         trace.lock.append(controller.lock)

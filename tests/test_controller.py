@@ -212,6 +212,25 @@ def test_bench_counts_a_failing_case(tmp_path):
     assert len(fails) == 1 and "reads 61, expected 0 to 0" in fails[0]
 
 
+@pytest.mark.parametrize("choices, failed", [((0x21,), False), ((0x34, 0x36), True), ((0x34, 0x21), False),
+                                             ((0x21, 0x34), False)])
+def test_status_read_is_judged_against_its_choices(tmp_path, choices, failed):
+    case = logic_bench.Case("status_choice", corner_plant("tt", 600)).reset()
+    case.lock(logic_bench.LOCK_LIMIT_CK).status_in(*choices)
+    image = logic_bench.build(tmp_path)["logic_tb"]
+    notes, fails = logic_bench.run_case(image, tmp_path, case)
+    assert "address 1 reads 33" in notes
+    assert fails == (["STATUS reads 0x21, expected one of 0x34, 0x36"] if failed else [])
+
+
+def test_status_judgement_without_its_read_is_an_error():
+    case = logic_bench.Case("status_choice", corner_plant("tt", 600)).reset().status_in(0x21)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.judge_status(case, ["lock 192 CK"])
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.judge_status(case, ["address 1 reads 33", "address 1 reads 33"])
+
+
 def test_unknown_command_is_an_error(tmp_path):
     case = logic_bench.Case("bad", corner_plant("tt", 600)).reset().add("jump", 1)
     image = logic_bench.build(tmp_path)["logic_tb"]

@@ -238,15 +238,16 @@ def plant_with_crossing(code):
                   fine_fraction=tuple(step / 8 for step in range(8)), temp_ref_c=temp, vdd_ref_v=vdd)
 
 
-def test_crossing_in_first_segment_fails():
-    params = plant_with_crossing(8)
-    assert params.crossing_code() == 8
+@pytest.mark.parametrize("code", [0, 5, 7, 8, 9])
+def test_crossing_below_the_lock_range_fails(code):
+    params = plant_with_crossing(code)
+    assert params.crossing_code() == code
     result = lock_from_reset(params)
     assert not result.locked and result.search_fail
 
 
-@pytest.mark.parametrize("code", [239, 245])
-def test_crossing_in_the_top_guard_band_fails(code):
+@pytest.mark.parametrize("code", [237, 238, 239, 245])
+def test_crossing_above_the_lock_range_fails(code):
     params = plant_with_crossing(code)
     assert params.crossing_code() == code
     assert lock_from_reset(params).search_fail
@@ -256,10 +257,58 @@ def test_no_crossing_fails():
     assert lock_from_reset(plant("tt", 200)).search_fail
 
 
-@pytest.mark.parametrize("code", [27, 223, 224, 238])
+@pytest.mark.parametrize("code", [10, 12, 15, 27, 223, 224, 236])
 def test_crossings_near_the_ends_lock(code):
     result = lock_from_reset(plant_with_crossing(code))
     assert result.locked and result.lock_code == code
+
+
+# ----------------------------------------------------------------------
+# End of line, judged by delay
+# ----------------------------------------------------------------------
+
+def line_with_spare(low_steps=None, high_steps=None, fck=600):
+    """Straight line of 200 ps coarse steps with code 0, or code 255, the given coarse steps from the period."""
+    period = 1e6 / fck
+    coarse = 200.0
+    table = np.arange(256) * coarse / 8
+    if high_steps is None:
+        table = table + period - low_steps * coarse
+    else:
+        table = table + period + high_steps * coarse - table[-1]
+    return Params(period_ps=period, table_ps=tuple(table), temp_ref_c=-40.0, vdd_ref_v=1.14)
+
+
+@pytest.mark.parametrize("low, expected", [(1.8, True), (2.2, False)])
+def test_lock_near_code_0_is_end_of_line_by_delay(low, expected):
+    params = line_with_spare(low)
+    assert params.line_spare_steps()[0] == pytest.approx(low)
+    result = lock_from_reset(params)
+    # Code 14 locks at 1.8 steps, clear of the logic's guard band
+    assert result.locked and result.lock_code == int(low * 8)
+    assert result.end_of_line == expected and not result.harmonic
+    assert random_starts(params, 8, seed=1) == ((8, 0) if expected else (0, 0))
+
+
+@pytest.mark.parametrize("high, expected", [(1.8, True), (2.2, False)])
+def test_lock_near_code_255_is_end_of_line_by_delay(high, expected):
+    params = line_with_spare(high_steps=high, fck=150)
+    assert params.line_spare_steps()[1] == pytest.approx(high)
+    code = params.crossing_code()
+    assert dll_model.classify_lock(params, code) == (False, expected)
+
+
+def test_line_spare_known_answers():
+    params = line_with_spare(3.0)
+    low, high = params.line_spare_steps()
+    assert low == pytest.approx(3.0)
+    assert high == pytest.approx(255 / 8 - 3.0)
+
+
+def test_line_spare_of_a_flat_line_raises():
+    flat = Params(period_ps=1666.7, table_ps=(1000.0,) * 256, temp_ref_c=27.0, vdd_ref_v=1.2)
+    with pytest.raises(ModelError):
+        flat.line_spare_steps()
 
 
 # ----------------------------------------------------------------------
@@ -340,7 +389,7 @@ def test_loss_of_lock_with_auto_relock_searches_again():
 def test_guard_band_raises_loss_of_lock():
     base = plant_with_crossing(20)
     table = base.loop_delay_table()
-    hot = 57.0
+    hot = 70.0
     params = replace(base, drift_temp_c=(hot,), drift_table_ps=(tuple(table * (1 + TEMP_COEFF * (hot - 27))),),
                      drift_offset_ps=(0.0,))
     controller = locked_controller(params, update_k=0)
@@ -358,32 +407,35 @@ def runaway_plant(mirror=False):
     """Slow line at 600 MHz whose crossing falls from code 27 at 105 C to code 1 at -40 C.
 
     The loop delay grows by 18 % from 105 to 60 C and by 58 % at -40 C, so
-    the crossing enters the guard band at about 57 C and lies in the first
-    scan segment at -40 C. The replica mismatch grows from 0 at 60 C to
-    200 ps at -40 C, so any skew taken after the loss is far outside
-    +-60 ps. Mirrored, the same line is laid over 65 - t.
+    the crossing enters the guard band at about 11 C and lies below it at
+    -40 C. The replica mismatch grows from 0 at 5 C to 200 ps at -40 C, so
+    any skew taken after the loss is far outside +-60 ps. Mirrored, the
+    same line is laid over 65 - t.
     """
     base = plant("ss", 600, coeff=0.0)
     table = np.array(base.table_ps)
-    temps = (105.0, 60.0, -40.0)
+    temps = (105.0, 60.0, 5.0, -40.0)
     if mirror:
         temps = tuple(65.0 - temp for temp in temps)
     return replace(base, temp_ref_c=temps[0], drift_temp_c=temps[1:],
-                   drift_table_ps=(tuple(table * 1.18), tuple(table * 1.58)), drift_offset_ps=(0.0, 200.0))
+                   drift_table_ps=(tuple(table * 1.18), tuple(table * 1.4), tuple(table * 1.58)),
+                   drift_offset_ps=(0.0, 0.0, 200.0))
 
 
 def dip_plant():
     """Slow line at 400 MHz locked near code 62 at both ends, out of reach near room temperature.
 
-    The loop delay is 1.8 times its end value from 40 down to 14 C, which
-    puts the crossing at code 15, and the replica mismatch peaks at 200 ps
-    at 27 C, after the loss of lock in either direction.
+    The loop delay rises from its end value at 50 and 4 C to 2.2 times it
+    from 40 down to 14 C, which puts the crossing at code 4, and the
+    replica mismatch peaks at 200 ps at 27 C, after the loss of lock in
+    either direction.
     """
     base = plant("ss", 400, coeff=0.0)
-    table = np.array(base.table_ps)
-    slow = tuple(table * 1.8)
-    return replace(base, drift_temp_c=(40.0, 27.0, 14.0, -40.0),
-                   drift_table_ps=(slow, slow, slow, tuple(table)), drift_offset_ps=(0.0, 200.0, 0.0, 0.0))
+    table = tuple(base.table_ps)
+    slow = tuple(np.array(table) * 2.2)
+    return replace(base, drift_temp_c=(50.0, 40.0, 27.0, 14.0, 4.0, -40.0),
+                   drift_table_ps=(table, slow, slow, slow, table, table),
+                   drift_offset_ps=(0.0, 0.0, 200.0, 0.0, 0.0, 0.0))
 
 
 def test_locked_windows_known_means():
@@ -469,14 +521,16 @@ def test_ramp_loses_lock_and_takes_no_skew_after_it(update_k):
     trace = result.trace
     assert result.start_locked
     assert result.losses == 1
-    assert 50.0 < result.loss_temps_c[0] < 58.0
+    assert 8.0 < result.loss_temps_c[0] < 13.0
     fall = int(lock_falls(np.append(trace.lock, trace.controller.lock))[0])
     assert trace.center[fall + 1] == GUARD_LOW - 1
 
     means, starts = locked_window_means(trace.skew_ps, trace.lock, 4)
     assert result.windows == means.size == fall - 2
     assert starts[-1] + 4 == fall + 1
-    assert -30.0 < result.skew_low_ps < 0.0 < result.skew_high_ps < 30.0
+    # The locked windows stay within about a fine step, which the line's
+    # growth stretches to 33 ps by the loss
+    assert -40.0 < result.skew_low_ps < 0.0 < result.skew_high_ps < 40.0
     every = np.convolve(trace.skew_ps, np.ones(4) / 4, mode="valid")
     assert every.max() > 150.0
 
@@ -486,7 +540,7 @@ def test_ramp_directions_mirror():
     up = temperature_ramp(runaway_plant(mirror=True), -40.0, 105.0, rate_c_per_ms=200.0, update_k=3)
     assert up.losses == down.losses == 1
     assert up.loss_temps_c[0] == pytest.approx(65.0 - down.loss_temps_c[0])
-    assert up.loss_temps_c[0] > 7.0
+    assert up.loss_temps_c[0] > 50.0
     assert up.windows == down.windows
     assert up.skew_low_ps == pytest.approx(down.skew_low_ps)
     assert up.skew_high_ps == pytest.approx(down.skew_high_ps)
@@ -537,7 +591,7 @@ def test_bench_picks_worst_in_either_order(monkeypatch, order):
 
     monkeypatch.setattr(model_bench, "lock_from_reset",
                         lambda params, temp_c=None: Fake(locked=True, lock_ck_cycles=300, lock_code=40,
-                                                         search_fail=False))
+                                                         search_fail=False, end_of_line=False))
     monkeypatch.setattr(model_bench, "random_starts", lambda params, count, seed: (order, 0))
     monkeypatch.setattr(model_bench, "temperature_ramp", fake_ramp)
     monkeypatch.setattr(model_bench, "restore_settle",
@@ -605,7 +659,19 @@ def test_bench_prints_lock_from_reset_at_each_temperature(corner):
         assert figures[f"reset_{name}_search_fail"] == 0
         assert figures[f"reset_{name}_lock_code"] == result.lock_code == params.crossing_code(temp_c=temp)
         assert figures[f"reset_{name}_lock_cycles"] == result.lock_ck_cycles
+        assert figures[f"reset_{name}_end_of_line"] == 0
+        low, high = params.line_spare_steps(temp_c=temp)
+        assert figures[f"reset_{name}_spare_low_steps"] == low and figures[f"reset_{name}_spare_high_steps"] == high
     assert figures["reset_m40c_lock_code"] > figures["reset_27c_lock_code"] > figures["reset_105c_lock_code"]
+    assert figures["reset_m40c_spare_low_steps"] > figures["reset_105c_spare_low_steps"]
+
+
+def test_bench_prints_the_spare_and_end_of_line_when_cold():
+    params = line_with_spare(1.8)
+    figures = model_bench.reset_figures(params)
+    for name in ("m40c", "27c", "105c"):
+        assert figures[f"reset_{name}_spare_low_steps"] == pytest.approx(1.8)
+        assert figures[f"reset_{name}_end_of_line"] == 1
 
 
 def test_bench_prints_search_fail_when_cold():
@@ -622,6 +688,7 @@ def test_bench_without_lock_prints_no_lock_figures():
     figures = model_bench.bench_figures(params)
     assert figures["locked"] == 0
     assert "lock_cycles" not in figures and "ramp_skew_low_ps" not in figures
+    assert "reset_27c_spare_low_steps" not in figures and "reset_27c_end_of_line" not in figures
     assert figures["false_locks"] == 64
     assert figures["ramp_lock_losses"] == 4
 

@@ -313,10 +313,18 @@ def test_detector_offset_moves_the_lock_up(logic, tmp_path):
     assert result.lock_code == 72
 
 
-def test_crossing_in_the_first_segment_raises_search_fail(logic, tmp_path):
-    fit = line_fit(base=260.6 + 60 * 15)
-    assert fit.crossing_code() == 10
+def test_crossing_below_the_guard_band_raises_search_fail(logic, tmp_path):
+    fit = line_fit(base=260.6 + 65 * 15)
+    assert fit.crossing_code() == 5
     result = settle(fit, tmp_path, cases=("reset_600",))["reset_600"]
     assert result.search_fail
     assert not result.locked
     assert result.status >> 2 & 1
+
+
+def test_crossing_in_the_first_segment_above_the_guard_band_locks(logic, tmp_path):
+    fit = line_fit(base=260.6 + 60 * 15)
+    assert fit.crossing_code() == 10
+    result = settle(fit, tmp_path, cases=("reset_600",))["reset_600"]
+    assert result.locked and not result.search_fail
+    assert result.lock_code == 10

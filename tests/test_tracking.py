@@ -14,11 +14,11 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tb"))
 
 import logic_bench  # noqa: E402
-from controller import (C_MAX, CK_PER_LOGIC, GUARD_HIGH, GUARD_LOW, LOL_INVERTED, LOL_SLEW,  # noqa: E402
-                        Controller, State)
+from controller import (C_MAX, CK_PER_LOGIC, GUARD_HIGH, GUARD_LOW, LOCK_HIGH, LOCK_LOW,  # noqa: E402
+                        LOL_INVERTED, LOL_SLEW, Controller, State)
 from plant import (PlantError, Ramp, Switch, corner_plant, crossing_plant, first_rise,  # noqa: E402
-                   inverted_pair_probability, inverted_trip_per_pair, line_plant, lock_code, ramp_shift,
-                   run_schedule, run_trip_rate, skew_settle_ck)
+                   inverted_codes, inverted_pair_probability, inverted_trip_per_pair, line_plant, lock_code,
+                   ramp_shift, run_schedule, run_trip_rate, skew_settle_ck)
 
 LOL_LIMIT_CK    = 256
 RELOCK_LIMIT_CK = 512
@@ -94,6 +94,21 @@ def test_event_in_the_past_fails():
     plant = corner_plant("tt", 600)
     with pytest.raises(PlantError):
         run_schedule([plant], 40, events=[Switch(-1, 0)])
+
+
+def test_schedule_noise_is_seeded_and_flips_reads():
+    plant = crossing_plant(60, "tt", 600)
+    clean = run_schedule([plant], 400)
+    noisy = run_schedule([plant], 400, sigma_fs=round(plant.fine_ps * 500), seed=5)
+    again = run_schedule([plant], 400, sigma_fs=round(plant.fine_ps * 500), seed=5)
+    assert noisy.code == again.code and noisy.code != clean.code
+    assert set(clean.center[-200:]) == {60} and len(set(noisy.center[-200:])) > 1
+
+
+@pytest.mark.parametrize("sigma_fs", [-1, float("nan"), float("inf")])
+def test_schedule_refuses_bad_noise(sigma_fs):
+    with pytest.raises(PlantError):
+        run_schedule([corner_plant("tt", 600)], 40, sigma_fs=sigma_fs)
 
 
 @pytest.mark.parametrize("skews, expected", [([50000, 0, -50000, 0], 32), ([0, -50000, 0, 50000], 40),
@@ -220,6 +235,23 @@ def test_supply_step_keeps_lock_and_skew_settles(fck, update_k):
     assert trace.center[-1] == lock_code(plant)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_supply_step_at_the_slow_corner_stays_clear_of_the_guard_band(sign):
+    plant = corner_plant("ss", 600)
+    assert lock_code(plant) == 21
+    step_fs = sign * round(185000 * plant.period_fs / 1666667)
+    lowest = []
+    for offset in range(PHASES):
+        start = lock_tick(plant) + 16 + offset
+        back = start + 104
+        trace = run_schedule([plant], back + 100, events=[Ramp(start, step_fs, 15), Ramp(back, 0, 15)])
+        assert all(trace.lock[start - 1:]) and not any(trace.lol)
+        lowest.append(min(trace.center[start:]))
+    assert min(lowest) >= GUARD_LOW
+    if sign > 0:
+        assert min(lowest) == 13
+
+
 def test_bench_supply_step_is_the_tested_one():
     case = logic_bench.supply_step_case(400, 3)
     ramps = [line.split() for line in case.lines if line.startswith("ramp")]
@@ -344,32 +376,102 @@ def test_clock_change_drops_lock_and_relocks(corner, first, second, duty, update
 # Guard band and the ends of the code range
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("code, corner, fck", [(8, "tt", 600), (244, "ff", 400)])
-def test_restore_inside_the_guard_band_never_locks(code, corner, fck):
+def test_lock_range_lies_two_codes_inside_the_guard_bands():
+    assert (LOCK_LOW, LOCK_HIGH) == (GUARD_LOW + 2, GUARD_HIGH - 3) == (10, 237)
+
+
+# The first pair after a restore is stale, so its first split is judged
+# on the third edge.
+@pytest.mark.parametrize("code, corner, fck", [(0, "tt", 600), (7, "tt", 600), (8, "tt", 600), (9, "tt", 600),
+                                               (7, "ss_cold", 600), (8, "ss_cold", 600), (9, "ss_cold", 600),
+                                               (237, "ff", 400), (238, "ff", 400), (239, "ff", 400),
+                                               (244, "ff", 400)])
+def test_restore_outside_the_lock_range_raises_loss_of_lock(code, corner, fck):
     plant = crossing_plant(code, corner, fck)
     assert lock_code(plant) == code
     controller = Controller(update_k=0)
     controller.restore(code)
-    step(controller, plant.read, 256)
-    assert not controller.lock and not controller.lol
-    assert controller.center == code and controller.lock_pending
+    levels = [(controller.lock, controller.lol)]
+    for _ in range(256 // CK_PER_LOGIC):
+        step(controller, plant.read, 1)
+        levels.append((controller.lock, controller.lol))
+    assert not any(lock for lock, _ in levels)
+    assert [lol for _, lol in levels].index(True) == 3
+    assert controller.center == code and not controller.lock_pending
+    assert controller.state == State.TRACK
+
+
+@pytest.mark.parametrize("code, corner, fck", [(10, "tt", 600), (15, "tt", 600), (10, "ss_cold", 600),
+                                               (12, "ss_cold", 600), (236, "ff", 400)])
+def test_restore_inside_the_lock_range_locks_at_once(code, corner, fck):
+    plant = crossing_plant(code, corner, fck)
+    assert lock_code(plant) == code
+    controller = Controller(update_k=0)
+    controller.restore(code)
+    step(controller, plant.read, 2)
+    assert not controller.lock
+    step(controller, plant.read, 1)
+    assert controller.lock and not controller.lol and controller.center == code
+
+
+# Restores that never reach a lock split: codes 0 to 39 of the ff line at
+# 600 MHz lie below its 0.5 T point, and the cold line's one-period point
+# on the step from code 7 to 8 lies below the lock range.
+def stranded_runs(name, auto_relock):
+    plant, start = {"ff": (corner_plant("ff", 600), 10), "gap": (crossing_plant(7, "ss_cold", 600), 9)}[name]
+    controller = Controller(update_k=3, auto_relock=auto_relock)
+    controller.restore(start)
+    levels = []
+    for _ in range(512 // CK_PER_LOGIC):
+        step(controller, plant.read, 1)
+        levels.append((controller.lock, controller.lol, controller.center))
+    return plant, controller, levels
+
+
+@pytest.mark.parametrize("name, rest", [("ff", 0), ("gap", 7)])
+def test_stranded_restore_raises_loss_of_lock(name, rest):
+    plant, controller, levels = stranded_runs(name, False)
+    if name == "ff":
+        assert inverted_codes(plant)[0] > 10
+    else:
+        assert lock_code(plant) == 7
+    lol = [lol for _, lol, _ in levels].index(True) + 1
+    assert lol * CK_PER_LOGIC <= LOL_LIMIT_CK
+    assert not any(lock for lock, _, _ in levels)
+    assert levels[lol - 1][2] == rest and controller.center == rest
+    assert controller.state == State.TRACK and not controller.lock_pending
+
+
+def test_stranded_restore_on_the_fast_line_relocks_at_one_period():
+    plant, controller, levels = stranded_runs("ff", True)
+    lol = [lol for _, lol, _ in levels].index(True) + 1
+    relock = [lock for lock, _, _ in levels].index(True) + 1
+    assert lol * CK_PER_LOGIC <= LOL_LIMIT_CK and (relock - lol) * CK_PER_LOGIC <= RELOCK_LIMIT_CK
+    assert controller.lock and controller.lock_code == lock_code(plant)
+
+
+def test_stranded_restore_in_the_gap_ends_in_search_fail():
+    _, controller, levels = stranded_runs("gap", True)
+    assert not any(lock for lock, _, _ in levels)
+    assert controller.lol and controller.search_fail and controller.state == State.FAIL
 
 
 def test_restore_inside_the_guard_band_locks_outside_it():
     plant = corner_plant("tt", 600)
     controller = Controller(update_k=3)
-    controller.restore(8)
+    controller.restore(GUARD_LOW - 1)
     cycles = 0
     while not controller.lock:
         step(controller, plant.read, 1)
         cycles += 1
-        assert controller.center >= 8 and not controller.lol and cycles < 128
+        assert controller.center >= GUARD_LOW - 1 and not controller.lol and cycles < 128
     assert controller.center == lock_code(plant)
 
 
-@pytest.mark.parametrize("low, high, lol_center", [(20, 12, GUARD_LOW - 1), (235, 243, GUARD_HIGH - 1)])
-def test_slew_into_the_guard_band_drops_lock(low, high, lol_center):
-    corner, fck = ("tt", 600) if low < 128 else ("ff", 400)
+@pytest.mark.parametrize("corner, fck, low, high, lol_center", [("tt", 600, 20, 4, GUARD_LOW - 1),
+                                                                ("ss_cold", 600, 12, 5, GUARD_LOW - 1),
+                                                                ("ff", 400, 235, 243, GUARD_HIGH - 1)])
+def test_slew_into_the_guard_band_drops_lock(corner, fck, low, high, lol_center):
     plant, drifted = crossing_plant(low, corner, fck), crossing_plant(high, corner, fck)
     tick = lock_tick(plant) + 16
     trace = run_schedule([plant, drifted], tick + 96, events=[Switch(tick, 1)])
@@ -395,18 +497,27 @@ def test_agreeing_vote_at_either_end_drops_lock(end, auto_relock):
     held = held_plants()[0 if end == 0 else 1]
     controller = Controller(update_k=3, auto_relock=auto_relock)
     controller.restore(end)
-    step(controller, held.read, 64)
-    assert not controller.lock and not controller.lol and controller.center == end
+    step(controller, held.read, 3)
+    assert controller.lol and not controller.lock and not controller.lock_pending
+    if auto_relock:
+        assert controller.state == State.WAIT
+        step(controller, held.read, 64)
+        assert controller.search_fail and not controller.lock
+        return
 
-    # The guard band keeps lock away from the ends, so it is set here
+    # Raised once, then the guard band keeps lock away from the ends, so it
+    # is set here
+    controller.lol = False
+    step(controller, held.read, 64)
+    assert not controller.lol and controller.center == end
     controller.lock = True
     step(controller, held.read, 2)
     assert controller.lol and not controller.lock
-    assert controller.state == (State.WAIT if auto_relock else State.TRACK)
+    assert controller.state == State.TRACK
 
 
-@pytest.mark.parametrize("code, locked", [(238, True), (239, False)])
-def test_sar_refuses_c_plus_one_in_the_top_guard_band(code, locked):
+@pytest.mark.parametrize("code, locked", [(236, True), (237, False), (238, False), (239, False)])
+def test_sar_refuses_c_plus_one_above_the_lock_range(code, locked):
     plant = crossing_plant(code, "ff", 400)
     assert lock_code(plant) == code
     trace = run_schedule([plant], 128)
@@ -417,3 +528,107 @@ def test_sar_refuses_c_plus_one_in_the_top_guard_band(code, locked):
         assert controller.lock_code == code
     else:
         assert controller.state == State.FAIL and controller.lock_code is None
+
+
+# ----------------------------------------------------------------------
+# First scan segment and the long first coarse step
+# ----------------------------------------------------------------------
+
+def test_cold_line_has_its_long_step_from_code_7_to_8():
+    plant = corner_plant("ss_cold", 600)
+    steps = [after - before for before, after in zip(plant.delays_fs, plant.delays_fs[1:])]
+    assert plant.delays_fs[0] == 1250000
+    assert steps[7] == 103500
+    assert set(steps[:7]) == set(steps[8:]) == {28125}
+    assert plant.fine_ps == pytest.approx(28.125)
+    assert lock_code(plant) == 12
+
+
+@pytest.mark.parametrize("fraction", [0.1, 0.5, 0.9])
+def test_crossing_on_the_long_step_lies_inside_it(fraction):
+    plant = crossing_plant(7, "ss_cold", 600, fraction=fraction)
+    point = plant.period_fs + plant.offset_fs
+    assert point - plant.delays_fs[7] == pytest.approx(fraction * 103500, abs=1)
+    assert lock_code(plant) == 7
+
+
+@pytest.mark.parametrize("code, corner", [(10, "ss"), (12, "ss"), (15, "ss"), (10, "ss_cold"), (13, "ss_cold")])
+def test_crossing_in_the_first_segment_locks(code, corner):
+    plant = crossing_plant(code, corner, 600)
+    assert lock_code(plant) == code
+    trace = run_schedule([plant], 128)
+    controller = trace.controller
+    assert controller.lock and controller.lock_code == code and not controller.search_fail
+    assert first_rise(trace.lock) * CK_PER_LOGIC <= 512
+
+
+@pytest.mark.parametrize("code, corner", [(0, "ss"), (5, "ss"), (7, "ss"), (8, "ss"), (9, "ss"), (7, "ss_cold"),
+                                          (8, "ss_cold"), (9, "ss_cold")])
+def test_crossing_below_the_lock_range_fails_the_search(code, corner):
+    plant = crossing_plant(code, corner, 600)
+    assert lock_code(plant) == code
+    trace = run_schedule([plant], 128)
+    controller = trace.controller
+    assert controller.search_fail and controller.state == State.FAIL
+    assert not any(trace.lock) and controller.lock_code is None
+
+
+@pytest.mark.parametrize("update_k", [3, 7])
+def test_cold_ramp_keeps_lock(update_k):
+    cold = corner_plant("ss_cold", 600)
+    hot = crossing_plant(17, "ss_cold", 600)
+    shift = cold.delays_fs[0] - hot.delays_fs[0]
+    assert lock_code(hot) == 17 and lock_code(hot, shift) == lock_code(cold) == 12
+    start = lock_tick(hot, update_k) + 16
+    back = start + logic_bench.RAMP_CYCLES + 64
+    end = back + logic_bench.RAMP_CYCLES + 64
+    trace = run_schedule([hot], end, update_k, events=[Ramp(start, shift, logic_bench.RAMP_CYCLES),
+                                                       Ramp(back, 0, logic_bench.RAMP_CYCLES)])
+    assert all(trace.lock[start - 1:]) and not any(trace.lol)
+    assert trace.center[back - 1] == 12 and trace.center[-1] == 17
+    assert min(trace.center[start:]) >= 11
+
+
+# ----------------------------------------------------------------------
+# Noisy votes near the lock floor
+# ----------------------------------------------------------------------
+
+NOISY_SEEDS = range(8)
+
+
+def noisy_floor_run(code, update_k, seed):
+    plant = crossing_plant(code, "ss_cold", 600)
+    assert lock_code(plant) == code
+    trace = run_schedule([plant], logic_bench.NOISY_CYCLES, update_k, True, sigma_fs=round(plant.fine_ps * 500),
+                         seed=seed)
+    falls = sum(1 for before, after in zip(trace.lock, trace.lock[1:]) if before and not after)
+    return trace.controller, falls
+
+
+# The search may end in search_fail or in lock, but lock must not rise and
+# fall over and over.
+@pytest.mark.parametrize("update_k", [0, 3])
+@pytest.mark.parametrize("code", [8, 9, 10])
+def test_noisy_search_near_the_floor_ends_without_lock_or_held(code, update_k):
+    locked = 0
+    for seed in NOISY_SEEDS:
+        controller, falls = noisy_floor_run(code, update_k, seed)
+        stopped = controller.search_fail and controller.state == State.FAIL and not controller.lock
+        held = controller.lock and not controller.lol and falls == 0
+        assert stopped or held
+        assert falls <= 1
+        locked += held
+    if code == 8:
+        assert locked == 0
+    if code == 10:
+        assert locked >= len(NOISY_SEEDS) // 2
+
+
+def test_bench_runs_the_noisy_floor_cases():
+    cases = {case.name: case for case in logic_bench.noisy_floor_cases()}
+    assert sorted(cases) == sorted(f"noisy_crossing_{code}_k{update_k}" for code in (8, 9, 10) for update_k in (0, 3))
+    for case in cases.values():
+        assert any(line.startswith("noise ") and int(line.split()[1]) > 0 for line in case.lines)
+        writes = [int(line.split()[2]) for line in case.lines if line.startswith(f"write {logic_bench.CTRL} ")]
+        assert writes and all(value & logic_bench.AUTO_RELOCK for value in writes)
+        assert case.status_choices == [(0x34, 0x36, 0x21)]
