@@ -40,7 +40,7 @@ xdiv   rxclk_b rstb clk_logic vdd vss                 div8
 xmp_dpi     vdd      fbclk    vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ pi_head pmos
 xmn_dpi     vss      fbclk    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ pi_head nmos
 xmp_ddiv    vdd      fbclk_b  vdd  vdd  sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.2u  ps=3.2u   $ div8 open and precharge pmos
-xmn_ddiv    vss      fbclk_b  vss  vss  sg13_lv_nmos w=1.48u l=0.13u ng=1 ad=0.503p as=0.503p pd=3.64u ps=3.64u  $ div8 foot and clock nmos
+xmn_ddiv    vss      fbclk_b  vss  vss  sg13_lv_nmos w=1.9u  l=0.13u ng=1 ad=0.646p as=0.646p pd=4.48u ps=4.48u  $ div8 foot, clock and reset latch nmos
 
 * ----------------------------------------------------------------------
 * Top-level wires

@@ -76,10 +76,12 @@ xc_sense_bot sense vss     cap_cmim w=11.5u l=11.5u
 * Decoupling
 * ----------------------------------------------------------------------
 
-* At 10 MHz and ss the pass device lets ripple through its gds, about
-* 1.5 mS at 260 uA and a 70 mV drop, against the 12 mS admittance of the
-* decoupling and a loop gain near 0.8, for a ripple ratio near 0.1.
-* four NMOS capacitors of about 48 pF each, 190 pF on vdll
+* Four NMOS capacitors of 100 pF each at tt at the vdll level (95 pF at
+* ss, 106 pF at ff), 400 pF on vdll from 32,000 um2 of thin oxide. At
+* 10 MHz and ss the loop sets the ripple ratio, 0.11 with all four and
+* 0.12 with two, against 0.25. The second pair halves the ratio at
+* 100 MHz (0.020 against 0.038) and cuts the dip when CK starts from 21
+* to 16 mV.
 xmn_dec0   vss     vdll    vss     vss    sg13_lv_nmos w=2000u l=4u ng=400 ad=380p as=381.5p pd=2152u ps=2163u
 xmn_dec1   vss     vdll    vss     vss    sg13_lv_nmos w=2000u l=4u ng=400 ad=380p as=381.5p pd=2152u ps=2163u
 xmn_dec2   vss     vdll    vss     vss    sg13_lv_nmos w=2000u l=4u ng=400 ad=380p as=381.5p pd=2152u ps=2163u
