@@ -5,7 +5,7 @@
 .subckt bias vdd vss vdll pbias nbias pbiasl
 
 * ----------------------------------------------------------------------
-* Beta-multiplier core, 10 uA a branch
+* Beta-multiplier core, 14 uA a branch at tt
 * ----------------------------------------------------------------------
 
 * Every core device is a self-cascode pair: a 1 um lower device sets the
@@ -31,8 +31,11 @@ xmp_copy   core_cm core_p  vdd     vdd    sg13_lv_pmos w=5u l=1u ng=1 ad=1.7p as
 * upper, four times wider
 xmp_copyc  core_n  core_p  core_cm vdd    sg13_lv_pmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 
-* degeneration, 10 kohm sets 10 uA with the 4:1 beta ratio
-xr_set     nsrc    vss     vss     rppd   w=1u l=38.5u
+* Degeneration on rsil alone, 8 kohm at 27 C in twelve 47.8 um legs. Its
+* +3100 ppm/C follows the fall of mobility with temperature, so the current
+* at ss stays near 24 uA from 105 C down to 27 C and rises 6 % at -40 C,
+* where the near-flat rppd let it fall to 13.6 uA and slowed the replica.
+xr_set     nsrc    vss     vss     rsil   w=0.5u l=47.8u b=11
 
 * ----------------------------------------------------------------------
 * Start-up
@@ -46,7 +49,7 @@ xmn_rel    start   core_n  vss     vss    sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.34
 xmn_kick   core_p  start   core_n  vss    sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * ----------------------------------------------------------------------
-* Outputs, 20 uA each
+* Outputs, 30 uA each at tt
 * ----------------------------------------------------------------------
 
 * two unit fingers, twice the core current

@@ -13,9 +13,9 @@
 * no rise-to-fall difference whatever the P to N current ratio.
 
 .subckt line_stage prev entry next pbias nbias vdd vss
-* three pbias unit fingers, 60 uA limit
+* three pbias unit fingers, 90 uA limit at tt
 xmp_starve rail_p  pbias   vdd     vdd    sg13_lv_pmos w=15u l=0.5u ng=3 ad=3.6p as=3.6p pd=21.44u ps=21.44u
-* five nbias unit fingers, 100 uA limit, for the stacked pull-down
+* five nbias unit fingers, 150 uA limit at tt, for the stacked pull-down
 xmn_starve rail_n  nbias   vss     vss    sg13_lv_nmos w=10u l=0.5u ng=5 ad=2.2p as=2.2p pd=14.2u ps=14.2u
 
 * small, the starving sets the edge rate

@@ -10,8 +10,8 @@
 * The tails use the unit fingers of the bias diodes (2 um NMOS, 5 um
 * PMOS) and set the ratio by finger count, since the kit model changes
 * the current density with finger width.
-xmnt    tn     nbias  vss    vss  sg13_lv_nmos w=56u    l=0.5u   ng=28 ad=10.64p   as=11.24p   pd=66.64u   ps=71.24u   ; 28x the nbias diode, 560 uA for both NMOS pairs
-xmpt    tp     pbias  vdd    vdd  sg13_lv_pmos w=120u   l=0.5u   ng=24 ad=22.8p    as=24.3p    pd=129.12u  ps=139.72u  ; 24x the pbias diode, 480 uA for both PMOS pairs
+xmnt    tn     nbias  vss    vss  sg13_lv_nmos w=56u    l=0.5u   ng=28 ad=10.64p   as=11.24p   pd=66.64u   ps=71.24u   ; 28x the nbias diode, 840 uA at tt for both NMOS pairs
+xmpt    tp     pbias  vdd    vdd  sg13_lv_pmos w=120u   l=0.5u   ng=24 ad=22.8p    as=24.3p    pd=129.12u  ps=139.72u  ; 24x the pbias diode, 720 uA at tt for both PMOS pairs
 
 * ----------------------------------------------------------------------
 * Half a, rises when inp is above inn

@@ -16,7 +16,7 @@ xmp_pass   vdll    gate    vdd     vdd    sg13_lv_pmos w=1000u l=0.13u ng=100 ad
 * Error amplifier
 * ----------------------------------------------------------------------
 
-* four nbias unit fingers, 80 uA
+* four nbias unit fingers, 120 uA at tt
 xmn_tail   tail    nbias   vss     vss    sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 * wide for weak inversion, 1 um for output resistance
 xmn_sense  mirror  sense   tail    vss    sg13_lv_nmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u

@@ -346,10 +346,12 @@ against the specification. A finding marked open is listed in
      - A divider reset released while rxclk_b is high, or just before it
        falls, gives an early or runt clk_logic edge.
      - low
-     - Open. Reset is to hold every stage precharged, or be released only
-       while the clock is low.
-     - div8 bench with the release swept over one clock period at tt, ss
-       and ff.
+     - Closed. A hold latch, set at once by rstb and cleared only while
+       the clock is high, holds every stage precharged with its output
+       low, so the stages leave reset only at the start of a high phase.
+     - benches/div8.sp sweeps the release over 16 points of one period at
+       600 MHz: no bad release at tt, ss or ff (13 of 16 at ss before),
+       first edge within 6.2 ps of the grid, first pulse full width.
    * - C7
      - A restore inside the guard band was granted lock, an agreeing vote
        at either end of the code range left lock high, and the top guard
@@ -372,9 +374,10 @@ against the specification. A finding marked open is listed in
      - The regulator's four 2000 by 4 µm NMOS capacitors give about 400 pF,
        twice the comment and its ripple reasoning.
      - low
-     - Open. Size and comment are to agree, with the area counted.
-     - vreg bench ripple ratio at 10 MHz at ss, and the area in the
-       datasheet.
+     - Closed. The four devices are kept and the comment gives their
+       measured 400 pF (381 pF at ss) and 32,000 µm² of thin oxide.
+     - benches/vreg.sp at ss: ripple ratio 0.109 at 10 MHz with four
+       devices (0.123 with two), and the area in the README.
    * - C10
      - No run limit met both the supply step and a clock change in 256 CK,
        since at k = 0 a move took four logic cycles.
@@ -424,3 +427,73 @@ against the specification. A finding marked open is listed in
      - A SAR that ends with c + 1 in the top guard band raises search_fail.
      - Logic-bench crossing case between 239 and 240, and the same in
        tests/test_tracking.py.
+
+5. Review of the guard-band change
+---------------------------------
+
+The slow corner's cold end put the one-period code near 11 at ss and
+600 MHz, inside the guard band of codes 0 to 15, so the low guard band was
+moved to codes 0 to 7 and a crossing in the first scan segment was let
+through to the SAR. One reviewer read the change against the
+specification before it landed and worked cases through a copy of the
+model's controller on the model parameters of every corner. Its findings
+and the fixes now in the logic follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The proposal added search_fail for a late read at bound 0. The
+       detector sees the loop delay modulo T, so a late read at code 0
+       also means code 0 lies below T/2, as it does at 400 MHz at every
+       corner. The rule would have failed the search from reset at 400 MHz
+       everywhere and counted 64 false locks of 64.
+     - high
+     - The rule was not taken. Only an early read followed by a late read
+       is a crossing, and code 0 below one period is the range rows' job.
+     - Rows lock_time and false_lock at 400 and 600 MHz. Logic-bench
+       first-segment crossings.
+   * - G2
+     - With the band at 8 the model rows pass at ss, 600 MHz while the
+       line keeps only 1.80 coarse steps below the period at −40 °C, and
+       the model judged end of line by the logic's constant, so nothing
+       in CI would show it.
+     - medium
+     - The band change lands with the flatter bias. A row judges
+       line_spare_low at ss and −40 °C at both frequencies. The model
+       judges end of line by delay, two mean coarse steps from either end.
+     - Row line_spare_low_cold. Model bench spare at each reset
+       temperature. Model tests with code 0 at 1.8 and 2.2 coarse steps
+       below T.
+   * - G3
+     - A SAR ending on code 8 locks with no margin, and one noisy pair
+       carries c to 7 and drops lock again and again under auto-relock.
+     - low
+     - Lock is taken from a SAR or a restore only with c from 10 to 236;
+       loss of lock still trips at c below 8 or c + 1 at 240.
+     - Logic-bench crossings at 8, 9 and 10 under noise of half a fine
+       step rms with auto-relock, at k = 0 and 3, and the same on the
+       model's controller.
+   * - G4
+     - A restore that cannot lock never said so: below the 0.5 T point at
+       ff, 600 MHz c ran to code 0, and on the cold line's step from 7 to
+       8 it settled at 7, both with lock and lol low.
+     - low
+     - While lock is pending, an agreeing vote at either end of the code
+       range and a lock split outside the lock range raise loss of lock.
+     - Logic-bench restores to 10 on the ff plant and to 9 on the cold
+       plant, with and without auto-relock.
+
+Checked and found sound in this review: a crossing in the first segment
+cannot be a harmonic or a half-period point, since code 0 lies below T and
+the segment spans at most 522 ps; codes 0 to 15 are monotonic at every
+corner; a locked loop never alternates across the step from code 7 to 8;
+the ramps both ways and a −60 mV supply step at ss hold lock; clock
+changes between 400 and 600 MHz drop lock within 248 CK and relock within
+216 CK; the top guard band, override and lock time are unchanged.

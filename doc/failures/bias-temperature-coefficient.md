@@ -14,4 +14,27 @@ The attempts below split the degeneration resistor into rppd and rsil, whose 310
 
 The stages and the interpolator are starved lightly, so the loop delay moves by only about 0.1 % for each 1 % of bias current, and most of the cold delay is the gates' own at 1.06 V on vdll. A flat bias removes about a third of the coefficient. Only the two-times row locks at −40 °C, with code 16 just 2 ps inside the period (ramp skew −16.72 and +12.94 ps), and its receiver tails would draw about 2.5 mW more at tt. The third row kept every range row at every corner and both frequencies (spare_high 12.98 steps at ff and 400 MHz, against 14.14), bias start-up and the regulator's ripple, but it raised the bias by 26 % at tt and 59 % at ff without closing the case, so the cell was left as it was. A sense divider one segment longer (vdll 12 mV higher) moved code 0 by −26.7 ps at −40 °C and −19.3 ps at 105 °C in the range bench, but the model bench then found the regulator's second operating point at −40 °C and stopped.
 
-The case is open. Code 16 at −40 °C needs about 145 ps less, and at 105 °C about 40 ps less for margin. A vdll that rises about 40 mV when cold, or a faster DQ and replica driver pair (380 to 396 ps at ss), are the next candidates.
+The degeneration is now rsil alone, 0.5 um wide in twelve legs of 47.8 um (b = 11), about 8 kohm at 27 °C. Its +3100 ppm/°C alone nearly cancels the fall of mobility, so the current at ss stays at 23.9 uA from 105 down to 27 °C and rises to 25.3 uA at −40 °C. rsil has the largest positive coefficient of the kit's resistors, so no series split gives a steeper rise when cold. A split that stayed flat (rppd 2 um at 1 um in series with rsil 45 um, b = 11, 24.1 / 24.0 uA at −40 / 105 °C at ss) was dropped. Its internal node joined only resistor terminals, which KLU cannot take a nodeset on, and the range bench's path deck stopped with "doAnalyses: out of memory" at ss and −40 °C. A 1 fF wire capacitor on that node cleared it in a short rerun of the same deck.
+
+The table gives the bias bench (benches/bias.sp, mirror copies at 0.6 V) before and after, NMOS / PMOS mirror currents.
+
+| Corner | rppd 38.5 um | rsil 47.8 um, b = 11 | Start-up from 0 V, after |
+|---|---|---|---|
+| tt, 1.2 V, 27 °C | 21.08 / 20.28 uA | 29.97 / 29.05 uA | 797 ns |
+| ss, 1.14 V, 105 °C | 23.96 / 23.19 uA | 23.94 / 23.17 uA | 868 ns |
+| ss, 1.14 V, −40 °C | 13.55 / 12.94 uA | 25.30 / 24.48 uA | 915 ns |
+| ff, 1.26 V, −40 °C | 19.26 / 18.42 uA | 40.85 / 39.76 uA | 743 ns |
+| ff, 1.26 V, 105 °C | 33.97 / 33.14 uA | 38.39 / 37.51 uA | 779 ns |
+
+The supply sensitivity is 0.16 to 0.19 for the NMOS mirror and 0.26 to 0.30 for the PMOS mirror at these corners, against 0.12 to 0.19 and 0.22 to 0.30 before. The range bench on the pi-extracted top, on the cells of commit b5590fe with ss, 1.14 V, −40 °C added as a scratch corner, gives the figures below at 600 MHz, before and after.
+
+| Corner | Loop delay at code 0 | Coarse step | First coarse step | Spare low | Spare high |
+|---|---|---|---|---|---|
+| ss, 1.14 V, −40 °C | 1250.0 / 1201.3 ps | 225.5 / 208.0 ps | 103.5 / 84.8 ps | 1.85 / 2.24 | 30.00 / 29.64 |
+| ss, 1.14 V, 105 °C | 1158.6 / 1158.6 ps | 198.4 / 198.4 ps | 87.9 / 87.9 ps | 2.56 / 2.56 | 29.32 / 29.33 |
+| tt, 1.2 V, 27 °C | 838.8 / 822.8 ps | 143.0 / 138.0 ps | 59.9 / 55.0 ps | 5.79 / 6.11 | 26.10 / 25.79 |
+| ff, 1.26 V, −40 °C | 621.3 / 585.6 ps | 105.4 / 97.8 ps | 52.1 / 41.2 ps | 9.92 / 11.06 | 21.95 / 20.84 |
+
+At 400 MHz every row holds as well, and the smallest spare is the high one at ff (14.01 before, 12.29 after). At ss and −40 °C the replica receiver rx' takes 190.5 ps against 226.9 ps, and the line's stages are about 8 % faster. The regulator's ripple ratio at ss and 10 MHz, the forward path's supply jitter at ss (47.02 ps p-p, psij bench) and the hot end are unchanged, since the current at ss and 105 °C is. The cost is power. The rx and rx' tails, which carry 28 and 24 times the mirror currents, draw about 1.1 mW more at tt (3.69 against 2.59 mW), which puts the analog power near 5.5 mW against 8 mW. At ff and −40 °C, where the current has more than doubled, they draw about 2.8 mW more, so the analog power there comes near 8.2 mW (an estimate from the bias bench, not a loop run).
+
+The line's range row at the slow-and-cold crossing is now met. The ramp rows at ss, 600 MHz stay open, since the loop delay at code 0 still grows by about 43 ps from 105 to −40 °C, and the model bench was not run on this cell. A vdll that rises when cold, or a faster DQ and replica driver pair (380 to 396 ps at ss), are the next candidates, together with the guard band moved down from code 16.
