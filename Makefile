@@ -6,7 +6,7 @@ PYTHON          ?= python3
 CORNER          ?= tt_1p20V_27C
 PYTHON_PACKAGES := numpy pytest
 
-.PHONY: all setup python-packages test loop loop-cm loop-full range psij model line-code signoff clean
+.PHONY: all setup python-packages test loop loop-cm loop-full replica-check range psij model line-code signoff clean
 
 all: setup
 
@@ -43,7 +43,7 @@ loop: setup
 	signoff sim signoff/dll.toml loop --corner $(CORNER)
 
 # ----------------------------------------------------------------------
-# Loop runs outside CI, recorded in the README
+# Runs outside CI, recorded in the README
 # ----------------------------------------------------------------------
 
 # Static skew with CK at the ends of its common-mode range, slow corner
@@ -55,6 +55,13 @@ loop-cm: setup
 loop-full: setup
 	signoff sim signoff/dll.toml loop --corner tt_1p20V_27C --at start_steps=-5 \
 	    --out build/signoff/loop-full
+
+# The characterisation's replica delays against 22-CK static runs, at code 8
+# and at the lock code, at every corner
+replica-check: setup
+	signoff sim signoff/dll.toml range --corner tt_1p20V_27C,ss_1p14V_105C,ff_1p26V_m40C \
+	    --at fck_mhz=600 --at replica_check_ck=22 -j 3 --out build/signoff/replica-check
+	grep "check_" build/signoff/replica-check/spec/range/*/command.log
 
 range: setup
 	signoff sim signoff/dll.toml range --corner $(CORNER)

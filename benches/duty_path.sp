@@ -123,8 +123,8 @@ xpdload  pdq_buf  pdq      vdd      0        sg13g2_buf_1
 xdvload  clk_logic_buf     clk_logic         vdd      0        sg13g2_buf_1
 
 * replica receiver dummy loads, as in the analog top
-xmp_dpi  vdd      fbclk    vdd      vdd      sg13_lv_pmos w=0.6u  l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xmn_dpi  0        fbclk    0        0        sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+xmp_dpi  vdd      fbclk    vdd      vdd      sg13_lv_pmos w=4.8u  l=0.13u ng=8 ad=0.912p as=1.092p pd=7.84u ps=9.64u
+xmn_dpi  0        fbclk    0        0        sg13_lv_nmos w=4u    l=0.13u ng=8 ad=0.76p  as=0.91p  pd=7.04u ps=8.64u
 xmp_ddiv vdd      fbclk_b  vdd      vdd      sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.2u  ps=3.2u
 xmn_ddiv 0        fbclk_b  0        0        sg13_lv_nmos w=1.9u  l=0.13u ng=1 ad=0.646p as=0.646p pd=4.48u ps=4.48u
 

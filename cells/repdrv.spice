@@ -16,8 +16,8 @@ xmpq3   q3     q2     vdd    vdd  sg13_lv_pmos w=10u    l=0.13u  ng=2  ad=1.9p  
 * The trim load is gate area, not a MIM capacitor, so it follows the
 * process corner like the stages it slows. A MIM trim moved the match by
 * its own 10 % corner spread.
-xmntr   vss    q1     vss    vss  sg13_lv_nmos w=2.7u   l=0.13u  ng=1  ad=0.918p   as=0.918p   pd=6.08u    ps=6.08u    ; trim load, centres the replica match over the corners
-xmptr   vdd    q1     vdd    vdd  sg13_lv_pmos w=5.4u   l=0.13u  ng=1  ad=1.836p   as=1.836p   pd=11.48u   ps=11.48u   ; trim load, twice xmntr so the load holds over the swing
+xmntr   vss    q1     vss    vss  sg13_lv_nmos w=2.84u  l=0.13u  ng=1  ad=0.966p   as=0.966p   pd=6.36u    ps=6.36u    ; trim load, centres the replica match over the corners
+xmptr   vdd    q1     vdd    vdd  sg13_lv_pmos w=5.68u  l=0.13u  ng=1  ad=1.931p   as=1.931p   pd=12.04u   ps=12.04u   ; trim load, twice xmntr so the load holds over the swing
 
 * ----------------------------------------------------------------------
 * Split output stage

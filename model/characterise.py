@@ -309,6 +309,7 @@ class Condition:
     name: str
     temp: float
     vdd: float
+    cm: float = CK_CM
 
 
 def condition_header(corner, condition):
@@ -603,7 +604,7 @@ def path_deck(corner, condition, period, codes, sel_times, fine_times, stop, pro
                       condition_header(corner, condition), top=False)
     lines += [f".options {options}"]
     supply, _ = supply_lines(corner, vdd)
-    lines += supply + running_ck_lines(period, delay=CK_START) + path_blocks(corner)
+    lines += supply + running_ck_lines(period, cm=condition.cm, delay=CK_START) + path_blocks(corner)
     lines += code_pin_lines(codes, sel_times, fine_times, vdd)
     held = {"vdd", "vdll", "ckp_src", "ckn_src"} | ({"repp", "repn"} if precharge else set())
     lines += state_lines(start, state, vdd, held)
@@ -692,50 +693,96 @@ def path_edges(waves, vdd, vdll, period, count, polarity):
     return PathEdges(ck[:count], rx_edges, li_edges, dl_edges, dl_edges + t_dq)
 
 
-REPLICA_PLATEAU = 0.15         # of a CK period before a replica crossing
-REPLICA_SLOPE   = 5e-12
-
-
-def replica_edge(waves, vdd, period, dllclk_edge, duty, polarity):
-    """(t_repdrv, t_rx', offset) of one dllclk edge, the replica crossing moved to its settled place.
-
-    The replica outputs are AC coupled, and in a short run they still carry
-    part of their start-up offset. A settled differential swings as far
-    below its mean before a rising crossing as above it before the falling
-    one of the same cycle, apart from the duty term, so the mean of the
-    two plateaus less that term is the offset, and the crossing moves by
-    offset over slope.
-    """
+def replica_edge(waves, vdd, period, dllclk_edge, polarity):
+    """(t_repdrv, t_rx') of one dllclk edge: dllclk to the replica crossing, and on to fbclk."""
     time = waves["repp"].time
-    diff = waves["repp"].value - waves["repn"].value
-    other = "falling" if polarity == "rising" else "rising"
     found = differential_crossings(time, waves["repp"].value, waves["repn"].value, polarity, minimum=0)
-    opposite = differential_crossings(time, waves["repp"].value, waves["repn"].value, other, minimum=0)
     later = found[(found > dllclk_edge) & (found < dllclk_edge + period / 2)]
     if later.size == 0:
         raise MeasureError(f"repdrv {polarity}: no replica crossing within half a period of dllclk")
     crossing = float(later[0])
-    # The partner is the other crossing of the same CK cycle.
-    if polarity == "rising":
-        near = opposite[(opposite > crossing) & (opposite < crossing + 0.9 * period)]
-    else:
-        near = opposite[(opposite < crossing) & (opposite > crossing - 0.9 * period)][::-1]
-    if near.size == 0:
-        raise MeasureError(f"repdrv {polarity}: no opposite replica crossing in the same cycle")
-    partner = float(near[0])
-    here = float(np.interp(crossing - REPLICA_PLATEAU * period, time, diff))
-    there = float(np.interp(partner - REPLICA_PLATEAU * period, time, diff))
-    jump = float(np.interp(crossing + REPLICA_PLATEAU * period, time, diff)) - here
-    slope = (np.interp(crossing + REPLICA_SLOPE, time, diff) - np.interp(crossing - REPLICA_SLOPE, time, diff)) \
-        / (2 * REPLICA_SLOPE)
-    low, high = (here, there) if polarity == "rising" else (there, here)
-    offset = (low + high) / 2 - abs(jump) * (0.5 - duty)
-    settled = crossing + offset / slope
     fbclk = crossings(time, waves["fbclk"].value, vdd / 2, polarity, minimum=0)
     fbclk = fbclk[(fbclk > crossing) & (fbclk < crossing + period / 2)]
     if fbclk.size == 0:
         raise MeasureError(f"rx' {polarity}: no fbclk edge within half a period of the replica crossing")
-    return settled - dllclk_edge, float(fbclk[0]) - crossing, offset
+    return crossing - dllclk_edge, float(fbclk[0]) - crossing
+
+
+def replica_residual(waves, start, stop):
+    """Mean of repp - repn over one cycle, from a dllclk edge to the next, V.
+
+    The coupling capacitors carry no DC, so a settled pair has no mean
+    difference over a whole cycle, whatever the duty and edge shapes.
+    """
+    time = waves["repp"].time
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the replica offset needs a cycle from {start * 1e9:.3f} ns inside the run")
+    grid = np.linspace(start, stop, 4001)
+    return float(np.mean(np.interp(grid, time, waves["repp"].value) - np.interp(grid, time, waves["repn"].value)))
+
+
+# ----------------------------------------------------------------------
+# Replica start levels
+# ----------------------------------------------------------------------
+
+# The replica outputs settle with one time constant, about 12 ns. Each
+# crossing is followed by a fast kick of about 30 mV from rx' and the
+# driver's cross-couple, which is gone after a sixth of a CK, so the decay
+# is read on the rest of each plateau. Started about 20 mV off their
+# settled levels on each leg, they read the replica path 8 to 10 ps long
+# on the first edge and still 1 to 2.6 ps long on the eleventh.
+REPLICA_GUESS   = 0.17         # first guess of each output's distance from CK's common mode at t = 0, V
+REPLICA_CYCLES  = 3            # dllclk cycles run, the first one left out since the line starts from rest
+REPLICA_PLATEAU = (0.15, 0.42)  # of a CK after a replica crossing, where the decay is read
+
+
+def settled_replica(waves, period, dllclk_edges, precharge, cm=CK_CM, cycles=REPLICA_CYCLES):
+    """Settled replica levels from a run that precharged repp and repn; returns (low, high, settle).
+
+    low and high are the offsets of repp and repn from cm just before the
+    first rising dllclk edge, once settled, and settle the decay time
+    constant. The network is linear and has a single pole, so a run
+    started off its settled state carries a residual that decays as
+    exp(-t / settle) from t = 0, and on each leg the mean over a whole
+    cycle is the residual alone. The residual at t = 0 is taken off the
+    precharge and brought forward to the first edge.
+    """
+    time, positive, negative = waves["repp"].time, waves["repp"].value, waves["repn"].value
+    edges = np.asarray(dllclk_edges, dtype=float)
+    if edges.size < cycles + 1 or time[-1] < edges[cycles]:
+        raise MeasureError(f"the replica levels need {cycles} dllclk cycles")
+    rising = differential_crossings(time, positive, negative, "rising", minimum=0)
+
+    # Time constant from the droop of every plateau
+    taus = []
+    for index in range(1, cycles):
+        found = rising[(rising > edges[index]) & (rising < edges[index] + period / 2)]
+        if found.size == 0:
+            raise MeasureError(f"no replica crossing after dllclk edge {index}")
+        for start in (found[0], found[0] + period / 2):
+            early, late = start + REPLICA_PLATEAU[0] * period, start + REPLICA_PLATEAU[1] * period
+            if late > time[-1]:
+                continue
+            for value in (positive, negative):
+                first, last = np.interp(early, time, value) - cm, np.interp(late, time, value) - cm
+                if first * last <= 0 or abs(last) >= abs(first):
+                    raise MeasureError("a replica plateau does not decay towards the common mode")
+                taus.append((late - early) / np.log(first / last))
+    settle = float(np.median(taus))
+
+    # Residual at t = 0, one estimate a cycle
+    levels = []
+    for value, start in zip((positive, negative), precharge):
+        found = []
+        for index in range(1, cycles):
+            begin, end = edges[index], edges[index + 1]
+            mean = np.mean(np.interp(np.linspace(begin, end, 4001), time, value)) - cm
+            decay = settle / (end - begin) * (1 - np.exp(-(end - begin) / settle))
+            found.append(mean * np.exp(begin / settle) / decay)
+        levels.append((start - np.mean(found) - cm) * np.exp(-edges[0] / settle))
+    if not levels[0] < 0 < levels[1]:
+        raise MeasureError("the settled replica levels do not lie either side of the common mode")
+    return levels[0], levels[1], settle
 
 
 def stage_times(waves, vdll, start, stages, period, polarity):
@@ -785,13 +832,14 @@ class StaticRun:
 
     line runs from linein to dllclk, entry from linein to the entry stage's
     output, stage is the mean delay of the stages between the entry and
-    stage 1, which drives the larger output NAND. The falling fields, swing
-    and settle (the replica outputs' step and decay time constant after the
-    first edge, for precharging) hold only in a run that went on past the
-    falling edge, the replica fields only in a precharged run, with the
-    differential offset that their crossing was corrected for, in V. start
-    is the run's operating point, and load the mean current that pi and the
-    line drew from a regulator over the first cycle, in A.
+    stage 1, which drives the larger output NAND. The falling fields hold
+    only in a run that went on past the falling edge. replica_low,
+    replica_high and settle (the settled offsets of repp and repn from the
+    common mode before the first rising dllclk edge, in V, and their decay
+    time constant, for precharging) and load (the mean current that pi and
+    the line drew from a regulator over the first cycle, in A) hold only in
+    a calibrating run, and the replica delays only in a run that read
+    them. start is the run's operating point.
     """
     condition: Condition
     t_rx: float
@@ -804,16 +852,20 @@ class StaticRun:
     start: dict = field(repr=False, default_factory=dict)
     t_rx_fall: float = float("nan")
     t_pi_fall: float = float("nan")
-    swing: float = float("nan")
+    replica_low: float = float("nan")
+    replica_high: float = float("nan")
     settle: float = float("nan")
     t_repdrv: float = float("nan")
     t_rxr: float = float("nan")
-    replica_offset: float = float("nan")
     load: float = float("nan")
 
     @property
     def replica(self):
         return ReplicaDelays(self.t_rx, self.t_dqdrv, self.t_repdrv, self.t_rxr)
+
+    @property
+    def replica_levels(self):
+        return self.replica_low, self.replica_high
 
 
 def cycle_mean(wave, start, period):
@@ -828,50 +880,39 @@ def static_probes(coarse):
     return PATH_PROBES + [f"xline.y{stage}" for stage in range(coarse, 0, -1)]
 
 
-def replica_swing(waves, period, dllclk_edge):
-    """Single-ended step of repp at its first rising crossing after a dllclk edge, and its decay time constant."""
-    time, value = waves["repp"].time, waves["repp"].value - CK_CM
-    diff = waves["repp"].value - waves["repn"].value
-    rises = differential_crossings(time, waves["repp"].value, waves["repn"].value, "rising", minimum=0)
-    falls = differential_crossings(time, waves["repp"].value, waves["repn"].value, "falling", minimum=0)
-
-    # From rest the pair sits at the common mode and dithers across it, so
-    # an edge is the last crossing before the difference leaves a band.
-    band = CK_SWING / 4
-    high = time[(time > dllclk_edge) & (diff > band)]
-    rise = rises[(rises > dllclk_edge) & (rises < high[0])] if high.size else rises[:0]
-    if rise.size == 0:
-        raise MeasureError("the replica outputs do not rise after dllclk")
-    rise = rise[-1]
-    low = time[(time > rise) & (diff < -band)]
-    fall = falls[(falls > rise) & (falls < low[0])] if low.size else falls[:0]
-    if fall.size == 0:
-        raise MeasureError("the replica outputs do not fall after their first rise")
-    before = float(np.interp(rise - period / 10, time, value))
-    early, late = rise + period / 8, fall[-1] - period / 10
-    after, end = float(np.interp(early, time, value)), float(np.interp(late, time, value))
-    if after * end <= 0 or abs(end) >= abs(after):
-        raise MeasureError("the replica outputs do not decay towards the CK common mode")
-    return after - before, (late - early) / np.log(after / end)
+def precharge_guess(cm=CK_CM):
+    """repp and repn at t = 0 before the replica levels are known."""
+    return cm - REPLICA_GUESS, cm + REPLICA_GUESS
 
 
-def precharge_levels(swing, settle, first_edge, cm=CK_CM):
-    """repp and repn at t = 0, about CK's common mode, such that they sit at their settled levels when dllclk first rises."""
-    level = swing / 2 * np.exp(first_edge / settle)
-    return cm - level, cm + level
+def precharge_levels(levels, settle, first_edge, cm=CK_CM, scale=1.0):
+    """repp and repn at t = 0 such that they sit at their settled levels about cm when dllclk first rises.
+
+    levels are the settled offsets from the common mode before the first
+    rising edge, scale their ratio at another supply.
+    """
+    grow = scale * np.exp(first_edge / settle)
+    return cm + levels[0] * grow, cm + levels[1] * grow
 
 
-def static_run(corner, condition, period, stem, steps, precharge=None, start=None, falling=True, state=None):
-    """A rising CK edge at a static code, and the falling one after it if asked, run until the replica answered."""
+def static_run(corner, condition, period, stem, steps, precharge=None, start=None, falling=True, state=None,
+               calibrate=False):
+    """A rising CK edge at a static code, and the falling one after it if asked, run until the replica answered.
+
+    A precharged run reads the replica on its first edge. A calibrating
+    run goes on for REPLICA_CYCLES dllclk cycles and finds the replica's
+    settled levels from its residual.
+    """
     code = REFERENCE_COARSE * FINE_STEPS
     probes = static_probes(REFERENCE_COARSE)
     half = condition.vdd / 2
-    node = "fbclk" if precharge else "dq"
+    node = "fbclk" if precharge and not calibrate else "dq"
     stops = [f"stop when v({node}) > {half:g}"] + ([f"stop when v({node}) < {half:g}"] if falling else [])
-    currents = ["vload"] if supply_lines(corner, condition.vdd)[1] else []
+    tail = (REPLICA_CYCLES - 0.25) * period if calibrate else period / 4
+    currents = ["vload"] if calibrate and supply_lines(corner, condition.vdd)[1] else []
     log = run_path(corner, stem, lambda start, options: path_deck(
-        corner, condition, period, [code], [0.0], [0.0], CK_START + 12 * period, probes, stem, steps,
-        precharge=precharge, stops=stops, tail=period / 4, start=start, options=options, state=state,
+        corner, condition, period, [code], [0.0], [0.0], CK_START + (12 + REPLICA_CYCLES) * period, probes, stem,
+        steps, precharge=precharge, stops=stops, tail=tail, start=start, options=options, state=state,
         currents=currents), start)
     names = PATH_PROBES + [f"y{stage}" for stage in range(REFERENCE_COARSE, 0, -1)] + currents
     waves = read_probes(corner.folder / f"{stem}.txt", names)
@@ -887,12 +928,13 @@ def static_run(corner, condition, period, stem, steps, precharge=None, start=Non
     if falling:
         down = path_edges(waves, condition.vdd, vdll, period, 1, "falling")
         fields.update(t_rx_fall=down.rxclk[0] - down.ck[0], t_pi_fall=down.linein[0] - down.rxclk[0])
-        if not precharge:
-            fields.update(zip(("swing", "settle"), replica_swing(waves, period, rising.dllclk[0])))
-    if precharge:
-        duty = (down.dllclk[0] - rising.dllclk[0]) / period
-        t_repdrv, t_rxr, offset = replica_edge(waves, condition.vdd, period, rising.dllclk[0], duty, "rising")
-        fields.update(t_repdrv=t_repdrv, t_rxr=t_rxr, replica_offset=offset)
+    if calibrate:
+        dllclk = crossings(waves["dllclk"].time, waves["dllclk"].value, vdll / 2, "rising", minimum=1)
+        fields.update(zip(("replica_low", "replica_high", "settle"),
+                          settled_replica(waves, period, dllclk, precharge, condition.cm)))
+    elif precharge:
+        fields.update(zip(("t_repdrv", "t_rxr"), replica_edge(waves, condition.vdd, period, rising.dllclk[0],
+                                                              "rising")))
     return StaticRun(condition, start=operating_point(log), **{key: float(value) for key, value in fields.items()})
 
 
@@ -906,9 +948,9 @@ def static_run(corner, condition, period, stem, steps, precharge=None, start=Non
 # fine steps by up to 6 ps at ff. The interpolator shares its bias with
 # the line's stages, so its delay also waits for the line to fill.
 #
+#   coarse 1, hold, at least 2 line at coarse 1, replica at coarse 1 and up
 #   code 0, two edges          line input to output at code 0, replica at coarse 0
 #   fine 1 to 7, hold each     interpolator and code-0 line at each fine code
-#   coarse 1, hold, at least 2 line at coarse 1, replica at coarse 1 and up
 #   coarse 31, two edges       the second passes every stage: entry, stages, exit
 #   coarse 31 until full       interpolator at fine 0 with every stage switching
 #
@@ -919,6 +961,13 @@ def static_run(corner, condition, period, stem, steps, precharge=None, start=Non
 # next to y1, which carries the output NAND's A input, twice an x NAND, so
 # the entry from linein to y1 is slower than the one to y31 that the
 # travelling edge reads.
+#
+# Coarse 1 comes first, since its replica delay stands for every lock code
+# and the replica outputs start at its settled levels. Every code change
+# moves one dllclk edge against the other once, which leaves the replica
+# outputs a residual of their swing times the move over the 12 ns time
+# constant. The fine steps to code 7 and the carry to code 8 left 4.5 mV on
+# each leg, and read the replica path 1.8 ps short at tt.
 
 @dataclass(frozen=True)
 class Schedule:
@@ -933,15 +982,16 @@ class Schedule:
 
 def main_schedule(period, reference, hold):
     top = (STAGES - 1) * FINE_STEPS
-    codes = [0, 0] + [fine for fine in range(1, FINE_STEPS) for _ in range(hold)]
-    codes += [FINE_STEPS] * max(hold, 2)
+    codes = [FINE_STEPS] * max(hold, 2)
     one = len(codes) - 1
+    zero = one + 2
+    codes += [0, 0] + [fine for fine in range(1, FINE_STEPS) for _ in range(hold)]
     codes += [top, top]
     travel = len(codes) - 1
     line = reference.line + (STAGES - 1 - REFERENCE_COARSE) * reference.stage
     codes += [top] * int(np.ceil(line / period))
-    fine = [1] + [1 + hold * step for step in range(1, FINE_STEPS)]
-    return Schedule(codes, 1, fine, one, travel, len(codes) - 1)
+    fine = [zero] + [zero + hold * step for step in range(1, FINE_STEPS)]
+    return Schedule(codes, zero, fine, one, travel, len(codes) - 1)
 
 
 def change_times(codes, period, reference):
@@ -990,9 +1040,10 @@ class LineRun:
     stage 31. one_rise and one_fall run from linein to dllclk at code 8.
     replica and replica_fall are read at code 0, replica_one and
     replica_one_fall at code 8, which stands for every code from 8 up.
-    replica_offset is the differential offset, in V, that the code-0
-    replica crossing was corrected for. falling_clean counts falling edges
-    whose code held while they crossed; the others are NaN.
+    replica_offset is the mean of repp - repn over the cycle that ends at
+    the code-8 edge read, in V, which a settled pair holds at zero.
+    falling_clean counts falling edges whose code held while they crossed;
+    the others are NaN.
     """
     pi_rise: np.ndarray
     pi_fall: np.ndarray
@@ -1096,7 +1147,8 @@ def main_run(corner, condition, period, reference, precharge, steps, hold, stem=
                                   0, period, "pi falling")
 
     # Code pins switched inside their windows
-    leave = next(index for index in range(1, count) if codes[index] // FINE_STEPS != codes[index - 1] // FINE_STEPS)
+    leave = next(index for index in range(1, count) if codes[index - 1] // FINE_STEPS == 0
+                 and codes[index] // FINE_STEPS != 0)
     top = codes.index((STAGES - 1) * FINE_STEPS)
     sel_delay = np.mean([switch_delay(waves, vdd, "sel0", [sel_times[leave]], "falling"),
                          switch_delay(waves, vdd, "sel31", [sel_times[top]], "rising")])
@@ -1130,17 +1182,16 @@ def main_run(corner, condition, period, reference, precharge, steps, hold, stem=
 
     # Replica on the second code-0 edge and on the last code-8 edge
     def replicas(index):
-        duty = (falling.dllclk[index] - rising.dllclk[index]) / period
-        rep_rise = replica_edge(waves, vdd, period, rising.dllclk[index], duty, "rising")
-        rep_fall = replica_edge(waves, vdd, period, falling.dllclk[index], duty, "falling")
+        rep_rise = replica_edge(waves, vdd, period, rising.dllclk[index], "rising")
+        rep_fall = replica_edge(waves, vdd, period, falling.dllclk[index], "falling")
         return (ReplicaDelays(rising.rxclk[index] - rising.ck[index],
-                              rising.dq[index] - rising.dllclk[index], rep_rise[0], rep_rise[1]),
+                              rising.dq[index] - rising.dllclk[index], *rep_rise),
                 ReplicaDelays(falling.rxclk[index] - falling.ck[index],
-                              falling.dq[index] - falling.dllclk[index], rep_fall[0], rep_fall[1]),
-                rep_rise[2])
+                              falling.dq[index] - falling.dllclk[index], *rep_fall))
 
-    replica, replica_fall, replica_offset = replicas(plan.zero)
-    replica_one, replica_one_fall, _ = replicas(plan.one)
+    replica, replica_fall = replicas(plan.zero)
+    replica_one, replica_one_fall = replicas(plan.one)
+    replica_offset = replica_residual(waves, rising.dllclk[plan.one - 1], rising.dllclk[plan.one])
 
     return LineRun(pi_rise=pi_rise, pi_fall=pi_fall,
                    pi_full=float(linein[plan.full] - rx[plan.full]),
@@ -1156,6 +1207,34 @@ def main_run(corner, condition, period, reference, precharge, steps, hold, stem=
                    replica=replica, replica_fall=replica_fall, replica_one=replica_one,
                    replica_one_fall=replica_one_fall, replica_offset=replica_offset,
                    falling_clean=int(np.count_nonzero(clean)), vdll=vdll)
+
+
+# ----------------------------------------------------------------------
+# Long static run of the replica
+# ----------------------------------------------------------------------
+
+CHECK_CK = 22                  # CK edges of the long static run, the last one read
+
+
+def long_static_run(corner, condition, period, steps, code=FINE_STEPS, state=None, start=None, count=CHECK_CK,
+                    stem="long_static"):
+    """Replica delays on the last of count CK edges at a static code, the replica started from its first guess.
+
+    The run does not use the reference run's settled levels, so it checks
+    them: by the last edge the guess's residual has decayed for about three
+    time constants.
+    """
+    codes = [code] * count
+    stop = CK_START + (count + 1.5) * period
+    run_path(corner, stem, lambda start, options: path_deck(
+        corner, condition, period, codes, [0.0] * count, [0.0] * count, stop, PATH_PROBES, stem, steps,
+        precharge=precharge_guess(condition.cm), start=start, options=options, state=state), start)
+    waves = read_probes(corner.folder / f"{stem}.txt", PATH_PROBES)
+    vdll = float(np.mean(waves["vdll"].value))
+    rising = path_edges(waves, condition.vdd, vdll, period, count, "rising")
+    last = count - 1
+    t_repdrv, t_rxr = replica_edge(waves, condition.vdd, period, rising.dllclk[last], "rising")
+    return ReplicaDelays(rising.rxclk[last] - rising.ck[last], rising.dq[last] - rising.dllclk[last], t_repdrv, t_rxr)
 
 
 # ----------------------------------------------------------------------
@@ -1486,6 +1565,8 @@ class Characterisation:
     cpu_seconds                 ngspice CPU time of each run, by name
     timing                      pd, div8 and retime delays (Timing, in s; its fit_ps() in ps), or None
     resolution                  time steps and holds of the runs (Resolution)
+    static                      the static run at the corner that drift and common-mode runs compare with, or None
+    common_modes                static runs with CK at other common modes (StaticRun)
     """
     corner: str
     period: float
@@ -1500,6 +1581,8 @@ class Characterisation:
     cpu_seconds: dict
     timing: Timing = None
     resolution: Resolution = None
+    static: StaticRun = None
+    common_modes: tuple = ()
 
     @property
     def replica(self):
@@ -1520,6 +1603,21 @@ class Characterisation:
         table = self.loop_table(edge)
         start = coarse * FINE_STEPS
         return np.diff(table[start:start + FINE_STEPS + 1])
+
+    def replica_at_common_mode(self, cm):
+        """Replica delays at coarse 1 and up with CK at common mode cm.
+
+        The main run's delays move by the change between the static run at
+        cm and the corner's own, which share their time step.
+        """
+        if cm == CK_CM:
+            return self.replica
+        found = [run for run in self.common_modes if run.condition.cm == cm]
+        if not found or self.static is None:
+            raise MeasureError(f"no static run with CK at {cm:g} V common mode")
+        here, there = self.static.replica, found[0].replica
+        return ReplicaDelays(*(getattr(self.replica, name) + getattr(there, name) - getattr(here, name)
+                               for name in ("t_rx", "t_dqdrv", "t_repdrv", "t_rxr")))
 
     def drift(self, name):
         found = [drift for drift in self.drifts if drift.condition.name == name]
@@ -1574,10 +1672,13 @@ def drift_of(line, base, static):
     return Drift(static.condition, loop, offset, static)
 
 
-def measure_blocks(corner, period, drifts=True, detector=True, timing=False, resolution=LOOP_RESOLUTION, jobs=1):
+def measure_blocks(corner, period, drifts=True, detector=True, timing=False, resolution=LOOP_RESOLUTION, jobs=1,
+                   common_modes=()):
     """Measure the blocks of this corner at one CK period; returns a Characterisation.
 
-    After the reference run, up to jobs decks run at a time.
+    After the reference run, up to jobs decks run at a time. Each of
+    common_modes other than CK_CM adds a static run with CK at that common
+    mode, which the corner's own static run is then compared with.
     """
     cpu = {}
 
@@ -1590,7 +1691,8 @@ def measure_blocks(corner, period, drifts=True, detector=True, timing=False, res
             del _ledger.seconds
 
     here = Condition("corner", corner.temp, corner.vdd)
-    reference = timed("reference", static_run, corner, here, period, "reference", resolution.static_steps)
+    reference = timed("reference", static_run, corner, here, period, "reference", resolution.static_steps,
+                      precharge=precharge_guess(), calibrate=True)
     regulated = supply_lines(corner, corner.vdd)[1]
 
     # Later decks start the regulator at the load that the reference run drew.
@@ -1604,9 +1706,12 @@ def measure_blocks(corner, period, drifts=True, detector=True, timing=False, res
 
     # The replica outputs start where the reference run says they settle.
     first = CK_START + CK_EDGE / 2 + reference.t_rx + reference.t_pi
-    zero_line = reference.line - REFERENCE_COARSE * reference.stage
-    precharge = precharge_levels(reference.swing, reference.settle, first + zero_line)
+    one_line = reference.line - (REFERENCE_COARSE - 1) * reference.stage
+    precharge = precharge_levels(reference.replica_levels, reference.settle, first + one_line)
     conditions = [here] + (drift_conditions(corner) if drifts else [])
+    shifted = [Condition(f"cm_{cm:g}".replace(".", "p"), corner.temp, corner.vdd, cm)
+               for cm in common_modes if cm != CK_CM]
+    statics = (conditions if drifts or shifted else []) + shifted
     for condition in conditions:
         loaded(condition)
 
@@ -1617,23 +1722,24 @@ def measure_blocks(corner, period, drifts=True, detector=True, timing=False, res
         logic = pool.submit(timed, "timing", timing_run, corner, period, reference, state=loaded(here)) \
             if timing else None
 
-        # Drift runs compare with a static run at the corner of their own step.
+        # Drift and common-mode runs compare with a static run at the corner of their own step.
         static = {}
-        for condition in conditions if drifts else []:
-            swing = reference.swing * condition.vdd / corner.vdd
+        for condition in statics:
             name = "static" if condition is here else condition.name
             static[condition.name] = pool.submit(
                 timed, name, static_run, corner, condition, period, name, resolution.static_steps,
-                start=reference.start, state=loaded(condition),
-                precharge=precharge_levels(swing, reference.settle, first + reference.line))
+                start=reference.start, state=loaded(here if condition in shifted else condition), falling=False,
+                precharge=precharge_levels(reference.replica_levels, reference.settle, first + reference.line,
+                                           condition.cm, condition.vdd / corner.vdd))
         line = line.result()
         pd = pd.result() if pd else Detector(float("nan"), float("nan"))
         logic = logic.result() if logic else None
         static = {name: future.result() for name, future in static.items()}
 
     found = [drift_of(line, static[here.name], static[condition.name]) for condition in conditions[1:]]
+    moved = tuple(static[condition.name] for condition in shifted)
     return Characterisation(corner.name, period, corner.temp, corner.vdd, regulated, line.vdll, line, reference, pd,
-                            tuple(found), cpu, logic, resolution)
+                            tuple(found), cpu, logic, resolution, static.get(here.name), moved)
 
 
 def lock_code_estimate(characterisation, period):

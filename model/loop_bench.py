@@ -117,7 +117,7 @@ def start_lines(corner, blocks, cm=CK_CM):
     if "xdll.nbias" not in nodes:
         lines.append(".nodeset v(xdll.nbias)=0.45 v(xdll.pbias)={vdd-0.58}")
     first = ch.CK_EDGE / 2 + reference.t_rx + reference.t_pi + reference.line - ch.REFERENCE_COARSE * reference.stage
-    low, high = ch.precharge_levels(reference.swing, reference.settle, first, cm)
+    low, high = ch.precharge_levels(reference.replica_levels, reference.settle, first, cm)
     lines.append(f".ic v(xdll.repp)={low:.6g} v(xdll.repn)={high:.6g}")
     return lines
 

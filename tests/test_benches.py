@@ -128,7 +128,7 @@ def test_stage_times_missing_edge_fails():
 # ----------------------------------------------------------------------
 
 def replica_waves(offset, crossing=2.0e-9, swing=0.33, fbclk_delay=150 * PS):
-    """A settled replica pair around 0.6 V with a differential offset, one rising and one falling crossing."""
+    """A replica pair around 0.6 V with a differential offset, one rising and one falling crossing."""
     grid = np.arange(0, 6e-9, 1 * PS)
     settled = wave([crossing], [crossing + PERIOD / 2], -swing, swing, stop=6e-9)
     diff = np.interp(grid, settled.time, settled.value) + offset
@@ -140,64 +140,101 @@ def replica_waves(offset, crossing=2.0e-9, swing=0.33, fbclk_delay=150 * PS):
 
 
 @pytest.mark.parametrize("offset", [0.03, -0.03])
-def test_replica_edge_moves_crossing_to_settled_place(offset):
+def test_replica_edge_reads_the_crossing_as_it_lies(offset):
     waves = replica_waves(offset)
-    t_repdrv, t_rxr, found = ch.replica_edge(waves, VDD, PERIOD, 1.7e-9, 0.5, "rising")
-    assert found == pytest.approx(offset, abs=1e-4)
-    assert t_repdrv == pytest.approx(0.3e-9, abs=0.2 * PS)
+    shift = -offset / (2 * 0.33 / EDGE)
+    t_repdrv, t_rxr = ch.replica_edge(waves, VDD, PERIOD, 1.7e-9, "rising")
+    assert t_repdrv == pytest.approx(0.3e-9 + shift, abs=1 * PS)
     assert t_rxr == pytest.approx(150 * PS, abs=1.5 * PS)
-    t_fall, _, found_fall = ch.replica_edge(waves, VDD, PERIOD, 1.7e-9 + PERIOD / 2, 0.5, "falling")
-    assert found_fall == pytest.approx(offset, abs=1e-4)
-    assert t_fall == pytest.approx(0.3e-9, abs=0.2 * PS)
+    t_fall, _ = ch.replica_edge(waves, VDD, PERIOD, 1.7e-9 + PERIOD / 2, "falling")
+    assert t_fall == pytest.approx(0.3e-9 - shift, abs=1 * PS)
 
 
-def test_replica_edge_duty_term():
-    waves = replica_waves(0.0)
-    _, _, found = ch.replica_edge(waves, VDD, PERIOD, 1.7e-9, 0.55, "rising")
-    assert found == pytest.approx(-2 * 0.33 * (0.5 - 0.55), abs=1e-4)
-
-
-def test_replica_edge_without_crossing_fails():
+def test_replica_edge_without_crossing_or_fbclk_fails():
     waves = replica_waves(0.0)
     with pytest.raises(MeasureError):
-        ch.replica_edge(waves, VDD, PERIOD, 3.5e-9, 0.5, "rising")
+        ch.replica_edge(waves, VDD, PERIOD, 3.5e-9, "rising")
+    waves["fbclk"] = measure.Waveform(waves["fbclk"].time, np.zeros_like(waves["fbclk"].time))
+    with pytest.raises(MeasureError):
+        ch.replica_edge(waves, VDD, PERIOD, 1.7e-9, "rising")
 
 
-def test_replica_swing_and_decay():
-    grid = np.arange(0, 8e-9, 1 * PS)
-    step, settle, rise, fall = 0.35, 10e-9, 2.0e-9, 2.0e-9 + PERIOD / 2
-    value = np.where(grid < rise, -0.005, step * np.exp(-(grid - rise) / settle))
-    value = np.where(grid < fall, value, value - step)
-    waves = {"repp": measure.Waveform(grid, ch.CK_CM + value), "repn": measure.Waveform(grid, ch.CK_CM - value)}
-    swing, tau = ch.replica_swing(waves, PERIOD, 1.7e-9)
-    assert swing == pytest.approx(step * np.exp(-PERIOD / 8 / settle) + 0.005, rel=1e-3)
-    assert tau == pytest.approx(settle, rel=1e-3)
+@pytest.mark.parametrize("offset", [0.01, -0.02])
+def test_replica_residual_is_the_mean_difference_over_a_cycle(offset):
+    grid = np.arange(0, 10e-9, 1 * PS)
+    diff = square(grid, PERIOD, 1e-9, high=0.55, low_level=-0.33, high_level=0.33)
+    diff -= np.mean(diff[(grid >= 1e-9) & (grid < 1e-9 + 3 * PERIOD)])
+    waves = {"repp": measure.Waveform(grid, ch.CK_CM + (diff + offset) / 2),
+             "repn": measure.Waveform(grid, ch.CK_CM - (diff + offset) / 2)}
+    assert ch.replica_residual(waves, 1e-9 + PERIOD, 1e-9 + 2 * PERIOD) == pytest.approx(offset, abs=2e-4)
+    with pytest.raises(MeasureError):
+        ch.replica_residual(waves, 9e-9, 9e-9 + PERIOD)
 
 
-def test_replica_swing_ignores_dither_at_rest():
-    grid = np.arange(0, 8e-9, 1 * PS)
-    step, settle, rise, fall = 0.35, 10e-9, 2.0e-9, 2.0e-9 + PERIOD / 2
-    dither = 2e-6 * np.sin(2 * np.pi * grid / 37e-12)
-    value = np.where(grid < rise, dither, step * np.exp(-(grid - rise) / settle))
-    value = np.where(grid < fall, value, value - step)
-    waves = {"repp": measure.Waveform(grid, ch.CK_CM + value), "repn": measure.Waveform(grid, ch.CK_CM - value)}
-    swing, tau = ch.replica_swing(waves, PERIOD, 1.7e-9)
-    assert swing == pytest.approx(step * np.exp(-PERIOD / 8 / settle), rel=1e-3)
-    assert tau == pytest.approx(settle, rel=1e-3)
+def coupled_pair(start, step=0.31, settle=12e-9, first=1.4e-9, cycles=4, high=0.51, cm=ch.CK_CM):
+    """repp and repn through a single-pole coupling from a square ep, started at (start, cm + cm - start).
+
+    Returns the waves, the dllclk rising edges and the settled offset of
+    repp before a rising edge, from a run of 60 cycles.
+    """
+    dt = 1 * PS
+    def run(count, initial):
+        grid = np.arange(0, first + (count + 0.5) * PERIOD, dt)
+        ep = np.where(grid < first - 1e-12, 0.0, square(grid, PERIOD, first, high=high, edge=30 * PS,
+                                                        high_level=1.0))
+        value = np.empty_like(grid)
+        value[0] = initial - cm
+        decay = np.exp(-dt / settle)
+        for index in range(1, grid.size):
+            value[index] = value[index - 1] * decay + step * (ep[index] - ep[index - 1])
+        return grid, value
+    grid, value = run(cycles, start)
+    edges = first - 20 * PS + PERIOD * np.arange(cycles + 1)
+    waves = {"repp": measure.Waveform(grid, cm + value), "repn": measure.Waveform(grid, cm - value)}
+    long_grid, long_value = run(60, start)
+    settled = float(np.interp(edges[0] + 59 * PERIOD, long_grid, long_value))
+    return waves, edges, settled
+
+
+@pytest.mark.parametrize("start", [0.43, 0.40])
+def test_settled_replica_levels_from_a_run_off_its_settled_state(start):
+    waves, edges, settled = coupled_pair(start)
+    low, high, settle = ch.settled_replica(waves, PERIOD, edges, (start, 2 * ch.CK_CM - start))
+    assert settle == pytest.approx(12e-9, rel=0.02)
+    assert low == pytest.approx(settled, abs=0.3e-3)
+    assert high == pytest.approx(-settled, abs=0.3e-3)
+
+
+@pytest.mark.parametrize("high", [0.47, 0.53])
+def test_settled_replica_follows_the_duty(high):
+    waves, edges, settled = coupled_pair(0.43, high=high)
+    low, _, _ = ch.settled_replica(waves, PERIOD, edges, (0.43, 0.77))
+    assert low == pytest.approx(settled, abs=0.3e-3)
+    assert settled == pytest.approx(-high * 0.31, abs=0.01)
+
+
+def test_settled_replica_short_run_or_rising_plateau_fails():
+    waves, edges, _ = coupled_pair(0.43, cycles=2)
+    with pytest.raises(MeasureError):
+        ch.settled_replica(waves, PERIOD, edges, (0.43, 0.77))
+    waves, edges, _ = coupled_pair(0.43, settle=-12e-9)
+    with pytest.raises(MeasureError):
+        ch.settled_replica(waves, PERIOD, edges, (0.43, 0.77))
 
 
 def test_precharge_levels_grow_back_over_the_wait():
-    low, high = ch.precharge_levels(0.4, 10e-9, 2e-9)
+    low, high = ch.precharge_levels((-0.2, 0.21), 10e-9, 2e-9)
     assert ch.CK_CM - low == pytest.approx(0.2 * np.exp(0.2))
-    assert high - ch.CK_CM == pytest.approx(0.2 * np.exp(0.2))
+    assert high - ch.CK_CM == pytest.approx(0.21 * np.exp(0.2))
 
 
-def test_precharge_levels_follow_the_common_mode():
-    low, high = ch.precharge_levels(0.4, 10e-9, 2e-9, cm=0.3)
+def test_precharge_levels_follow_the_common_mode_and_the_supply():
+    low, high = ch.precharge_levels((-0.2, 0.2), 10e-9, 2e-9, cm=0.3)
     assert (low + high) / 2 == pytest.approx(0.3)
     assert high - low == pytest.approx(0.4 * np.exp(0.2))
-    low, high = ch.precharge_levels(0.4, 10e-9, 2e-9, cm=0.9)
+    low, high = ch.precharge_levels((-0.2, 0.2), 10e-9, 2e-9, cm=0.9, scale=1.1)
     assert (low + high) / 2 == pytest.approx(0.9)
+    assert high - low == pytest.approx(0.44 * np.exp(0.2))
 
 
 def test_replica_mismatch_signs():
@@ -364,7 +401,7 @@ def test_code_pins_tie_what_holds_and_drive_what_changes():
 def test_top_loads_keep_wiring_on_known_nets(monkeypatch):
     monkeypatch.setattr(ch, "TOP", CASES / "top_loads.spice")
     lines = ch.top_loads(["vdd", "rxclk", "fbclk"])
-    assert any(line.startswith("xmp_dpi_top vdd fbclk vdd vdd sg13_lv_pmos") for line in lines)
+    assert any(line.startswith("xmp_dpi_top vdd fbclk vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=8") for line in lines)
     assert "cw_rxclk_top rxclk 0 8f" in lines
     assert len(lines) == 2
 
@@ -694,12 +731,51 @@ def test_main_schedule_reads_the_last_edge_of_each_fine_code(hold):
     assert all(plan.codes[index - hold + 1:index + 1] == [fine] * hold for fine, index in enumerate(plan.fine))
     assert plan.codes[plan.zero] == 0 and plan.codes[plan.travel] == plan.codes[plan.full] == 248
     assert plan.codes[plan.travel - 1] == 248
-    assert plan.codes[plan.one - 1] == plan.codes[plan.one] == 8 and plan.codes[plan.one + 1] == 248
+    assert plan.codes[plan.one - 1] == plan.codes[plan.one] == 8 and plan.codes[plan.one + 1] == 0
+    assert plan.codes[:plan.one + 1] == [8] * (plan.one + 1)
 
 
 # ----------------------------------------------------------------------
 # Range figures
 # ----------------------------------------------------------------------
+
+def moved(cm, replica):
+    return static(ch.Condition(f"cm_{cm}", 27, 1.2, cm), 220 * PS, 1340 * PS, 650 * PS, replica=replica)
+
+
+def test_replica_at_common_mode_moves_by_the_static_runs():
+    here = static(ch.Condition("corner", 27, 1.2), 220 * PS, 1340 * PS, 650 * PS, replica=(150, 340, 345, 160))
+    low = moved(0.3, (146, 340, 344, 152))
+    high = moved(0.9, (158, 341, 345, 161))
+    result = replace(characterisation(line_run(replica=(152, 343, 341, 163))), static=here, common_modes=(low, high))
+    assert result.replica_at_common_mode(0.6) == result.replica
+    shifted = result.replica_at_common_mode(0.3)
+    assert shifted.t_rx == pytest.approx(148 * PS) and shifted.t_rxr == pytest.approx(155 * PS)
+    assert shifted.mismatch == pytest.approx(result.replica.mismatch + ((-4 + 8) + (0 + 1)) * PS)
+    figures = rb.range_figures(result)
+    assert figures["replica_mismatch_cm0p6_ps"] == pytest.approx(figures["replica_mismatch_ps"])
+    assert figures["replica_mismatch_cm0p9_ps"] == pytest.approx((152 + 8) - (163 + 1) + (343 + 1) - 341)
+    assert figures["rx_minus_rxr_cm0p3_ps"] == pytest.approx(148 - 155)
+    with pytest.raises(MeasureError):
+        result.replica_at_common_mode(0.45)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_check_figures_difference_in_either_order(sign):
+    characterised = ch.ReplicaDelays(150 * PS, 340 * PS, 345 * PS, 160 * PS)
+    static_run = ch.ReplicaDelays(150 * PS, 340 * PS, 345 * PS, (160 - sign * 2) * PS)
+    figures = rb.check_figures(characterised, static_run, "check_code8")
+    assert figures["check_code8_replica_path_ps"] == pytest.approx(505)
+    assert figures["check_code8_path_difference_ps"] == pytest.approx(sign * 2)
+    assert figures["check_code8_rxr_difference_ps"] == pytest.approx(sign * 2)
+    assert figures["check_code8_mismatch_difference_ps"] == pytest.approx(-sign * 2)
+
+
+def test_check_figures_unread_delay_fails():
+    characterised = ch.ReplicaDelays(150 * PS, 340 * PS, 345 * PS, 160 * PS)
+    with pytest.raises(MeasureError):
+        rb.check_figures(characterised, ch.ReplicaDelays(150 * PS, 340 * PS, float("nan"), 160 * PS), "check_lock")
+
 
 def test_range_spares_known_answer():
     result = characterisation()

@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
+import characterise as ch  # noqa: E402
 import loop_bench as lb  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from waveforms import PERIOD, PS, VDD, square  # noqa: E402
@@ -165,3 +166,22 @@ def test_restore_phase_error_drops_the_edge_in_flight(sign):
 def test_restore_phase_error_fails_without_paired_edges():
     with pytest.raises(MeasureError):
         lb.restore_phase_error([np.nan] * 5 + [30.0] * 3)
+
+
+# ----------------------------------------------------------------------
+# Start state
+# ----------------------------------------------------------------------
+
+def test_start_lines_put_the_replica_at_its_settled_levels_about_the_deck_common_mode(tmp_path):
+    reference = ch.StaticRun(ch.Condition("corner", 27.0, 1.2), t_rx=150 * PS, t_pi=300 * PS, line=1.0e-9,
+                             entry=300 * PS, stage=150 * PS, t_dqdrv=300 * PS, vdll=1.13, replica_low=-0.15,
+                             replica_high=0.16, settle=12e-9)
+    blocks = ch.Characterisation("tt_1p20V_27C", PERIOD, 27.0, 1.2, False, 1.13, None, reference,
+                                 ch.Detector(0.0, 0.0), (), {})
+    corner = ch.Corner("tt_1p20V_27C", 1.2, 27.0, tmp_path / "h", tmp_path / "n", tmp_path)
+    first = ch.CK_EDGE / 2 + 150 * PS + 300 * PS + 1.0e-9 - ch.REFERENCE_COARSE * 150 * PS
+    for cm in (0.3, 0.9):
+        line = [line for line in lb.start_lines(corner, blocks, cm) if "repp" in line][0]
+        low, high = (float(part.split("=")[1]) for part in line.split()[1:])
+        assert low == pytest.approx(cm - 0.15 * np.exp(first / 12e-9), abs=1e-5)
+        assert high == pytest.approx(cm + 0.16 * np.exp(first / 12e-9), abs=1e-5)

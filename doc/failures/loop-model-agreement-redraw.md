@@ -14,4 +14,22 @@ The forward path agrees. At tt the model puts DQ at −2.7 and +15.8 ps at codes
 
 ## Fix
 
-Not fixed. The replica is to be read once settled in the characterisation, or started at its settled level, with its delay within 1 ps of a long static run at every corner, and the row is then to be run again. It stays in the pending list with these figures.
+The replica receiver now carries the interpolator head's whole input pair, with the replica driver's trim redone (see the note on the replica receiver's load), and the characterisation reads the replica settled (see the note on replica settling), within 1 ps of 22-CK static runs at every corner. The loop bench was then run again at tt_1p20V_27C and ss_1p14V_105C, 600 MHz, restored one fine step off as before (`signoff sim` of the loop bench on the cells of this change, pi extracted, 150 steps a CK). At both corners the transistors settled as the model did and model_agreement read 0 %.
+
+| Figure | tt | ss |
+|---|---|---|
+| Replica mismatch, characterised | 2.48 ps | −6.06 ps |
+| Detector offset | −2.83 ps | −1.80 ps |
+| Restored code, phase error at the restore | 42, −25.8 ps | 18, +12.5 ps |
+| Code sequence from the restore | 42 43 42 44 43 44 43 44 43 44 43 | 19 18 19 18 18 17 |
+| Model, final split and settling | 43/44 after 24 CK | 17/18 after 24 CK |
+| Transistors, final split and settling | 43/44 after 24 CK | 17/18 after 24 CK |
+| settle_error_pct (model_agreement) | 0.00 % | 0.00 % |
+| Model against transistors, rms / worst phase difference | 1.39 / 4.11 ps | 0.54 / 1.41 ps |
+| Static skew, mean / peak-to-peak | 5.16 / 19.11 ps | 12.64 / 56.53 ps |
+| Falling-edge skew, mean | −0.83 ps | 10.17 ps |
+| Lock held after the first split vote | 34.0 CK | 34.0 CK |
+| DQ duty, analog power | 49.64 %, 4.31 mW | 49.85 %, 3.54 mW |
+| Bench CPU time | 1269 s | 809 s |
+
+At ss lock rose at the first split vote and c then moved once more, from 18/19 to 17/18, inside the window, so its peak-to-peak spans three codes. ff was not run again.
