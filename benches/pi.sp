@@ -13,16 +13,15 @@
 * Supplies and bias
 * ----------------------------------------------------------------------
 
-* vdll, pbias and nbias are sources at the levels that the loop's
-* characterisation found for vreg and bias at each corner, with the line
-* and the schematic interpolator of commit 2909b40 running at the lock code
-* at 600 MHz. With the drawn interpolator's larger load the same runs put
-* vdll and pbias 0.4 to 1.0 mV lower (CI run of commit b56e604). Bias and
-* vreg are not drawn, and a deck that holds them is not a layout figure. A
-* supply not in the table gives vdll = 0, so every measure fails.
-.param vdll_v   = {abs(vdd-1.14) < 1e-3 ? 1.06941 : abs(vdd-1.20) < 1e-3 ? 1.12121 : abs(vdd-1.26) < 1e-3 ? 1.17373 : 0}
-.param pbiasl_v = {abs(vdd-1.14) < 1e-3 ? 0.44366 : abs(vdd-1.20) < 1e-3 ? 0.54010 : abs(vdd-1.26) < 1e-3 ? 0.64277 : 0}
-.param nbias_v  = {abs(vdd-1.14) < 1e-3 ? 0.50549 : abs(vdd-1.20) < 1e-3 ? 0.45531 : abs(vdd-1.26) < 1e-3 ? 0.41490 : 0}
+* vdll, pbias and nbias are sources at the operating point that the loop
+* bench's characterisation found for vreg and bias at each corner at
+* 600 MHz, with the drawn interpolator and the rsil-degenerated bias (CI run
+* of commit 52b28a9). Bias and vreg are not drawn, and a deck that holds
+* them is not a layout figure. A supply not in the table gives vdll = 0, so
+* every measure fails.
+.param vdll_v   = {abs(vdd-1.14) < 1e-3 ? 1.06846 : abs(vdd-1.20) < 1e-3 ? 1.12299 : abs(vdd-1.26) < 1e-3 ? 1.17756 : 0}
+.param pbiasl_v = {abs(vdd-1.14) < 1e-3 ? 0.44288 : abs(vdd-1.20) < 1e-3 ? 0.49476 : abs(vdd-1.26) < 1e-3 ? 0.55346 : 0}
+.param nbias_v  = {abs(vdd-1.14) < 1e-3 ? 0.50536 : abs(vdd-1.20) < 1e-3 ? 0.49436 : abs(vdd-1.26) < 1e-3 ? 0.48742 : 0}
 
 vdd       vdd       0         {vdd}
 vdll      vdll      0         {vdll_v}

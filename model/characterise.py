@@ -1270,6 +1270,10 @@ def detector_deck(corner, period, stem, bisections):
               "xpd rxclk fbclk pdq vdd 0 pd", "xpdload pdq_buf pdq vdd 0 sg13g2_buf_1"]
     lines += top_loads(["vdd", "rxclk", "fbclk", "pdq"])
 
+    # rxclk carries the interpolator's input as fbclk carries its copy in
+    # the top, or the two pins differ by the head's load (12 ps at ss).
+    lines += port_loads(corner.netlist.read_text(), "pi", {"in": "rxclk"}, {"vdd": "vdd", "vss": "0"}, "pi")
+
     # q is read after the second trial edge, once from q low and once from
     # q high. The pin skew of the last trial sets the threshold at the pins.
     # Results are declared before the first run so that they outlive its plot.

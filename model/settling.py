@@ -11,7 +11,7 @@ import resource
 import subprocess
 import sys
 import threading
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -48,6 +48,7 @@ OUTPUT_DELAY_PS = 1.0
 
 # Icarus rounds every edge to 1 fs
 EDGE_TOLERANCE = 1e-14
+DIVIDER_NUDGE_PS = 0.5
 
 # Figures of the locked window are taken over the last CK cycles
 HELD_CK = 32
@@ -442,16 +443,23 @@ def duty_cycle(node, cycles):
     return float(np.mean((falls - starts) / (stops - starts)) * 100)
 
 
-def check_clocks(nodes, period):
-    """CK and clk_logic must run unbroken, or the co-simulation lost edges."""
+class LostEdgesError(MeasureError):
+    """The record lost plant output edges that the plant made."""
+
+
+def check_clocks(nodes, period, stop):
+    """CK and clk_logic must run unbroken to the end of the run, or the co-simulation lost edges."""
     ck = nodes["ck"].edges("rising")
     spacing = np.diff(ck)
     if ck.size < 2 or np.max(np.abs(spacing - period)) > EDGE_TOLERANCE:
-        raise MeasureError("CK rising edges are not one a period: the plant lost output edges")
+        raise LostEdgesError("CK rising edges are not one a period: the plant lost output edges")
     logic = nodes["clk_logic"].edges("rising")
     spacing = np.diff(logic)
     if logic.size < 2 or np.max(np.abs(spacing - CK_PER_LOGIC * period)) > EDGE_TOLERANCE:
-        raise MeasureError("clk_logic rising edges are not one every eight CK")
+        raise LostEdgesError("clk_logic rising edges are not one every eight CK")
+    if logic[-1] < stop - (CK_PER_LOGIC + 1) * period:
+        raise LostEdgesError(f"clk_logic stops at {logic[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns: "
+                             "the plant lost output edges")
 
 
 # ======================================================================
@@ -589,7 +597,7 @@ def read_case(case, path):
     if nodes["ck"].time[-1] < case.stop - period:
         raise MeasureError(f"{path}: the record ends at {nodes['ck'].time[-1] * 1e9:.1f} ns "
                            f"of {case.stop * 1e9:.1f}")
-    check_clocks(nodes, period)
+    check_clocks(nodes, period, case.stop)
 
     # Code half a logic cycle after each clk_logic rising edge
     edges = nodes["clk_logic"].edges("rising")
@@ -730,12 +738,26 @@ def run_cases(cases, folder, jobs=1, logic=LOGIC, minutes=10):
 
     results, failures = {}, []
 
+    def attempt(case):
+        cpu = run_one(case, folder, minutes)
+        result = read_case(case, folder / case.name / f"{case.name}.events")
+        result.cpu_seconds = cpu
+        return result
+
+    # The d_cosim link to Icarus can drop every later clk_logic edge when
+    # two events meet within a few femtoseconds, which a change of the
+    # divider's delay by a fraction of a ps avoids. The divider delay only
+    # places the logic's clock, so such a case is run once more with it
+    # DIVIDER_NUDGE_PS later, and said so.
     def work(case):
         try:
-            cpu = run_one(case, folder, minutes)
-            result = read_case(case, folder / case.name / f"{case.name}.events")
-            result.cpu_seconds = cpu
-            results[case.name] = result
+            try:
+                results[case.name] = attempt(case)
+            except LostEdgesError as error:
+                nudged = replace(case, fit=replace(case.fit, t_div_ps=case.fit.t_div_ps + DIVIDER_NUDGE_PS))
+                print(f"{case.name}: {error}; run again with the divider {DIVIDER_NUDGE_PS:g} ps later",
+                      file=sys.stderr)
+                results[case.name] = attempt(nudged)
         except (SettlingError, MeasureError) as error:
             failures.append(str(error))
 

@@ -190,11 +190,26 @@ def test_lost_ck_pulse_fails_the_record():
     nodes = {name: Digital(np.array([0.0] + [when for when, _ in changes]),
                            np.array([0] + [level for _, level in changes]))
              for name, changes in (("ck", ck), ("clk_logic", logic))}
+    stop = 2e-9 + 32 * period
     with pytest.raises(MeasureError, match="lost"):
-        settling.check_clocks(nodes, period)
+        settling.check_clocks(nodes, period, stop)
     nodes["ck"] = Digital(np.array([0.0] + [when for when, _ in clock(1e-9, period, 40)]),
                           np.array([0] + [level for _, level in clock(1e-9, period, 40)]))
-    settling.check_clocks(nodes, period)
+    settling.check_clocks(nodes, period, stop)
+
+
+def test_clk_logic_that_stops_early_fails_the_record():
+    # Every edge lies on the grid, but the record of clk_logic ends two
+    # logic cycles before the run does.
+    period = PERIOD_600 * PS
+    ck = clock(1e-9, period, 60)
+    logic = clock(2e-9, 8 * period, 4)
+    nodes = {name: Digital(np.array([0.0] + [when for when, _ in changes]),
+                           np.array([0] + [level for _, level in changes]))
+             for name, changes in (("ck", ck), ("clk_logic", logic))}
+    settling.check_clocks(nodes, period, 2e-9 + 32 * period)
+    with pytest.raises(settling.LostEdgesError, match="stops"):
+        settling.check_clocks(nodes, period, 2e-9 + 48 * period)
 
 
 def test_missing_event_record_fails(tmp_path):
