@@ -6,7 +6,7 @@ PYTHON          ?= python3
 CORNER          ?= tt_1p20V_27C
 PYTHON_PACKAGES := numpy pytest
 
-.PHONY: all setup python-packages test loop loop-cm loop-full replica-check range psij model line-code signoff clean
+.PHONY: all setup python-packages test loop loop-cm loop-full replica-check range psij model duty line-code crossings signoff clean
 
 all: setup
 
@@ -14,6 +14,7 @@ include mk/logic.mk
 include mk/tb.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/crossings.mk
 
 # ----------------------------------------------------------------------
 # Set-up
@@ -74,6 +75,9 @@ model: setup
 
 line-code: setup
 	signoff sim signoff/dll.toml line_code --corner $(CORNER)
+
+duty: setup
+	signoff sim signoff/dll.toml duty --corner $(CORNER) --samples 10
 
 # ----------------------------------------------------------------------
 # Sign-off

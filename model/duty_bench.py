@@ -13,10 +13,10 @@ import numpy as np
 import characterise as ch
 from measure import MeasureError, crossings, differential_crossings
 
-# Lock codes at 600 MHz from the loop bench's settling run
-LOCK_CODES = {"tt_1p20V_27C":  43,
+# Lock codes at 600 MHz from the loop bench's settling run (commit 33ee486)
+LOCK_CODES = {"tt_1p20V_27C":  46,
               "ss_1p14V_105C": 17,
-              "ff_1p26V_m40C": 77}
+              "ff_1p26V_m40C": 85}
 
 # The regulator starts at its rest level, not at the running load, since a
 # load run and a second operating point would double the run. vdll then

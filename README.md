@@ -129,20 +129,23 @@ The behavioural closure (`make behavioural`) runs the Verilated logic through d_
 
 ### 1.5 Tracking and loss of lock
 
-The tracker alternates c and c + 1 on every logic cycle and reads every vote pair whatever the update interval k. At the split it moves c one fine step on one agreeing pair in 2^k. Two agreeing pairs in a row start a slew, which moves c one step every logic cycle on the pipelined vote until the vote turns, so a fast step is followed at 8 CK a fine step at any k. Lock falls, with loss of lock, after 24 slew cycles, twelve inverted splits in a row, on entering the guard band of 16 codes at either end (the top one judged on c + 1), and on an agreeing vote at either end of the code range. After a restore lock rises at the first split vote outside the guard band, and a search whose c + 1 would lie in the top guard band ends in search_fail. The logic bench (`tb/logic_bench.py`) runs 100 cases of the RTL in Icarus on the model's plants, and `tests/test_tracking.py` runs the same cases on the model's controller. The table gives the new cases of the CI run named above.
+The tracker alternates c and c + 1 on every logic cycle and reads every vote pair whatever the update interval k. At the split it moves c one fine step on one agreeing pair in 2^k. Two agreeing pairs in a row start a slew, which moves c one step every logic cycle on the pipelined vote until the vote turns, so a fast step is followed at 8 CK a fine step at any k. Lock falls, with loss of lock, after 24 slew cycles, twelve inverted splits in a row, on entering a guard band (codes 0 to 7 at the bottom, c + 1 from 240 at the top), and on an agreeing vote at either end of the code range. Lock is taken only two codes clear of either band, with c from 10 to 236. A search whose SAR ends outside that range raises search_fail, and a crossing in the first scan segment goes to the SAR like any other. A restore locks at its first lock split inside the range, and raises loss of lock at a lock split outside it or on reaching either end of the code range. The logic bench (`tb/logic_bench.py`) runs 143 cases of the RTL in Icarus on the model's plants, and `tests/test_tracking.py` runs the same cases on the model's controller. The guard band was moved from codes 0 to 15 to codes 0 to 7 for the slow corner's cold end, and one reviewer read that change against the specification before it landed (doc/design_review.rst, section 5). The table gives the new cases of the CI run named above.
 
 | Case | Target | Result |
 |---|---|---|
 | Supply step of −60 mV in 200 ns and back at tt (+185 ps at 600 MHz, +277.5 ps at 400 MHz), k = 0, 3, 7 | lock held, skew back within ±40 ps within 512 CK | lock held, skew back after 88 to 176 CK, longest slew 20 cycles |
 | Clock change 400 to 600 MHz and 600 to 400 MHz at tt and ss, rxclk duty 48.8 and 51.2 %, k = 0, 3, 7 | lock low within 256 CK | lock low 208 to 248 CK after the change |
 | The same with auto-relock | lock at one period within 512 CK after the loss | relock 160 to 208 CK after the loss |
-| Restores to 8, 15, 239 and 244, and to 16 and 238 | no lock inside the guard band | no lock at 8, 15, 239, 244; lock at 16 and 238 |
+| Restores to 0, 7, 8, 9, 237, 238, 239 and 244, and to 10, 15, 16 and 236 | loss of lock outside the lock range, lock inside it | loss of lock 24 CK after the restore at 0 to 9 and 237 to 244, lock 24 CK after it at 10, 15, 16 and 236 |
+| Crossings at 8 and 9, at 237 to 239, and at 10 and 236 | search_fail outside the lock range, lock inside it | search_fail at 8, 9 and 237 to 239, lock at 10 and 236 |
+| Restore to 10 on the ff line at 600 MHz, below its 0.5 T point, and to 9 with the point on the cold line's step from code 7 to 8 | loss of lock within 256 CK | loss of lock after 136 and 96 CK; with auto-relock, relock 216 CK after it, and search_fail |
+| Search from reset with the point just above code 8, 9 or 10 on the cold line, half a fine step rms, auto-relock, k = 0 and 3, 20000 logic cycles | ends without lock, or locked with no loss | search_fail at 8, lock held at 9 and 10 |
 | Votes held one way at codes 0 and 254 | loss of lock | loss of lock 8 CK after the vote |
 | Crossing between codes 239 and 240 | search_fail | search_fail |
 | Noisy votes at the lock point, half a fine step rms, k = 0, 3, 7 | no loss of lock | none in 4096 logic cycles, 256 to 302 flips at each code |
 | Inverted-split trip rate from that noise, worst placement of the lock point (logic.inverted_trip_per_pair) | below 1e-12 a pair | 6.31e-20 a pair |
 
-The supply step is specified at tt. On the bench's plants the same step at ss, 600 MHz moves the one-period point 7.8 codes down into the guard band, where half of the runs lose lock, and at ff, 400 MHz it is 29.6 codes on the plant's 9.4 ps fine step (21.1 codes with the drawn interpolator's 13.2 ps step), which trips the slew limit. Both are listed in `signoff/pending` (see the failure note on the slew limit).
+The supply step is specified at tt. On the bench's plants the same step at ss, 600 MHz moves c from 21 to 13 with lock held in all 32 runs, and at ff, 400 MHz it is 29.6 codes on the plant's 9.4 ps fine step (21.1 codes with the drawn interpolator's 13.2 ps step), which trips the slew limit. The ff case is listed in `signoff/pending` (see the failure note on the slew limit).
 
 ### 1.6 Temperature ramps and lock from reset
 
