@@ -14,32 +14,34 @@ Every analog block is a SPICE subcircuit in `cells/`, on kit transistors and pas
 
 ## 1. Results
 
-The figures below come from the CI run of `signoff run signoff/dll.toml` on commit 969af66, at the corners tt (1.2 V, 27 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C), unless a row names another run. "Pi extracted" means the transistor netlists of `cells/` with estimated wire loads and the interpolator's netlist extracted from its layout (capacitance only), which every analog bench of `signoff/dll.toml` simulates. "Model" means the phase-domain loop model with parameters measured on the pi-extracted transistors at the same corner and frequency, "behavioural" the logic on the model's plant, and "routed" the control logic after the OpenROAD flow. Rows that miss or were not measured are listed in `signoff/pending` with their reasons, and bold figures miss their limit.
+The figures below come from the CI run of `signoff run signoff/dll.toml` on commit 12e7e68, at the corners tt (1.2 V, 27 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C), unless a row names another run. "Pi extracted" means the transistor netlists of `cells/` with estimated wire loads and the interpolator's netlist extracted from its layout (capacitance only), which every analog bench of `signoff/dll.toml` simulates. "Model" means the phase-domain loop model with parameters measured on the pi-extracted transistors at the same corner and frequency, "behavioural" the logic on the model's plant, and "routed" the control logic after the OpenROAD flow. Rows that miss or were not measured are listed in `signoff/pending` with their reasons, and bold figures miss their limit.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
 | lock_typical, CK held after the first split vote | ≥ 32 CK | 34.0 | | | loop | pi extracted |
 | lock_corners | ≥ 32 CK | 34.0 | 34.0 | 34.0 | loop | pi extracted |
-| static_skew, mean DQ − CK over the 32 locked CK | ±40 ps | 23.04 | 25.87 | 14.76 | loop | pi extracted |
-| model_agreement, settling after a one-step restore | ≤ 20 % | **133.3** | **100.0** | 0.0 | loop | pi extracted and model |
-| analog_power, 600 MHz into 1 pF | ≤ 8 mW | 4.31 | (3.53) | (5.20) | loop | pi extracted |
-| line_spare_low, 400 / 600 MHz | ≥ 2 steps | 11.65 / 5.79 | 6.81 / 2.56 | 17.86 / 9.92 | range | pi extracted |
-| line_spare_high, 400 / 600 MHz | ≥ 2 steps | 20.23 / 26.10 | 25.08 / 29.32 | 14.01 / 21.95 | range | pi extracted |
-| code_change, worst edge at a code change, 400 / 600 MHz | ≤ 1 step | 0.06 / 0.10 | 0.07 / 0.29 | 0.07 / 0.06 | line_code | pi extracted |
+| static_skew, mean DQ − CK over the 32 locked CK | ±40 ps | 6.54 | 13.11 | 5.82 | loop | pi extracted |
+| model_agreement, settling after a one-step restore | ≤ 20 % | 0.0 | 0.0 | **133.3** | loop | pi extracted and model |
+| analog_power, 600 MHz into 1 pF | ≤ 8 mW | 4.55 | (3.54) | (6.08) | loop | pi extracted |
+| line_spare_low, 400 / 600 MHz | ≥ 2 steps | 12.15 / 6.08 | 6.77 / 2.53 | 19.55 / 11.01 | range | pi extracted |
+| line_spare_low_cold, ss at −40 °C, 400 / 600 MHz | ≥ 2 steps | | 6.26 / 2.23 | | range | pi extracted |
+| line_spare_high, 400 / 600 MHz | ≥ 2 steps | 19.75 / 25.82 | 25.12 / 29.35 | 12.35 / 20.89 | range | pi extracted |
+| code_change, worst edge at a code change, 400 / 600 MHz | ≤ 1 step | 0.07 / 0.12 | 0.08 / 0.88 | 0.08 / 0.09 | line_code | pi extracted |
 | code_change_edges, extra or missing edges | 0 | 0 / 0 | 0 / 0 | 0 / 0 | line_code | pi extracted |
-| supply_jitter, 20 mV at 10 MHz on vdd | ≤ 80 ps p-p | | 47.02 | | psij | pi extracted |
-| lock_time, 400 / 600 MHz | ≤ 512 cycles | 208 / 184 | 192 / 176 | 232 / 200 | model | model |
+| duty_cycle, ten mismatch samples at 600 MHz, least / greatest | 46 to 54 % | 48.96 / 51.47 | 47.99 / 51.64 | 49.54 / 51.89 | duty | pi extracted |
+| supply_jitter, 20 mV at 10 MHz on vdd | ≤ 80 ps p-p | | 47.05 | | psij | pi extracted |
+| lock_time, 400 / 600 MHz | ≤ 512 cycles | 208 / 184 | 192 / 176 | 240 / 208 | model | model |
 | false_lock, 400 / 600 MHz | 0 | 0 / 0 | 0 / 0 | 0 / 0 | model | model |
-| ramp_lock, losses over both ramps at k = 3 and 7, 400 / 600 MHz | 0 | 0 / 0 | 0 / **4** | 0 / 0 | model | model |
-| ramp_skew_low, 400 / 600 MHz | ±60 ps | −10.43 / −11.47 | −29.04 / **none** | −2.82 / −3.56 | model | model |
-| ramp_skew_high, 400 / 600 MHz | ±60 ps | 30.34 / 30.21 | 35.06 / **none** | 25.53 / 23.81 | model | model |
-| logic_bench and logic_reset | 0 failures, 0 unknown outputs after reset | 100 cases, 0 failures, 0 unknown outputs | | | logic | behavioural |
+| ramp_lock, losses over both ramps at k = 3 and 7, 400 / 600 MHz | 0 | 0 / 0 | 0 / 0 | 0 / 0 | model | model |
+| ramp_skew_low, 400 / 600 MHz | ±60 ps | −12.50 / −13.73 | −31.44 / −29.11 | −11.84 / −9.32 | model | model |
+| ramp_skew_high, 400 / 600 MHz | ±60 ps | 22.76 / 16.23 | 23.92 / 25.50 | 16.18 / 18.00 | model | model |
+| random_jitter (stretch) | ≤ 3 ps rms | not built | | | | |
+| logic_bench and logic_reset | 0 failures, 0 unknown outputs after reset | 143 cases, 0 failures, 0 unknown outputs | | | logic | behavioural |
 | flow_violations | 0 | 0 | | | flow | routed |
-| setup_slow / hold_slow, 5 % derate | ≥ 0 ns | 2.072 / 0.388 | | | flow | routed |
-| setup_fast / hold_fast, 5 % derate | ≥ 0 ns | 3.281 / 0.127 | | | flow | routed |
-| duty_cycle, ten mismatch samples | 46 to 54 % | not built | | | | |
+| setup_slow / hold_slow, 5 % derate | ≥ 0 ns | 1.595 / 0.362 | | | flow | routed |
+| setup_fast / hold_fast, 5 % derate | ≥ 0 ns | 3.270 / 0.125 | | | flow | routed |
 
-Power is specified at tt, and the ss and ff figures in parentheses are for information. The flow rows are judged once, at the flow's own slow and fast corners. At ss and 600 MHz the ramps from −40 °C do not lock at their first temperature, so the skew rows there have no figure, and the ramps from 105 °C lose lock at 59.3 °C when c enters the guard band. Over their locked windows those give −21.36 and +19.48 ps. By the characterisation code 16 takes about 1622 ps at 105 °C and 1783 ps at −40 °C against a period of 1666.7 ps, so the one-period point leaves the search's range as the die cools (see the failure notes on the bias temperature coefficient and on ramp skew read after loss of lock). At tt and ss the transistor loop settles one code above the model, which reads its replica path at least 4 to 5 ps long, and its static skew grew from 7.84 and 0.59 ps to 23.04 and 25.87 ps once the interpolator was redrawn (see the failure note on the redraw).
+Power is specified at tt, and the ss and ff figures in parentheses are for information. The flow rows are judged once, at the flow's own slow and fast corners. The row line_spare_low_cold is the project's own, the slow corner's cold end at both frequencies, since the corner list holds ss only at 105 °C. At ff the transistor loop settles one code above the model, whose DQ phase lies about 4 ps later at every code, so model_agreement misses there while tt and ss read 0 % (see the failure note on model agreement at ff). The code-change error at ss and 600 MHz rose from 0.29 to 0.88 of a fine step once the divider's clock-to-output delay shortened by 68 ps with its new reset, which leaves little margin under one step and has not been looked at further.
 
 ### 1.1 The loop on transistors
 
@@ -47,32 +49,32 @@ Every corner runs the split run at 600 MHz. The settling run puts behavioural bl
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Settling run, lock code from reset at 600 / 400 MHz | 43 / 90 | 17 / 51 | 77 / 141 |
-| Settling run, CK from reset release to lock at 600 / 400 MHz | 178.5 / 202.2 | 169.7 / 186.3 | 194.4 / 226.1 |
-| Restored code, k = 0 | 42 | 18 | 76 |
-| DQ − CK phase error at the restore | −25.6 ps | +12.7 ps | −6.3 ps |
-| First correction of c | +1 | none | +1 |
-| Code sequence from the restore, one a logic cycle | 42 43 42 44 43 44 43 45 46 44 45 44 45 44 45 44 | 19 18 19 18 19 18 | 76 77 76 78 77 78 77 78 77 78 77 |
-| CK from the restore to the last move of c | 56 | 0 | 24 |
-| Lower code of the final split | 44 | 18 | 77 |
+| Settling run, lock code from reset at 600 / 400 MHz | 46 / 94 | 17 / 51 | 85 / 154 |
+| Settling run, CK from reset release to lock at 600 / 400 MHz | 178.5 / 202.2 | 169.7 / 186.3 | 202.4 / 234.1 |
+| Restored code, k = 0 | 45 | 18 | 84 |
+| DQ − CK phase error at the restore | −17.1 ps | +13.1 ps | −23.5 ps |
+| First correction of c | +1 | −1 | +1 |
+| Code sequence from the restore, one a logic cycle | 45 46 45 47 46 47 46 47 46 47 46 | 19 18 19 18 18 17 | 84 85 84 86 85 86 85 87 88 86 87 86 87 86 87 86 |
+| CK from the restore to the last move of c | 24 | 24 | 56 |
+| Lower code of the final split | 46 | 17 | 86 |
 | Lock held after the first split vote | 34.0 CK | 34.0 CK | 34.0 CK |
-| Static skew, mean / peak-to-peak | 23.04 / 17.88 ps | 25.87 / 27.71 ps | 14.76 / 12.81 ps |
-| Falling-edge skew, mean | 18.08 ps | 21.52 ps | 21.50 ps |
-| DQ duty over the window | 49.70 % | 49.74 % | 50.40 % |
-| Analog power over the window | 4.31 mW | 3.53 mW | 5.20 mW |
-| Model from the same code, CK to the last move / final code | 24 / 43 | 24 / 17 | 24 / 77 |
-| Model against transistors, rms / worst phase difference | 20.02 / 51.09 ps | 17.02 / 27.78 ps | 0.78 / 3.61 ps |
-| Bench CPU time, characterisation and settling included | 1536 s | 806 s | 1257 s |
+| Static skew, mean / peak-to-peak | 6.54 / 15.42 ps | 13.11 / 56.54 ps | 5.82 / 11.29 ps |
+| Falling-edge skew, mean | 6.08 ps | 10.59 ps | 18.92 ps |
+| DQ duty over the window | 49.97 % | 49.85 % | 50.79 % |
+| Analog power over the window | 4.55 mW | 3.54 mW | 6.08 mW |
+| Model from the same code, CK to the last move / final code | 24 / 46 | 24 / 17 | 24 / 85 |
+| Model against transistors, rms / worst phase difference | 2.19 / 3.43 ps | 0.56 / 1.42 ps | 10.47 / 24.82 ps |
+| Bench CPU time, characterisation and settling included | 1132 s | 712 s | 1542 s |
 
-The logic cycle is 8 CK at every corner. From one step off, the tracker reads one agreeing pair, moves once and locks at the next split vote, 56 CK after the restore. At ff the transistors did so as the model did. At tt the transistors read code 44 early where the model reads it late, so the second agreeing pair started a slew that went up to 45 and turned, and lock rose at 44/45. At ss the restored code 18 already read as a split on transistors, so c never moved and the run shows no correction. In every run lock held through the window with no loss of lock. The rms phase difference at tt and ss includes the CK after the transistors and the model parted. The deck runs at 150 steps a CK, which reads DQ 0.8 ps later than 200 steps a CK at tt and about 10 ps earlier than 50 (see the failure note on the loop deck's time step).
+The logic cycle is 8 CK at every corner. From one step off, the tracker reads one agreeing pair, moves once and locks at the next split vote, 24 CK after the restore, as the model does at tt and ss. At ss lock rose at the first split vote and c then moved once more, from 18/19 to 17/18, inside the window, so its peak-to-peak spans three codes. At ff the transistors read code 86 early where the model reads it late, so a slew went up to 88 and turned, and lock rose at 86/87. In every run lock held through the window with no loss of lock. The deck runs at 150 steps a CK, which reads DQ 0.8 ps later than 200 steps a CK at tt and about 10 ps earlier than 50 (see the failure note on the loop deck's time step).
 
 The transistor deck starts with the regulator at the load that the characterisation measured and the replica driver's outputs at their settled levels, since from rest the regulator needs about 200 ns to take up the running line's load and DQ drifts by 20 ps meanwhile. The register port stand-in releases the logic's reset and writes OVERRIDE and CTRL while the divider is held in reset, clocking the logic with a boot clock four times as fast as CK that stops after 6 CK. The restore is applied about 4 CK after the start, and the divider is released 8 CK later. The restored code's logic cycle is counted as the one before the divider's first edge.
 
-Two more loop runs are make targets outside CI, since each costs about as much as a corner of the CI run. Their last results follow. Neither has been run again with the slewing tracker or the redrawn interpolator.
+Two more loop runs are make targets outside CI, since each costs about as much as a corner of the CI run. Their last results follow. Neither has been run on the cells of the CI run named above.
 
 | Target | Run | Figures |
 |---|---|---|
-| `make loop-cm`, ss, CK at 0.3 / 0.9 V common mode | loop-cm, on commit befee8b, pi extracted | Restored at 19, settled to 17/18 at both as the model did (settling error 0 %), lock held 34.0 CK, static skew 21.72 / 28.13 ps against 0.59 ps at 0.6 V, DQ duty 50.20 / 49.33 %, 3.47 / 3.61 mW, 1980 / 1999 CPU s. The model, characterised at 0.6 V common mode, differs from the transistors by 19.7 / 26.0 ps rms in phase. With the schematic interpolator on commit 8b571a7 the same runs gave 6.08 / 10.95 ps against 13.05 ps at 0.6 V, so the spread over the common mode has grown from about 7 to 28 ps (see the failure note on skew over the CK common mode). |
+| `make loop-cm`, ss, CK at 0.3 / 0.9 V common mode | loop-cm, on commit b5590fe with the replica load, trim and settled replica read of commit 33ee486, before the rsil bias and the divider's reset, pi extracted; the loop bench now characterises the blocks at the deck's own common mode | Lock code 16 at both ends, settling error 0 % (rms phase difference 1.26 / 1.99 ps), lock held 34.0 CK, static skew 5.23 / 11.74 ps against 12.64 ps at 0.6 V in the same tree, a spread of 7.4 ps, 759 / 755 CPU s. Before the replica repair (commit befee8b) the same runs gave 21.72 / 28.13 ps against 0.59 ps. |
 | `make loop-full`, tt, restored five fine steps below lock | loop-full, on commit 9e7c167, schematic interpolator before it was drawn | Restored at 38, phase error −84.6 ps, c moved up one step every four logic cycles to 43/44 in 152 CK, as the model did (settling error 0 %, rms phase difference 2.59 ps). Lock held 34.0 CK after the first split vote, static skew 15.88 ps, DQ duty 49.78 %, 4.19 mW. 3082 CPU s. |
 
 ### 1.2 Blocks
@@ -81,21 +83,24 @@ The next table gives supporting figures, from the CI run unless a run is named. 
 
 | Figure | Value | Corner | Run | Source |
 |---|---|---|---|---|
-| Coarse step, mean over the line, 400 / 600 MHz | 142.7 / 143.0, 197.6 / 198.4, 105.3 / 105.4 ps | tt, ss, ff | range | pi extracted |
-| Interpolator step 1, 600 MHz, read on the first edge of the code | 20.9 / 27.6 / 14.1 ps | tt / ss / ff | range | pi extracted |
-| Largest step of the loop table, the first coarse step, 600 MHz | 59.9 / 87.9 / 52.1 ps | tt / ss / ff | range | pi extracted |
-| Loop delay at code 0, 600 MHz | 838.8 / 1158.6 / 621.3 ps | tt / ss / ff | range | pi extracted |
-| Replica mismatch t_rx − t_rx' + t_dqdrv − t_repdrv, 600 MHz | 10.2 / 3.8 / 10.5 ps | tt / ss / ff | range | pi extracted |
-| Detector offset, 600 MHz | 0.11 / 2.43 / −1.09 ps | tt / ss / ff | loop | pi extracted |
-| Temperature coefficient of the loop delay at code 0, 600 MHz | −333 / −588 / −180 ppm/°C | tt / ss / ff | model | pi extracted |
-| Interpolator at fine 0, rise / fall, 600 MHz | 242.4 / 245.1, 342.2 / 347.1, 173.2 / 175.5 ps | tt, ss, ff | pi, in `signoff/pi.toml` | pi extracted |
-| DQ duty at the static lock code, 600 MHz | 49.83 / 50.12 / 50.45 % | tt / ss / ff | benches/duty_path.sp, on the cells of commit 8b571a7 | schematic, before the interpolator was drawn |
-| DQ duty at the static lock code, 400 MHz | 50.05 / 50.22 / 50.31 % | tt / ss / ff | benches/duty_path.sp, on the cells of commit 8b571a7 (ff with the bench's loaded operating point repaired) | schematic, before the interpolator was drawn |
-| Forward path jitter for 20 mV at 10 MHz on vdd, code 20 | 47.02 ps p-p | ss | psij | pi extracted |
+| Coarse step, mean over the line, 400 / 600 MHz | 137.9 / 138.2, 197.8 / 198.6, 97.8 / 97.9 ps | tt, ss, ff | range | pi extracted |
+| Coarse step at ss and −40 °C, 400 / 600 MHz | 207.7 / 208.3 ps | ss | range, row line_spare_low_cold | pi extracted |
+| Interpolator step 1, 600 MHz, read on the first edge of the code | 20.2 / 27.6 / 13.3 ps | tt / ss / ff | range | pi extracted |
+| Largest step of the loop table, the first coarse step, 600 MHz | 58.9 / 91.8 / 43.5 ps | tt / ss / ff | range | pi extracted |
+| Loop delay at code 0, 600 MHz | 826.1 / 1163.8 / 588.8 ps (1202.6 ps at ss and −40 °C) | tt / ss / ff | range | pi extracted |
+| Replica mismatch t_rx − t_rx' + t_dqdrv − t_repdrv, 600 MHz, CK at 0.3 / 0.6 / 0.9 V common mode | −1.87 / 0.61 / 3.94, −8.64 / −6.01 / 0.97, 1.79 / 3.34 / 4.80 ps (−11.63 / −13.99 / −4.01 ps at ss and −40 °C) | tt, ss, ff | range | pi extracted |
+| Replica path read by the characterisation less a 22-CK static run, at code 8 / at the lock code | −0.29 / −0.88, +0.07 / +0.10, −0.53 / −0.84 ps | tt, ss, ff | `make replica-check`, on commit b5590fe with the replica changes of commit 33ee486 | pi extracted |
+| Detector offset, 600 MHz | 1.83 / 4.32 / −0.20 ps | tt / ss / ff | loop | pi extracted |
+| Temperature coefficient of the loop delay at code 0, 600 MHz | +36 / −208 / +253 ppm/°C | tt / ss / ff | model | pi extracted |
+| Bias mirror current, NMOS / PMOS copy (rsil degeneration) | 29.97 / 29.05, 23.94 / 23.17 (25.30 / 24.48 at −40 °C), 40.85 / 39.76 uA | tt, ss, ff | benches/bias.sp, on commit b5590fe with the rsil bias | schematic |
+| Bias start-up from 0 V | 797, 868 (915 at −40 °C), 743 ns | tt, ss, ff | benches/bias.sp, as above | schematic |
+| Regulator ripple ratio at 10 MHz, decoupling | 0.109 at ss (0.058 at ss and −40 °C), 400 pF (381 pF at ss) from 32,000 um² of thin oxide | ss | benches/vreg.sp, on commit b5590fe | schematic |
+| Divider reset released at 16 points over one clk period, 600 MHz: bad releases, worst first-edge offset from the grid | 0, −6.0 ps; 0, −6.2 ps; 0, −2.2 ps (13 of 16 bad at ss before) | tt; ss; ff | benches/div8.sp, on commit b5590fe with the new divider | schematic |
+| Interpolator at fine 0, rise / fall, 600 MHz | 240.5 / 243.5, 342.6 / 347.8, 170.1 / 173.3 ps | tt, ss, ff | pi, in `signoff/pi.toml` | pi extracted |
 
 ### 1.3 Drawn interpolator
 
-The interpolator (`cells/pi.spice`) is drawn by `layout/pi_layout.py`, a klayout.db script that places the kit's PCells in one PMOS row and one NMOS row and draws its own wires (`make layout` writes `build/gds/pi.gds`). The head and the four stage copies stand at the left, with their starving devices outside the span of early and late, and the eight blend bits follow, with the output buffer in the middle of them. The starving devices are drawn in few wide fingers (15 um P and 8 um N), and the far-side lines and the vdd rail cross the PMOS ones on Metal2. Early and late run on Metal3 tracks of one width and length, and the sixteen blend halves meet on one Metal5 line that the sharp inverter taps near its centre. `signoff run signoff/pi.toml` checks it as a block of kind analog, and its bench (`benches/pi.sp`) feeds the extracted netlist from sources at the vdll and bias levels that the loop's characterisation finds at each corner, with the line's entry NANDs and retime's clock pins as its load. The figures below come from the CI run of commit bf64c43, the wiring capacitance from `signoff extract` on the same layout.
+The interpolator (`cells/pi.spice`) is drawn by `layout/pi_layout.py`, a klayout.db script that places the kit's PCells in one PMOS row and one NMOS row and draws its own wires (`make layout` writes `build/gds/pi.gds`). The head and the four stage copies stand at the left, with their starving devices outside the span of early and late, and the eight blend bits follow, with the output buffer in the middle of them. The starving devices are drawn in few wide fingers (15 um P and 8 um N), and the far-side lines and the vdd rail cross the PMOS ones on Metal2. Early and late run on Metal3 tracks of one width and length, and the sixteen blend halves meet on one Metal5 line that the sharp inverter taps near its centre. `signoff run signoff/pi.toml` checks it as a block of kind analog, and its bench (`benches/pi.sp`) feeds the extracted netlist from sources at the vdll and bias levels that the loop's characterisation finds at each corner, with the line's entry NANDs and retime's clock pins as its load. Its sources now sit at the levels that the loop bench's characterisation finds with the rsil bias. The delay and step figures below come from the CI run of commit 12e7e68, the layout fault's figures from the CI run of commit bf64c43, and the wiring capacitance from `signoff extract` on the same layout.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -103,11 +108,11 @@ The interpolator (`cells/pi.spice`) is drawn by `layout/pi_layout.py`, a klayout
 | Area, pi.area_um2 | 5508.4 um² | | |
 | Devices in the extracted netlist | 246, against 484 with the starving devices in 5 um P and 2 um N fingers | | |
 | Extracted wiring capacitance | 399.9 fF, of which early 23.7, late 23.6 and blend 16.2 fF | | |
-| Fine 0, rise / fall | 242.4 / 245.1 ps | 342.2 / 347.1 ps | 173.2 / 175.5 ps |
-| Fine 7, rise / fall | 368.7 / 368.4 ps | 517.4 / 520.3 ps | 264.1 / 265.7 ps |
-| Mean fine step, rise / fall | 18.04 / 17.61 ps | 25.04 / 24.75 ps | 12.99 / 12.89 ps |
-| fine_step_dnl, worst step as a fraction of the mean minus one (limit ±0.5) | −0.185 | −0.173 | −0.161 |
-| Fine window from the last fine-7 edge to the next rising edge | 462 ps | 313 ps | 567 ps |
+| Fine 0, rise / fall | 240.5 / 243.5 ps | 342.6 / 347.8 ps | 170.1 / 173.3 ps |
+| Fine 7, rise / fall | 364.6 / 364.8 ps | 518.3 / 521.4 ps | 257.8 / 260.6 ps |
+| Mean fine step, rise / fall | 17.73 / 17.34 ps | 25.10 / 24.80 ps | 12.52 / 12.47 ps |
+| fine_step_dnl, worst step as a fraction of the mean minus one (limit ±0.5) | −0.184 | −0.173 | −0.157 |
+| Fine window from the last fine-7 edge to the next rising edge | 466 ps | 312 ps | 572 ps |
 | Layout fault pi_layout_probe_route, DNL with the fault | +0.637 | +0.633 | +0.608 |
 
 The wiring on early and late is six times the schematic's first estimate, so the head, the stage copies, the blend units and the sharp inverter were sized on the extracted netlist until eight fine steps span one line stage at every corner (see the failure note on the interpolator's wire load). Wider fingers carry a different current per um in the kit's models (PMOS 4 to 6 % less at 15 um, NMOS 1.25 to 1.33 times more at 8 um than at 2 um), so the finger count was cut only as far as the mean step stayed within 1.4 % of the earlier layout's (see the failure note on the finger width). The fine-0 delay at ss keeps 2.9 to 7.8 ps under its 0.35 ns budget. The layout fault is a probe route left on bit 2's late NMOS node, which DRC and LVS pass and the row catches at every corner.
@@ -151,16 +156,16 @@ The supply step is specified at tt. On the bench's plants the same step at ss, 6
 
 The model bench runs the temperature ramp both ways, −40 to 105 °C and 105 to −40 °C at 20 °C/ms, at k = 3 and 7, each from a lock from reset at its first temperature. Skew counts only over 32-CK windows with lock high throughout, and a failed lock at the first temperature counts as one loss. The model also locks from reset at −40, 27 and 105 °C. The table gives the lock codes of the CI run named above, with the code range that the ramps cover.
 
-| Corner, frequency | Lock code from reset at −40 / 27 / 105 °C | Ramp code range | Losses over the four ramps |
+| Corner, frequency | Lock code from reset at −40 / 27 / 105 °C | Spare below T at −40 / 27 / 105 °C, coarse steps | Losses over the four ramps |
 |---|---|---|---|
-| tt, 400 MHz | 84 / 91 / 93 | 84 to 93 | 0 |
-| tt, 600 MHz | 40 / 43 / 46 | 40 to 46 | 0 |
-| ss, 400 MHz | 41 / 46 / 51 | 41 to 51 | 0 |
-| ss, 600 MHz | search_fail (crossing at 11) / search_fail (crossing at 14) / 17 | 11 to 17 on the 105 to −40 °C ramps | 4 |
-| ff, 400 MHz | 141 / 144 / 148 | 141 to 148 | 0 |
-| ff, 600 MHz | 77 / 79 / 82 | 77 to 82 | 0 |
+| tt, 400 MHz | 96 / 95 / 94 | 12.22 / 12.15 / 12.11 | 0 |
+| tt, 600 MHz | 45 / 46 / 46 | 6.02 / 6.08 / 6.14 | 0 |
+| ss, 400 MHz | 48 / 49 / 51 | 6.30 / 6.51 / 6.77 | 0 |
+| ss, 600 MHz | 15 / 16 / 17 | 2.25 / 2.37 / 2.53 | 0 |
+| ff, 400 MHz | 154 / 150 / 145 | 19.55 / 18.97 / 18.33 | 0 |
+| ff, 600 MHz | 85 / 84 / 82 | 11.01 / 10.83 / 10.63 | 0 |
 
-At ss, 600 MHz both ramps from −40 °C fail to lock at their start, and both ramps from 105 °C lose lock at 59.3 °C as c enters the guard band. The 105 to −40 °C ramps give the low skew figures at every other point, and the −40 to 105 °C ramps the high ones. The skew extremes are the same at k = 3 and 7.
+Every corner locks from reset at every temperature, and no ramp loses lock. At ss and 600 MHz the lowest lock code is 15 at −40 °C, five codes above the lock floor of code 10, and the line keeps 2.25 coarse steps below the period there (2.23 on the range bench). Before the rsil bias and the guard band of one coarse step, the model at that point raised search_fail from reset at −40 and 27 °C and both ramps from 105 °C lost lock at 59.3 °C (see the failure notes on the bias temperature coefficient and on the guard band at the slow, cold corner). With the rsil bias the loop delay at code 0 grows when hot at ff (+253 ppm/°C), so the lock code falls from 154 to 145 over the range at 400 MHz. The 105 to −40 °C ramps give the low skew figures at most points, and the −40 to 105 °C ramps the high ones. The skew extremes are the same at k = 3 and 7.
 
 ### 1.7 Control logic through the flow
 
@@ -168,30 +173,59 @@ At ss, 600 MHz both ramps from −40 °C fail to lock at their start, and both r
 
 | Figure | Value |
 |---|---|
-| Cells, cell area | 1178, 15314.0 um² |
+| Cells, cell area | 1160, 15553.5 um² |
 | Die | 302.1 × 302.1 um, 20 % utilisation |
 | Detailed-route violations | 0 |
-| Setup / hold slack, slow corner | 2.072 / 0.388 ns |
-| Setup / hold slack, fast corner | 3.281 / 0.127 ns |
+| Setup / hold slack, slow corner | 1.595 / 0.362 ns |
+| Setup / hold slack, fast corner | 3.270 / 0.125 ns |
 
 The core is sparse because detailed routing spent most of its time reaching Metal1 pins from Metal2: at 40 % utilisation the flow took about 640 CPU s, at 20 % with a free site beside each cell about 380.
 
 ### 1.8 CPU time
 
-Every bench prints its own CPU seconds (user and system, with the runs it starts), and `.ci/run` prints the wall and CPU time of the whole run. The CI run of commit 969af66 took 1639 s on 8 cores and 130.9 CPU minutes, within the 30 minutes and 150 CPU minutes budgeted and over the 120 aimed at. The typical loop run is the longest of CI and sets its wall time, so `.ci/run` gives the tests and the interpolator's sign-off a core each and the DLL's sign-off the rest. Run with every core shared among them, the same tree took 1855 s and 142.6 CPU minutes (commit d01f325), and its tt loop 1751 CPU s. The next table gives each bench's share in the run of 969af66.
+Every bench prints its own CPU seconds (user and system, with the runs it starts), and `.ci/run` prints the wall and CPU time of the whole run. The CI run of commit 12e7e68 took 1994 s (33 min) on 8 cores and 125.4 CPU minutes, within the 150 CPU minutes budgeted but over the 120 aimed at and over the 30 minutes planned on 8 cores. The DLL's rows took 1568 s and its planted faults another 408 s after them, since the duty fault's 30 runs went two at a time. The longest single run is the ff loop (1485 CPU s), whose transistor part runs 56 CK to its final split where the model needs 24 (see `signoff/pending`). The next table gives each bench's share.
 
 | Bench | Runs | CPU seconds |
 |---|---|---|
-| loop | tt, ss, ff at 600 MHz | 1549, 742, 1317 |
-| model | three corners at 400 and 600 MHz | 195 / 191, 204 / 191, 189 / 185 |
-| range | three corners at 400 and 600 MHz | 116 / 85, 126 / 105, 134 / 117 |
-| line_code | three corners at 400 and 600 MHz | 154 / 127, 278 / 235, 158 / 132 |
-| psij | ss, 600 MHz | 460 |
-| flow | once | 334 |
-| logic | once, and again under its fault | 6 |
-| pi, in `signoff/pi.toml` | tt, ss, ff at 600 MHz, and again under its fault | 65, 67, 56 |
+| loop | tt, ss, ff at 600 MHz | 1011, 625, 1485 |
+| model | three corners at 400 and 600 MHz | 165 / 143, 172 / 137, 136 / 116 |
+| range | three corners at 400 and 600 MHz, and ss at −40 °C | 914 in all (about 114 a run) |
+| line_code | three corners at 400 and 600 MHz | 733 in all |
+| duty | ten samples at each corner, and again under its fault | 403, and about 400 |
+| psij | ss, 600 MHz | 366 |
+| flow | once | 248 |
+| logic | once, and again under its fault | 9 |
+| pi, in `signoff/pi.toml` | tt, ss, ff at 600 MHz, and again under its fault | 54, 55, 59, and 168 s of wall time for the fault |
 
-The circuit fault circuit_stage_input would run the model bench at every corner and frequency again, about 1,200 CPU s, while it can catch nothing (see `signoff/pending`), so it is planted only at a release.
+The two faults on the model's rows, circuit_stage_input and replica_trim_decimal, would each run the model bench at every corner and frequency again, about 870 CPU s each, so both are planted only at a release (see `signoff/pending`).
+
+### 1.9 Corner crossings
+
+`make crossings` runs every block testbench once at the four crossings that the specification's supply and temperature ranges allow, from `benches/crossings.toml`, which lies outside `signoff/` so that CI never runs it. Its rows are the project's own block budgets, not limits of the specification. The crossings are ss at 1.14 V and −40 °C (wcs passives), ff at 1.14 V and 105 °C (bcs passives), and the passives against the transistors, ss with bcs and ff with wcs passives at their sign-off supply and temperature. The whole run took 11,157 CPU s on 2 cores, on the cells of commit b5590fe, before the rsil bias, the replica's full load and the divider's new reset. On the cells of commit 33ee486 only the range bench has been run again. The table gives both, and bold figures miss their budget.
+
+| Figure (budget) | ss, 1.14 V, −40 °C | ff, 1.14 V, 105 °C | ss, 105 °C, bcs passives | ff, 1.26 V, −40 °C, wcs passives |
+|---|---|---|---|---|
+| Line spare below T at 600 MHz, 33ee486 (≥ 2 steps) | 2.23 | 8.02 | 2.75 | 10.44 |
+| Replica mismatch at 600 MHz, 33ee486 (±15 ps) | −13.99 | 0.16 | −4.90 | 1.75 |
+| Line spare below T at 400 / 600 MHz, b5590fe (≥ 2 steps) | 5.59 / **1.85** | 14.97 / 7.95 | 7.10 / 2.72 | 16.89 / 9.27 |
+| Line spare above T at 400 / 600 MHz, b5590fe (≥ 2 steps) | 26.26 / 30.00 | 16.93 / 23.94 | 24.80 / 29.18 | 14.95 / 22.58 |
+| Bias current, start-up from 0 V, b5590fe | 13.55 uA, 924 ns | 33.41 uA, 811 ns | 32.27 uA, 896 ns | 14.55 uA, 722 ns |
+| Regulator ripple ratio at 10 MHz, b5590fe (≤ 0.25) | 0.088 | 0.123 | 0.100 | 0.086 |
+| Regulator headroom at the ripple trough, b5590fe (≥ 40 mV) | 64.2 mV | 45.8 mV | 50.8 mV | 69.3 mV |
+| Regulator drop with the line running, b5590fe (60 to 80 mV at ss) | **83.0 mV** | | 68.9 mV | |
+| vdll below vdd at the end of the 40 us start-up run, b5590fe (≤ 80 mV) | **118.9 mV** | 52.7 mV | 59.8 mV | **129.8 mV** |
+| Regulator quiescent power, b5590fe (≤ 200 uW) | 55.3 uW | **201.4 uW** | 140.3 uW | 96.0 uW |
+| Receiver and driver replica mismatch, receiver duty, b5590fe | **no operating point** | 7.57 ps, 50.19 % | 6.24 ps, 50.13 % | 11.83 ps, 50.23 % |
+| DQ driver fall less rise, b5590fe (±10 ps) | **no operating point** | −4.84 ps | **−12.18 ps** | −7.72 ps |
+| Detector offset, b5590fe (±8 ps) | −0.06 ps | −1.31 ps | 3.57 ps | −0.74 ps |
+| Divider ratio at 600 and 400 MHz, b5590fe | 8 / 8 | 8 / 8 | 8 / 8 | 8 / 8 |
+| Interpolator DNL, b5590fe (±0.5) | −0.208 | −0.131 | −0.172 | −0.165 |
+| Interpolator at fine 0, b5590fe (≤ 350 ps) | **350.4 ps** | 211.4 ps | 339.9 ps | 174.8 ps |
+| Fine window, b5590fe (≥ 300 ps) | **285.1 ps** | 511.5 ps | 317.2 ps | 564.5 ps |
+| Line at code 0, fall less rise, b5590fe | 595.6 ps, −4.11 ps | 360.4 ps, 2.46 ps | 578.7 ps, −11.69 ps | 301.1 ps, −9.54 ps |
+| Retime fine / select settling, decode errors, b5590fe | 134 / 504 ps, 0 | 94 / 314 ps, 0 | 134 / 494 ps, 0 | 74 / 254 ps, 0 |
+
+The slow-and-cold misses of commit b5590fe come from the bias current falling to 13.6 uA when cold, which the rsil bias has since raised to 25.3 uA, and the range figures of commit 33ee486 show the line's spare restored. The interpolator's delay and window at that crossing, the regulator's start-up when cold, its quiescent power at ff and 105 °C, the DQ driver's duty share with bcs passives and the receiver bench's operating point at ss and −40 °C are still to be run on the new cells, and `signoff/pending` lists them (see the failure note on the corner crossings).
 
 ## 2. Commands
 
@@ -203,13 +237,13 @@ The tests:
 
     make test
 
-Each does its own set-up on a fresh machine. `make setup`, which every bench target runs first, installs the Python packages that the project imports (NumPy and pytest) where they are missing, builds the Verilator model of the logic (`make cosim`) and writes the interpolator's GDS with the klayout module of `$PYTHON_EXE` (`make layout`), whose extracted netlist the analog benches simulate. `make test` installs the packages and builds the Verilator model. `make behavioural` closes the loop around the logic on behavioural stand-ins. `make range`, `make psij`, `make model` and `make line-code` run the other benches at one corner, `make logic` runs the logic bench and reset test, and `make flow` runs the logic's OpenROAD flow and its timing into `build/flow/`. `make layout-plot` redraws `doc/plots/pi_layout.png` from the GDS. `make loop-cm` runs the loop at ss with CK at 0.3 and 0.9 V common mode, and `make loop-full` runs it at tt from a restore five fine steps below lock. Neither runs in CI. `make signoff` runs both sign-offs.
+Each does its own set-up on a fresh machine. `make setup`, which every bench target runs first, installs the Python packages that the project imports (NumPy and pytest) where they are missing, builds the Verilator model of the logic (`make cosim`) and writes the interpolator's GDS with the klayout module of `$PYTHON_EXE` (`make layout`), whose extracted netlist the analog benches simulate. `make test` installs the packages and builds the Verilator model. `make behavioural` closes the loop around the logic on behavioural stand-ins. `make range`, `make psij`, `make model`, `make duty` (ten mismatch samples) and `make line-code` run the other benches at one corner, `make logic` runs the logic bench and reset test, and `make flow` runs the logic's OpenROAD flow and its timing into `build/flow/`. `make layout-plot` redraws `doc/plots/pi_layout.png` from the GDS. `make loop-cm` runs the loop at ss with CK at 0.3 and 0.9 V common mode, `make loop-full` runs it at tt from a restore five fine steps below lock, `make replica-check` compares the characterisation's replica path with 22-CK static runs at every corner, and `make crossings` (or `crossings-cold`, `crossings-hot` and `crossings-passives`) runs the block testbenches at the corner crossings. None of them runs in CI. `make signoff` runs both sign-offs.
 
 ## 3. Sign-off
 
 The project needs the `signoff` command, which is installed on the design machines. `signoff run signoff/dll.toml` runs every bench at the three corners and holds each figure to the specification's limits, copied unchanged into `signoff/dll.limits.toml`. `signoff run signoff/pi.toml` checks the drawn interpolator (DRC, LVS, extraction, the row fine_step_dnl at three corners on its extracted netlist, and its layout fault) against `signoff/pi.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason. CI (`.ci/run`) installs what it uses, builds `make loop`'s prerequisites from a clean tree, runs the tests and both sign-offs, prints that list and its own wall and CPU time.
 
-The CI run of commit 969af66, in a clean clone with an empty HOME, exited 0 with SIGNOFF OPEN for `signoff/dll.toml` and SIGNOFF PASS for `signoff/pi.toml`, after 1639 s on 8 cores and 130.9 CPU minutes (user and system). Its row figures equal those of the run of commit bf64c43. A 2-core machine was not measured. The planted faults judged in it are logic_inverted_polarity (caught by logic_bench) and pi_layout_probe_route (caught by fine_step_dnl at every corner). The circuit fault circuit_stage_input is planted only with `--release`, as `signoff/pending` says.
+The CI run of commit 12e7e68, in a clean clone with an empty HOME, exited 0 with SIGNOFF OPEN for `signoff/dll.toml` and SIGNOFF PASS for `signoff/pi.toml`, after 1994 s on 8 cores and 125.4 CPU minutes (user and system). The only row missed in it is model_agreement at ff, which `signoff/pending` lists. A 2-core machine was not measured. The planted faults judged in it are logic_inverted_polarity (caught by logic_bench), dqdrv_first_stage_swap (caught by duty_cycle at every corner) and pi_layout_probe_route (caught by fine_step_dnl at every corner). The faults circuit_stage_input and replica_trim_decimal are planted only with `--release`. replica_trim_decimal was run once outside CI, at tt and 600 MHz, where it moved ramp_skew_low to −168.71 ps, and circuit_stage_input is a listed miss, as `signoff/pending` says.
 
 ## 4. Layout of the tree
 
@@ -220,9 +254,9 @@ The CI run of commit 969af66, in a clean clone with an empty HOME, exited 0 with
 | rtl/ | Control logic and its co-simulation wrapper |
 | tb/ | Logic testbench, reset test and the model's plants for them |
 | flow/ | OpenROAD flow script, constraints and timing of the control logic |
-| benches/ | Block testbenches, the behavioural stand-ins in benches/behavioural/, the transistor loop's register port stand-in and the decks' CPU-time reader |
+| benches/ | Block testbenches, the corner-crossing configuration and its table writer, the behavioural stand-ins in benches/behavioural/, the transistor loop's register port stand-in and the decks' CPU-time reader |
 | model/ | Loop model, measurement code and the command benches that signoff runs |
 | tests/ | pytest tests, with their own inputs in tests/cases/ |
 | signoff/ | Sign-off configuration, locked limits and the pending list |
 | doc/ | Design review, design-failure notes and plots (doc/plots/, each made by a make target) |
-| mk/ | Makefile fragments for the logic, its testbenches, the layout and the flow |
+| mk/ | Makefile fragments for the logic, its testbenches, the layout, the flow and the corner crossings |

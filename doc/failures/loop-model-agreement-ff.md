@@ -13,3 +13,7 @@ The same happened at tt on the schematic with the third fine-0 sizes, before the
 Not fixed, and no attempt has been made yet. Where the 1.6 ps between the model and the transistor deck comes from has not been traced. The row stays in the pending list with these figures.
 
 After the interpolator's starving devices were redrawn in fewer, wider fingers, the settling run at ff found code 77, and the transistor loop restored at 76 settled on 77/78 as the model did (0 %). The same error then showed at tt and ss instead (see the failure note on the redraw).
+
+## After the replica load and the settled replica read
+
+With the replica receiver carrying the head's whole input pair, the replica read at its settled level, the rsil bias and the detector deck loading rxclk as the top does, the CI run of commit 33ee486 reads model_agreement 0 % at tt and ss and 133.33 % at ff. At ff the settling run found code 85, the transistor loop restored at 84 moved up twice and settled on 86/87 after 56 CK, and the model settled on 85/86 after 24 CK. At every code the model puts DQ about 4 ps later than the transistors: −18.5 against −21.8 ps at code 84, −5.9 against −9.4 to −10.7 ps at code 85 and +5.2 against +0.8 to +1.0 ps at code 86, with a detector offset of −0.20 ps. Code 86 then reads early on transistors and late in the model. The transistor deck's DQ also drifts from −25.6 to −21.8 ps over its first 10 CK, before the first code change, which shows that the deck has not fully settled at its start at ff (the same drift is 2.9 ps at tt). The 4 ps offset is larger than the replica's settled-read error (0.84 ps at the lock code, make replica-check), so it lies in the forward path or in the deck's start, not in the replica. It has not been traced further, and the row stays pending with these figures.
