@@ -304,10 +304,11 @@ against the specification. A finding marked open is listed in
        −40 °C. The low guard band covers codes 0 to 7 with lock taken from
        code 10 (section 5), so the one-period code at −40 °C lies two codes
        or more above the lock floor.
-     - Row line_spare_low_cold at ss and −40 °C. Model bench ramps both
-       ways and lock from reset at −40, 27 and 105 °C at every corner and
-       frequency, rows ramp_lock, ramp_skew_low and ramp_skew_high (CI run
-       named in the README).
+     - Row line_spare_low_cold at ss and −40 °C (2.23 steps at 600 MHz).
+       Model bench ramps both ways and lock from reset at −40, 27 and
+       105 °C at every corner and frequency: no loss of lock, lock codes
+       15, 16 and 17 at ss and 600 MHz, ramp skew −31.44 to +25.50 ps (CI
+       run of commit 12e7e68).
    * - C2
      - Tracking and loss of lock slowed down with k. A −60 mV supply step
        at k = 3 left skew beyond ±40 ps for about 1030 CK and tripped loss

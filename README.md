@@ -201,31 +201,29 @@ The two faults on the model's rows, circuit_stage_input and replica_trim_decimal
 
 ### 1.9 Corner crossings
 
-`make crossings` runs every block testbench once at the four crossings that the specification's supply and temperature ranges allow, from `benches/crossings.toml`, which lies outside `signoff/` so that CI never runs it. Its rows are the project's own block budgets, not limits of the specification. The crossings are ss at 1.14 V and −40 °C (wcs passives), ff at 1.14 V and 105 °C (bcs passives), and the passives against the transistors, ss with bcs and ff with wcs passives at their sign-off supply and temperature. The whole run took 11,157 CPU s on 2 cores, on the cells of commit b5590fe, before the rsil bias, the replica's full load and the divider's new reset. On the cells of commit 33ee486 only the range bench has been run again. The table gives both, and bold figures miss their budget.
+`make crossings` runs every block testbench once at the four crossings that the specification's supply and temperature ranges allow, from `benches/crossings.toml`, which lies outside `signoff/` so that CI never runs it. Its rows are the project's own block budgets, not limits of the specification. The crossings are ss at 1.14 V and −40 °C (wcs passives), ff at 1.14 V and 105 °C (bcs passives), and the passives against the transistors, ss with bcs and ff with wcs passives at their sign-off supply and temperature. The table gives the run on commit 6a48e3a (the cells of the CI run named above), which took about 25 minutes on 8 cores, and bold figures miss their budget.
 
 | Figure (budget) | ss, 1.14 V, −40 °C | ff, 1.14 V, 105 °C | ss, 105 °C, bcs passives | ff, 1.26 V, −40 °C, wcs passives |
 |---|---|---|---|---|
-| Line spare below T at 600 MHz, 33ee486 (≥ 2 steps) | 2.23 | 8.02 | 2.75 | 10.44 |
-| Replica mismatch at 600 MHz, 33ee486 (±15 ps) | −13.99 | 0.16 | −4.90 | 1.75 |
-| Line spare below T at 400 / 600 MHz, b5590fe (≥ 2 steps) | 5.59 / **1.85** | 14.97 / 7.95 | 7.10 / 2.72 | 16.89 / 9.27 |
-| Line spare above T at 400 / 600 MHz, b5590fe (≥ 2 steps) | 26.26 / 30.00 | 16.93 / 23.94 | 24.80 / 29.18 | 14.95 / 22.58 |
-| Bias current, start-up from 0 V, b5590fe | 13.55 uA, 924 ns | 33.41 uA, 811 ns | 32.27 uA, 896 ns | 14.55 uA, 722 ns |
-| Regulator ripple ratio at 10 MHz, b5590fe (≤ 0.25) | 0.088 | 0.123 | 0.100 | 0.086 |
-| Regulator headroom at the ripple trough, b5590fe (≥ 40 mV) | 64.2 mV | 45.8 mV | 50.8 mV | 69.3 mV |
-| Regulator drop with the line running, b5590fe (60 to 80 mV at ss) | **83.0 mV** | | 68.9 mV | |
-| vdll below vdd at the end of the 40 us start-up run, b5590fe (≤ 80 mV) | **118.9 mV** | 52.7 mV | 59.8 mV | **129.8 mV** |
-| Regulator quiescent power, b5590fe (≤ 200 uW) | 55.3 uW | **201.4 uW** | 140.3 uW | 96.0 uW |
-| Receiver and driver replica mismatch, receiver duty, b5590fe | **no operating point** | 7.57 ps, 50.19 % | 6.24 ps, 50.13 % | 11.83 ps, 50.23 % |
-| DQ driver fall less rise, b5590fe (±10 ps) | **no operating point** | −4.84 ps | **−12.18 ps** | −7.72 ps |
-| Detector offset, b5590fe (±8 ps) | −0.06 ps | −1.31 ps | 3.57 ps | −0.74 ps |
-| Divider ratio at 600 and 400 MHz, b5590fe | 8 / 8 | 8 / 8 | 8 / 8 | 8 / 8 |
-| Interpolator DNL, b5590fe (±0.5) | −0.208 | −0.131 | −0.172 | −0.165 |
-| Interpolator at fine 0, b5590fe (≤ 350 ps) | **350.4 ps** | 211.4 ps | 339.9 ps | 174.8 ps |
-| Fine window, b5590fe (≥ 300 ps) | **285.1 ps** | 511.5 ps | 317.2 ps | 564.5 ps |
-| Line at code 0, fall less rise, b5590fe | 595.6 ps, −4.11 ps | 360.4 ps, 2.46 ps | 578.7 ps, −11.69 ps | 301.1 ps, −9.54 ps |
-| Retime fine / select settling, decode errors, b5590fe | 134 / 504 ps, 0 | 94 / 314 ps, 0 | 134 / 494 ps, 0 | 74 / 254 ps, 0 |
+| Line spare below T at 400 / 600 MHz (≥ 2 steps) | 6.26 / 2.23 | 15.09 / 8.02 | 7.16 / 2.75 | 18.65 / 10.44 |
+| Line spare above T at 400 / 600 MHz (≥ 2 steps) | 25.62 / 29.65 | 16.81 / 23.88 | 24.74 / 29.15 | 13.23 / 21.45 |
+| Replica mismatch, range bench, 400 / 600 MHz (±15 ps) | −10.20 / −13.99 | 1.32 / 0.16 | −2.50 / −4.90 | 3.85 / 1.75 |
+| Bias current, start-up from 0 V | 25.3 uA, 915 ns | 37.7 uA, 837 ns | 36.5 uA, 919 ns | 26.7 uA, 726 ns |
+| Regulator ripple ratio at 10 MHz (≤ 0.25) | 0.058 | 0.121 | 0.097 | 0.056 |
+| Regulator headroom at the ripple trough (≥ 40 mV) | 60.1 mV | 44.3 mV | 49.5 mV | 65.5 mV |
+| Regulator drop with the line running (60 to 80 mV at ss) | 79.4 mV | | 67.6 mV | |
+| vdll below vdd at the end of the 40 us start-up run (≤ 80 mV) | **116.8 mV** | 50.8 mV | 58.9 mV | **127.3 mV** |
+| Regulator quiescent power (≤ 200 uW) | 102.2 uW | **220.3 uW** | 157.5 uW | 153.2 uW |
+| Receiver and driver bench, replica mismatch / DQ driver fall less rise (±15 / ±10 ps) | **no operating point** | −0.37 / −4.34 ps | −4.79 / **−11.64 ps** | 2.07 / −7.29 ps |
+| Detector offset (±8 ps) | −0.06 ps | −1.31 ps | 3.57 ps | −0.74 ps |
+| Divider ratio at 600 and 400 MHz | 8 / 8 | 8 / 8 | 8 / 8 | 8 / 8 |
+| Interpolator DNL (±0.5) | −0.207 | −0.131 | −0.172 | −0.159 |
+| Interpolator at fine 0 (≤ 350 ps) | 344.8 ps | 210.7 ps | 338.8 ps | 171.8 ps |
+| Fine window (≥ 300 ps) | **297.4 ps** | 512.8 ps | 319.5 ps | 569.0 ps |
+| Line at code 0, fall less rise | 589.0 ps, −0.22 ps | 359.0 ps, 2.83 ps | 577.2 ps, −11.29 ps | 297.4 ps, −2.32 ps |
+| Retime fine / select settling, decode errors | 134 / 504 ps, 0 | 94 / 314 ps, 0 | 134 / 494 ps, 0 | 74 / 254 ps, 0 |
 
-The slow-and-cold misses of commit b5590fe come from the bias current falling to 13.6 uA when cold, which the rsil bias has since raised to 25.3 uA, and the range figures of commit 33ee486 show the line's spare restored. The interpolator's delay and window at that crossing, the regulator's start-up when cold, its quiescent power at ff and 105 °C, the DQ driver's duty share with bcs passives and the receiver bench's operating point at ss and −40 °C are still to be run on the new cells, and `signoff/pending` lists them (see the failure note on the corner crossings).
+The rsil bias cleared the line's range, the interpolator's fine-0 delay and the regulator's drop at the slow-and-cold crossing, which missed on the cells of commit b5590fe (1.85 steps, 350.4 ps and 83.0 mV). The fine window there is 2.6 ps short of its 300 ps budget, the regulator has not finished its start-up after 40 us at either cold crossing, its quiescent power at ff, 1.14 V and 105 °C is 220 uW (the bias current is higher there now), the DQ driver's duty share misses with bcs passives at ss, and benches/rxdrv.sp finds no operating point at ss and −40 °C, where the range bench, which starts from the regulator's own operating point, runs. These stay in `signoff/pending` (see the failure note on the corner crossings). signoff writes no table value for a row whose bench failed at any corner, so the receiver bench's figures above come from each run's log.
 
 ## 2. Commands
 
