@@ -744,9 +744,9 @@ def run_cases(cases, folder, jobs=1, logic=LOGIC, minutes=10):
         result.cpu_seconds = cpu
         return result
 
-    # The d_cosim link to Icarus can drop every later clk_logic edge when
-    # two events meet within a few femtoseconds, which a change of the
-    # divider's delay by a fraction of a ps avoids. The divider delay only
+    # The d_cosim link to Icarus can drop every later clk_logic edge for
+    # some divider delays (one case failed from 532.369 to 532.62 ps and
+    # passed on either side), so a shift of half a ps avoids it. The divider delay only
     # places the logic's clock, so such a case is run once more with it
     # DIVIDER_NUDGE_PS later, and said so.
     def work(case):
