@@ -6,7 +6,7 @@ PYTHON          ?= python3
 CORNER          ?= tt_1p20V_27C
 PYTHON_PACKAGES := numpy pytest
 
-.PHONY: all setup python-packages test loop loop-cm loop-full replica-check range psij model duty line-code crossings signoff clean
+.PHONY: all setup python-packages test loop loop-cm loop-full replica-check range psij model duty line-code crossings bringup signoff clean
 
 all: setup
 
@@ -15,6 +15,7 @@ include mk/tb.mk
 include mk/layout.mk
 include mk/flow.mk
 include mk/crossings.mk
+include mk/bringup.mk
 
 # ----------------------------------------------------------------------
 # Set-up
