@@ -235,7 +235,7 @@ The tests:
 
     make test
 
-Each does its own set-up on a fresh machine. `make setup`, which every bench target runs first, installs the Python packages that the project imports (NumPy and pytest) where they are missing, builds the Verilator model of the logic (`make cosim`) and writes the interpolator's GDS with the klayout module of `$PYTHON_EXE` (`make layout`), whose extracted netlist the analog benches simulate. `make test` installs the packages and builds the Verilator model. `make behavioural` closes the loop around the logic on behavioural stand-ins. `make range`, `make psij`, `make model`, `make duty` (ten mismatch samples) and `make line-code` run the other benches at one corner, `make logic` runs the logic bench and reset test, and `make flow` runs the logic's OpenROAD flow and its timing into `build/flow/`. `make layout-plot` redraws `doc/plots/pi_layout.png` from the GDS. `make loop-cm` runs the loop at ss with CK at 0.3 and 0.9 V common mode, `make loop-full` runs it at tt from a restore five fine steps below lock, `make replica-check` compares the characterisation's replica path with 22-CK static runs at every corner, and `make crossings` (or `crossings-cold`, `crossings-hot` and `crossings-passives`) runs the block testbenches at the corner crossings. None of them runs in CI. `make signoff` runs both sign-offs.
+Each does its own set-up on a fresh machine. `make setup`, which every bench target runs first, installs the Python packages that the project imports (NumPy and pytest) where they are missing, builds the Verilator model of the logic (`make cosim`) and writes the interpolator's GDS with the klayout module of `$PYTHON_EXE` (`make layout`), whose extracted netlist the analog benches simulate. `make test` installs the packages and builds the Verilator model. `make behavioural` closes the loop around the logic on behavioural stand-ins. `make range`, `make psij`, `make model`, `make duty` (ten mismatch samples) and `make line-code` run the other benches at one corner, `make logic` runs the logic bench and reset test, and `make flow` runs the logic's OpenROAD flow and its timing into `build/flow/`. `make layout-plot` redraws `doc/plots/pi_layout.png` from the GDS. `make bringup` builds the bring-up code of `bringup/` with g++ into `build/bringup/libdll_bringup.so`. It drives the register port through three callbacks (read a register, write a register, wait a number of logic cycles), restarts the search by clearing and setting enable, waits for lock up to a bound in logic cycles and reads CODE and LOCKCODE. A failed search is cleared and then searched again or restored from a saved code, and tracking is then enabled with loss of lock reported. `tests/test_bringup.py` runs it through ctypes on the model's register block (`model/registers.py`): lock at every corner of the logic bench's plant at 400 and 600 MHz, time-outs, both ways out of a failed search, loss of lock after a delay step, and bad register values refused before anything is written. The model applies each register access between two logic edges, without the RTL's request handshake. `make loop-cm` runs the loop at ss with CK at 0.3 and 0.9 V common mode, `make loop-full` runs it at tt from a restore five fine steps below lock, `make replica-check` compares the characterisation's replica path with 22-CK static runs at every corner, and `make crossings` (or `crossings-cold`, `crossings-hot` and `crossings-passives`) runs the block testbenches at the corner crossings. None of them runs in CI. `make signoff` runs both sign-offs.
 
 ## 3. Sign-off
 

@@ -58,6 +58,10 @@ In tracking the logic alternates c and c + 1 on every logic cycle. Lock is a spl
 
 A write of CTRL with restore set starts tracking at the OVERRIDE code without a search, which skips the search after a known good code has been saved. With override set the code is held open-loop at OVERRIDE and lock is low. Clearing enable drops lock and returns the logic to idle, and setting it again starts a new search.
 
+### 4.4 Bring-up
+
+The bring-up library (`bringup/dll_bringup.c`) performs the sequence above through the register port. It clears and sets CTRL.enable, waits for lock for a bounded number of logic cycles, and reads CODE and LOCKCODE. After search_fail it writes CLEAR and either starts a new search or restores a saved code, and it then writes CTRL with the operating update interval and monitors lol.
+
 ## 5. Characteristics
 
 The figures come from the CI run of `signoff run signoff/dll.toml` on commit d28f4ca, at tt (1.2 V, 27 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C). "Pi extracted" is the transistor netlist of every cell with estimated wire loads and the interpolator's extracted layout, "model" is the phase-domain loop model with parameters measured on the pi-extracted transistors at the same corner and frequency, "behavioural" is the RTL on the model's plant in Icarus, and "routed" is the control logic after the OpenROAD flow. Bold figures miss their limit.
