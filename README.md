@@ -183,7 +183,7 @@ The core is sparse because detailed routing spent most of its time reaching Meta
 
 ### 1.8 CPU time
 
-Every bench prints its own CPU seconds (user and system, with the runs it starts), and `.ci/run` prints the wall and CPU time of the whole run. The CI run of commit 12e7e68 took 1994 s (33 min) on 8 cores and 125.4 CPU minutes, within the 150 CPU minutes budgeted but over the 120 aimed at and over the 30 minutes planned on 8 cores. The DLL's rows took 1568 s and its planted faults another 408 s after them, since signoff gives each planted fault's rerun an equal share of the sign-off's cores, counting the release-only faults too, and with 6 cores the duty fault's 30 runs went one at a time. The longest single run is the ff loop (1485 CPU s), whose transistor part runs 56 CK to its final split where the model needs 24 (see `signoff/pending`). `.ci/run` now gives the DLL's sign-off every core and runs the tests and the interpolator's sign-off beside it at a lower priority. The CI run of commit d28f4ca, which has the same cells and figures, took 2518 s (42 min) and 178.0 CPU minutes. Every run in it cost about 40 to 50 % more CPU time than the same run of commit 12e7e68, the duty fault's samples 17 to 22 CPU s against 13 to 15 s even with only two runs on the machine, so the machine ran slower than before, and the effect of the new core split could not be told apart from that. There the rows took 2200 s, the ff loop 2026 CPU s, and the faults 299 s with two of the duty fault's runs at a time. The next table gives each bench's share.
+Every bench prints its own CPU seconds (user and system, with the runs it starts), and `.ci/run` prints the wall and CPU time of the whole run. The CI run of commit 12e7e68 took 1994 s (33 min) on 8 cores and 125.4 CPU minutes, within the 150 CPU minutes budgeted but over the 120 aimed at and over the 30 minutes planned on 8 cores. The DLL's rows took 1568 s and its planted faults another 408 s after them, since signoff gives each planted fault's rerun an equal share of the sign-off's cores, counting the release-only faults too, and with 6 cores the duty fault's 30 runs went one at a time. The longest single run is the ff loop (1485 CPU s), whose transistor part runs 56 CK to its final split where the model needs 24 (see `signoff/pending`). `.ci/run` now gives the DLL's sign-off every core and runs the tests and the interpolator's sign-off beside it at a lower priority. The CI run of commit d28f4ca, which has the same cells and figures, took 2518 s (42 min) and 178.0 CPU minutes. Every run in it cost about 40 to 50 % more CPU time than the same run of commit 12e7e68, the duty fault's samples 17 to 22 CPU s against 13 to 15 s even with only two runs on the machine, so the machine ran slower than before, and the effect of the new core split could not be told apart from that. There the rows took 2200 s, the ff loop 2026 CPU s, and the faults 299 s with two of the duty fault's runs at a time. The CI run of commit 4815b25, which adds the bring-up code, took 2355 s (39 min) and 165.2 CPU minutes with the same figures, the ff loop 1911 CPU s. The next table gives each bench's share.
 
 | Bench | Runs | CPU seconds |
 |---|---|---|
@@ -241,7 +241,7 @@ Each does its own set-up on a fresh machine. `make setup`, which every bench tar
 
 The project needs the `signoff` command, which is installed on the design machines. `signoff run signoff/dll.toml` runs every bench at the three corners and holds each figure to the specification's limits, copied unchanged into `signoff/dll.limits.toml`. `signoff run signoff/pi.toml` checks the drawn interpolator (DRC, LVS, extraction, the row fine_step_dnl at three corners on its extracted netlist, and its layout fault) against `signoff/pi.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason. CI (`.ci/run`) installs what it uses, builds `make loop`'s prerequisites from a clean tree, runs the tests and both sign-offs, prints that list and its own wall and CPU time.
 
-The CI run of commit d28f4ca, in a clean clone with an empty HOME, exited 0 with SIGNOFF OPEN for `signoff/dll.toml` and SIGNOFF PASS for `signoff/pi.toml`, after 2518 s on 8 cores and 178.0 CPU minutes (user and system), over the CI budget of 30 minutes and 150 CPU minutes (section 1.8). Its figures equal those of the CI run of commit 12e7e68 (1994 s, 125.4 CPU minutes) in every row. The only row missed in it is model_agreement at ff, which `signoff/pending` lists. A 2-core machine was not measured. The planted faults judged in it are logic_inverted_polarity (caught by logic_bench), dqdrv_first_stage_swap (caught by duty_cycle at every corner) and pi_layout_probe_route (caught by fine_step_dnl at every corner). The faults circuit_stage_input and replica_trim_decimal are planted only with `--release`. replica_trim_decimal was run once outside CI, at tt and 600 MHz, where it moved ramp_skew_low to −168.71 ps, and circuit_stage_input is a listed miss, as `signoff/pending` says.
+The CI run of commit 4815b25, in a clean clone with an empty HOME, exited 0 with SIGNOFF OPEN for `signoff/dll.toml` and SIGNOFF PASS for `signoff/pi.toml` and 638 tests passed, after 2355 s on 8 cores and 165.2 CPU minutes (user and system), over the CI budget of 30 minutes and 150 CPU minutes (section 1.8). Its figures equal those of the CI run of commit 12e7e68 (1994 s, 125.4 CPU minutes) in every row. The only row missed in it is model_agreement at ff, which `signoff/pending` lists. A 2-core machine was not measured. The planted faults judged in it are logic_inverted_polarity (caught by logic_bench), dqdrv_first_stage_swap (caught by duty_cycle at every corner) and pi_layout_probe_route (caught by fine_step_dnl at every corner). The faults circuit_stage_input and replica_trim_decimal are planted only with `--release`. replica_trim_decimal was run once outside CI, at tt and 600 MHz, where it moved ramp_skew_low to −168.71 ps, and circuit_stage_input is a listed miss, as `signoff/pending` says.
 
 ## 4. Layout of the tree
 
