@@ -8,20 +8,19 @@
 * Case
 * ----------------------------------------------------------------------
 
-* CK comes at 0.9 V common mode, where the receiver's low phase is shortest
-* and the fine window smallest. The codes are the pair of the tracking
-* alternation, A = (c, 7) and B = (c + 1, 0); c = 3 makes the carry move
-* both predecode groups of retime.
-.param fck_mhz   = 600
+* model/line_code_bench.py runs this deck behind fck_mhz, coarse and the
+* routed times of each code bit, tq_, ramp_ and tp_, which it measures on
+* the routed clock-to-code path first. CK comes at 0.9 V common mode,
+* where the receiver's low phase is shortest and the fine window smallest.
+* The codes are the pair of the tracking alternation, A = (c, 7) and
+* B = (c + 1, 0), with c = coarse.
 .param period    = {1e-6/fck_mhz}
 .param ck_cm     = 0.9
 .param ck_swing  = 0.2
 .param ck_edge   = 50p
 .param ck_delay  = 0.3n
-.param coarse    = 3
 .param code_a    = {8*coarse + 7}
 .param code_b    = {8*coarse + 8}
-.param code_edge = 40p
 
 .func bit(code, k)   {floor(code/2^k) - 2*floor(code/2^(k+1))}
 .func level(code, k) {vdd*bit(code, k)}
@@ -31,8 +30,6 @@
 .csparam t_period       = {period}
 .csparam t_ck           = {ck_delay}
 .csparam vdd_value      = {vdd}
-.csparam code_edge_half = {code_edge/2}
-.csparam code_edge_time = {code_edge}
 .csparam level_a0       = {level(code_a,0)}
 .csparam level_a1       = {level(code_a,1)}
 .csparam level_a2       = {level(code_a,2)}
@@ -82,49 +79,29 @@ xmp_dpd   vdd       rxclk     vdd       vdd       sg13_lv_pmos w=1u l=0.13u ng=1
 xmn_dpd   0         rxclk     0         0         sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * ----------------------------------------------------------------------
-* Logic clock and its output timing
+* Logic clock
 * ----------------------------------------------------------------------
 
-* The divider leaves reset before the first CK fall, so clk_logic rises on
-* the first rising edge of rxclk_b. Two kit flops on the first logic edge
-* give the clock-to-output of a rising and a falling code bit: flop rise
-* takes a 1, and flop fall starts at 1 and takes the 0 that flop rise
-* still holds.
-vrstb     rstb      0         pwl(0 0 {ck_delay-0.2n} 0 {ck_delay-0.15n} {vdd})
+* The divider stays in reset here and loads rxclk_b as in the top
+vrstb     rstb      0         0
 xdiv      rxclk_b   rstb      clk_logic vdd       0         div8
-xclkbuf   clk_tree  clk_logic vdd       0         sg13g2_buf_1
-cw_clk    clk_tree  0         10f
-xflop_r   q_rise    clk_tree  vdd       rstb      vdd       0         sg13g2_dfrbpq_1
-xflop_f   q_fall    clk_tree  q_rise    vdd       vdd       0         sg13g2_dfrbpq_1
-xqbuf_r   pin_rise  q_rise    vdd       0         sg13g2_buf_1
-xqbuf_f   pin_fall  q_fall    vdd       0         sg13g2_buf_1
-cw_pin_r  pin_rise  0         5f
-cw_pin_f  pin_fall  0         5f
-.ic v(q_fall)={vdd} v(xflop_f.net5)={vdd} v(xflop_f.net1)=0 v(xflop_f.net2)=0
+cw_clk    clk_logic 0         36f
 
 * ----------------------------------------------------------------------
-* Code from the logic: flop output edges, kit buffers, 5 fF of wire
+* Code from the logic: flop outputs, routed output buffers, 5 fF of wire
 * ----------------------------------------------------------------------
 
-* The sources stand for the logic flop outputs, with 40 ps edges as in the
-* loop's co-simulation. The control block sets their change times once
-* the first logic edge has given the clock-to-output.
-vq0       q0        0         pwl(0 {level(code_a,0)} 1u {level(code_a,0)} {1u+code_edge} {level(code_b,0)} 2u {level(code_b,0)} {2u+code_edge} {level(code_a,0)})
-vq1       q1        0         pwl(0 {level(code_a,1)} 1u {level(code_a,1)} {1u+code_edge} {level(code_b,1)} 2u {level(code_b,1)} {2u+code_edge} {level(code_a,1)})
-vq2       q2        0         pwl(0 {level(code_a,2)} 1u {level(code_a,2)} {1u+code_edge} {level(code_b,2)} 2u {level(code_b,2)} {2u+code_edge} {level(code_a,2)})
-vq3       q3        0         pwl(0 {level(code_a,3)} 1u {level(code_a,3)} {1u+code_edge} {level(code_b,3)} 2u {level(code_b,3)} {2u+code_edge} {level(code_a,3)})
-vq4       q4        0         pwl(0 {level(code_a,4)} 1u {level(code_a,4)} {1u+code_edge} {level(code_b,4)} 2u {level(code_b,4)} {2u+code_edge} {level(code_a,4)})
-vq5       q5        0         pwl(0 {level(code_a,5)} 1u {level(code_a,5)} {1u+code_edge} {level(code_b,5)} 2u {level(code_b,5)} {2u+code_edge} {level(code_a,5)})
-vq6       q6        0         pwl(0 {level(code_a,6)} 1u {level(code_a,6)} {1u+code_edge} {level(code_b,6)} 2u {level(code_b,6)} {2u+code_edge} {level(code_a,6)})
-vq7       q7        0         pwl(0 {level(code_a,7)} 1u {level(code_a,7)} {1u+code_edge} {level(code_b,7)} 2u {level(code_b,7)} {2u+code_edge} {level(code_a,7)})
-xqbuf0    code0     q0        vdd       0         sg13g2_buf_1
-xqbuf1    code1     q1        vdd       0         sg13g2_buf_1
-xqbuf2    code2     q2        vdd       0         sg13g2_buf_1
-xqbuf3    code3     q3        vdd       0         sg13g2_buf_1
-xqbuf4    code4     q4        vdd       0         sg13g2_buf_1
-xqbuf5    code5     q5        vdd       0         sg13g2_buf_1
-xqbuf6    code6     q6        vdd       0         sg13g2_buf_1
-xqbuf7    code7     q7        vdd       0         sg13g2_buf_1
+* The sources stand for the logic's code flop outputs. The control block
+* gives each bit the change time and edge of its routed flop output.
+vq0       q0        0         pwl(0 {level(code_a,0)} 1 {level(code_a,0)})
+vq1       q1        0         pwl(0 {level(code_a,1)} 1 {level(code_a,1)})
+vq2       q2        0         pwl(0 {level(code_a,2)} 1 {level(code_a,2)})
+vq3       q3        0         pwl(0 {level(code_a,3)} 1 {level(code_a,3)})
+vq4       q4        0         pwl(0 {level(code_a,4)} 1 {level(code_a,4)})
+vq5       q5        0         pwl(0 {level(code_a,5)} 1 {level(code_a,5)})
+vq6       q6        0         pwl(0 {level(code_a,6)} 1 {level(code_a,6)})
+vq7       q7        0         pwl(0 {level(code_a,7)} 1 {level(code_a,7)})
+xdrive    q0 q1 q2 q3 q4 q5 q6 q7 code0 code1 code2 code3 code4 code5 code6 code7 vdd 0 code_drive
 cw_code0  code0     0         5f
 cw_code1  code1     0         5f
 cw_code2  code2     0         5f
@@ -184,16 +161,6 @@ let period   = t_period
 let vh       = 0
 let vhl      = 0
 let t_rxb    = 0
-let t_div    = 0
-let t_cbuf   = 0
-let tcq_r    = 0
-let tcq_f    = 0
-let buf_r    = 0
-let buf_f    = 0
-let t_early  = 0
-let t_late   = 0
-let t_up     = 0
-let t_down   = 0
 let t_end    = 0
 let d_r      = vector(14)*0
 let d_f      = vector(14)*0
@@ -205,74 +172,104 @@ let step     = 0
 let extra    = 0
 let settle   = vector(4)*0
 let window   = 0
+let arrival  = vector(4)*0
+let lead     = vector(2)*0
+let match    = 0
+let failed   = 0
 let j        = 0
 let n        = 0
 
+* Routed times of each bit, from the rxclk_b rise that launches the logic
+* edge: flop output, its edge stretched to the full swing, code port
+let tq_r   = vector(8)*0
+let tq_f   = vector(8)*0
+let ramp_r = vector(8)*0
+let ramp_f = vector(8)*0
+let tp_r   = vector(8)*0
+let tp_f   = vector(8)*0
+let k = 0
+while k lt 8
+  let tq_r[k]   = tq_r$&k
+  let tq_f[k]   = tq_f$&k
+  let ramp_r[k] = ramp_r$&k
+  let ramp_f[k] = ramp_f$&k
+  let tp_r[k]   = tp_r$&k
+  let tp_f[k]   = tp_f$&k
+  let k = k + 1
+end
+
 * ----------------------------------------------------------------------
-* Logic output time, from the first logic clock edge
+* First rxclk_b rise
 * ----------------------------------------------------------------------
 
-* The run stops once the kit flops have taken the first logic edge. The
-* earliest flop output is clocked straight from the divider and the latest
-* through one kit buffer, as in the loop's co-simulation.
-let t_max = t_ck + 6*period + 5e-9
-let v_stop = 0.05*vdd_value
-stop when v(pin_fall) < $&v_stop
+let t_max = t_ck + 10*period + 5e-9
+let v_mid = vdd_value/2
+stop when v(rxclk_b) > $&v_mid
 tran 10p $&t_max 0 10p
 let vh = v(vdd)[0]/2
-meas tran m_rxb  when v(rxclk_b)=vh rise=1
-meas tran m_clk  when v(clk_logic)=vh rise=1
-meas tran m_tree when v(clk_tree)=vh rise=1
-meas tran m_qr   when v(q_rise)=vh rise=1
-meas tran m_qf   when v(q_fall)=vh fall=1
-meas tran m_pr   when v(pin_rise)=vh rise=1
-meas tran m_pf   when v(pin_fall)=vh fall=1
-let t_rxb  = m_rxb
-let t_div  = m_clk - m_rxb
-let t_cbuf = m_tree - m_clk
-let tcq_r  = m_qr - m_tree
-let tcq_f  = m_qf - m_tree
-let buf_r  = m_pr - m_qr
-let buf_f  = m_pf - m_qf
-let t_early = t_div + tcq_r
-if tcq_f lt tcq_r
-  let t_early = t_div + tcq_f
-end
-let t_late = t_div + t_cbuf + tcq_r
-if tcq_f gt tcq_r
-  let t_late = t_div + t_cbuf + tcq_f
+let m_rxb = -1
+meas tran m_rxb when v(rxclk_b)=vh rise=1
+let t_rxb = m_rxb
+if m_rxb lt 0
+  let failed = 1
 end
 
 * ----------------------------------------------------------------------
 * Code changes: A, carry up to B, carry down to A
 * ----------------------------------------------------------------------
 
-* Pair j is CK rise j and the fall after it, and takes the code that linein
-* fall j sampled. The logic changes the code after rxclk_b rises 2 and 4,
-* so pairs 1 and 2 run at A, 3 and 4 at B, 5 and 6 at A again. At 600 MHz
-* the carry up comes at the earliest logic time and the carry down at the
-* latest, at 400 MHz the other way round, so each corner has both times in
-* both directions. A 6 ps maximum step resolved the edges to 0.4 ps
-* against a 1 ps step on the same circuit, and this 10 ps step gives the
-* same worst edge error within 0.003 fine steps as 6 ps at ss, at a fifth
-* less CPU time.
-if period lt 2e-9
-  let t_up   = t_rxb + period + t_early - code_edge_half
-  let t_down = t_rxb + 3*period + t_late - code_edge_half
-else
-  let t_up   = t_rxb + period + t_late - code_edge_half
-  let t_down = t_rxb + 3*period + t_early - code_edge_half
+* Pair j is CK rise j and the fall after it. Each bit moves at its routed
+* time after rxclk_b rises 2 and 4, as if they launched logic edges, so
+* pairs 1 and 2 run at A, 3 and 4 at B, 5 and 6 at A again. A 6 ps maximum
+* step resolved the edges to 0.4 ps against a 1 ps step on the same
+* circuit, and this 10 ps step gives the same worst edge error within
+* 0.003 fine steps as 6 ps at ss, at a fifth less CPU time.
+let t_now = time[length(time)-1]
+let k = 0
+while k lt 8
+  let la = level_a$&k
+  let lb = level_b$&k
+  let u0 = 1 + k
+  let u1 = u0 + 0.1
+  let d0 = u0 + 0.2
+  let d1 = u0 + 0.3
+  if la ne lb
+    if lb gt la
+      let t_u = t_rxb + period + tq_r[k]
+      let r_u = ramp_r[k]
+      let t_d = t_rxb + 3*period + tq_f[k]
+      let r_d = ramp_f[k]
+    else
+      let t_u = t_rxb + period + tq_f[k]
+      let r_u = ramp_f[k]
+      let t_d = t_rxb + 3*period + tq_r[k]
+      let r_d = ramp_r[k]
+    end
+    let u0 = t_u - r_u/2
+    let u1 = t_u + r_u/2
+    let d0 = t_d - r_d/2
+    let d1 = t_d + r_d/2
+    if u0 lt t_now
+      echo "line_code: a change comes before the run has reached it"
+      let failed = 1
+    end
+  end
+  let pa$&k  = la
+  let pb$&k  = lb
+  let pu0$&k = u0
+  let pu1$&k = u1
+  let pd0$&k = d0
+  let pd1$&k = d1
+  let k = k + 1
 end
-let t_up_e   = t_up + code_edge_time
-let t_down_e = t_down + code_edge_time
-alter @vq0[pwl] = [ 0 $&level_a0 $&t_up $&level_a0 $&t_up_e $&level_b0 $&t_down $&level_b0 $&t_down_e $&level_a0 ]
-alter @vq1[pwl] = [ 0 $&level_a1 $&t_up $&level_a1 $&t_up_e $&level_b1 $&t_down $&level_b1 $&t_down_e $&level_a1 ]
-alter @vq2[pwl] = [ 0 $&level_a2 $&t_up $&level_a2 $&t_up_e $&level_b2 $&t_down $&level_b2 $&t_down_e $&level_a2 ]
-alter @vq3[pwl] = [ 0 $&level_a3 $&t_up $&level_a3 $&t_up_e $&level_b3 $&t_down $&level_b3 $&t_down_e $&level_a3 ]
-alter @vq4[pwl] = [ 0 $&level_a4 $&t_up $&level_a4 $&t_up_e $&level_b4 $&t_down $&level_b4 $&t_down_e $&level_a4 ]
-alter @vq5[pwl] = [ 0 $&level_a5 $&t_up $&level_a5 $&t_up_e $&level_b5 $&t_down $&level_b5 $&t_down_e $&level_a5 ]
-alter @vq6[pwl] = [ 0 $&level_a6 $&t_up $&level_a6 $&t_up_e $&level_b6 $&t_down $&level_b6 $&t_down_e $&level_a6 ]
-alter @vq7[pwl] = [ 0 $&level_a7 $&t_up $&level_a7 $&t_up_e $&level_b7 $&t_down $&level_b7 $&t_down_e $&level_a7 ]
+alter @vq0[pwl] = [ 0 $&pa0 $&pu00 $&pa0 $&pu10 $&pb0 $&pd00 $&pb0 $&pd10 $&pa0 ]
+alter @vq1[pwl] = [ 0 $&pa1 $&pu01 $&pa1 $&pu11 $&pb1 $&pd01 $&pb1 $&pd11 $&pa1 ]
+alter @vq2[pwl] = [ 0 $&pa2 $&pu02 $&pa2 $&pu12 $&pb2 $&pd02 $&pb2 $&pd12 $&pa2 ]
+alter @vq3[pwl] = [ 0 $&pa3 $&pu03 $&pa3 $&pu13 $&pb3 $&pd03 $&pb3 $&pd13 $&pa3 ]
+alter @vq4[pwl] = [ 0 $&pa4 $&pu04 $&pa4 $&pu14 $&pb4 $&pd04 $&pb4 $&pd14 $&pa4 ]
+alter @vq5[pwl] = [ 0 $&pa5 $&pu05 $&pa5 $&pu15 $&pb5 $&pd05 $&pb5 $&pd15 $&pa5 ]
+alter @vq6[pwl] = [ 0 $&pa6 $&pu06 $&pa6 $&pu16 $&pb6 $&pd06 $&pb6 $&pd16 $&pa6 ]
+alter @vq7[pwl] = [ 0 $&pa7 $&pu07 $&pa7 $&pu17 $&pb7 $&pd07 $&pb7 $&pd17 $&pa7 ]
 delete all
 let x = t_rxb + 5*period
 stop when time > $&x
@@ -294,94 +291,27 @@ let vh  = v(vdd)[0]/2
 let vhl = v(vdll)[0]/2
 
 * ----------------------------------------------------------------------
-* Edge delays and their error against the nearer steady code
-* ----------------------------------------------------------------------
-
-* Pair j is rxclk rise j and fall j + 1, and DQ and the line output carry
-* exactly one edge for each. Index 2j holds DQ, 2j + 1 the line output.
-let j = 1
-while j le 6
-  let jf = j + 1
-  meas tran m_ir when v(rxclk)=vh rise=$&j
-  meas tran m_if when v(rxclk)=vh fall=$&jf
-  meas tran m_or when v(dq)=vh rise=$&j
-  meas tran m_of when v(dq)=vh fall=$&jf
-  meas tran m_lr when v(dllclk)=vhl rise=$&j
-  meas tran m_lf when v(dllclk)=vhl fall=$&jf
-  let n = 2*j
-  let d_r[n]   = m_or - m_ir
-  let d_f[n]   = m_of - m_if
-  let d_r[n+1] = m_lr - m_ir
-  let d_f[n+1] = m_lf - m_if
-  let j = j + 1
-end
-
-* vdll sags through the run as vreg takes up the load of the starting
-* clock, by 3 to 5 ps of delay a period at ss, so the steady delays drift.
-* The drift is taken as linear from pair 1 to pair 6, both steady at A, and
-* pair 2 checks it. The steady delay of A at pair j is then A1 plus the
-* drift, and that of B is the pair 4 delay plus the drift from pair 4.
-* Only the rising edges of pair 2 check the drift, since its fall is the
-* edge that takes the first change.
-let n = 2
-while n le 3
-  let drift_r[n] = (d_r[n+10] - d_r[n])/5
-  let drift_f[n] = (d_f[n+10] - d_f[n])/5
-  let n = n + 1
-end
-let step = ((d_r[8] - d_r[2] - 3*drift_r[2]) + (d_f[8] - d_f[2] - 3*drift_f[2]))/2
-let bend = 0
-let worst = 0
-let n = 2
-while n le 13
-  let node = n % 2
-  let pair = floor(n/2)
-  let a_r = d_r[2 + node] + (pair - 1)*drift_r[2 + node]
-  let a_f = d_f[2 + node] + (pair - 1)*drift_f[2 + node]
-  let b_r = d_r[8 + node] + (pair - 4)*drift_r[2 + node]
-  let b_f = d_f[8 + node] + (pair - 4)*drift_f[2 + node]
-  let e_r = abs(d_r[n] - a_r)
-  if abs(d_r[n] - b_r) lt e_r
-    let e_r = abs(d_r[n] - b_r)
-  end
-  let e_f = abs(d_f[n] - a_f)
-  if abs(d_f[n] - b_f) lt e_f
-    let e_f = abs(d_f[n] - b_f)
-  end
-  if e_r gt worst
-    let worst = e_r
-  end
-  if e_f gt worst
-    let worst = e_f
-  end
-  if pair eq 2
-    if abs(d_r[n] - a_r) gt bend
-      let bend = abs(d_r[n] - a_r)
-    end
-  end
-  let n = n + 1
-end
-
-* ----------------------------------------------------------------------
 * Extra and missing edges
 * ----------------------------------------------------------------------
 
-* From a quarter period before the first rise of pair 1 to 80 ps after the
-* fall of pair 6, DQ and the line output must each rise and fall 6 times.
-meas tran m_ir1 when v(rxclk)=vh rise=1
+* From a quarter period before the first rise of pair 1 to a quarter period
+* after the fall of pair 6, each placed by pair 1's delays, DQ and the line
+* output must each rise and fall 6 times.
 meas tran m_if7 when v(rxclk)=vh fall=7
+meas tran m_lr1 when v(dllclk)=vhl rise=1
+meas tran m_lf2 when v(dllclk)=vhl fall=2
 let n_pts = length(time)
 let t_hi  = time[1,n_pts-1]
 let extra = 0
 foreach node dq dllclk
   if "$node" eq "dq"
     let level_half = vh
-    let t_w0 = m_ir1 + d_r[2] - period/4
-    let t_w1 = m_if7 + d_f[12] + 80e-12
+    let t_w0 = m_or1 - period/4
+    let t_w1 = m_if7 + (m_of2 - m_if2) + period/4
   else
     let level_half = vhl
-    let t_w0 = m_ir1 + d_r[3] - period/4
-    let t_w1 = m_if7 + d_f[13] + 80e-12
+    let t_w0 = m_lr1 - period/4
+    let t_w1 = m_if7 + (m_lf2 - m_if2) + period/4
   end
   let above = v($node) gt level_half
   let a_hi  = above[1,n_pts-1]
@@ -393,15 +323,165 @@ foreach node dq dllclk
 end
 
 * ----------------------------------------------------------------------
+* Edge delays and their error against the nearer steady code
+* ----------------------------------------------------------------------
+
+* A lost or extra edge leaves the pairs unmatched, so the delays are read
+* only when every edge is there.
+if extra eq 0
+* Pair j is rxclk rise j and fall j + 1, and DQ and the line output carry
+* exactly one edge for each. Index 2j holds DQ, 2j + 1 the line output.
+  let j = 1
+  while j le 6
+    let jf = j + 1
+    meas tran m_ir when v(rxclk)=vh rise=$&j
+    meas tran m_if when v(rxclk)=vh fall=$&jf
+    meas tran m_or when v(dq)=vh rise=$&j
+    meas tran m_of when v(dq)=vh fall=$&jf
+    meas tran m_lr when v(dllclk)=vhl rise=$&j
+    meas tran m_lf when v(dllclk)=vhl fall=$&jf
+    let n = 2*j
+    let d_r[n]   = m_or - m_ir
+    let d_f[n]   = m_of - m_if
+    let d_r[n+1] = m_lr - m_ir
+    let d_f[n+1] = m_lf - m_if
+    let j = j + 1
+  end
+
+* vdll sags through the run as vreg takes up the load of the starting
+* clock, by 3 to 5 ps of delay a period at ss, so the steady delays drift.
+* The drift is taken as linear from pair 1 to pair 6, both steady at A, and
+* pair 2 checks it. The steady delay of A at pair j is then A1 plus the
+* drift, and that of B is the pair 4 delay plus the drift from pair 4.
+* Only the rising edges of pair 2 check the drift, since its fall is the
+* edge that takes the first change.
+  let n = 2
+  while n le 3
+    let drift_r[n] = (d_r[n+10] - d_r[n])/5
+    let drift_f[n] = (d_f[n+10] - d_f[n])/5
+    let n = n + 1
+  end
+  let step = ((d_r[8] - d_r[2] - 3*drift_r[2]) + (d_f[8] - d_f[2] - 3*drift_f[2]))/2
+  let bend = 0
+  let worst = 0
+  let n = 2
+  while n le 13
+    let node = n % 2
+    let pair = floor(n/2)
+    let a_r = d_r[2 + node] + (pair - 1)*drift_r[2 + node]
+    let a_f = d_f[2 + node] + (pair - 1)*drift_f[2 + node]
+    let b_r = d_r[8 + node] + (pair - 4)*drift_r[2 + node]
+    let b_f = d_f[8 + node] + (pair - 4)*drift_f[2 + node]
+    let e_r = abs(d_r[n] - a_r)
+    if abs(d_r[n] - b_r) lt e_r
+      let e_r = abs(d_r[n] - b_r)
+    end
+    let e_f = abs(d_f[n] - a_f)
+    if abs(d_f[n] - b_f) lt e_f
+      let e_f = abs(d_f[n] - b_f)
+    end
+    if e_r gt worst
+      let worst = e_r
+    end
+    if e_f gt worst
+      let worst = e_f
+    end
+    if pair eq 2
+      if abs(d_r[n] - a_r) gt bend
+        let bend = abs(d_r[n] - a_r)
+      end
+    end
+    let n = n + 1
+  end
+end
+
+* ----------------------------------------------------------------------
+* Code arrival at the retime pins
+* ----------------------------------------------------------------------
+
+* For each change, the first and last code pin to cross, each against its
+* routed time, and the linein fall that follows the last one, which takes
+* the change. arrival holds the first and last crossing of each change.
+let match = 0
+let c = 0
+while c lt 2
+  let first = 1
+  let last  = 0
+  let k = 0
+  while k lt 8
+    let la = level_a$&k
+    let lb = level_b$&k
+    if la ne lb
+      let m_x = -1
+      let goes_up = 0
+      if lb gt la
+        let goes_up = 1
+      end
+      if c eq 1
+        let goes_up = 1 - goes_up
+      end
+      if goes_up eq 1
+        meas tran m_x when v(code$&k)=vh rise=1
+        let target = t_rxb + (1 + 2*c)*period + tp_r[k]
+      else
+        meas tran m_x when v(code$&k)=vh fall=1
+        let target = t_rxb + (1 + 2*c)*period + tp_f[k]
+      end
+      if m_x lt 0
+        let failed = 1
+      end
+      if abs(m_x - target) gt match
+        let match = abs(m_x - target)
+      end
+      if m_x lt first
+        let first = m_x
+      end
+      if m_x gt last
+        let last = m_x
+      end
+    end
+    let k = k + 1
+  end
+  let arrival[2*c]   = first
+  let arrival[2*c+1] = last
+  let c = c + 1
+end
+
+* The linein fall after each change's last pin
+let sample = vector(2)*0
+let c = 0
+while c lt 2
+  let idx = 1
+  let found = 0
+  while found eq 0 & idx lt 16
+    let m_x = -1
+    meas tran m_x when v(linein)=vhl fall=$&idx
+    if m_x gt arrival[2*c+1]
+      let sample[c] = idx
+      let lead[c]   = m_x - arrival[2*c+1]
+      let found = 1
+    end
+    let idx = idx + 1
+  end
+  if found eq 0
+    let failed = 1
+  end
+  let c = c + 1
+end
+
+* ----------------------------------------------------------------------
 * Retime outputs after the sampling edges
 * ----------------------------------------------------------------------
 
-* Last crossing of any fine or sel output within a period after linein
-* falls 3 and 5, the edges that take the two changes, to within the 6 ps
-* maximum step
-foreach edge 3 5
-  meas tran m_ls when v(linein)=vhl fall=$edge
-  meas tran m_in when v(rxclk)=vh rise=$edge
+* Last crossing of any fine or sel output within a period after the linein
+* falls that take the two changes, to within the maximum step
+let c = 0
+while c lt 2
+  let edge = sample[c]
+  let m_ls = -1
+  let m_in = -1
+  meas tran m_ls when v(linein)=vhl fall=$&edge
+  meas tran m_in when v(rxclk)=vh rise=$&edge
   let win = (t_hi ge m_ls) * (t_hi le m_ls + period)
   let last_fine = 0
   let last_sel  = 0
@@ -428,56 +508,59 @@ foreach edge 3 5
     end
     let j = j + 1
   end
-  if $edge eq 3
-    let settle[0] = last_fine - m_ls
-    let settle[1] = last_sel - m_ls
-    let window = m_in - m_ls
-  else
-    let settle[2] = last_fine - m_ls
-    let settle[3] = last_sel - m_ls
+  if last_fine eq 0 | last_sel eq 0
+    let failed = 1
   end
+  let settle[2*c]   = last_fine - m_ls
+  let settle[2*c+1] = last_sel - m_ls
+  if c eq 0
+    let window = m_in - m_ls
+  end
+  let c = c + 1
 end
-
-* Code arrival at the retime pins after the linein fall before it
-meas tran m_lf2  when v(linein)=vhl fall=2
-meas tran m_lf4  when v(linein)=vhl fall=4
-meas tran m_up   when v(code5)=vh rise=1
-meas tran m_down when v(code5)=vh fall=1
 
 * ----------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------
 
-let early_ps    = (t_early + buf_r)*1e12
-let late_ps     = (t_late + buf_f)*1e12
-let up_ps       = (m_up - m_lf2)*1e12
-let down_ps     = (m_down - m_lf4)*1e12
-let window_ps   = window*1e12
-let fine_up_ps  = settle[0]*1e12
-let sel_up_ps   = settle[1]*1e12
-let fine_dn_ps  = settle[2]*1e12
-let sel_dn_ps   = settle[3]*1e12
-let step_ps     = step*1e12
-let bend_ps     = bend*1e12
-let error_ps    = worst*1e12
-let error_steps = worst/step
-echo "logic_early_ps = $&early_ps"
-echo "logic_late_ps = $&late_ps"
-echo "code_up_after_linein_ps = $&up_ps"
-echo "code_down_after_linein_ps = $&down_ps"
-echo "fine_window_ps = $&window_ps"
-echo "fine_after_linein_up_ps = $&fine_up_ps"
-echo "fine_after_linein_down_ps = $&fine_dn_ps"
-echo "sel_after_linein_up_ps = $&sel_up_ps"
-echo "sel_after_linein_down_ps = $&sel_dn_ps"
-echo "drift_check_ps = $&bend_ps"
-echo "fine_step_ps = $&step_ps"
-echo "edge_error_ps = $&error_ps"
-echo "edge_error_steps = $&error_steps"
-echo "extra_edges = $&extra"
+let up_lead_ps    = lead[0]*1e12
+let down_lead_ps  = lead[1]*1e12
+let up_spread_ps  = (arrival[1] - arrival[0])*1e12
+let down_spread_ps = (arrival[3] - arrival[2])*1e12
+let match_ps      = match*1e12
+let window_ps     = window*1e12
+let fine_up_ps    = settle[0]*1e12
+let sel_up_ps     = settle[1]*1e12
+let fine_dn_ps    = settle[2]*1e12
+let sel_dn_ps     = settle[3]*1e12
+let step_ps       = step*1e12
+let bend_ps       = bend*1e12
+let error_ps      = worst*1e12
+if failed eq 0
+  echo "code_up_settled_before_edge_ps = $&up_lead_ps"
+  echo "code_down_settled_before_edge_ps = $&down_lead_ps"
+  echo "code_up_spread_ps = $&up_spread_ps"
+  echo "code_down_spread_ps = $&down_spread_ps"
+  echo "code_source_error_ps = $&match_ps"
+  echo "fine_window_ps = $&window_ps"
+  echo "fine_after_linein_up_ps = $&fine_up_ps"
+  echo "fine_after_linein_down_ps = $&fine_dn_ps"
+  echo "sel_after_linein_up_ps = $&sel_up_ps"
+  echo "sel_after_linein_down_ps = $&sel_dn_ps"
+  echo "extra_edges = $&extra"
+  if extra eq 0
+    let error_steps = worst/step
+    echo "drift_check_ps = $&bend_ps"
+    echo "fine_step_ps = $&step_ps"
+    echo "edge_error_ps = $&error_ps"
+    echo "edge_error_steps = $&error_steps"
+  else
+    echo "line_code: an edge is lost or added, so the edge errors are not read"
+  end
+else
+  echo "line_code: a measure failed, so no figure is given"
+end
 
-* ngspice reports wall time only, so the run's CPU time comes from its process
-shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 
 .end

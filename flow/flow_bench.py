@@ -6,9 +6,10 @@
 
 Runs the stock ORFS flow of the ihp-sg13g2 platform on rtl/dll_ctrl.sv
 into DIR/orfs, then times the routed design with OpenSTA at the slow and
-fast corners, one corner a session. Under signoff the bench works in
-$SIGNOFF_DIR. A failed flow step, a missing report or an unparsed slack
-line ends the bench with a non-zero exit.
+fast corners, one corner a session, and checks that benches/code_path.spice
+is the routed design's clock-to-code path. Under signoff the bench works
+in $SIGNOFF_DIR. A failed flow step, a missing report, an unparsed slack
+line or a stale code path ends the bench with a non-zero exit.
 """
 
 import argparse
@@ -22,6 +23,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 FLOW = ROOT / "flow"
+sys.path.insert(0, str(FLOW))
+
+import code_path  # noqa: E402
+
 CONFIG = FLOW / "config.mk"
 SDC = FLOW / "dll_ctrl.sdc"
 STA_SCRIPT = FLOW / "sta.tcl"
@@ -180,6 +185,19 @@ def run_sta(out, results, env):
     return reports
 
 
+def check_code_path(results, env, folder):
+    """The committed clock-to-code netlist must be the one this routed design gives."""
+    try:
+        fresh = code_path.build(results, env["PDK_ROOT"])
+    except code_path.PathError as error:
+        raise FlowError(f"code path: {error}") from None
+    (folder / "code_path.spice").write_text(fresh)
+    found = code_path.differences(fresh, code_path.OUTPUT.read_text())
+    if found:
+        raise FlowError(f"{code_path.OUTPUT.relative_to(ROOT)} is not the routed design's, run "
+                        f"flow/code_path.py after make flow: " + "; ".join(found[:5]))
+
+
 def figures(reports, logs):
     result = {}
     result["route_violations"] = route_violations(
@@ -221,6 +239,7 @@ def main(argv=None):
         results, logs = run_flow(out, args.cores, env)
         reports = run_sta(out, results, env)
         values = figures(reports, logs)
+        check_code_path(results, env, out)
     except (FlowError, OSError, subprocess.SubprocessError) as error:
         print(f"flow_bench: {error}", file=sys.stderr)
         return 1

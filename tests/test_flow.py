@@ -184,3 +184,30 @@ def test_failed_flow_exits_nonzero(monkeypatch, tmp_path):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "no_flow"))
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "no_kit"))
     assert flow_bench.main(["--out", str(tmp_path / "run")]) == 1
+
+
+# ----------------------------------------------------------------------
+# Committed clock-to-code path
+# ----------------------------------------------------------------------
+
+def test_code_path_check_passes_on_the_committed_netlist(monkeypatch, tmp_path):
+    committed = flow_bench.code_path.OUTPUT.read_text()
+    monkeypatch.setattr(flow_bench.code_path, "build", lambda results, kit: committed)
+    flow_bench.check_code_path(tmp_path, {"PDK_ROOT": "/kit"}, tmp_path)
+    assert (tmp_path / "code_path.spice").read_text() == committed
+
+
+def test_stale_code_path_fails(monkeypatch, tmp_path):
+    committed = flow_bench.code_path.OUTPUT.read_text()
+    stale = committed.replace("sg13g2_buf_8", "sg13g2_buf_4", 1)
+    monkeypatch.setattr(flow_bench.code_path, "build", lambda results, kit: stale)
+    with pytest.raises(FlowError, match="not the routed design"):
+        flow_bench.check_code_path(tmp_path, {"PDK_ROOT": "/kit"}, tmp_path)
+
+
+def test_code_path_that_cannot_be_traced_fails(monkeypatch, tmp_path):
+    def broken(results, kit):
+        raise flow_bench.code_path.PathError("sta exited 1")
+    monkeypatch.setattr(flow_bench.code_path, "build", broken)
+    with pytest.raises(FlowError, match="code path"):
+        flow_bench.check_code_path(tmp_path, {"PDK_ROOT": "/kit"}, tmp_path)
