@@ -30,7 +30,9 @@ xndrv        clk clkin 0   0   sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p 
 * Block and load
 * ----------------------------------------------------------------------
 xdiv         clk rstb out vcell 0 div8
-xload        logic out vdd 0 sg13g2_buf_1
+* the logic's clock port, its root clock buffer and routed wire
+xload        logic out vdd 0 sg13g2_buf_8
+cwire        out   0   27f
 
 .control
 set num_threads=1

@@ -37,7 +37,7 @@ xdiv   rxclk_b rstb clk_logic vdd vss                 div8
 * rx' must see what the forward rx drives. Gate-only copies of the
 * interpolator head's whole input pair, eight y-NAND inputs, load fbclk
 * beside the detector clock pin, and copies of the divider's first-stage
-* clock gates load fbclk_b.
+* and retiming-flop clock gates load fbclk_b.
 * No capacitor stands for the 2.2 fF of wiring that the drawn interpolator
 * adds on its input. The head's NMOS turns on with early still high, so up
 * to mid-swing the head draws less charge than these rail-tied copies, and
@@ -47,6 +47,8 @@ xmp_dpi     vdd      fbclk    vdd  vdd  sg13_lv_pmos w=4.8u  l=0.13u ng=8 ad=0.9
 xmn_dpi     vss      fbclk    vss  vss  sg13_lv_nmos w=4u    l=0.13u ng=8 ad=0.76p  as=0.91p  pd=7.04u ps=8.64u  $ pi_head xmn_a
 xmp_ddiv    vdd      fbclk_b  vdd  vdd  sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.2u  ps=3.2u   $ div8 open and precharge pmos
 xmn_ddiv    vss      fbclk_b  vss  vss  sg13_lv_nmos w=1.9u  l=0.13u ng=1 ad=0.646p as=0.646p pd=4.48u ps=4.48u  $ div8 foot, clock and reset latch nmos
+xmp_dsmp    vdd      fbclk_b  vdd  vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ div8 retiming flop clock pmos
+xmn_dsmp    vss      fbclk_b  vss  vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ div8 retiming flop clock nmos
 
 * ----------------------------------------------------------------------
 * Top-level wires

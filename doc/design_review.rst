@@ -429,6 +429,13 @@ against the specification. A finding marked open is listed in
        fewer, wider fingers (246 extracted devices against 484).
      - .ci/run's printed CPU time and each bench's CPU seconds, in the
        README.
+   * - C15
+     - Under the routed logic's timing, code reached retime inside its
+       aperture at ss, 600 MHz.
+     - high
+     - div8 retimes its output on rxclk_b. SDC bounds code at 0.05 to
+       1.27 ns.
+     - Rows code_change_split, code_change_edges_split, on the routed path.
    * - —
      - With the top guard compared on c + 1, a crossing between codes 239
        and 240 passes the search and then trips loss of lock at once, and

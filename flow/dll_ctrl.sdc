@@ -32,7 +32,6 @@ set_load 0.010 [all_outputs]
 # Every input is asynchronous to clk_logic, so each minimum is zero.
 set in_sync   0.30
 set in_held   0.50
-set out_code  0.60
 set out_port  0.30
 
 # pd comes from the detector flop on fbclk and meets one synchroniser flop
@@ -50,11 +49,22 @@ set_input_delay -max [expr {$in_held * $clk_period}] -clock clk_logic [get_ports
 
 set_input_delay -min 0.0 -clock clk_logic [all_inputs -no_clocks]
 
-# code must settle within 40 % of the cycle, since retime samples it every CK
-set_output_delay -max [expr {$out_code * $clk_period}] -clock clk_logic [get_ports {code[*]}]
+# retime takes code on every linein fall, so a change must settle before the
+# aperture of the linein fall after the logic edge opens, and must not move
+# before the aperture of the one before it has closed. From clk_logic at
+# this port that leaves 0.05 to 1.27 ns at 600 MHz: the late end at the
+# slow corner (fine 0 at 343 ps, the aperture opening 420 ps before the
+# fall, clk_logic 324 ps after rxclk falls), the early end at the fast
+# corner (fine 7 at 261 ps, the aperture closing 76 ps before the fall,
+# clk_logic about 150 ps after rxclk falls). The clock uncertainty is
+# taken off both ends.
+set code_latest   1.27
+set code_earliest 0.05
+set_output_delay -max [expr {$clk_period - $code_latest}] -clock clk_logic [get_ports {code[*]}]
+set_output_delay -min [expr {-$code_earliest}] -clock clk_logic [get_ports {code[*]}]
 
 # lock, lol, reg_ack and reg_rdata go to the register port, which synchronises reg_ack
 set_output_delay -max [expr {$out_port * $clk_period}] -clock clk_logic \
   [get_ports {lock lol reg_ack reg_rdata[*]}]
 
-set_output_delay -min 0.0 -clock clk_logic [all_outputs]
+set_output_delay -min 0.0 -clock clk_logic [get_ports {lock lol reg_ack reg_rdata[*]}]
