@@ -20,9 +20,9 @@ The IP has the following pins. The register port runs on clk_logic, which is CK 
 
 | Pin | Direction | Description |
 |---|---|---|
-| CK_P, CK_N | in | Differential clock, 400 to 600 MHz, common mode 0.3 to 0.9 V, through 50 Ω |
+| CK_P, CK_N | in | Differential clock, 400 to 600 MHz, common mode 0.3 to 0.9 V, 0.4 V peak-to-peak on each leg, through 50 Ω |
 | DQ | out | Aligned DQ driver output, rated into 1 pF |
-| rst_n | in | Asynchronous reset of the logic and the divider, active low |
+| rst_n | in | Asynchronous reset of the logic and the divider, active low, held low after power-up until vdll has settled (section 4.1) |
 | reg_req, reg_we | in | Register request (toggle, synchronised to clk_logic) and write enable |
 | reg_addr[2:0], reg_wdata[7:0] | in | Register address and write data |
 | reg_ack, reg_rdata[7:0] | out | Request acknowledge and read data |
@@ -48,7 +48,9 @@ The state field reads 0 idle, 1 start-up wait, 2 range scan, 3 SAR, 4 tracking, 
 
 ### 4.1 Reset and search
 
-CTRL.enable resets to 1, so the search starts after reset without a register write. After 8 logic cycles of start-up wait, the range scan steps the code up from 0 in bounds 16 codes apart and finds the first bound that the detector reads late after one read early. The detector's result of a code is used two logic cycles after the code is applied. The loop delay at code 0 is always shorter than one period, so the first crossing is the one-period point and never a harmonic. Four SAR decisions inside the segment give the lock code, which LOCKCODE holds. A SAR that ends outside codes 10 to 236, or a scan that finds no crossing, raises search_fail and stops the logic.
+After power-up rst_n must stay low until the regulator has brought vdll to its running level, at least 40 us after vdd starts to rise. The start-up run of bias and regulator from 0 V (benches/vreg.sp on the schematic, vdd ramped over 1 us, CK held low, run with signoff sim at each corner on the bias and regulator of commit 9ca5fec) brings vdll within 10 mV of its final level 31.9, 33.8 and 27.3 us after the ramp starts at tt, ss and ff. A search released earlier runs on a line slower than in operation, where code 0 can lie beyond one period.
+
+CTRL.enable resets to 1, so the search starts after reset without a register write. After 8 logic cycles of start-up wait, the range scan steps the code up from 0 in bounds 16 codes apart and finds the first bound that the detector reads late after one read early. The detector's result of a code is used two logic cycles after the code is applied. Once vdll has settled, the loop delay at code 0 is always shorter than one period, so the first crossing is the one-period point and never a harmonic. Four SAR decisions inside the segment give the lock code, which LOCKCODE holds. A SAR that ends outside codes 10 to 236, or a scan that finds no crossing, raises search_fail and stops the logic.
 
 ### 4.2 Lock and tracking
 
@@ -87,7 +89,7 @@ The figures come from the CI run of `signoff run signoff/dll.toml` on commit d28
 | Logic testbench, 143 cases | 0 failures | 0 | | | behavioural |
 | Setup / hold slack, slow and fast Liberty | ≥ 0 ns | 1.595 / 0.362, 3.270 / 0.125 | | | routed |
 
-Power is specified at tt, and the ss and ff figures in parentheses are for information. At ff the transistor loop settles one code above the model, whose DQ phase lies about 4 ps later at every code, so the model agreement is missed there.
+Power is specified at tt, and the ss and ff figures in parentheses are for information. Every figure holds with CK at 0.4 V peak-to-peak on each leg. The replica driver sets its own swing, about a third of the rail around CK's common mode, and does not follow another CK swing, so with 0.2 V peak-to-peak on each leg the static skew exceeds its limit at ss and tt. At ff the transistor loop settles one code above the model, whose DQ phase lies about 4 ps later at every code, so the model agreement is missed there.
 
 ## 6. Area
 
