@@ -41,7 +41,7 @@ The figures below come from the CI run of `signoff run signoff/dll.toml` on comm
 | setup_slow / hold_slow, 5 % derate | ≥ 0 ns | 1.595 / 0.362 | | | flow | routed |
 | setup_fast / hold_fast, 5 % derate | ≥ 0 ns | 3.270 / 0.125 | | | flow | routed |
 
-Power is specified at tt, and the ss and ff figures in parentheses are for information. The flow rows are judged once, at the flow's own slow and fast corners. The row line_spare_low_cold is the project's own, the slow corner's cold end at both frequencies, since the corner list holds ss only at 105 °C. At ff the transistor loop settles one code above the model, whose DQ phase lies about 4 ps later at every code, so model_agreement misses there while tt and ss read 0 % (see the failure note on model agreement at ff). The code-change error at ss and 600 MHz rose from 0.29 to 0.88 of a fine step once the divider's clock-to-output delay shortened by 68 ps with its new reset, which leaves little margin under one step and has not been looked at further.
+Power is specified at tt, and the ss and ff figures in parentheses are for information. The flow rows are judged once, at the flow's own slow and fast corners. The row line_spare_low_cold is the project's own, the slow corner's cold end at both frequencies, since the corner list holds ss only at 105 °C. At ff the transistor loop settles one code above the model, whose DQ phase lies about 4 ps later at every code, so model_agreement misses there while tt and ss read 0 % (see the failure note on model agreement at ff). The code-change bench times each code bit through the routed clock tree, code flops and output buffers of the logic (`benches/code_path.spice`, which `flow/code_path.py` writes from the routed design and the flow bench checks) and runs the changes at those times. Its rows code_change_split and code_change_edges_split are the project's own, codes 15 and 16 at ss and 600 MHz at −40 and 105 °C, where the slow corner locks (see the failure note on the routed code timing).
 
 ### 1.1 The loop on transistors
 
@@ -169,7 +169,7 @@ Every corner locks from reset at every temperature, and no ramp loses lock. At s
 
 ### 1.7 Control logic through the flow
 
-`flow/flow_bench.py` runs the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) on dll_ctrl with the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty of sg13g2_stdcell, a 5 % derate on cells and nets, and clk_logic at 10 ns, a third faster than its 13.3 ns at 600 MHz CK. OpenSTA then times the routed netlist with its parasitics at each corner alone. The figures come from the CI run named above.
+`flow/flow_bench.py` runs the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) on dll_ctrl with the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty of sg13g2_stdcell, a 5 % derate on cells and nets, and clk_logic at 10 ns, a third faster than its 13.3 ns at 600 MHz CK. OpenSTA then times the routed netlist with its parasitics at each corner alone. The code ports must settle 0.05 to 1.27 ns after clk_logic, the window that retime takes at 600 MHz less the clock uncertainty, so the flow's repair sizes the code flops and their output buffers up and keeps the flops' outputs off the logic they feed. The figures come from the CI run named above.
 
 | Figure | Value |
 |---|---|
@@ -235,7 +235,7 @@ The tests:
 
     make test
 
-Each does its own set-up on a fresh machine. `make setup`, which every bench target runs first, installs the Python packages that the project imports (NumPy and pytest) where they are missing, builds the Verilator model of the logic (`make cosim`) and writes the interpolator's GDS with the klayout module of `$PYTHON_EXE` (`make layout`), whose extracted netlist the analog benches simulate. `make test` installs the packages and builds the Verilator model. `make behavioural` closes the loop around the logic on behavioural stand-ins. `make range`, `make psij`, `make model`, `make duty` (ten mismatch samples) and `make line-code` run the other benches at one corner, `make logic` runs the logic bench and reset test, and `make flow` runs the logic's OpenROAD flow and its timing into `build/flow/`. `make layout-plot` redraws `doc/plots/pi_layout.png` from the GDS. `make bringup` builds the bring-up code of `bringup/` with g++ into `build/bringup/libdll_bringup.so`. It drives the register port through three callbacks (read a register, write a register, wait a number of logic cycles), restarts the search by clearing and setting enable, waits for lock up to a bound in logic cycles and reads CODE and LOCKCODE. A failed search is cleared and then searched again or restored from a saved code, and tracking is then enabled with loss of lock reported. `tests/test_bringup.py` runs it through ctypes on the model's register block (`model/registers.py`): lock at every corner of the logic bench's plant at 400 and 600 MHz, time-outs, both ways out of a failed search, loss of lock after a delay step, and bad register values refused before anything is written. The model applies each register access between two logic edges, without the RTL's request handshake. `make loop-cm` runs the loop at ss with CK at 0.3 and 0.9 V common mode, `make loop-full` runs it at tt from a restore five fine steps below lock, `make replica-check` compares the characterisation's replica path with 22-CK static runs at every corner, and `make crossings` (or `crossings-cold`, `crossings-hot` and `crossings-passives`) runs the block testbenches at the corner crossings. None of them runs in CI. `make signoff` runs both sign-offs.
+Each does its own set-up on a fresh machine. `make setup`, which every bench target runs first, installs the Python packages that the project imports (NumPy and pytest) where they are missing, builds the Verilator model of the logic (`make cosim`) and writes the interpolator's GDS with the klayout module of `$PYTHON_EXE` (`make layout`), whose extracted netlist the analog benches simulate. `make test` installs the packages and builds the Verilator model. `make behavioural` closes the loop around the logic on behavioural stand-ins. `make range`, `make psij`, `make model`, `make duty` (ten mismatch samples) and `make line-code` run the other benches at one corner, `make logic` runs the logic bench and reset test, and `make flow` runs the logic's OpenROAD flow and its timing into `build/flow/`, after which `python3 flow/code_path.py` rewrites `benches/code_path.spice` from the routed design, as the flow bench requires. `make layout-plot` redraws `doc/plots/pi_layout.png` from the GDS. `make bringup` builds the bring-up code of `bringup/` with g++ into `build/bringup/libdll_bringup.so`. It drives the register port through three callbacks (read a register, write a register, wait a number of logic cycles), restarts the search by clearing and setting enable, waits for lock up to a bound in logic cycles and reads CODE and LOCKCODE. A failed search is cleared and then searched again or restored from a saved code, and tracking is then enabled with loss of lock reported. `tests/test_bringup.py` runs it through ctypes on the model's register block (`model/registers.py`): lock at every corner of the logic bench's plant at 400 and 600 MHz, time-outs, both ways out of a failed search, loss of lock after a delay step, and bad register values refused before anything is written. The model applies each register access between two logic edges, without the RTL's request handshake. `make loop-cm` runs the loop at ss with CK at 0.3 and 0.9 V common mode, `make loop-full` runs it at tt from a restore five fine steps below lock, `make replica-check` compares the characterisation's replica path with 22-CK static runs at every corner, and `make crossings` (or `crossings-cold`, `crossings-hot` and `crossings-passives`) runs the block testbenches at the corner crossings. None of them runs in CI. `make signoff` runs both sign-offs.
 
 ## 3. Sign-off
 
@@ -251,8 +251,8 @@ The CI run of commit 4815b25, in a clean clone with an empty HOME, exited 0 with
 | layout/ | The interpolator's layout script and its picture's generator |
 | rtl/ | Control logic and its co-simulation wrapper |
 | tb/ | Logic testbench, reset test and the model's plants for them |
-| flow/ | OpenROAD flow script, constraints and timing of the control logic |
-| benches/ | Block testbenches, the corner-crossing configuration and its table writer, the behavioural stand-ins in benches/behavioural/, the transistor loop's register port stand-in and the decks' CPU-time reader |
+| flow/ | OpenROAD flow script, constraints and timing of the control logic, and the writer of its routed clock-to-code path |
+| benches/ | Block testbenches, the code-change deck and the routed clock-to-code path it runs (generated), the corner-crossing configuration and its table writer, the behavioural stand-ins in benches/behavioural/, the transistor loop's register port stand-in and the decks' CPU-time reader |
 | model/ | Loop model, measurement code and the command benches that signoff runs |
 | tests/ | pytest tests, with their own inputs in tests/cases/ |
 | signoff/ | Sign-off configuration, locked limits and the pending list |
