@@ -14,34 +14,36 @@ The datasheet (`doc/datasheet.md`) gives the pins, registers, operation, charact
 
 ## 1. Results
 
-The figures below come from the CI run of `signoff run signoff/dll.toml` on commit 12e7e68, at the corners tt (1.2 V, 27 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C), unless a row names another run. "Pi extracted" means the transistor netlists of `cells/` with estimated wire loads and the interpolator's netlist extracted from its layout (capacitance only), which every analog bench of `signoff/dll.toml` simulates. "Model" means the phase-domain loop model with parameters measured on the pi-extracted transistors at the same corner and frequency, "behavioural" the logic on the model's plant, and "routed" the control logic after the OpenROAD flow. Rows that miss or were not measured are listed in `signoff/pending` with their reasons, and bold figures miss their limit.
+The figures below come from the CI run of `signoff run signoff/dll.toml` on commit 7f133e0, at the corners tt (1.2 V, 27 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C), unless a row names another run. "Pi extracted" means the transistor netlists of `cells/` with estimated wire loads and the interpolator's netlist extracted from its layout (capacitance only), which every analog bench of `signoff/dll.toml` simulates. "Model" means the phase-domain loop model with parameters measured on the pi-extracted transistors at the same corner and frequency, "behavioural" the logic on the model's plant, and "routed" the control logic after the OpenROAD flow. Rows that miss or were not measured are listed in `signoff/pending` with their reasons, and bold figures miss their limit.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
 | lock_typical, CK held after the first split vote | ≥ 32 CK | 34.0 | | | loop | pi extracted |
 | lock_corners | ≥ 32 CK | 34.0 | 34.0 | 34.0 | loop | pi extracted |
-| static_skew, mean DQ − CK over the 32 locked CK | ±40 ps | 6.54 | 13.11 | 5.82 | loop | pi extracted |
-| model_agreement, settling after a one-step restore | ≤ 20 % | 0.0 | 0.0 | **133.3** | loop | pi extracted and model |
-| analog_power, 600 MHz into 1 pF | ≤ 8 mW | 4.55 | (3.54) | (6.08) | loop | pi extracted |
-| line_spare_low, 400 / 600 MHz | ≥ 2 steps | 12.15 / 6.08 | 6.77 / 2.53 | 19.55 / 11.01 | range | pi extracted |
-| line_spare_low_cold, ss at −40 °C, 400 / 600 MHz | ≥ 2 steps | | 6.26 / 2.23 | | range | pi extracted |
-| line_spare_high, 400 / 600 MHz | ≥ 2 steps | 19.75 / 25.82 | 25.12 / 29.35 | 12.35 / 20.89 | range | pi extracted |
-| code_change, worst edge at a code change, 400 / 600 MHz | ≤ 1 step | 0.07 / 0.12 | 0.08 / 0.88 | 0.08 / 0.09 | line_code | pi extracted |
-| code_change_edges, extra or missing edges | 0 | 0 / 0 | 0 / 0 | 0 / 0 | line_code | pi extracted |
-| duty_cycle, ten mismatch samples at 600 MHz, least / greatest | 46 to 54 % | 48.96 / 51.47 | 47.99 / 51.64 | 49.54 / 51.89 | duty | pi extracted |
-| supply_jitter, 20 mV at 10 MHz on vdd | ≤ 80 ps p-p | | 47.05 | | psij | pi extracted |
+| static_skew, mean DQ − CK over the 32 locked CK | ±40 ps | 7.23 | 15.23 | 6.44 | loop | pi extracted |
+| model_agreement, settling after a one-step restore | ≤ 20 % | **133.3** | 0.0 | **133.3** | loop | pi extracted and model |
+| analog_power, 600 MHz into 1 pF | ≤ 8 mW | 4.57 | (3.57) | (6.11) | loop | pi extracted |
+| line_spare_low, 400 / 600 MHz | ≥ 2 steps | 12.14 / 6.08 | 6.76 / 2.53 | 19.55 / 11.01 | range | pi extracted |
+| line_spare_low_cold, ss at −40 °C, 400 / 600 MHz | ≥ 2 steps | | 6.26 / 2.22 | | range | pi extracted |
+| line_spare_high, 400 / 600 MHz | ≥ 2 steps | 19.76 / 25.83 | 25.12 / 29.36 | 12.35 / 20.89 | range | pi extracted |
+| code_change, worst edge at a code change, 400 / 600 MHz | ≤ 1 step | 0.06 / 0.09 | 0.06 / 0.30 | 0.10 / 0.08 | line_code | pi extracted, routed logic timing |
+| code_change_edges, extra or missing edges | 0 | 0 / 0 | 0 / 0 | 0 / 0 | line_code | pi extracted, routed logic timing |
+| code_change_split, codes 15 and 16 at 600 MHz, −40 / 105 °C | ≤ 1 step | | 0.21 / 0.28 | | line_code | pi extracted, routed logic timing |
+| code_change_edges_split, the same changes | 0 | | 0 / 0 | | line_code | pi extracted, routed logic timing |
+| duty_cycle, ten mismatch samples at 600 MHz, least / greatest | 46 to 54 % | 48.92 / 51.47 | 47.97 / 51.65 | 49.55 / 51.91 | duty | pi extracted |
+| supply_jitter, 20 mV at 10 MHz on vdd | ≤ 80 ps p-p | | 47.13 | | psij | pi extracted |
 | lock_time, 400 / 600 MHz | ≤ 512 cycles | 208 / 184 | 192 / 176 | 240 / 208 | model | model |
 | false_lock, 400 / 600 MHz | 0 | 0 / 0 | 0 / 0 | 0 / 0 | model | model |
 | ramp_lock, losses over both ramps at k = 3 and 7, 400 / 600 MHz | 0 | 0 / 0 | 0 / 0 | 0 / 0 | model | model |
-| ramp_skew_low, 400 / 600 MHz | ±60 ps | −12.50 / −13.73 | −31.44 / −29.11 | −11.84 / −9.32 | model | model |
-| ramp_skew_high, 400 / 600 MHz | ±60 ps | 22.76 / 16.23 | 23.92 / 25.50 | 16.18 / 18.00 | model | model |
+| ramp_skew_low, 400 / 600 MHz | ±60 ps | −10.46 / −13.54 | −31.86 / −29.35 | −11.96 / −9.50 | model | model |
+| ramp_skew_high, 400 / 600 MHz | ±60 ps | 22.15 / 16.37 | 23.78 / 25.22 | 16.27 / 17.79 | model | model |
 | random_jitter (stretch) | ≤ 3 ps rms | not built | | | | |
 | logic_bench and logic_reset | 0 failures, 0 unknown outputs after reset | 143 cases, 0 failures, 0 unknown outputs | | | logic | behavioural |
 | flow_violations | 0 | 0 | | | flow | routed |
-| setup_slow / hold_slow, 5 % derate | ≥ 0 ns | 1.595 / 0.362 | | | flow | routed |
-| setup_fast / hold_fast, 5 % derate | ≥ 0 ns | 3.270 / 0.125 | | | flow | routed |
+| setup_slow / hold_slow, 5 % derate | ≥ 0 ns | 0.065 / 0.368 | | | flow | routed |
+| setup_fast / hold_fast, 5 % derate | ≥ 0 ns | 0.641 / 0.120 | | | flow | routed |
 
-Power is specified at tt, and the ss and ff figures in parentheses are for information. The flow rows are judged once, at the flow's own slow and fast corners. The row line_spare_low_cold is the project's own, the slow corner's cold end at both frequencies, since the corner list holds ss only at 105 °C. At ff the transistor loop settles one code above the model, whose DQ phase lies about 4 ps later at every code, so model_agreement misses there while tt and ss read 0 % (see the failure note on model agreement at ff). The code-change bench times each code bit through the routed clock tree, code flops and output buffers of the logic (`benches/code_path.spice`, which `flow/code_path.py` writes from the routed design and the flow bench checks) and runs the changes at those times. Its rows code_change_split and code_change_edges_split are the project's own, codes 15 and 16 at ss and 600 MHz at −40 and 105 °C, where the slow corner locks (see the failure note on the routed code timing).
+Power is specified at tt, and the ss and ff figures in parentheses are for information. The flow rows are judged once, at the flow's own slow and fast corners. The row line_spare_low_cold is the project's own, the slow corner's cold end at both frequencies, since the corner list holds ss only at 105 °C. At tt and ff the transistor loop settles one code above the model, whose DQ phase lies about 2 ps (tt) and 4 ps (ff) later at every code, so model_agreement misses there while ss reads 0 % (see the failure note on model agreement at ff and `signoff/pending`). At tt the split turns on code 46, which reads +0.5 ps on transistors and +2.5 ps in the model against a detector offset of 1.83 ps. The transistors' phase at each code was the same before the divider retimed its output, when the model read code 46 at +1.7 ps and both loops settled on 46/47. The setup slack at the slow Liberty corner is that of the code ports against retime's window (section 1.7). The code-change bench times each code bit through the routed clock tree, code flops and output buffers of the logic (`benches/code_path.spice`, which `flow/code_path.py` writes from the routed design and the flow bench checks) and runs the changes at those times. Its rows code_change_split and code_change_edges_split are the project's own, codes 15 and 16 at ss and 600 MHz at −40 and 105 °C, where the slow corner locks (see the failure note on the routed code timing).
 
 ### 1.1 The loop on transistors
 
@@ -49,24 +51,24 @@ Every corner runs the split run at 600 MHz. The settling run puts behavioural bl
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Settling run, lock code from reset at 600 / 400 MHz | 46 / 94 | 17 / 51 | 85 / 154 |
-| Settling run, CK from reset release to lock at 600 / 400 MHz | 178.5 / 202.2 | 169.7 / 186.3 | 202.4 / 234.1 |
-| Restored code, k = 0 | 45 | 18 | 84 |
-| DQ − CK phase error at the restore | −17.1 ps | +13.1 ps | −23.5 ps |
+| Settling run, lock code from reset at 600 / 400 MHz | 45 / 94 | 17 / 51 | 85 / 154 |
+| Settling run, CK from reset release to lock at 600 / 400 MHz | 178.4 / 202.1 | 169.5 / 186.2 | 202.3 / 234.0 |
+| Restored code, k = 0 | 44 | 18 | 84 |
+| DQ − CK phase error at the restore | −33.0 ps | +14.5 ps | −22.3 ps |
 | First correction of c | +1 | −1 | +1 |
-| Code sequence from the restore, one a logic cycle | 45 46 45 47 46 47 46 47 46 47 46 | 19 18 19 18 18 17 | 84 85 84 86 85 86 85 87 88 86 87 86 87 86 87 86 |
-| CK from the restore to the last move of c | 24 | 24 | 56 |
+| Code sequence from the restore, one a logic cycle | 44 45 44 46 45 46 45 47 48 46 47 46 47 46 47 46 | 19 18 19 18 18 17 | 84 85 84 86 85 86 85 87 88 86 87 86 87 86 87 86 |
+| CK from the restore to the last move of c | 56 | 24 | 56 |
 | Lower code of the final split | 46 | 17 | 86 |
 | Lock held after the first split vote | 34.0 CK | 34.0 CK | 34.0 CK |
-| Static skew, mean / peak-to-peak | 6.54 / 15.42 ps | 13.11 / 56.54 ps | 5.82 / 11.29 ps |
-| Falling-edge skew, mean | 6.08 ps | 10.59 ps | 18.92 ps |
-| DQ duty over the window | 49.97 % | 49.85 % | 50.79 % |
-| Analog power over the window | 4.55 mW | 3.54 mW | 6.08 mW |
-| Model from the same code, CK to the last move / final code | 24 / 46 | 24 / 17 | 24 / 85 |
-| Model against transistors, rms / worst phase difference | 2.19 / 3.43 ps | 0.56 / 1.42 ps | 10.47 / 24.82 ps |
-| Bench CPU time, characterisation and settling included | 1132 s | 712 s | 1542 s |
+| Static skew, mean / peak-to-peak | 7.23 / 15.33 ps | 15.23 / 56.54 ps | 6.44 / 11.23 ps |
+| Falling-edge skew, mean | 6.91 ps | 11.90 ps | 19.71 ps |
+| DQ duty over the window | 49.98 % | 49.80 % | 50.80 % |
+| Analog power over the window | 4.57 mW | 3.57 mW | 6.11 mW |
+| Model from the same code, CK to the last move / final code | 24 / 45 | 24 / 17 | 24 / 85 |
+| Model against transistors, rms / worst phase difference | 15.78 / 38.75 ps | 0.60 / 1.53 ps | 10.52 / 25.20 ps |
+| Bench CPU time, characterisation and settling included | 894 s | 418 s | 977 s |
 
-The logic cycle is 8 CK at every corner. From one step off, the tracker reads one agreeing pair, moves once and locks at the next split vote, 24 CK after the restore, as the model does at tt and ss. At ss lock rose at the first split vote and c then moved once more, from 18/19 to 17/18, inside the window, so its peak-to-peak spans three codes. At ff the transistors read code 86 early where the model reads it late, so a slew went up to 88 and turned, and lock rose at 86/87. In every run lock held through the window with no loss of lock. The deck runs at 150 steps a CK, which reads DQ 0.8 ps later than 200 steps a CK at tt and about 10 ps earlier than 50 (see the failure note on the loop deck's time step).
+The logic cycle is 8 CK at every corner. From one step off, the tracker reads one agreeing pair, moves once and locks at the next split vote, 24 CK after the restore, as the model does at every corner. At ss lock rose at the first split vote and c then moved once more, from 18/19 to 17/18, inside the window, so its peak-to-peak spans three codes. At tt and ff the transistors read code 46 and 86 early where the model reads them late, so a slew went up two codes and turned, and lock rose at 46/47 and 86/87. In every run lock held through the window with no loss of lock. The deck runs at 150 steps a CK, which reads DQ 0.8 ps later than 200 steps a CK at tt and about 10 ps earlier than 50 (see the failure note on the loop deck's time step).
 
 The transistor deck starts with the regulator at the load that the characterisation measured and the replica driver's outputs at their settled levels, since from rest the regulator needs about 200 ns to take up the running line's load and DQ drifts by 20 ps meanwhile. The register port stand-in releases the logic's reset and writes OVERRIDE and CTRL while the divider is held in reset, clocking the logic with a boot clock four times as fast as CK that stops after 6 CK. The restore is applied about 4 CK after the start, and the divider is released 8 CK later. The restored code's logic cycle is counted as the one before the divider's first edge.
 
@@ -85,22 +87,25 @@ The next table gives supporting figures, from the CI run unless a run is named. 
 |---|---|---|---|---|
 | Coarse step, mean over the line, 400 / 600 MHz | 137.9 / 138.2, 197.8 / 198.6, 97.8 / 97.9 ps | tt, ss, ff | range | pi extracted |
 | Coarse step at ss and −40 °C, 400 / 600 MHz | 207.7 / 208.3 ps | ss | range, row line_spare_low_cold | pi extracted |
-| Interpolator step 1, 600 MHz, read on the first edge of the code | 20.2 / 27.6 / 13.3 ps | tt / ss / ff | range | pi extracted |
-| Largest step of the loop table, the first coarse step, 600 MHz | 58.9 / 91.8 / 43.5 ps | tt / ss / ff | range | pi extracted |
-| Loop delay at code 0, 600 MHz | 826.1 / 1163.8 / 588.8 ps (1202.6 ps at ss and −40 °C) | tt / ss / ff | range | pi extracted |
-| Replica mismatch t_rx − t_rx' + t_dqdrv − t_repdrv, 600 MHz, CK at 0.3 / 0.6 / 0.9 V common mode | −1.87 / 0.61 / 3.94, −8.64 / −6.01 / 0.97, 1.79 / 3.34 / 4.80 ps (−11.63 / −13.99 / −4.01 ps at ss and −40 °C) | tt, ss, ff | range | pi extracted |
+| Interpolator step 1, 600 MHz, read on the first edge of the code | 20.2 / 27.7 / 13.3 ps | tt / ss / ff | range | pi extracted |
+| Largest step of the loop table, the first coarse step, 600 MHz | 58.8 / 91.7 / 43.8 ps | tt / ss / ff | range | pi extracted |
+| Loop delay at code 0, 600 MHz | 827.0 / 1165.1 / 589.2 ps (1203.8 ps at ss and −40 °C) | tt / ss / ff | range | pi extracted |
+| Replica mismatch t_rx − t_rx' + t_dqdrv − t_repdrv, 600 MHz, CK at 0.3 / 0.6 / 0.9 V common mode | −2.20 / 0.58 / 3.70, −9.66 / −6.12 / 0.61, 1.70 / 3.19 / 4.80 ps (−11.93 / −13.87 / −4.14 ps at ss and −40 °C) | tt, ss, ff | range | pi extracted |
 | Replica path read by the characterisation less a 22-CK static run, at code 8 / at the lock code | −0.29 / −0.88, +0.07 / +0.10, −0.53 / −0.84 ps | tt, ss, ff | `make replica-check`, on commit b5590fe with the replica changes of commit 33ee486 | pi extracted |
 | Detector offset, 600 MHz | 1.83 / 4.32 / −0.20 ps | tt / ss / ff | loop | pi extracted |
-| Temperature coefficient of the loop delay at code 0, 600 MHz | +36 / −208 / +253 ppm/°C | tt / ss / ff | model | pi extracted |
+| Temperature coefficient of the loop delay at code 0, 600 MHz | +32 / −211 / +249 ppm/°C | tt / ss / ff | model | pi extracted |
 | Bias mirror current, NMOS / PMOS copy (rsil degeneration) | 29.97 / 29.05, 23.94 / 23.17 (25.30 / 24.48 at −40 °C), 40.85 / 39.76 uA | tt, ss, ff | benches/bias.sp, on commit b5590fe with the rsil bias | schematic |
 | Bias start-up from 0 V | 797, 868 (915 at −40 °C), 743 ns | tt, ss, ff | benches/bias.sp, as above | schematic |
 | Regulator ripple ratio at 10 MHz, decoupling | 0.109 at ss (0.058 at ss and −40 °C), 400 pF (381 pF at ss) from 32,000 um² of thin oxide | ss | benches/vreg.sp, on commit b5590fe | schematic |
-| Divider reset released at 16 points over one clk period, 600 MHz: bad releases, worst first-edge offset from the grid | 0, −6.0 ps; 0, −6.2 ps; 0, −2.2 ps (13 of 16 bad at ss before) | tt; ss; ff | benches/div8.sp, on commit b5590fe with the new divider | schematic |
+| Divider reset released at 16 points over one clk period, 600 MHz: bad releases, worst first-edge offset from the grid | 0, +0.2 ps; 0, −0.6 ps; 0, +0.2 ps | tt; ss; ff | benches/div8.sp, on commit c40a808, with the logic's clock port as load | schematic |
+| Divider clock to clk_logic, 600 MHz, with the logic's clock port as load | 211 / 297 / 153 ps | tt / ss / ff | benches/div8.sp, as above | schematic |
+| rxclk fall to clk_logic, and to the code at retime, through the routed clock tree, code flops and output buffers | 229 and 713 to 754, 323 and 998 to 1058, 165 and 518 to 544 ps | tt, ss, ff | line_code | routed logic, schematic |
+| Last code bit before the linein fall that takes it, 600 MHz, change up / down, codes 31 and 32 | 1291 / 1170, 1155 / 983, 1392 / 1305 ps (retime's aperture opens 296, 420 and 218 ps before it) | tt, ss, ff | line_code | pi extracted, routed logic |
 | Interpolator at fine 0, rise / fall, 600 MHz | 240.5 / 243.5, 342.6 / 347.8, 170.1 / 173.3 ps | tt, ss, ff | pi, in `signoff/pi.toml` | pi extracted |
 
 ### 1.3 Drawn interpolator
 
-The interpolator (`cells/pi.spice`) is drawn by `layout/pi_layout.py`, a klayout.db script that places the kit's PCells in one PMOS row and one NMOS row and draws its own wires (`make layout` writes `build/gds/pi.gds`). The head and the four stage copies stand at the left, with their starving devices outside the span of early and late, and the eight blend bits follow, with the output buffer in the middle of them. The starving devices are drawn in few wide fingers (15 um P and 8 um N), and the far-side lines and the vdd rail cross the PMOS ones on Metal2. Early and late run on Metal3 tracks of one width and length, and the sixteen blend halves meet on one Metal5 line that the sharp inverter taps near its centre. `signoff run signoff/pi.toml` checks it as a block of kind analog, and its bench (`benches/pi.sp`) feeds the extracted netlist from sources at the vdll and bias levels that the loop's characterisation finds at each corner, with the line's entry NANDs and retime's clock pins as its load. Its sources now sit at the levels that the loop bench's characterisation finds with the rsil bias. The delay and step figures below come from the CI run of commit 12e7e68, the layout fault's figures from the CI run of commit bf64c43, and the wiring capacitance from `signoff extract` on the same layout.
+The interpolator (`cells/pi.spice`) is drawn by `layout/pi_layout.py`, a klayout.db script that places the kit's PCells in one PMOS row and one NMOS row and draws its own wires (`make layout` writes `build/gds/pi.gds`). The head and the four stage copies stand at the left, with their starving devices outside the span of early and late, and the eight blend bits follow, with the output buffer in the middle of them. The starving devices are drawn in few wide fingers (15 um P and 8 um N), and the far-side lines and the vdd rail cross the PMOS ones on Metal2. Early and late run on Metal3 tracks of one width and length, and the sixteen blend halves meet on one Metal5 line that the sharp inverter taps near its centre. `signoff run signoff/pi.toml` checks it as a block of kind analog, and its bench (`benches/pi.sp`) feeds the extracted netlist from sources at the vdll and bias levels that the loop's characterisation finds at each corner, with the line's entry NANDs and retime's clock pins as its load. Its sources now sit at the levels that the loop bench's characterisation finds with the rsil bias. The delay and step figures below come from the CI run of commit 12e7e68, whose fine_step_dnl figures the CI run of commit 7f133e0 repeats, the layout fault's figures from the CI run of commit bf64c43, and the wiring capacitance from `signoff extract` on the same layout.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -158,14 +163,14 @@ The model bench runs the temperature ramp both ways, −40 to 105 °C and 105 to
 
 | Corner, frequency | Lock code from reset at −40 / 27 / 105 °C | Spare below T at −40 / 27 / 105 °C, coarse steps | Losses over the four ramps |
 |---|---|---|---|
-| tt, 400 MHz | 96 / 95 / 94 | 12.22 / 12.15 / 12.11 | 0 |
-| tt, 600 MHz | 45 / 46 / 46 | 6.02 / 6.08 / 6.14 | 0 |
-| ss, 400 MHz | 48 / 49 / 51 | 6.30 / 6.51 / 6.77 | 0 |
-| ss, 600 MHz | 15 / 16 / 17 | 2.25 / 2.37 / 2.53 | 0 |
-| ff, 400 MHz | 154 / 150 / 145 | 19.55 / 18.97 / 18.33 | 0 |
-| ff, 600 MHz | 85 / 84 / 82 | 11.01 / 10.83 / 10.63 | 0 |
+| tt, 400 MHz | 96 / 95 / 95 | 12.21 / 12.14 / 12.13 | 0 |
+| tt, 600 MHz | 45 / 46 / 46 | 6.00 / 6.08 / 6.14 | 0 |
+| ss, 400 MHz | 47 / 49 / 51 | 6.27 / 6.50 / 6.76 | 0 |
+| ss, 600 MHz | 15 / 16 / 17 | 2.24 / 2.37 / 2.53 | 0 |
+| ff, 400 MHz | 154 / 150 / 145 | 19.55 / 19.02 / 18.43 | 0 |
+| ff, 600 MHz | 85 / 84 / 82 | 11.01 / 10.82 / 10.61 | 0 |
 
-Every corner locks from reset at every temperature, and no ramp loses lock. At ss and 600 MHz the lowest lock code is 15 at −40 °C, five codes above the lock floor of code 10, and the line keeps 2.25 coarse steps below the period there (2.23 on the range bench). Before the rsil bias and the guard band of one coarse step, the model at that point raised search_fail from reset at −40 and 27 °C and both ramps from 105 °C lost lock at 59.3 °C (see the failure notes on the bias temperature coefficient and on the guard band at the slow, cold corner). With the rsil bias the loop delay at code 0 grows when hot at ff (+253 ppm/°C), so the lock code falls from 154 to 145 over the range at 400 MHz. The 105 to −40 °C ramps give the low skew figures at most points, and the −40 to 105 °C ramps the high ones. The skew extremes are the same at k = 3 and 7.
+Every corner locks from reset at every temperature, and no ramp loses lock. At ss and 600 MHz the lowest lock code is 15 at −40 °C, five codes above the lock floor of code 10, and the line keeps 2.24 coarse steps below the period there (2.22 on the range bench). Before the rsil bias and the guard band of one coarse step, the model at that point raised search_fail from reset at −40 and 27 °C and both ramps from 105 °C lost lock at 59.3 °C (see the failure notes on the bias temperature coefficient and on the guard band at the slow, cold corner). With the rsil bias the loop delay at code 0 grows when hot at ff (+249 ppm/°C at 600 MHz), so the lock code falls from 154 to 145 over the range at 400 MHz. The 105 to −40 °C ramps give the low skew figures at most points, and the −40 to 105 °C ramps the high ones. The skew extremes are the same at k = 3 and 7.
 
 ### 1.7 Control logic through the flow
 
@@ -173,35 +178,36 @@ Every corner locks from reset at every temperature, and no ramp loses lock. At s
 
 | Figure | Value |
 |---|---|
-| Cells, cell area | 1160, 15553.5 um² |
-| Die | 302.1 × 302.1 um, 20 % utilisation |
+| Cells, cell area | 1170, 15406.5 um² |
+| Die | 298.5 × 298.5 um, 20 % utilisation |
 | Detailed-route violations | 0 |
-| Setup / hold slack, slow corner | 1.595 / 0.362 ns |
-| Setup / hold slack, fast corner | 3.270 / 0.125 ns |
+| Setup / hold slack, slow corner | 0.065 / 0.368 ns |
+| Setup / hold slack, fast corner | 0.641 / 0.120 ns |
+| Code ports after clk_logic, slow corner | 0.95 to 1.01 ns, against 1.07 ns at the latest |
 
-The core is sparse because detailed routing spent most of its time reaching Metal1 pins from Metal2: at 40 % utilisation the flow took about 640 CPU s, at 20 % with a free site beside each cell about 380.
+The worst setup path at the slow corner ends at a code port, whose window the slow Liberty (1.08 V, 125 °C, slower than the ss corner) narrows to 65 ps of slack; at ss the transistor bench puts the code 0.68 to 0.74 ns after clk_logic. The core is sparse because detailed routing spent most of its time reaching Metal1 pins from Metal2: at 40 % utilisation the flow took about 640 CPU s, at 20 % with a free site beside each cell about 380.
 
 ### 1.8 CPU time
 
-Every bench prints its own CPU seconds (user and system, with the runs it starts), and `.ci/run` prints the wall and CPU time of the whole run. The CI run of commit 12e7e68 took 1994 s (33 min) on 8 cores and 125.4 CPU minutes, within the 150 CPU minutes budgeted but over the 120 aimed at and over the 30 minutes planned on 8 cores. The DLL's rows took 1568 s and its planted faults another 408 s after them, since signoff gives each planted fault's rerun an equal share of the sign-off's cores, counting the release-only faults too, and with 6 cores the duty fault's 30 runs went one at a time. The longest single run is the ff loop (1485 CPU s), whose transistor part runs 56 CK to its final split where the model needs 24 (see `signoff/pending`). `.ci/run` now gives the DLL's sign-off every core and runs the tests and the interpolator's sign-off beside it at a lower priority. The CI run of commit d28f4ca, which has the same cells and figures, took 2518 s (42 min) and 178.0 CPU minutes. Every run in it cost about 40 to 50 % more CPU time than the same run of commit 12e7e68, the duty fault's samples 17 to 22 CPU s against 13 to 15 s even with only two runs on the machine, so the machine ran slower than before, and the effect of the new core split could not be told apart from that. There the rows took 2200 s, the ff loop 2026 CPU s, and the faults 299 s with two of the duty fault's runs at a time. The CI run of commit 4815b25, which adds the bring-up code, took 2355 s (39 min) and 165.2 CPU minutes with the same figures, the ff loop 1911 CPU s. The next table gives each bench's share.
+Every bench prints its own CPU seconds (user and system, with the runs it starts), and `.ci/run` prints the wall and CPU time of the whole run. The CI run of commit 7f133e0 took 1201 s (20 min) on 8 cores and 93.9 CPU minutes, within the 30 minutes and the 120 CPU minutes aimed at. The DLL's rows took 1058 s and its planted faults 134 s after them. The same benches ran 40 to 50 % faster than in the CI runs of commits d28f4ca and 4815b25 (2518 and 2355 s, 178.0 and 165.2 CPU minutes), the duty samples 7 to 9 CPU s against 17 to 22 s there and 13 to 15 s in commit 12e7e68, so most of the difference is the machine's. The longest single run is the ff loop (977 CPU s), whose transistor part runs 56 CK to its final split where the model needs 24, as the tt loop now does (see `signoff/pending`). A 2-core machine was not measured. The next table gives each bench's share in the CI run of commit 7f133e0.
 
 | Bench | Runs | CPU seconds |
 |---|---|---|
-| loop | tt, ss, ff at 600 MHz | 1011, 625, 1485 |
-| model | three corners at 400 and 600 MHz | 165 / 143, 172 / 137, 136 / 116 |
-| range | three corners at 400 and 600 MHz, and ss at −40 °C | 914 in all (about 114 a run) |
-| line_code | three corners at 400 and 600 MHz | 733 in all |
-| duty | ten samples at each corner, and again under its fault | 403, and about 400 |
-| psij | ss, 600 MHz | 366 |
-| flow | once | 248 |
-| logic | once, and again under its fault | 9 |
-| pi, in `signoff/pi.toml` | tt, ss, ff at 600 MHz, and again under its fault | 54, 55, 59, and 168 s of wall time for the fault |
+| loop | tt, ss, ff at 600 MHz | 894, 418, 977 |
+| model | three corners at 400 and 600 MHz | 117 / 121, 118 / 97, 96 / 85 |
+| range | three corners at 400 and 600 MHz, and ss at −40 °C | 605 in all (about 76 a run) |
+| line_code | three corners at 400 and 600 MHz, and codes 15 and 16 at ss, 600 MHz, −40 and 105 °C | 917 in all, of which the routed code timing takes about 15 % |
+| duty | ten samples at each corner, and again under its fault | 237, and 261 |
+| psij | ss, 600 MHz | 239 |
+| flow | once | 161 |
+| logic | once, and again under its fault | 11 |
+| pi, in `signoff/pi.toml` | tt, ss, ff at 600 MHz, and again under its fault | 31, 38, 34, and 98 s of wall time for the fault |
 
 The two faults on the model's rows, circuit_stage_input and replica_trim_decimal, would each run the model bench at every corner and frequency again, about 870 CPU s each, so both are planted only at a release (see `signoff/pending`).
 
 ### 1.9 Corner crossings
 
-`make crossings` runs every block testbench once at the four crossings that the specification's supply and temperature ranges allow, from `benches/crossings.toml`, which lies outside `signoff/` so that CI never runs it. Its rows are the project's own block budgets, not limits of the specification. The crossings are ss at 1.14 V and −40 °C (wcs passives), ff at 1.14 V and 105 °C (bcs passives), and the passives against the transistors, ss with bcs and ff with wcs passives at their sign-off supply and temperature. The table gives the run on commit 6a48e3a (the cells of the CI run named above), which took about 25 minutes on 8 cores, and bold figures miss their budget.
+`make crossings` runs every block testbench once at the four crossings that the specification's supply and temperature ranges allow, from `benches/crossings.toml`, which lies outside `signoff/` so that CI never runs it. Its rows are the project's own block budgets, not limits of the specification. The crossings are ss at 1.14 V and −40 °C (wcs passives), ff at 1.14 V and 105 °C (bcs passives), and the passives against the transistors, ss with bcs and ff with wcs passives at their sign-off supply and temperature. The table gives the run on commit 6a48e3a, before the divider retimed its output, which took about 25 minutes on 8 cores, and bold figures miss their budget. It has not been run on the present divider.
 
 | Figure (budget) | ss, 1.14 V, −40 °C | ff, 1.14 V, 105 °C | ss, 105 °C, bcs passives | ff, 1.26 V, −40 °C, wcs passives |
 |---|---|---|---|---|
@@ -241,7 +247,7 @@ Each does its own set-up on a fresh machine. `make setup`, which every bench tar
 
 The project needs the `signoff` command, which is installed on the design machines. `signoff run signoff/dll.toml` runs every bench at the three corners and holds each figure to the specification's limits, copied unchanged into `signoff/dll.limits.toml`. `signoff run signoff/pi.toml` checks the drawn interpolator (DRC, LVS, extraction, the row fine_step_dnl at three corners on its extracted netlist, and its layout fault) against `signoff/pi.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason. CI (`.ci/run`) installs what it uses, builds `make loop`'s prerequisites from a clean tree, runs the tests and both sign-offs, prints that list and its own wall and CPU time.
 
-The CI run of commit 4815b25, in a clean clone with an empty HOME, exited 0 with SIGNOFF OPEN for `signoff/dll.toml` and SIGNOFF PASS for `signoff/pi.toml` and 638 tests passed, after 2355 s on 8 cores and 165.2 CPU minutes (user and system), over the CI budget of 30 minutes and 150 CPU minutes (section 1.8). Its figures equal those of the CI run of commit 12e7e68 (1994 s, 125.4 CPU minutes) in every row. The only row missed in it is model_agreement at ff, which `signoff/pending` lists. A 2-core machine was not measured. The planted faults judged in it are logic_inverted_polarity (caught by logic_bench), dqdrv_first_stage_swap (caught by duty_cycle at every corner) and pi_layout_probe_route (caught by fine_step_dnl at every corner). The faults circuit_stage_input and replica_trim_decimal are planted only with `--release`. replica_trim_decimal was run once outside CI, at tt and 600 MHz, where it moved ramp_skew_low to −168.71 ps, and circuit_stage_input is a listed miss, as `signoff/pending` says.
+The CI run of commit 7f133e0, in a clean clone with an empty HOME, exited 0 with SIGNOFF OPEN for `signoff/dll.toml` and SIGNOFF PASS for `signoff/pi.toml` and 670 tests passed, after 1201 s on 8 cores and 93.9 CPU minutes (user and system), within the CI budget of 30 minutes and 150 CPU minutes (section 1.8). The only row missed in it is model_agreement at tt and ff, which `signoff/pending` lists. A 2-core machine was not measured. The planted faults judged in it are logic_inverted_polarity (caught by logic_bench), dqdrv_first_stage_swap (caught by duty_cycle at every corner) and pi_layout_probe_route (caught by fine_step_dnl at every corner). The faults circuit_stage_input and replica_trim_decimal are planted only with `--release`. replica_trim_decimal was run once outside CI, at tt and 600 MHz, where it moved ramp_skew_low to −168.71 ps, and circuit_stage_input is a listed miss, as `signoff/pending` says.
 
 ## 4. Layout of the tree
 

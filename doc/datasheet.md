@@ -66,30 +66,31 @@ The bring-up library (`bringup/dll_bringup.c`) performs the sequence above throu
 
 ## 5. Characteristics
 
-The figures come from the CI run of `signoff run signoff/dll.toml` on commit d28f4ca, at tt (1.2 V, 27 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C). "Pi extracted" is the transistor netlist of every cell with estimated wire loads and the interpolator's extracted layout, "model" is the phase-domain loop model with parameters measured on the pi-extracted transistors at the same corner and frequency, "behavioural" is the RTL on the model's plant in Icarus, and "routed" is the control logic after the OpenROAD flow. Bold figures miss their limit.
+The figures come from the CI run of `signoff run signoff/dll.toml` on commit 7f133e0, at tt (1.2 V, 27 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C). "Pi extracted" is the transistor netlist of every cell with estimated wire loads and the interpolator's extracted layout, "model" is the phase-domain loop model with parameters measured on the pi-extracted transistors at the same corner and frequency, "behavioural" is the RTL on the model's plant in Icarus, and "routed" is the control logic after the OpenROAD flow. Bold figures miss their limit.
 
 | Parameter | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Lock held after the first split vote, 600 MHz | ≥ 32 CK | 34.0 | 34.0 | 34.0 | pi extracted |
-| Static skew, mean DQ − CK over 32 locked CK | ±40 ps | 6.54 | 13.11 | 5.82 | pi extracted |
-| Model agreement, settling after a one-step restore | ≤ 20 % | 0.0 | 0.0 | **133.3** | pi extracted and model |
-| Analog power, 600 MHz into 1 pF | ≤ 8 mW | 4.55 | (3.54) | (6.08) | pi extracted |
-| Line spare below the period, 400 / 600 MHz | ≥ 2 steps | 12.15 / 6.08 | 6.77 / 2.53 | 19.55 / 11.01 | pi extracted |
-| Line spare below the period at −40 °C, 400 / 600 MHz | ≥ 2 steps | | 6.26 / 2.23 | | pi extracted |
-| Line spare above the period, 400 / 600 MHz | ≥ 2 steps | 19.75 / 25.82 | 25.12 / 29.35 | 12.35 / 20.89 | pi extracted |
-| Worst edge error at a code change, 400 / 600 MHz | ≤ 1 step | 0.07 / 0.12 | 0.08 / 0.88 | 0.08 / 0.09 | pi extracted |
-| Extra or missing edges at a code change | 0 | 0 | 0 | 0 | pi extracted |
-| DQ duty, ten mismatch samples, least / greatest | 46 to 54 % | 48.96 / 51.47 | 47.99 / 51.64 | 49.54 / 51.89 | pi extracted |
-| Supply jitter, 20 mV at 10 MHz, 600 MHz | ≤ 80 ps p-p | | 47.05 | | pi extracted |
+| Static skew, mean DQ − CK over 32 locked CK | ±40 ps | 7.23 | 15.23 | 6.44 | pi extracted |
+| Model agreement, settling after a one-step restore | ≤ 20 % | **133.3** | 0.0 | **133.3** | pi extracted and model |
+| Analog power, 600 MHz into 1 pF | ≤ 8 mW | 4.57 | (3.57) | (6.11) | pi extracted |
+| Line spare below the period, 400 / 600 MHz | ≥ 2 steps | 12.14 / 6.08 | 6.76 / 2.53 | 19.55 / 11.01 | pi extracted |
+| Line spare below the period at −40 °C, 400 / 600 MHz | ≥ 2 steps | | 6.26 / 2.22 | | pi extracted |
+| Line spare above the period, 400 / 600 MHz | ≥ 2 steps | 19.76 / 25.83 | 25.12 / 29.36 | 12.35 / 20.89 | pi extracted |
+| Worst edge error at a code change, 400 / 600 MHz | ≤ 1 step | 0.06 / 0.09 | 0.06 / 0.30 | 0.10 / 0.08 | pi extracted, routed logic timing |
+| Extra or missing edges at a code change | 0 | 0 | 0 | 0 | pi extracted, routed logic timing |
+| The same between codes 15 and 16, 600 MHz, −40 / 105 °C, edge error and edges | ≤ 1 step, 0 | | 0.21 / 0.28, 0 / 0 | | pi extracted, routed logic timing |
+| DQ duty, ten mismatch samples, least / greatest | 46 to 54 % | 48.92 / 51.47 | 47.97 / 51.65 | 49.55 / 51.91 | pi extracted |
+| Supply jitter, 20 mV at 10 MHz, 600 MHz | ≤ 80 ps p-p | | 47.13 | | pi extracted |
 | Lock time from reset, 400 / 600 MHz | ≤ 512 cycles | 208 / 184 | 192 / 176 | 240 / 208 | model |
 | False lock from 64 random codes | 0 | 0 | 0 | 0 | model |
 | Losses of lock over the temperature ramps | 0 | 0 | 0 | 0 | model |
-| Skew over the ramps, low / high, 600 MHz | ±60 ps | −13.73 / 16.23 | −29.11 / 25.50 | −9.32 / 18.00 | model |
+| Skew over the ramps, low / high, 600 MHz | ±60 ps | −13.54 / 16.37 | −29.35 / 25.22 | −9.50 / 17.79 | model |
 | Random jitter, 10 kHz to 300 MHz (stretch) | ≤ 3 ps rms | not estimated yet | | | |
 | Logic testbench, 143 cases | 0 failures | 0 | | | behavioural |
-| Setup / hold slack, slow and fast Liberty | ≥ 0 ns | 1.595 / 0.362, 3.270 / 0.125 | | | routed |
+| Setup / hold slack, slow and fast Liberty | ≥ 0 ns | 0.065 / 0.368, 0.641 / 0.120 | | | routed |
 
-Power is specified at tt, and the ss and ff figures in parentheses are for information. Every figure holds with CK at 0.4 V peak-to-peak on each leg. The replica driver sets its own swing, about a third of the rail around CK's common mode, and does not follow another CK swing, so with 0.2 V peak-to-peak on each leg the static skew exceeds its limit at ss and tt. At ff the transistor loop settles one code above the model, whose DQ phase lies about 4 ps later at every code, so the model agreement is missed there.
+Power is specified at tt, and the ss and ff figures in parentheses are for information. Every figure holds with CK at 0.4 V peak-to-peak on each leg. The replica driver sets its own swing, about a third of the rail around CK's common mode, and does not follow another CK swing, so with 0.2 V peak-to-peak on each leg the static skew exceeds its limit at ss and tt. At tt and ff the transistor loop settles one code above the model, whose DQ phase lies about 2 and 4 ps later at every code, so the model agreement is missed there.
 
 ## 6. Area
 
@@ -99,7 +100,7 @@ The interpolator is drawn, and the other areas are estimates. The table gives th
 |---|---|---|
 | Interpolator | 5508.4 um² | drawn, pi.area_um2 of `signoff run signoff/pi.toml` |
 | Regulator decoupling, four 2000 × 4 um thin-oxide devices | 32,000 um² | device area from `cells/vreg.spice` |
-| Control logic, 1160 cells | 15,553.5 um² of cells in a 302.1 × 302.1 um die at 20 % utilisation | routed, CI run named in section 5 |
+| Control logic, 1170 cells | 15,406.5 um² of cells in a 298.5 × 298.5 um die at 20 % utilisation | routed, CI run named in section 5 |
 
 The receivers, line, drivers, detector, divider and bias are not drawn and have no area estimate yet.
 

@@ -16,4 +16,6 @@ The next table gives the CI runs on the same cells, whose figures agree in every
 | d28f4ca | 2518 s | 178.0 min | 2200 s | 299 s | 2026 CPU s |
 | 4815b25 | 2355 s | 165.2 min | 2035 s | 304 s | 1911 CPU s |
 
-The faults now take about 300 s with two runs at a time, but every run costs 30 to 50 % more CPU time than in the run of 12e7e68, the duty fault's samples 17 to 22 CPU s against 13 to 15 s even with only two runs on the machine. The machine ran slower, and the effect of the core split on the rows cannot be told from that. With 8 jobs the ff loop starts about 2.7 minutes after the sign-off, behind the six range runs and two loop runs. The cause of the long rows is still the ff loop, whose transistor part settles in 56 CK where the model needs 24 (see the note on model agreement at ff). The case stays open.
+The faults now take about 300 s with two runs at a time, but every run costs 30 to 50 % more CPU time than in the run of 12e7e68, the duty fault's samples 17 to 22 CPU s against 13 to 15 s even with only two runs on the machine. The machine ran slower, and the effect of the core split on the rows cannot be told from that. With 8 jobs the ff loop starts about 2.7 minutes after the sign-off, behind the six range runs and two loop runs. The cause of the long rows is still the ff loop, whose transistor part settles in 56 CK where the model needs 24 (see the note on model agreement at ff).
+
+The CI run of commit 7f133e0, on the divider that retimes its output, met the budget: 1201 s and 93.9 CPU minutes, the rows 1058 s, the faults 134 s and the ff loop 977 CPU s. Its duty samples took 7 to 9 CPU s, so most of the gain is the machine's. It adds two code-change runs and the routed code timing to every code-change run, and the tt loop now also runs 56 CK, yet every bench cost less than in the run of 12e7e68. On a machine as slow as that of commit d28f4ca the same run would take about 140 CPU minutes.
