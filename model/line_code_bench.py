@@ -5,7 +5,6 @@
 
 import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -20,7 +19,7 @@ BITS = 8
 CK_CM = 0.9            # V, where the receiver's low phase and the fine window are shortest
 CK_SWING = 0.2         # V on each leg
 CK_DELAY = 0.3e-9      # first CK fall
-RELEASE = 0.15e-9      # divider reset release, before the first CK fall
+RELEASE_LEAD = 0.15e-9 # divider reset released this long before the first CK fall
 PORT_WIRE = 5e-15      # code port to retime
 MAX_STEP = 10e-12
 
@@ -58,7 +57,7 @@ def timing_deck(corner, period):
     lines += supply
     lines += ck_lines(period)
     lines += ["xrx    ckp ckn rxclk rxclk_b pbias nbias vdd 0 rx",
-              f"vrstb  rstb 0 pwl(0 0 {CK_DELAY - 0.2e-9:.4e} 0 {CK_DELAY - RELEASE:.4e} {vdd:g})",
+              f"vrstb  rstb 0 pwl(0 0 {CK_DELAY - 0.2e-9:.4e} 0 {CK_DELAY - RELEASE_LEAD:.4e} {vdd:g})",
               "xdiv   rxclk_b rstb clk_logic vdd 0 div8",
               "xlogic clk_logic rstb " + " ".join(f"rise{bit}" for bit in range(BITS)) + " " +
               " ".join(f"fall{bit}" for bit in range(BITS)) + " vdd 0 code_path"]
