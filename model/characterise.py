@@ -91,11 +91,10 @@ class Resolution:
 # code read on its first edge is up to 1 ps slow at fine 1 to 3. Each
 # drift run is compared with a static run at the corner of the same step,
 # so their coarse step cancels, and the reference run only plans. The
-# loop bench reads its fine codes on their second edge; the range bench
-# takes the model bench's resolution, so that the two print one table.
-RANGE_RESOLUTION = Resolution(main_step=16.7e-12, static_steps=50, hold=2, pd_steps=7)
+# range bench takes the model bench's resolution, so that the two print
+# one table. The loop bench sets its own (loop_bench.py): its main run at
+# the step of the transistor deck that its model is judged against.
 MODEL_RESOLUTION = Resolution(main_step=16.7e-12, static_steps=50, hold=1, pd_steps=6)
-LOOP_RESOLUTION  = Resolution(main_step=8.33e-12, static_steps=50, hold=2, pd_steps=6)
 
 
 def process_cpu_seconds():
@@ -1676,8 +1675,7 @@ def drift_of(line, base, static):
     return Drift(static.condition, loop, offset, static)
 
 
-def measure_blocks(corner, period, drifts=True, detector=True, timing=False, resolution=LOOP_RESOLUTION, jobs=1,
-                   common_modes=()):
+def measure_blocks(corner, period, resolution, drifts=True, detector=True, timing=False, jobs=1, common_modes=()):
     """Measure the blocks of this corner at one CK period; returns a Characterisation.
 
     After the reference run, up to jobs decks run at a time. Each of

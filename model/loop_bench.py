@@ -34,6 +34,17 @@ CK_CM          = 0.6
 
 CHARACTERISATION_JOBS = 3
 
+
+def loop_resolution(period):
+    """The characterisation's resolution, its main run at the transistor deck's maximum step.
+
+    The model and the transistor deck that it is judged against then carry
+    about the same integration error. Fine codes are read on their second edge,
+    and the detector's aperture is bisected in seven steps.
+    """
+    return ch.Resolution(main_step=period / STEPS_PER_CK, static_steps=50, hold=2, pd_steps=7)
+
+
 # Restore offsets in fine steps from the settling run's lock code, at k = 0.
 # The sign differs between corners so that both correction directions run.
 # One step settles with a single move and a split (lock 56 CK after the
@@ -353,7 +364,7 @@ def main():
     # The characterisation lies on the path to the transistor run, the
     # longest of CI, so its decks run side by side.
     blocks = ch.measure_blocks(corner, period, drifts=False, detector=True, timing=True,
-                               resolution=ch.RANGE_RESOLUTION, jobs=CHARACTERISATION_JOBS)
+                               resolution=loop_resolution(period), jobs=CHARACTERISATION_JOBS)
     params = blocks.params()
     tcq = kit_clock_to_output(corner)
     print(f"bridge_tcq_ps = {tcq * 1e12:.1f}")

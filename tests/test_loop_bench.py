@@ -185,3 +185,52 @@ def test_start_lines_put_the_replica_at_its_settled_levels_about_the_deck_common
         low, high = (float(part.split("=")[1]) for part in line.split()[1:])
         assert low == pytest.approx(cm - 0.15 * np.exp(first / 12e-9), abs=1e-5)
         assert high == pytest.approx(cm + 0.16 * np.exp(first / 12e-9), abs=1e-5)
+
+
+# ----------------------------------------------------------------------
+# Resolution of the model against its deck
+# ----------------------------------------------------------------------
+
+def tran_step(deck):
+    """Maximum step of a deck's one tran line, s."""
+    lines = [line for line in deck.splitlines() if line.startswith("tran ")]
+    assert len(lines) == 1, lines
+    return float(lines[0].split()[4])
+
+
+@pytest.mark.parametrize("fck_mhz", [600, 400])
+def test_the_model_is_characterised_at_the_transistor_decks_step(tmp_path, monkeypatch, fck_mhz):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((ch.ROOT / "cells" / f"{cell}.spice").read_text() for cell in ch.IP_CELLS))
+    (tmp_path / "header.spice").write_text("* corner header\n")
+    monkeypatch.setattr(ch, "kit_cells", lambda corner: tmp_path / "kit_cells.spice")
+    corner = ch.Corner("tt_1p20V_27C", 1.2, 27.0, tmp_path / "header.spice", netlist, tmp_path)
+    period = 1e-6 / fck_mhz
+    loop = tran_step(lb.transistor_deck(corner, period, 46, 150 * PS, 100 * period))
+    resolution = lb.loop_resolution(period)
+    main = tran_step(ch.path_deck(corner, ch.Condition("corner", 27.0, 1.2), period, [0, 8], [0.0, 5e-9],
+                                  [0.0, 5e-9], 10e-9, ["dq"], "main", period / resolution.main_step))
+    assert main == pytest.approx(loop, rel=1e-3)
+    assert loop == pytest.approx(period / lb.STEPS_PER_CK, rel=1e-3)
+
+
+def test_the_loop_bench_characterises_at_its_own_resolution(tmp_path, monkeypatch):
+    taken = {}
+
+    class Stop(Exception):
+        pass
+
+    def measure_blocks(corner, period, resolution, **keywords):
+        taken.update(period=period, resolution=resolution)
+        raise Stop
+
+    for name, value in {"CORNER": "tt_1p20V_27C", "VDD": "1.2", "TEMP": "27", "HEADER": "h", "NETLIST": "n",
+                        "DIR": str(tmp_path), "FCK_MHZ": "600"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    monkeypatch.setattr(lb, "COSIM", tmp_path / "header.spice")
+    (tmp_path / "header.spice").write_text("* stands in for the logic image\n")
+    monkeypatch.setattr(ch, "measure_blocks", measure_blocks)
+    with pytest.raises(Stop):
+        lb.main()
+    assert taken["resolution"] == lb.loop_resolution(taken["period"])
+    assert taken["resolution"].main_step == pytest.approx(1e-6 / 600 / lb.STEPS_PER_CK, rel=1e-3)

@@ -39,3 +39,5 @@ Attempt 5 runs the range bench's main run at a 16.7 ps step with each fine code 
 The CPU of attempt 5 stays above the plan: the range runs by 13 to 66 %, the model runs by 15 to 49 % and the loop bench's by 140 to 175 %. The remaining time is mostly the main run, whose step the accuracy sets. The timing deck holds retime's 638 devices and takes 29 to 38 CPU s, against about 10 s planned. Dropping the supply drift runs, which feed only printed coefficients, would take about 18 s off each model run.
 
 A sixth step shares runs between benches. The range bench now takes the model bench's resolution, and a deck that reads nothing but its includes (the reference, regulator, main, static and drift runs) is run once for every bench that needs it in a CI run: its outputs are kept under build/spice-runs by a hash of the deck and of its included files without their comment lines, and a second bench waits for them and copies them. At tt_1p20V_27C and 600 MHz (runs share_range and share_model, started together) the range bench ran its own main run in 92.3 CPU s and took the reference and regulator runs from the model bench, which took the main run from the range bench, so the two benches together used 189 CPU s of ngspice time, against 131 s and 177 s in the CI run of commit 8b571a7. The range rows' fine steps are then read on the first edge of each code, up to 1 ps slow at fine 1 to 3, which the range rows do not use. The loop bench's header carries the loop's own load parameter, so its runs are not shared.
+
+From commit 8fc97e9 the loop bench ran its main run at 16.7 ps, against the 8.3 ps of attempt 5, which put the model 2 to 4 ps late against its transistor deck at tt and ff. It now runs at the transistor deck's own maximum step, 150 a CK (see the failure note on model agreement at ff).
