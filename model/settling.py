@@ -50,6 +50,10 @@ OUTPUT_DELAY_PS = 1.0
 EDGE_TOLERANCE = 1e-14
 DIVIDER_NUDGE_PS = 0.5
 
+# The plant's DQ leaves within 0.01 ps of the fit's forward delay; a fine
+# step is 9 ps or more
+LINE_TOLERANCE_PS = 1.0
+
 # Figures of the locked window are taken over the last CK cycles
 HELD_CK = 32
 
@@ -444,7 +448,7 @@ def duty_cycle(node, cycles):
 
 
 class LostEdgesError(MeasureError):
-    """The record lost plant output edges that the plant made."""
+    """The co-simulation link lost edges: plant outputs missing from the record, or code changes never delivered to the plant."""
 
 
 def check_clocks(nodes, period, stop):
@@ -460,6 +464,30 @@ def check_clocks(nodes, period, stop):
     if logic[-1] < stop - (CK_PER_LOGIC + 1) * period:
         raise LostEdgesError(f"clk_logic stops at {logic[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns: "
                              "the plant lost output edges")
+
+
+def check_line_follows_code(fit, period, nodes, edges, codes):
+    """The last DQ edge of each logic cycle must leave at the fit's forward delay of that cycle's code.
+
+    A code change that the link never delivers leaves the plant's line on
+    an older code, with every output edge still on its grid.
+    """
+    ck = nodes["ck"].edges("rising")
+    dq = nodes["dq"].edges("rising")
+    period_ps = period * 1e12
+    for cycle in range(len(codes) - 1):
+        last = dq[dq < edges[cycle + 1]]
+        if last.size == 0 or last[-1] <= edges[cycle]:
+            raise LostEdgesError(f"no DQ edge in the logic cycle from {edges[cycle] * 1e9:.3f} ns")
+        before = ck[ck <= last[-1]]
+        if before.size == 0:
+            raise LostEdgesError(f"no CK edge before the DQ edge at {last[-1] * 1e9:.3f} ns")
+        measured = (last[-1] - before[-1]) * 1e12
+        expected = fit.forward_ps[codes[cycle]]
+        error = (measured - expected + period_ps / 2) % period_ps - period_ps / 2
+        if abs(error) > LINE_TOLERANCE_PS:
+            raise LostEdgesError(f"the plant's line is not on code {codes[cycle]} at {last[-1] * 1e9:.3f} ns: "
+                                 f"DQ leaves {error:+.2f} ps off its forward delay, so a code change was lost")
 
 
 # ======================================================================
@@ -608,6 +636,7 @@ def read_case(case, path):
     if any(np.any(bit < 0) for bit in bits):
         raise MeasureError(f"{case.name}: the code is unknown at a logic cycle")
     codes = sum(bit.astype(int) << index for index, bit in enumerate(bits))
+    check_line_follows_code(fit, period, nodes, edges, codes)
 
     # STATUS read, checked against its acknowledge
     if nodes["reg_ack"].at(case.status_time) != nodes["reg_req"].at(case.status_time):
@@ -744,10 +773,11 @@ def run_cases(cases, folder, jobs=1, logic=LOGIC, minutes=10):
         result.cpu_seconds = cpu
         return result
 
-    # The d_cosim link to Icarus can drop every later clk_logic edge for
-    # some divider delays (one case failed from 532.369 to 532.62 ps and
-    # passed on either side), so a shift of half a ps avoids it. The divider delay only
-    # places the logic's clock, so such a case is run once more with it
+    # The d_cosim link to Icarus can drop every later clk_logic edge, or
+    # every later code change into the plant, for some divider delays (one
+    # case failed from 532.369 to 532.62 ps and passed on either side), so
+    # a shift of half a ps avoids it. The divider delay only places the
+    # logic's clock, so such a case is run once more with it
     # DIVIDER_NUDGE_PS later, and said so.
     def work(case):
         try:

@@ -212,6 +212,51 @@ def test_clk_logic_that_stops_early_fails_the_record():
         settling.check_clocks(nodes, period, 2e-9 + 48 * period)
 
 
+def pulses(rises, period):
+    """A node high for half a period from each rising edge."""
+    times = np.sort(np.concatenate(([0.0], rises, np.asarray(rises) + period / 2)))
+    return Digital(times, np.concatenate(([0], np.tile([1, 0], len(rises)))))
+
+
+def line_record(codes, line_codes, offset_ps=0.0):
+    """CK, and DQ leaving at the forward delay of line_codes[k] in logic cycle k; clk_logic edges and codes."""
+    period = PERIOD_600 * PS
+    fit = line_fit()
+    edges = 2e-9 + np.arange(len(codes) + 1) * 8 * period
+    ck = 1e-9 + np.arange(8 * len(codes) + 8) * period
+    cycle = np.clip(np.searchsorted(edges, ck, side="right") - 1, 0, len(codes) - 1)
+    dq = ck + (fit.forward_ps[np.asarray(line_codes)[cycle]] + offset_ps) * PS
+    return fit, period, {"ck": pulses(ck, period), "dq": pulses(dq, period)}, edges[:-1], np.asarray(codes)
+
+
+@pytest.mark.parametrize("offset_ps", [0.0, 0.6, -0.6])
+def test_line_that_follows_the_code_passes(offset_ps):
+    codes = [40, 41, 40, 42, 41, 56, 41]
+    settling.check_line_follows_code(*line_record(codes, codes, offset_ps))
+
+
+@pytest.mark.parametrize("offset_ps", [1.5, -1.5])
+def test_line_off_its_forward_delay_either_way_fails(offset_ps):
+    codes = [40, 41, 40, 42]
+    with pytest.raises(settling.LostEdgesError, match="off its forward delay"):
+        settling.check_line_follows_code(*line_record(codes, codes, offset_ps))
+
+
+def test_code_change_that_never_reaches_the_line_fails():
+    # The logic moves on from code 48, and the plant's line stays on it.
+    codes = [16, 32, 48, 64, 80, 96]
+    with pytest.raises(settling.LostEdgesError, match="not on code 64"):
+        settling.check_line_follows_code(*line_record(codes, [16, 32, 48, 48, 48, 48]))
+
+
+def test_logic_cycle_without_dq_edges_fails():
+    fit, period, nodes, edges, codes = line_record([40, 41, 40, 41], [40, 41, 40, 41])
+    rises = nodes["dq"].edges("rising")
+    nodes["dq"] = pulses(rises[(rises < edges[1]) | (rises > edges[2])], period)
+    with pytest.raises(settling.LostEdgesError, match="no DQ edge"):
+        settling.check_line_follows_code(fit, period, nodes, edges, codes)
+
+
 def test_missing_event_record_fails(tmp_path):
     with pytest.raises(MeasureError):
         read_events(tmp_path / "absent.events", ["ck"])
