@@ -66,13 +66,13 @@ The bring-up library (`bringup/dll_bringup.c`) performs the sequence above throu
 
 ## 5. Characteristics
 
-The figures come from the CI run of `signoff run signoff/dll.toml` on commit 7f133e0, at tt (1.2 V, 27 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C). "Pi extracted" is the transistor netlist of every cell with estimated wire loads and the interpolator's extracted layout, "model" is the phase-domain loop model with parameters measured on the pi-extracted transistors at the same corner and frequency, "behavioural" is the RTL on the model's plant in Icarus, and "routed" is the control logic after the OpenROAD flow. Bold figures miss their limit.
+The figures come from the CI run of `signoff run signoff/dll.toml` on commit 593d265, at tt (1.2 V, 27 °C), ss (1.14 V, 105 °C) and ff (1.26 V, −40 °C). "Pi extracted" is the transistor netlist of every cell with estimated wire loads and the interpolator's extracted layout, "model" is the phase-domain loop model with parameters measured on the pi-extracted transistors at the same corner and frequency, "behavioural" is the RTL on the model's plant in Icarus, and "routed" is the control logic after the OpenROAD flow. Bold figures miss their limit.
 
 | Parameter | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Lock held after the first split vote, 600 MHz | ≥ 32 CK | 34.0 | 34.0 | 34.0 | pi extracted |
-| Static skew, mean DQ − CK over 32 locked CK | ±40 ps | 7.23 | 15.23 | 6.44 | pi extracted |
-| Model agreement, settling after a one-step restore | ≤ 20 % | **133.3** | 0.0 | **133.3** | pi extracted and model |
+| Static skew, mean DQ − CK over 32 locked CK | ±40 ps | 7.40 | 15.23 | 6.63 | pi extracted |
+| Model agreement, settling after a one-step restore | ≤ 20 % | 0.0 | 0.0 | 0.0 | pi extracted and model |
 | Analog power, 600 MHz into 1 pF | ≤ 8 mW | 4.57 | (3.57) | (6.11) | pi extracted |
 | Line spare below the period, 400 / 600 MHz | ≥ 2 steps | 12.14 / 6.08 | 6.76 / 2.53 | 19.55 / 11.01 | pi extracted |
 | Line spare below the period at −40 °C, 400 / 600 MHz | ≥ 2 steps | | 6.26 / 2.22 | | pi extracted |
@@ -90,7 +90,7 @@ The figures come from the CI run of `signoff run signoff/dll.toml` on commit 7f1
 | Logic testbench, 143 cases | 0 failures | 0 | | | behavioural |
 | Setup / hold slack, slow and fast Liberty | ≥ 0 ns | 0.065 / 0.368, 0.641 / 0.120 | | | routed |
 
-Power is specified at tt, and the ss and ff figures in parentheses are for information. Every figure holds with CK at 0.4 V peak-to-peak on each leg. The replica driver sets its own swing, about a third of the rail around CK's common mode, and does not follow another CK swing, so with 0.2 V peak-to-peak on each leg the static skew exceeds its limit at ss and tt. At tt and ff the transistor loop settles one code above the model, whose DQ phase lies about 2 and 4 ps later at every code, so the model agreement is missed there.
+Power is specified at tt, and the ss and ff figures in parentheses are for information. Every figure holds with CK at 0.4 V peak-to-peak on each leg. The replica driver sets its own swing, about a third of the rail around CK's common mode, and does not follow another CK swing, so with 0.2 V peak-to-peak on each leg the static skew exceeds its limit at ss and tt. The model settles on the same split as the transistors at every corner, with its DQ phase within 0.55 to 1.37 ps rms of theirs.
 
 ## 6. Area
 
