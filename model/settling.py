@@ -50,8 +50,8 @@ OUTPUT_DELAY_PS = 1.0
 EDGE_TOLERANCE = 1e-14
 DIVIDER_NUDGE_PS = 0.5
 
-# The plant's DQ leaves within 0.01 ps of the fit's forward delay; a fine
-# step is 9 ps or more
+# The plant's DQ leaves within 0.01 ps of the fit's forward delay; the
+# fitted tables' smallest step is 8.2 ps (ff, code 183 to 184)
 LINE_TOLERANCE_PS = 1.0
 
 # Figures of the locked window are taken over the last CK cycles

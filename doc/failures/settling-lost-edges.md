@@ -12,4 +12,4 @@ Once the replica was loaded by the interpolator head's whole input pair and the 
 
 With the loop bench's model fitted at its deck's step, the CI run of commit 593d265 printed search_fail for the settling run at ff_1p26V_m40C and 400 MHz from reset: the search scanned on past the crossing near code 155 to code 255. Its record kept every CK, DQ and clk_logic edge on its grid, but DQ stayed at code 80's forward delay from 303 ns to the end while the logic's code went on to 96, 112 and up. A display in a copy of the plant showed its code inputs changing for the last time at 290.09 ns (code 80): the change to 96 at 310.09 ns, and every later one, never reached the Icarus instance, with no message in the log, the input-side form of the coincidence above. With the divider 0.5 ps later the same deck delivered every change and locked on 155/156.
 
-check_clocks could not see it, since the plant's outputs ran on. The reader now also requires the last DQ edge of each logic cycle to leave within 1 ps of the fit's forward delay at that cycle's code (the plant puts it within 0.01 ps, and a fine step is 9 ps or more), and raises LostEdgesError otherwise, so the case runs once more with the divider 0.5 ps later, as a lost clk_logic does. Of the 24 settling cases in the CI runs of commits 526490f and 593d265 only this one trips it. Rerun on that run's ff fit, the case reports the lost change on stderr, runs again and locks on code 155 after 234.04 CK. tests/test_settling.py holds a record whose line stays on code 48 while the logic moves on, DQ 1.5 ps off its forward delay either way, and a logic cycle without a DQ edge.
+check_clocks could not see it, since the plant's outputs ran on. The reader now also requires the last DQ edge of each logic cycle to leave within 1 ps of the fit's forward delay at that cycle's code (the plant puts it within 0.01 ps, and the smallest step of the three corners' fitted tables is 8.2 ps, at ff), and raises LostEdgesError otherwise, so the case runs once more with the divider 0.5 ps later, as a lost clk_logic does. Of the 24 settling cases in the CI runs of commits 526490f and 593d265 only this one trips it. Rerun on that run's ff fit, the case reports the lost change on stderr, runs again and locks on code 155 after 234.04 CK. tests/test_settling.py holds a record whose line stays on code 48 while the logic moves on, DQ 1.5 ps off its forward delay either way, and a logic cycle without a DQ edge.
